@@ -1,0 +1,4 @@
+from .guard import GuardRing
+from .pair import CommonCentroidPair
+
+__all__ = ["CommonCentroidPair", "GuardRing"]
