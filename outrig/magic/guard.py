@@ -52,9 +52,8 @@ class GuardRing:
         well = TAPS[self.tap][2]
         return self.outer_rect.grow(WELL_SURROUND) if well else None
 
-    def sides(self, rect_width=None):
-        """The four sides of the ring as rectangles, each corner covered once by
-        the horizontal sides."""
+    def sides(self):
+        """Bottom, top, left and right; the horizontal sides hold the corners."""
         inner, outer = self.inner_rect, self.outer_rect
         return [
             Rect(outer.x0, outer.y0, outer.x1, inner.y0),

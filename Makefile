@@ -1,0 +1,18 @@
+PYTHON ?= $(if $(wildcard .venv/bin/python),.venv/bin/python,$(PYTHON_EXE))
+CONFIGS := signoff/primitives.toml signoff/squarer.toml
+
+.PHONY: all layout signoff test clean
+
+all: signoff
+
+layout:
+	$(PYTHON) -m outrig.magic.build --out build/mag
+
+signoff: layout
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+test:
+	$(PYTHON) -m pytest -q
+
+clean:
+	rm -rf build
