@@ -1,0 +1,38 @@
+# Outrig
+
+Outrig is a Python library of SKY130 layout primitives and the analog blocks built from them. Each
+primitive is a Python class with parameters that writes Magic Tcl, and Magic's sky130 device
+generators draw its devices. The first block, `outrig_squarer`, is an integrated form of the
+direct-coupled MOS squaring circuit of Seriki and Newcomb ("Direct-Coupled MOS Squaring Circuit",
+section II) with its own bias. It serves as a duty-cycled power detector.
+
+## Commands
+
+| command | what it does |
+|---|---|
+| `make` | builds every layout from source and runs `signoff run` on each configuration in signoff/ |
+| `make test` | runs the unit tests |
+
+`make layout` writes the Magic views alone, into build/mag/.
+
+## Tools
+
+The project needs these on PATH: `signoff`, Magic, netgen and ngspice, with the sky130A kit under
+`$PDK_ROOT`, and `$PYTHON_EXE` naming a Python 3.11 that carries klayout and numpy. `signoff` is the
+project's sign-off. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+everything that failed stands in signoff/pending, which lists every row, cell and fault not yet built
+or met.
+
+## State
+
+| configuration | cells | last verdict |
+|---|---|---|
+| signoff/primitives.toml | outrig_pair_n_w10l8_u2, outrig_pair_p_w12l4_u4 | SIGNOFF OPEN (drc, lvs, pex and spec:pair_offset pass on both cells) |
+| signoff/squarer.toml | outrig_squarer, not drawn yet | SIGNOFF OPEN |
+
+## CI time
+
+.ci/run installs what it uses into a fresh virtual environment, runs `make test`, builds every layout
+from source, runs `signoff run` on both configurations and prints signoff/pending.
+
+CI_TIME_PLACEHOLDER
