@@ -1,0 +1,94 @@
+import math
+import os
+import re
+import shutil
+import signal
+import subprocess
+import tempfile
+from pathlib import Path
+
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=(.*)$")
+ERROR = re.compile(r"^\s*error\b|error:|could not find", re.IGNORECASE)
+
+
+class NgspiceError(RuntimeError):
+    pass
+
+
+def kit_file(relative):
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise NgspiceError("PDK_ROOT is not set")
+    path = Path(pdk_root) / "sky130A/libs.tech" / relative
+    if not path.is_file():
+        raise NgspiceError(f"no kit file at {path}")
+    return path
+
+
+def tail(log, lines=25):
+    return "\n".join(log.splitlines()[-lines:])
+
+
+def parse_figures(log):
+    figures = {}
+    for line in log.splitlines():
+        if ERROR.search(line):
+            raise NgspiceError(f"ngspice reported an error: {line.strip()}\n{tail(log)}")
+        match = FIGURE.match(line)
+        if not match:
+            continue
+        name, text = match.group(1), match.group(2).strip()
+        try:
+            value = float(text)
+        except ValueError:
+            value = math.nan
+        if not math.isfinite(value):
+            raise NgspiceError(f"figure {name} has no usable value: {line.strip()!r}\n{tail(log)}")
+        figures.setdefault(name, []).append(value)
+    if not figures:
+        raise NgspiceError(f"ngspice printed no figure\n{tail(log)}")
+    return figures
+
+
+def write_deck(bench, section, cells, params):
+    bench = Path(bench)
+    body = bench.read_text().partition("\n")[2]
+    lines = [f"* {bench.stem} at {section or 'no models'}"]
+    lines += [f".param {name}={value}" for name, value in params.items()]
+    if section:
+        lines.append(f".lib {kit_file('combined/sky130.lib.spice')} {section}")
+    lines += [f".include {Path(cell).resolve()}" for cell in cells]
+    return "\n".join(lines) + "\n" + body
+
+
+def run_bench(bench, cells=(), section="tt", params=None, ngspice="ngspice", timeout=120):
+    deck = write_deck(bench, section, cells, {"vdd": 3.3, **(params or {})})
+    spinit = kit_file("ngspice/spinit")
+
+    with tempfile.TemporaryDirectory(prefix="outrig_ngspice_") as folder:
+        folder = Path(folder)
+        shutil.copy(spinit, folder / ".spiceinit")
+        with open(folder / ".spiceinit", "a") as handle:
+            # noacct drops the batch resource report, whose "Stack = 0 bytes." reads as a figure
+            handle.write("\nset num_threads=1\nset noacct\n")
+        (folder / "run.sp").write_text(deck)
+
+        try:
+            process = subprocess.Popen([ngspice, "-b", "run.sp"], cwd=folder,
+                                       stdin=subprocess.DEVNULL, stdout=subprocess.PIPE,
+                                       stderr=subprocess.STDOUT, text=True, errors="replace",
+                                       start_new_session=True)
+        except OSError as error:
+            raise NgspiceError(f"cannot start ngspice ({ngspice}): {error}") from None
+
+        # Kill the whole session on a time-out, because a child of ngspice (shell) keeps the pipe open.
+        try:
+            log, _ = process.communicate(timeout=timeout)
+        except subprocess.TimeoutExpired:
+            os.killpg(process.pid, signal.SIGKILL)
+            log, _ = process.communicate()
+            raise NgspiceError(f"ngspice timed out after {timeout} s\n{tail(log)}") from None
+
+    if process.returncode != 0:
+        raise NgspiceError(f"ngspice exited with code {process.returncode}\n{tail(log)}")
+    return parse_figures(log)

@@ -1,0 +1,138 @@
+import time
+
+import pytest
+
+from outrig.measure.ngspice import NgspiceError, parse_figures, run_bench
+
+DIVIDER = """\
+vsupply top 0 {vdd}
+rupper top mid 1k
+rlower mid 0 3k
+"""
+
+LOG = """\
+
+Note: Compatibility modes selected: hs a
+
+
+Circuit: * pair_offset at tt
+
+Using SPARSE 1.3 as Direct Linear Solver
+ Reference value :  0.00000e+00
+No. of Data Rows : 1
+vos_uv = -5.43343E-07
+vos_uv = 997.841
+vgs_n_v = 0.97931
+Note: Simulation executed from .control section
+"""
+
+
+def deck(folder, text):
+    path = folder / "bench.sp"
+    path.write_text("* runner check\n" + text)
+    return path
+
+
+def control(*lines):
+    return DIVIDER + ".control\nop\n" + "\n".join(lines) + "\n.endc\n.end\n"
+
+
+# PARSING
+
+def test_parse_good_lines():
+    assert parse_figures(LOG) == {"vos_uv": [-5.43343e-07, 997.841], "vgs_n_v": [0.97931]}
+
+
+@pytest.mark.parametrize("line", ["gain = 12abc", "gain = ", "gain = 1.5 2.5", "gain = nan"])
+def test_parse_garbled_value(line):
+    with pytest.raises(NgspiceError, match="gain"):
+        parse_figures(LOG + line + "\n")
+
+
+def test_parse_error_line():
+    with pytest.raises(NgspiceError, match="section definition zz not found"):
+        parse_figures(LOG + "ERROR, library file sky130.lib.spice, section definition zz not found\n")
+
+
+def test_parse_no_figure():
+    with pytest.raises(NgspiceError, match="no figure"):
+        parse_figures("Circuit: * empty\nNo. of Data Rows : 1\n")
+
+
+# RUNS WITHOUT MODELS
+
+def test_run_figures(tmp_path):
+    bench = deck(tmp_path, control("let mid_v = v(mid)", 'echo "mid_v = $&mid_v"',
+                                   'echo "step = 1"', 'echo "step = 2"', 'echo "mid_v = $&mid_v"'))
+    assert run_bench(bench, section=None) == {"mid_v": [2.475, 2.475], "step": [1.0, 2.0]}
+
+
+def test_run_given_parameter(tmp_path):
+    bench = deck(tmp_path, control("let mid_v = v(mid)", 'echo "mid_v = $&mid_v"'))
+    assert run_bench(bench, section=None, params={"vdd": 2}) == {"mid_v": [1.5]}
+
+
+def test_run_garbled_value(tmp_path):
+    bench = deck(tmp_path, control('echo "gain = 12abc"'))
+    with pytest.raises(NgspiceError, match="gain"):
+        run_bench(bench, section=None)
+
+
+def test_run_no_figure(tmp_path):
+    bench = deck(tmp_path, control('echo "done"'))
+    with pytest.raises(NgspiceError, match="no figure"):
+        run_bench(bench, section=None)
+
+
+# NGSPICE ERRORS
+
+def test_unknown_subcircuit(tmp_path):
+    bench = deck(tmp_path, "xcell mid 0 no_such_cell\n" + control('echo "step = 1"'))
+    with pytest.raises(NgspiceError, match="unknown subckt"):
+        run_bench(bench, section=None)
+
+
+def test_unknown_vector(tmp_path):
+    bench = deck(tmp_path, control('echo "gain = $&no_such_vector"'))
+    with pytest.raises(NgspiceError, match="no such"):
+        run_bench(bench, section=None)
+
+
+def test_failed_measure(tmp_path):
+    bench = deck(tmp_path, DIVIDER + ".control\ntran 1n 10n\n"
+                 "meas tran cross when v(mid)=10\n"
+                 'echo "step = 1"\n.endc\n.end\n')
+    with pytest.raises(NgspiceError, match="measure"):
+        run_bench(bench, section=None)
+
+
+def test_missing_include(tmp_path):
+    bench = deck(tmp_path, control('echo "step = 1"'))
+    with pytest.raises(NgspiceError, match="Could not find"):
+        run_bench(bench, cells=[tmp_path / "no_such_cell.spice"], section=None)
+
+
+# MISSING TOOL OR KIT
+
+def test_missing_ngspice(tmp_path):
+    bench = deck(tmp_path, control('echo "step = 1"'))
+    with pytest.raises(NgspiceError, match="cannot start ngspice"):
+        run_bench(bench, section=None, ngspice=str(tmp_path / "no_such_ngspice"))
+
+
+def test_missing_pdk_root(tmp_path, monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    bench = deck(tmp_path, control('echo "step = 1"'))
+    with pytest.raises(NgspiceError, match="PDK_ROOT"):
+        run_bench(bench, section=None)
+
+
+# TIME-OUT
+
+def test_timeout(tmp_path):
+    bench = deck(tmp_path, DIVIDER + ".control\nshell sleep 3\nop\n"
+                 'echo "step = 1"\n.endc\n.end\n')
+    start = time.monotonic()
+    with pytest.raises(NgspiceError, match="timed out after 1 s"):
+        run_bench(bench, section=None, timeout=1)
+    assert time.monotonic() - start < 2.5
