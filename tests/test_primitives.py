@@ -71,7 +71,7 @@ def test_patterns_share_a_centroid():
     for candidate in (pair(units=2), pair(units=4), pair(units=4, pattern="ABBA/BAAB"),
                       pair(units=6, pattern="ABBA/BAAB")):
         centres = {}
-        for _, kind, x, y in candidate.units_placed():
+        for _, kind, _, _, x, y in candidate.units_placed():
             centres.setdefault(kind, []).append((x, y))
         assert len(centres["A"]) == len(centres["B"]) == candidate.units
         mean = {kind: (sum(p[0] for p in points) / len(points),
@@ -84,6 +84,15 @@ def test_every_row_ends_in_dummies():
     for row in pair(units=4, pattern="ABBA/BAAB").rows:
         assert row[0] == row[-1] == "D"
         assert "D" not in row[1:-1]
+
+
+def test_long_pmos_row_gets_one_tap_column_and_no_more():
+    assert not pair(device=PFET, w=12, l=0.5, units=2).centre_tap
+    assert pair(device=PFET, w=12, l=4, units=2).centre_tap
+    assert not pair(device=NFET, w=12, l=4, units=2).centre_tap
+    pair(device=PFET, w=12, l=4, units=4)
+    with pytest.raises(ValueError, match="^units:"):
+        pair(device=PFET, w=12, l=4, units=6)
 
 
 def test_pmos_pair_sits_in_an_ntap_ring():

@@ -2,7 +2,7 @@ from dataclasses import dataclass
 
 from .devices import MosUnit
 from .guard import CONTACT, TAPS, GuardRing
-from .tcl import PER_UM, Rect, TclWriter, bounding, centred, to_units
+from .tcl import PER_UM, Rect, TclWriter, bounding, centred
 
 PATTERNS = ("ABBA", "ABBA/BAAB")
 PORTS = ("DA", "DB", "GA", "GB", "S", "B")
@@ -44,7 +44,7 @@ class CommonCentroidPair:
     ring_width: float = 0.5
 
     def __post_init__(self):
-        self.unit
+        MosUnit(self.device, self.w, self.l)  # checks device, w and l
         if self.pattern not in PATTERNS:
             raise ValueError(f"pattern: {self.pattern!r} is not one of {', '.join(PATTERNS)}")
         if not isinstance(self.units, int) or self.units < 1:
@@ -52,7 +52,10 @@ class CommonCentroidPair:
         if self.units % 2:
             raise ValueError(f"units: pattern {self.pattern} needs an even number of "
                              f"units a side, not {self.units}")
-        self.ring
+        self.ring  # checks ring_width
+        if self.centre_tap and self.columns * self.pitch // 4 > LATCHUP_REACH:
+            raise ValueError(f"units: a row of {self.units} units a side is too long for "
+                             f"one tap column between its middle units")
 
     @property
     def unit(self):
@@ -116,13 +119,13 @@ class CommonCentroidPair:
         return Rect(middle - TAP_WIDTH // 2, inner.y0 - 10, middle + TAP_WIDTH // 2, inner.y1 + 10)
 
     def units_placed(self):
-        """(instance, kind, x, y) for every unit, dummies included."""
+        """(instance, kind, row, column, x, y) for every unit, dummies included."""
         placed = []
         count = {"A": 0, "B": 0, "D": 0}
         for row_index, row in enumerate(self.rows):
             for column, kind in enumerate(row):
                 count[kind] += 1
-                placed.append((f"x{kind.lower()}{count[kind]}", kind,
+                placed.append((f"x{kind.lower()}{count[kind]}", kind, row_index, column,
                                self.unit_x(column), self.row_origin(row_index)))
         return placed
 
@@ -140,7 +143,7 @@ class CommonCentroidPair:
 
     def content(self):
         unit = self.unit
-        parts = [unit.extent.shift(x, y) for _, _, x, y in self.units_placed()]
+        parts = [unit.extent.shift(x, y) for *_, x, y in self.units_placed()]
         x0, x1 = self.track_span()
         if len(self.rows) > 1:
             x1 = self.strap_x(TOP_NETS[-1]) + VIA2_PAD // 2
@@ -170,7 +173,7 @@ class CommonCentroidPair:
         tcl.new_cell(self.name)
 
         tcl.comment("units")
-        for instance, kind, x, y in self.units_placed():
+        for instance, *_, x, y in self.units_placed():
             tcl.place("unit", instance, x, y)
 
         tcl.comment("tracks")
@@ -182,10 +185,9 @@ class CommonCentroidPair:
                 tcl.paint("metal2", Rect(x0, y - TRACK // 2, end, y + TRACK // 2))
 
         tcl.comment("source, drain and gate stubs")
-        for instance, kind, x, y in self.units_placed():
+        for _, kind, row, _, x, y in self.units_placed():
             if kind == "D":
                 continue
-            row = self._row_of(y)
             source, drain = unit.stripe(-1).shift(x, y), unit.stripe(+1).shift(x, y)
             for stripe, net in ((source, "S"), (drain, "D" + kind)):
                 track = self.track_y(row, net)
@@ -198,15 +200,15 @@ class CommonCentroidPair:
 
         if self.dummies:
             tcl.comment("dummies tied to the ring")
-            for instance, kind, x, y in self.units_placed():
+            for _, kind, _, column, x, y in self.units_placed():
                 if kind != "D":
                     continue
                 left, right = unit.stripe(-1).shift(x, y), unit.stripe(+1).shift(x, y)
                 pad = unit.gate_pad.shift(x, y)
                 tcl.paint("metal1", Rect(left.x0, left.y1 - 40, right.x1, pad.y1))
-                outer = left if x == 0 else right
+                outer = left if column == 0 else right
                 mid = (outer.y0 + outer.y1) // 2
-                if x == 0:
+                if column == 0:
                     strap = Rect(ring.inner_rect.x0 - 10, mid - 40, outer.x1, mid + 40)
                 else:
                     strap = Rect(outer.x0, mid - 40, ring.inner_rect.x1 + 10, mid + 40)
@@ -244,9 +246,3 @@ class CommonCentroidPair:
         tcl.save(self.name)
         tcl.save_cell_of("unit")
         return tcl.text()
-
-    def _row_of(self, y):
-        for row in range(len(self.rows)):
-            if self.row_origin(row) == y:
-                return row
-        raise ValueError(f"no row at y = {y}")
