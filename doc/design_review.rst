@@ -65,7 +65,7 @@ therefore still open.
      - medium
      - partly addressed
      - The README carries the time of the skeleton's .ci/run pinned to two cores
-       (``taskset -c 0,1``), 38 s on commit d098ddb. Open until the squarer benches of steps 4
+       (``taskset -c 0,1``), 28 s on commit fc64bdf. Open until the squarer benches of steps 4
        to 7 run in CI within 60 minutes on two cores, with the added wake cases of S1 and S3.
    * - R10. Shared VM rail degenerates the main M4 alone
      - high

@@ -36,7 +36,7 @@ the row symmetric about its centre.
 
 The pair bench (benches/pair_offset.sp) diode-connects both halves at 5 uA a side and reports the
 source in series with gate A that would balance the pair, V(GB) - V(GA). The figures below come from
-`signoff run signoff/primitives.toml` on the extracted netlists with resistance and capacitance, at
+`signoff run signoff/primitives.toml` in .ci/run on commit fc64bdf, on the extracted netlists with resistance and capacitance, at
 27 C, with no mismatch. The limit is 200 uV either way.
 
 | cell | device, unit | units a side, pattern | tt | ss | ff |
