@@ -1,11 +1,33 @@
-PYTHON ?= $(if $(wildcard .venv/bin/python),.venv/bin/python,$(PYTHON_EXE))
 CONFIGS := signoff/primitives.toml signoff/squarer.toml
+VENV := .venv
+PYTHON := $(VENV)/bin/python
+READY := $(VENV)/.ready
+TEST_REQUIREMENTS := pytest>=8,<10
+IMPORTED := klayout.db numpy
 
-.PHONY: all layout signoff configs test clean
+.PHONY: all layout signoff configs test venv clean
 
 all: signoff
 
-layout:
+# VIRTUAL ENVIRONMENT
+# The venv sees the site packages of $(PYTHON_EXE), because klayout and numpy come from there.
+# The stamp is written last, so a venv left half made by a failed call is made again.
+venv: $(READY)
+
+$(READY): pyproject.toml Makefile
+	@test -n "$(PYTHON_EXE)" || { echo "make: PYTHON_EXE is not set; it must name a Python 3.11 that carries klayout and numpy" >&2; exit 1; }
+	@path=$$(command -v "$(PYTHON_EXE)") && test -f "$$path" && test -x "$$path" || { echo "make: PYTHON_EXE=$(PYTHON_EXE) is not an executable file" >&2; exit 1; }
+	@rm -rf $(VENV)
+	@echo "make: setting up $(VENV) on $(PYTHON_EXE)"
+	@"$(PYTHON_EXE)" -m venv --system-site-packages $(VENV) || { rm -rf $(VENV); echo "make: $(PYTHON_EXE) could not make a virtual environment in $(VENV) (its venv or ensurepip module failed)" >&2; exit 1; }
+	@for module in $(IMPORTED); do \
+	    $(PYTHON) -c "import $$module" 2>/dev/null || { rm -rf $(VENV); echo "make: $(PYTHON_EXE) cannot import $$module" >&2; exit 1; }; \
+	done
+	@$(PYTHON) -m pip install --quiet --disable-pip-version-check "$(TEST_REQUIREMENTS)" || { rm -rf $(VENV); echo "make: pip could not install $(TEST_REQUIREMENTS) into $(VENV)" >&2; exit 1; }
+	@touch $@
+
+# LAYOUT AND SIGNOFF
+layout: $(READY)
 	$(PYTHON) -m outrig.magic.build --out build/mag
 
 signoff: layout
@@ -14,7 +36,8 @@ signoff: layout
 configs:
 	@echo $(CONFIGS)
 
-test:
+# UNIT TESTS
+test: $(READY)
 	$(PYTHON) -m pytest -q
 
 clean:
