@@ -15,6 +15,9 @@ section II) with its own bias. It serves as a duty-cycled power detector.
 
 `make layout` writes the Magic views alone, into build/mag/.
 
+The first `make` or `make test` sets up a virtual environment in .venv, on `$PYTHON_EXE` with its site
+packages and with pytest from PyPI, and later calls reuse it.
+
 ## Tools
 
 The project needs these on PATH: `signoff`, Magic, netgen and ngspice, with the sky130A kit under
