@@ -23,6 +23,17 @@ echo "Error: Command '[python, -m, ensurepip]' returned non-zero exit status 1."
 exit 1
 """
 
+# Stands in for a Python that carries klayout and numpy but whose pip cannot reach PyPI.
+NO_PIP = """\
+#!/bin/sh
+if [ "$1" = "-m" ] && [ "$2" = "venv" ]; then
+    mkdir -p "$4/bin" && cp "$0" "$4/bin/python" && exit 0
+fi
+[ "$1" = "-c" ] && exit 0
+echo "ERROR: Could not find a version that satisfies the requirement pytest" >&2
+exit 1
+"""
+
 
 @pytest.fixture
 def project(tmp_path):
@@ -78,4 +89,11 @@ def test_missing_module_is_named_and_venv_removed(project, tmp_path_factory):
     python = stand_in(tmp_path_factory.mktemp("bin"), NO_KLAYOUT)
     result = make_venv(project, python)
     assert_stopped(result, "cannot import klayout.db")
+    assert not (project / ".venv").exists()
+
+
+def test_failed_pip_is_named_and_venv_removed(project, tmp_path_factory):
+    python = stand_in(tmp_path_factory.mktemp("bin"), NO_PIP)
+    result = make_venv(project, python)
+    assert_stopped(result, "pip could not install pytest")
     assert not (project / ".venv").exists()
