@@ -16,6 +16,16 @@ fi
 exit 1
 """
 
+# Stands in for a Python that carries klayout but no numpy.
+NO_NUMPY = """\
+#!/bin/sh
+if [ "$1" = "-m" ] && [ "$2" = "venv" ]; then
+    mkdir -p "$4/bin" && cp "$0" "$4/bin/python" && exit 0
+fi
+[ "$1" = "-c" ] && [ "$2" = "import klayout.db" ] && exit 0
+exit 1
+"""
+
 # Stands in for a Python whose venv module fails, as one without ensurepip does.
 NO_VENV = """\
 #!/bin/sh
@@ -89,6 +99,14 @@ def test_missing_module_is_named_and_venv_removed(project, tmp_path_factory):
     python = stand_in(tmp_path_factory.mktemp("bin"), NO_KLAYOUT)
     result = make_venv(project, python)
     assert_stopped(result, "cannot import klayout.db")
+    assert not (project / ".venv").exists()
+
+
+def test_second_missing_module_is_named(project, tmp_path_factory):
+    python = stand_in(tmp_path_factory.mktemp("bin"), NO_NUMPY)
+    result = make_venv(project, python)
+    assert_stopped(result, "cannot import numpy")
+    assert "klayout" not in result.stderr
     assert not (project / ".venv").exists()
 
 
