@@ -88,30 +88,15 @@ def test_folder_as_python_exe_is_refused(project):
     assert_stopped(make_venv(project, str(project)), "not an executable")
 
 
-def test_failed_venv_is_named_and_removed(project, tmp_path_factory):
-    python = stand_in(tmp_path_factory.mktemp("bin"), NO_VENV)
+@pytest.mark.parametrize("text, cause", [
+    (NO_VENV, "could not make a virtual environment"),
+    (NO_KLAYOUT, "cannot import klayout.db"),
+    (NO_NUMPY, "cannot import numpy"),
+    (NO_PIP, "pip could not install pytest"),
+], ids=["no_venv", "no_klayout", "no_numpy", "no_pip"])
+def test_failed_step_is_named_and_venv_removed(project, tmp_path_factory, text, cause):
+    python = stand_in(tmp_path_factory.mktemp("bin"), text)
     result = make_venv(project, python)
-    assert_stopped(result, "could not make a virtual environment")
-    assert not (project / ".venv").exists()
-
-
-def test_missing_module_is_named_and_venv_removed(project, tmp_path_factory):
-    python = stand_in(tmp_path_factory.mktemp("bin"), NO_KLAYOUT)
-    result = make_venv(project, python)
-    assert_stopped(result, "cannot import klayout.db")
-    assert not (project / ".venv").exists()
-
-
-def test_second_missing_module_is_named(project, tmp_path_factory):
-    python = stand_in(tmp_path_factory.mktemp("bin"), NO_NUMPY)
-    result = make_venv(project, python)
-    assert_stopped(result, "cannot import numpy")
-    assert "klayout" not in result.stderr
-    assert not (project / ".venv").exists()
-
-
-def test_failed_pip_is_named_and_venv_removed(project, tmp_path_factory):
-    python = stand_in(tmp_path_factory.mktemp("bin"), NO_PIP)
-    result = make_venv(project, python)
-    assert_stopped(result, "pip could not install pytest")
+    assert_stopped(result, cause)
+    assert result.stderr.count("cannot import") <= 1
     assert not (project / ".venv").exists()
