@@ -61,8 +61,8 @@ def write_deck(bench, section, cells, params):
     return "\n".join(lines) + "\n" + body
 
 
-def run_bench(bench, cells=(), section="tt", params=None, ngspice="ngspice", timeout=120):
-    deck = write_deck(bench, section, cells, {"vdd": 3.3, **(params or {})})
+def run_deck(deck, outputs=(), ngspice="ngspice", timeout=120):
+    """Run a deck in a scratch folder; return its log and the text of each file it was to write."""
     spinit = kit_file("ngspice/spinit")
 
     with tempfile.TemporaryDirectory(prefix="outrig_ngspice_") as folder:
@@ -89,6 +89,43 @@ def run_bench(bench, cells=(), section="tt", params=None, ngspice="ngspice", tim
             log, _ = process.communicate()
             raise NgspiceError(f"ngspice timed out after {timeout} s\n{tail(log)}") from None
 
-    if process.returncode != 0:
-        raise NgspiceError(f"ngspice exited with code {process.returncode}\n{tail(log)}")
+        if process.returncode != 0:
+            raise NgspiceError(f"ngspice exited with code {process.returncode}\n{tail(log)}")
+        for line in log.splitlines():
+            if ERROR.search(line):
+                raise NgspiceError(f"ngspice reported an error: {line.strip()}\n{tail(log)}")
+
+        written = {}
+        for name in outputs:
+            path = folder / name
+            if not path.is_file():
+                raise NgspiceError(f"ngspice wrote no {name}\n{tail(log)}")
+            written[name] = path.read_text()
+    return log, written
+
+
+def run_bench(bench, cells=(), section="tt", params=None, ngspice="ngspice", timeout=120):
+    deck = write_deck(bench, section, cells, {"vdd": 3.3, **(params or {})})
+    log, _ = run_deck(deck, ngspice=ngspice, timeout=timeout)
     return parse_figures(log)
+
+
+def read_columns(text, columns, name="data"):
+    """Rows of a wrdata file as lists of floats; every row must hold exactly the given column count."""
+    rows = []
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.strip():
+            continue
+        fields = line.split()
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise NgspiceError(f"{name} line {number} is not numeric: {line.strip()!r}") from None
+        if len(values) != columns:
+            raise NgspiceError(f"{name} line {number} has {len(values)} columns, expected {columns}")
+        if not all(math.isfinite(value) for value in values):
+            raise NgspiceError(f"{name} line {number} holds a value that is not finite")
+        rows.append(values)
+    if not rows:
+        raise NgspiceError(f"{name} holds no data")
+    return rows

@@ -1,0 +1,128 @@
+# Hand analysis of the squarer core
+
+The core is the circuit of "Direct-Coupled MOS Squaring Circuit" (Seriki and Newcomb, section II,
+Fig. 1(a)) with M3 made a pMOS device, as section IV of the paper suggests, and the paper's three rails
+mapped onto one 3.3 V supply. The block is a balanced pair of two such cores on one R_L. Core A takes
+VCM + vi and core B takes VCM - vi, so the quadratic terms of the two cores add on OUT and their odd
+terms cancel.
+
+| paper | here |
+|---|---|
+| +VDD | VDD, 3.3 V |
+| -VSS | VSS, 0 V |
+| ground, the source of M4 | VM, an ideal source in this note |
+| Vi | VCM, an ideal source in this note |
+| vi | VIP - VCM in core A, VCM - VIN in core B |
+
+The paper's equations (2) to (8) are in `outrig.hand.paper`, one function each, and their tests
+recompute the paper's discrete example of section III. The sizing below is `outrig.hand.sizing`.
+
+## Device constants
+
+The paper takes every device to be equal and free of body effect. Neither holds here. M3 is a pMOS
+device, and M1 and M4 have their sources above VSS while their bulk is on VSS. We therefore fit
+i = K (vgs - VT)^2 to each stack as it is built, at tt and 27 C, with 1.5 V across the stack and a
+current between 1 and 6 uA (0.19 to 0.47 V of overdrive). The nMOS stack is swept at seven
+source-bulk voltages from 0 to 1.5 V, and VT = VT0 + gamma (sqrt(2 phi_F + VSB) - sqrt(2 phi_F)) is
+fitted to the seven thresholds. Below 1 uA the devices leave the square law (the fitted law is 8.5%
+low at 0.5 uA), so the hand model is least accurate where an M4 or M5 is turned down by a full-scale
+input.
+
+| stack | K at VSB = 0, uA/V^2 | VT at VSB = 0, V | gamma, V^0.5 | 2 phi_F, V | worst misfit in the window |
+|---|---|---|---|---|---|
+| nMOS, 2 x 3 of 5/5 um | 27.41 | 0.781 | 0.723 | 0.66 | 2.7% |
+| pMOS, 2 x 3 of 8/3 um | 27.47 | 0.998 | | | 1.9% |
+
+The fitted K of the nMOS stack rises with VSB, from 27.4 uA/V^2 at 0 V to 30.2 uA/V^2 at 1 V. The hand
+model interpolates it. res_high_po of 1.41 um width is fitted from four lengths as 230.3 ohm/um with
+278 ohm of end resistance.
+
+The fit is `python -m outrig.hand.fit`, which writes outrig/hand/device_fit.json.
+
+## Sizing
+
+The design starts from three choices:
+
+- a = 0.30 V of overdrive on M5 at vi = 0, the figure of the plan's current budget;
+- k = 1 V/V^2 for the pair, so full scale (vi = 0.3 V on each input) is 90 mV;
+- every device of the main core between 80 and 150 um2 of gate area.
+
+The nMOS stack is two columns of three 5/5 um units (150 um2), and M3 is two columns of three 8/3 um
+units (144 um2). The two stacks then have the same K within 0.3%, so n1 and n2 take equal shares of
+the input as in (2a) and (2b). M2 and M5 are equal stacks, so M5 carries the stage-1 current.
+
+The stage-1 current follows from a, and VCM from the stage-1 stack with the body effect of M1. VM is
+then set where M4 carries the current of M5, which is the condition the servo will hold. The hand
+model takes the small-signal split of the input onto n1 and n2, and R_L is chosen for k = 1 V/V^2
+from the curvature of the two cores' current. R_L is then rounded to four res_high_po units of a
+whole 0.01 um length.
+
+<!-- begin sizing: written by python -m outrig.hand.sizing --write -->
+| device | type | units (columns x series of W/L um) | W/L | gate area, um2 |
+|---|---|---|---|---|
+| M1, M2, M4, M5 | nfet_g5v0d10v5 | 2 x 3 of 5/5 | 10/15 | 150 |
+| M3 | pfet_g5v0d10v5 | 2 x 3 of 8/3 | 16/9 | 144 |
+| R_L | res_high_po | 4 in series of 1.41 x 45.72 | 1.41/182.88 | 43.23 kOhm |
+
+| figure | hand model | paper's form |
+|---|---|---|
+| K of the nMOS stack at VSB = 0, uA/V^2 | 27.41 | same |
+| K of M4 at VSB = VM, uA/V^2 | 29.54 | 27.41 |
+| K of the pMOS stack, uA/V^2 | 27.47 | as nMOS |
+| VT of the nMOS stack at VSB = 0, V | 0.781 | same |
+| VT of M1 at VSB = n2, V | 1.148 | 0.781 |
+| VT of M4 at VSB = VM, V | 1.031 | 0.781 |
+| abs(VT) of the pMOS stack, V | 0.998 | 0.781 |
+| VM, V | 0.682 | same |
+| VCM, V | 2.514 | 2.618 |
+| overdrive a of M5, V | 0.300 | 0.528 |
+| overdrive a of M4, V | 0.289 | 0.528 |
+| share of vi on n1 and on n2 | 0.451 and 0.451 | 0.500 each |
+| k of the pair at vi = 0, V/V^2 | 1.000 | 1.185 |
+| k of the pair, fit over +-0.3 V, V/V^2 | 1.000 | 1.185 |
+| full scale k * 0.09, mV | 90.0 | 106.7 |
+| squaring error of the square law alone, % | 0.00 | 0 |
+| V00, V | 2.873 | 1.980 |
+| OUT at vi = +0.3 V, V | 2.783 | |
+
+| device at vi = +0.3 V | core A | core B | saturation margin, worst core |
+|---|---|---|---|
+| M1 overdrive, V | 0.413 | 0.158 | 0.237 |
+| M4 overdrive, V | 0.153 | 0.424 | 1.677 |
+| M5 overdrive, V | 0.436 | 0.165 | 2.348 |
+
+| part, at vi = +0.3 V | current, uA | source |
+|---|---|---|
+| stage 1 of both cores | 5.95 | hand model |
+| M4 and M5 of both cores, with signal | 11.95 | hand model |
+| servo replica, a quarter of the columns | 4.0 | starting figure of the plan, set with the bias block |
+| OUTREF replica, a quarter of the columns | 4.0 | starting figure of the plan, set with the bias block |
+| reference, PTAT and V_BE/R | 5.0 | starting figure of the plan, set with the bias block |
+| servo amplifier, quiescent | 4.0 | starting figure of the plan, set with the bias block |
+| VM followers | 6.0 | starting figure of the plan, set with the bias block |
+| total | 40.9 | budget 54 at ff, -40 C and 125 C |
+<!-- end sizing -->
+
+## Hand against simulation
+
+`python -m outrig.hand.study` runs benches/study/hand_core.sp, a study deck that signs nothing off.
+The deck sweeps vi over -0.3 to 0.3 V in 121 points with ideal sources for VM and VCM, on the pair and
+on one core with its own R_L, and loads the hand netlist benches/study/hand_core.spice that
+`python -m outrig.hand.sizing --write` writes. Both k figures are least-squares fits of vo = -k vi^2,
+with vo taken from OUT less its value at vi = 0. The hand k must lie within 25% of the simulated one.
+
+<!-- begin study: written by python -m outrig.hand.study --write -->
+| figure | hand | ngspice | hand / ngspice |
+|---|---|---|---|
+| k of the pair, V/V^2 | 1.000 | 1.070 | 0.934 |
+| k of one core on its own R_L, V/V^2 | 0.500 | 0.535 | 0.934 |
+| squaring error of the pair, % | 0.00 | 0.04 |  |
+| V00 of the pair, V | 2.873 | 2.875 | 0.999 |
+| V00 of one core, V | 3.087 | 3.087 | 1.000 |
+| n1 at vi = 0, V | 2.003 | 2.003 | 1.000 |
+| n2 at vi = 0, V | 1.081 | 1.081 | 1.000 |
+| VDD current of the pair at vi = 0, uA | 14.80 | 14.72 | 1.005 |
+| M4 current of both cores at vi = 0, uA | 4.93 | 4.92 | 1.002 |
+| VDD current of the pair at vi = +0.3 V, uA | 17.91 | 18.05 | 0.992 |
+| M4 current of both cores at vi = +0.3 V, uA | 6.00 | 6.05 | 0.991 |
+<!-- end study -->
