@@ -5,7 +5,7 @@ READY := $(VENV)/.ready
 TEST_REQUIREMENTS := pytest>=8,<10
 IMPORTED := klayout.db numpy
 
-.PHONY: all layout signoff configs test venv clean
+.PHONY: all layout netlists signoff configs test venv clean
 
 all: signoff
 
@@ -26,11 +26,16 @@ $(READY): pyproject.toml Makefile
 	@$(PYTHON) -m pip install --quiet --disable-pip-version-check "$(TEST_REQUIREMENTS)" || { rm -rf $(VENV); echo "make: pip could not install $(TEST_REQUIREMENTS) into $(VENV)" >&2; exit 1; }
 	@touch $@
 
-# LAYOUT AND SIGNOFF
+# NETLISTS, LAYOUT AND SIGNOFF
+# The hand sizing writes the study netlist and the tables of doc/hand_analysis.md from the committed
+# device fit. The fit and the study run ngspice and are called by hand (doc/hand_analysis.md).
+netlists: $(READY)
+	$(PYTHON) -m outrig.hand.sizing --write
+
 layout: $(READY)
 	$(PYTHON) -m outrig.magic.build --out build/mag
 
-signoff: layout
+signoff: netlists layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 configs:

@@ -5,9 +5,9 @@ This table carries each finding of *Design review of the plan* (R1 to R13) and e
 second review (S1 to S3), with the test or run that shows it closed. The second review worked from
 the text of the Outrig architecture alone, and nothing was simulated for it. Each of its three cases
 holds for the plan as written. The rules that answer S1 to S3 are given in *outrig_bias*, in the
-sections named below. Only the skeleton is built so far: the common-centroid pair, the guard ring
-and the two pair cells, which pass drc, lvs, pex and ``spec:pair_offset``. Every finding is
-therefore still open.
+sections named below. Only the skeleton and the hand sizing are built so far: the common-centroid
+pair, the guard ring and the two pair cells, which pass drc, lvs, pex and ``spec:pair_offset``, and
+the hand analysis at tt and 27 C. Every finding is therefore still open, R8 in part.
 
 .. list-table::
    :header-rows: 1
@@ -57,10 +57,13 @@ therefore still open.
        ``spec:wakeup`` on the wake bench (step 6) and after extraction (step 7).
    * - R8. Current budget without the signal current and the hot fast corner
      - medium
-     - open, fix in the plan
-     - Open. Hand-analysis module (step 2) for the budget at vi = +0.3 V, ff and 125 C, then
-       reference, PD and servo (step 6), where ``spec:active_current`` and ``spec:ref_drift``
-       will show the current and the temperature coefficient of I_ref.
+     - partly addressed
+     - Partly addressed. The hand sizing (*Hand analysis of the squarer core*, section Sizing)
+       gives the core's rows of the budget at vi = +0.3 V, tt and 27 C: 5.95 uA for stage 1 and
+       11.95 uA for M4 and M5 of both cores, 40.9 uA in all with the plan's starting figures for the
+       bias block. The budget at ff, -40 C and 125 C goes to the balanced-pair study (step 5), and
+       ``spec:active_current`` and ``spec:ref_drift`` (step 6) will show the current and the
+       temperature coefficient of I_ref.
    * - R9. CI time past its bound
      - medium
      - partly addressed
@@ -117,7 +120,9 @@ simulated, and each goes to the step named.
 - The squaring gain looks nearer 1 V/V^2 than the 2 V/V^2 of the current budget. The 0.49 uA of
   2fin current into 40 kOhm gives 19.6 mV at OUT, and a 0.2 V peak input with vo = -k vi^2 gives
   k A^2 / 2 at 2fin, so k = 0.98 V/V^2. At k = 1 each mV of amplifier offset gives 1.47 mV of D, not
-  0.74 mV. The hand-analysis module (step 2) settles k.
+  0.74 mV. Settled, and taken into the plan as T1: the hand sizing is made for k = 1 V/V^2 with
+  43.2 kOhm and 0.30 V of overdrive, and its study deck gives k = 1.07 V/V^2 at tt and 27 C
+  (*Hand analysis of the squarer core*, section Hand against simulation).
 - One chopped replica is given 2.36 mV, while the root sum of its two parts (1.15 mV and 1.71 mV)
   is 2.06 mV. The difference may be the spread of 40 seeds or a correlation. The vertex study
   (step 5) measures it again.

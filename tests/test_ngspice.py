@@ -2,7 +2,7 @@ import time
 
 import pytest
 
-from outrig.measure.ngspice import NgspiceError, parse_figures, run_bench
+from outrig.measure.ngspice import NgspiceError, parse_figures, read_columns, run_bench, run_deck
 
 DIVIDER = """\
 vsupply top 0 {vdd}
@@ -136,3 +136,49 @@ def test_timeout(tmp_path):
     with pytest.raises(NgspiceError, match="timed out after 1 s"):
         run_bench(bench, section=None, timeout=1)
     assert time.monotonic() - start < 2.5
+
+
+# WRDATA COLUMNS
+
+COLUMNS = """\
+ 0.00000000e+00  2.87000000e+00
+
+ 1.50000000e-01 -2.85e+00
+ 3.00000000e-01  2.78e+00
+"""
+
+
+def test_read_columns():
+    assert read_columns(COLUMNS, 2, "sweep.txt") == [[0.0, 2.87], [0.15, -2.85], [0.3, 2.78]]
+
+
+@pytest.mark.parametrize("text, message", [
+    (COLUMNS + " 4.5e-01 2.7e+00 1.0\n", "sweep.txt line 5 has 3 columns, expected 2"),
+    (COLUMNS + " 4.5e-01\n", "sweep.txt line 5 has 1 columns"),
+    (COLUMNS + " 4.5e-01 2.7e+0x\n", "sweep.txt line 5 is not numeric"),
+    (COLUMNS + " 4.5e-01 nan\n", "sweep.txt line 5 holds a value that is not finite"),
+    (COLUMNS + " -inf 2.7\n", "sweep.txt line 5 holds a value that is not finite"),
+    ("", "sweep.txt holds no data"),
+    ("\n  \n", "sweep.txt holds no data"),
+], ids=["extra column", "missing column", "not numeric", "nan", "inf", "empty", "blank lines"])
+def test_read_columns_garbled(text, message):
+    with pytest.raises(NgspiceError, match=message):
+        read_columns(text, 2, "sweep.txt")
+
+
+# DECK OUTPUT FILES
+
+SWEEP = DIVIDER.replace("{vdd}", "1") + ".control\ndc vsupply 0 2 0.5\nwrdata divider.txt v(mid)\n.endc\n.end\n"
+
+
+def test_run_deck_returns_output():
+    log, written = run_deck("* divider sweep\n" + SWEEP, outputs=("divider.txt",))
+    assert "No. of Data Rows : 5" in log
+    rows = read_columns(written["divider.txt"], 2, "divider.txt")
+    assert [row[0] for row in rows] == pytest.approx([0.0, 0.5, 1.0, 1.5, 2.0])
+    assert [row[1] for row in rows] == pytest.approx([0.0, 0.375, 0.75, 1.125, 1.5])
+
+
+def test_run_deck_missing_output():
+    with pytest.raises(NgspiceError, match="ngspice wrote no divider.data"):
+        run_deck("* divider sweep\n" + SWEEP, outputs=("divider.txt", "divider.data"))

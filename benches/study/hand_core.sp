@@ -30,6 +30,11 @@ echo "n1_v = $&v(xa.n1)"
 echo "n2_v = $&v(xa.n2)"
 echo "idd_pair_ua = $&idd_pair"
 echo "im4_pair_ua = $&im4_pair"
+dc vsig -0.01 0.01 0.01
+let split_n1 = (v(xa.n1)[0] - v(xa.n1)[2]) / 0.02
+let split_n2 = (v(xa.n2)[2] - v(xa.n2)[0]) / 0.02
+echo "split_n1 = $&split_n1"
+echo "split_n2 = $&split_n2"
 dc vsig -0.3 0.3 0.005
 let idd_sweep = -i(vdd)
 let im4_sweep = i(vm)

@@ -20,11 +20,14 @@ SECTION = "tt"
 TEMPERATURE = 27
 DRAIN_VOLTAGE = 1.5  # V across each stack while its gate is swept
 WINDOW = (1e-6, 6e-6)  # A, from 0.19 to 0.47 V of overdrive; below 1 uA the devices leave the square law
+LOW_CURRENT = 0.5e-6  # A, where the misfit outside the window is reported
 GATE_STEP = 0.005
 NMOS_GATE = (0.5, 2.2)
 PMOS_GATE = (0.5, 2.2)
 SOURCE_BULK = (0.0, 0.25, 0.5, 0.75, 1.0, 1.25, 1.5)
 MINIMUM_POINTS = 5
+SURFACE = (0.30, 1.50)  # V, search range of 2 phi_F
+SURFACE_STEP = 0.005
 WORST_SQUARE_LAW_PCT = 5.0  # largest current error of the fit inside the window
 VDD = 3.3
 
@@ -52,6 +55,8 @@ def square_law(gate, current, window=WINDOW):
     if inside.sum() < MINIMUM_POINTS:
         raise FitError(f"{inside.sum()} points lie in the current window, at least {MINIMUM_POINTS} are needed")
 
+    if np.any(np.diff(current[inside]) <= 0):
+        raise FitError("the current stays flat inside the window")
     slope, intercept = np.polyfit(gate[inside], np.sqrt(current[inside]), 1)
     constant = slope**2
     threshold = -intercept / slope
@@ -72,8 +77,9 @@ def body_effect(source_bulk, threshold):
     if not (np.all(np.isfinite(source_bulk)) and np.all(np.isfinite(threshold))):
         raise FitError("the body-effect points hold a value that is not finite")
 
+    surfaces = np.arange(SURFACE[0], SURFACE[1] + SURFACE_STEP / 2, SURFACE_STEP)
     best = None
-    for surface in np.arange(0.40, 1.2001, 0.005):
+    for surface in surfaces:
         term = np.sqrt(surface + source_bulk) - math.sqrt(surface)
         design = np.column_stack([np.ones_like(term), term])
         solution, *_ = np.linalg.lstsq(design, threshold, rcond=None)
@@ -83,6 +89,8 @@ def body_effect(source_bulk, threshold):
     _, zero_bias, gamma, surface = best
     if gamma <= 0:
         raise FitError("the threshold does not rise with source-bulk voltage")
+    if surface in (surfaces[0], surfaces[-1]):
+        raise FitError(f"2 phi_F of the best fit lies at the end of its search, {surface:.3f} V")
     return zero_bias, gamma, surface
 
 
@@ -92,6 +100,8 @@ def straight_line(lengths, resistances):
     resistances = np.asarray(resistances, dtype=float)
     if lengths.shape != resistances.shape or len(lengths) < 2:
         raise FitError("the resistor fit needs two lengths or more")
+    if not (np.all(np.isfinite(lengths)) and np.all(np.isfinite(resistances))):
+        raise FitError("the resistor points hold a value that is not finite")
     per_um, end = np.polyfit(lengths, resistances, 1)
     if per_um <= 0:
         raise FitError("the resistance does not rise with length")
@@ -142,16 +152,30 @@ def split_sweeps(rows, points, sweeps, name):
 
 # FIT
 
+def low_current_misfit(gate, current, constant, threshold, low=LOW_CURRENT):
+    """Misfit in percent of the fitted law at a current below the window."""
+    gate = np.asarray(gate, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if not current[0] < low < current[-1]:
+        raise FitError(f"the sweep does not pass through {low:g} A")
+    voltage = float(np.interp(low, current, gate))
+    return (constant * max(voltage - threshold, 0.0) ** 2 / low - 1) * 100
+
+
 def fit_stack(stack, gate, current, source_bulk):
-    constants, thresholds, worst = [], [], []
-    for voltage, sweep in zip(source_bulk, current):
+    if len(current) != len(source_bulk):
+        raise FitError(f"{len(current)} sweeps for {len(source_bulk)} source-bulk voltages")
+    constants, thresholds, worst, low = [], [], [], []
+    for sweep in current:
         constant, threshold, worst_pct = square_law(gate, sweep)
         constants.append(constant)
         thresholds.append(threshold)
         worst.append(worst_pct)
+        low.append(low_current_misfit(gate, sweep, constant, threshold))
     result = {"device": stack.device, "width": stack.width, "length": stack.length,
               "series": stack.series, "columns": stack.columns,
-              "source_bulk": list(source_bulk), "k": constants, "vt": thresholds, "square_law_pct": worst}
+              "source_bulk": list(source_bulk), "k": constants, "vt": thresholds, "square_law_pct": worst,
+              "low_current_pct": low}
     if len(source_bulk) >= 3:
         zero_bias, gamma, surface = body_effect(source_bulk, thresholds)
         result["body"] = {"vt0": zero_bias, "gamma": gamma, "surface": surface}
@@ -164,7 +188,8 @@ def run_fit():
     resistances = [figures[f"resistance_{index}"][0] for index in range(len(RESISTOR_LENGTHS))]
 
     nmos_points = sweep_points(*NMOS_GATE)
-    nmos = split_sweeps(read_columns(written["nmos.txt"], 2, "nmos.txt"), nmos_points, len(SOURCE_BULK), "nmos.txt")
+    nmos_rows = read_columns(written["nmos.txt"], 2, "nmos.txt")
+    nmos = split_sweeps(nmos_rows, nmos_points, len(SOURCE_BULK), "nmos.txt")
     gate = nmos[0][:, 0]
     if any(not np.allclose(sweep[:, 0], gate) for sweep in nmos):
         raise FitError("nmos.txt: the gate sweeps of the source-bulk steps differ")
@@ -179,11 +204,20 @@ def run_fit():
     return {
         "generator": "python -m outrig.hand.fit (writes this file; do not edit)",
         "section": SECTION, "temperature": TEMPERATURE, "drain_voltage": DRAIN_VOLTAGE,
-        "window": list(WINDOW),
+        "window": list(WINDOW), "low_current": LOW_CURRENT,
         "nmos": nmos_fit, "pmos": pmos_fit,
         "res_high_po": {"width": RESISTOR_WIDTH, "lengths": list(RESISTOR_LENGTHS),
                         "resistance": resistances, "end": end, "per_um": per_um},
     }
+
+
+SECTIONS = {
+    "nmos": ("device", "width", "length", "series", "columns", "source_bulk", "k", "vt", "body",
+             "square_law_pct", "low_current_pct"),
+    "pmos": ("device", "width", "length", "series", "columns", "source_bulk", "k", "vt",
+             "square_law_pct", "low_current_pct"),
+    "res_high_po": ("width", "end", "per_um"),
+}
 
 
 def load(path=FIT_FILE):
@@ -191,9 +225,18 @@ def load(path=FIT_FILE):
         data = json.loads(Path(path).read_text())
     except (OSError, json.JSONDecodeError) as error:
         raise FitError(f"cannot read the device fit {path}: {error}") from None
-    for key in ("nmos", "pmos", "res_high_po"):
-        if key not in data:
+    if not isinstance(data, dict):
+        raise FitError(f"the device fit {path} is not a table of sections")
+    missing = [key for key in ("temperature", "window", "low_current") if key not in data]
+    if missing:
+        raise FitError(f"the device fit {path} lacks {', '.join(missing)}")
+    for key, fields in SECTIONS.items():
+        section = data.get(key)
+        if not isinstance(section, dict):
             raise FitError(f"the device fit {path} has no {key} section")
+        missing = [field for field in fields if field not in section]
+        if missing:
+            raise FitError(f"the {key} section of {path} lacks {', '.join(missing)}")
     return data
 
 

@@ -51,6 +51,13 @@ class Devices:
     """Square-law constants of the fitted stacks, with the body effect of the nMOS stack."""
 
     def __init__(self, data):
+        try:
+            self.read(data)
+        except (KeyError, IndexError, TypeError, ValueError) as error:
+            raise fit.FitError(f"the device fit holds a bad entry: {error!r}") from None
+
+    def read(self, data):
+        self.data = data
         nmos, pmos, resistor = data["nmos"], data["pmos"], data["res_high_po"]
         self.nmos = Stack(nmos["device"], nmos["width"], nmos["length"], nmos["series"], nmos["columns"])
         self.pmos = Stack(pmos["device"], pmos["width"], pmos["length"], pmos["series"], pmos["columns"])
@@ -64,6 +71,12 @@ class Devices:
         self.resistor_width = resistor["width"]
         self.resistor_end = resistor["end"]
         self.resistor_per_um = resistor["per_um"]
+        numbers = [*self.nmos_constants, self.threshold_zero, self.gamma, self.surface, self.pmos_constant,
+                   self.pmos_threshold, self.resistor_end, self.resistor_per_um]
+        if not all(math.isfinite(value) for value in numbers):
+            raise ValueError("a figure that is not finite")
+        if min(self.nmos_constants) <= 0 or self.pmos_constant <= 0 or self.resistor_per_um <= 0:
+            raise ValueError("a K or a resistance per um of zero or less")
 
     def nmos_threshold(self, source_bulk):
         source_bulk = max(source_bulk, 0.0)
@@ -194,10 +207,19 @@ def check_areas(devices):
 
 
 def size(devices, design=Design()):
+    result = solve(devices, design)
+    check(result)
+    return result
+
+
+def solve(devices, design=Design()):
+    """The sizing for a design, before the check that its devices stay on and saturated."""
     for name in ("vdd", "overdrive", "gain", "full_scale_input", "length_step"):
         value = getattr(design, name)
         if not math.isfinite(value) or value <= 0:
             raise SizingError(f"{name}: must be a positive finite number, got {value!r}")
+    if not isinstance(design.resistor_units, int) or design.resistor_units < 1:
+        raise SizingError(f"resistor_units: must be a whole number of 1 or more, got {design.resistor_units!r}")
     check_areas(devices)
     vdd, overdrive = design.vdd, design.overdrive
 
@@ -222,6 +244,9 @@ def size(devices, design=Design()):
     target = design.gain / (2 * curvature)
     unit_length = (target / design.resistor_units - devices.resistor_end) / devices.resistor_per_um
     unit_length = round(unit_length / design.length_step) * design.length_step
+    if unit_length <= 0:
+        raise SizingError(f"gain: {design.gain:g} V/V^2 needs R_L of {target:.0f} ohm, below the end resistance "
+                          f"of {design.resistor_units} res_high_po units")
     resistor = Resistor(devices.resistor_width, round(unit_length, 6), design.resistor_units)
     load = devices.resistance(resistor)
 
@@ -234,6 +259,21 @@ def size(devices, design=Design()):
     full = pair_output(devices, vdd, vm, vcm, load, design.full_scale_input)
     return Sizing(design, devices, vm, vcm, split_m4, split_m5, curvature, resistor, load,
                   2 * curvature * load, gain_fit, error_pct, bias_output, tuple(quiescent), full)
+
+
+def check(result):
+    """A sizing whose M4 or M5 cuts off, or whose devices leave saturation, at full scale is refused."""
+    full_scale = result.design.full_scale_input
+    _, first, second = result.full
+    for device, attribute in (("M4", "overdrive4"), ("M5", "overdrive5")):
+        lowest = min(getattr(state, attribute) for state in (first, second))
+        if lowest <= 0:
+            raise SizingError(f"overdrive: {device} cuts off at vi = +-{full_scale:g} V "
+                              f"(overdrive {lowest:.3f} V), outside (6c)")
+    for device, margin in margins(result).items():
+        if margin <= 0:
+            raise SizingError(f"overdrive: {device} leaves saturation at vi = +{full_scale:g} V "
+                              f"(margin {margin:.3f} V)")
 
 
 # TABLES
@@ -269,15 +309,31 @@ def tables(sizing):
     ideal = paper_form(sizing)
     fs = design.full_scale_input
 
-    lines = ["| device | type | units (columns x series of W/L um) | W/L | gate area, um2 |",
-             "|---|---|---|---|---|"]
+    data = devices.data
+    low_uA = data["low_current"] * 1e6
+    lines = [f"| stack, tt, {data['temperature']} C | VSB, V | K, uA/V^2 | VT, V | worst misfit from "
+             f"{data['window'][0] * 1e6:g} to {data['window'][1] * 1e6:g} uA, % | misfit at {low_uA:g} uA, % |",
+             "|---|---|---|---|---|---|"]
+    for key, stack in (("nmos", devices.nmos), ("pmos", devices.pmos)):
+        part = data[key]
+        for index, voltage in enumerate(part["source_bulk"]):
+            if voltage not in (0.0, 1.0):
+                continue
+            lines.append(f"| {stack.device}, {stack.label} | {voltage:g} | {part['k'][index] * 1e6:.2f} | "
+                         f"{part['vt'][index]:.3f} | "
+                         f"{part['square_law_pct'][index]:.1f} | {part['low_current_pct'][index]:+.1f} |")
+    lines += ["", f"Body effect of the nMOS stack: gamma = {devices.gamma:.3f} V^0.5, "
+              f"2 phi_F = {devices.surface:.3f} V. res_high_po of {devices.resistor_width:g} um: "
+              f"{devices.resistor_per_um:.1f} ohm/um and {devices.resistor_end:.0f} ohm of end resistance.", ""]
+
+    lines += ["| device | type | units (columns x series of W/L um) | W/L | gate area, um2 |",
+              "|---|---|---|---|---|"]
     for role, stack in (("M1, M2, M4, M5", devices.nmos), ("M3", devices.pmos)):
         lines.append(f"| {role} | {stack.device} | {stack.label} | {stack.columns * stack.width:g}/"
                      f"{stack.series * stack.length:g} | {stack.area:g} |")
     resistor = sizing.resistor
-    lines.append(f"| R_L | res_high_po | {resistor.units} in series of {resistor.width:g} x "
-                 f"{resistor.length:g} | {resistor.width:g}/{resistor.units * resistor.length:g} | "
-                 f"{sizing.load / 1e3:.2f} kOhm |")
+    lines += ["", f"R_L is {resistor.units} res_high_po units of {resistor.width:g} x {resistor.length:g} um in "
+              f"series (W/L {resistor.width:g}/{resistor.units * resistor.length:g}), {sizing.load / 1e3:.2f} kOhm."]
 
     lines += ["", "| figure | hand model | paper's form |", "|---|---|---|",
               f"| K of the nMOS stack at VSB = 0, uA/V^2 | {devices.nmos_constant(0.0) * 1e6:.2f} | same |",
@@ -298,7 +354,8 @@ def tables(sizing):
               f"{ideal['split']:.3f} each |",
               f"| k of the pair at vi = 0, V/V^2 | {sizing.gain_small:.3f} | {ideal['gain']:.3f} |",
               f"| k of the pair, fit over +-{fs:g} V, V/V^2 | {sizing.gain_fit:.3f} | {ideal['gain']:.3f} |",
-              f"| full scale k * {fs**2:g}, mV | {sizing.full_scale * 1e3:.1f} | {ideal['gain'] * fs**2 * 1e3:.1f} |",
+              f"| full scale k * {fs**2:g}, mV | {sizing.full_scale * 1e3:.1f} | "
+              f"{ideal['gain'] * fs**2 * 1e3:.1f} |",
               f"| squaring error of the square law alone, % | {sizing.error_pct:.2f} | 0 |",
               f"| V00, V | {sizing.bias_output:.3f} | {ideal['bias_output']:.3f} |",
               f"| OUT at vi = +{fs:g} V, V | {output:.3f} | |"]

@@ -13,7 +13,11 @@ DECK = ROOT / "benches/study/hand_core.sp"
 BEGIN = "<!-- begin study: written by python -m outrig.hand.study --write -->"
 END = "<!-- end study -->"
 AGREEMENT = 0.25  # largest relative difference of k, hand against simulation
+SMALL_INPUT = 0.05  # V, the narrow fit that tells the curvature at the bias point from the tails
 SWEEP_POINTS = 121  # dc vsig -0.3 0.3 0.005 in the deck
+
+
+FIGURES = ("v00_pair_v", "v00_core_v", "n1_v", "n2_v", "split_n1", "split_n2", "idd_pair_ua", "im4_pair_ua")
 
 
 class StudyError(RuntimeError):
@@ -24,13 +28,23 @@ def simulate(deck=DECK, netlist=sizing.NETLIST, vdd=3.3):
     text = write_deck(deck, "tt", [netlist], {"vdd": vdd})
     log, written = run_deck(text, outputs=("hand_core.txt",), timeout=180)
     figures = {name: values[0] for name, values in parse_figures(log).items()}
-    rows = np.asarray(read_columns(written["hand_core.txt"], 8, "hand_core.txt"))
+    missing = [name for name in FIGURES if name not in figures]
+    if missing:
+        raise StudyError(f"the deck printed no {', '.join(missing)}")
+    return figures, read_sweep(written["hand_core.txt"])
+
+
+def read_sweep(text, name="hand_core.txt"):
+    rows = np.asarray(read_columns(text, 8, name))
     if len(rows) != SWEEP_POINTS:
-        raise StudyError(f"hand_core.txt holds {len(rows)} points, expected {SWEEP_POINTS}")
+        raise StudyError(f"{name} holds {len(rows)} points, expected {SWEEP_POINTS}")
+    if any(not np.array_equal(rows[:, column], rows[:, 0]) for column in (2, 4, 6)):
+        raise StudyError(f"{name}: the sweep columns of its vectors differ")
     sweep = {"vi": rows[:, 0], "pair": rows[:, 1], "core": rows[:, 3], "idd": rows[:, 5], "im4": rows[:, 7]}
-    # the scale reads 1.5e-16 V where the sweep passes zero
+
+    # The scale reads 1.5e-16 V where the sweep passes zero
     sweep["vi"] = np.where(np.abs(sweep["vi"]) < 1e-12, 0.0, sweep["vi"])
-    return figures, sweep
+    return sweep
 
 
 def hand_figures(result):
@@ -43,12 +57,15 @@ def hand_figures(result):
     output, first, second = result.full
     return {
         "gain_pair": result.gain_fit,
+        "gain_pair_small": result.gain_small,
         "gain_core": core_gain,
         "error_pair_pct": result.error_pct,
         "v00_pair_v": result.bias_output,
         "v00_core_v": vdd - load * sizing.core_current(devices, vdd, vm, vcm),
         "n1_v": quiet_a.n1,
         "n2_v": quiet_a.n2,
+        "split_n1": result.split_m4,
+        "split_n2": result.split_m5,
         "idd_pair_ua": (quiet_a.stage + quiet_b.stage + quiet_a.m4 + quiet_a.m5 + quiet_b.m4 + quiet_b.m5) * 1e6,
         "im4_pair_ua": (quiet_a.m4 + quiet_b.m4) * 1e6,
         "idd_full_ua": (first.stage + second.stage + first.m4 + first.m5 + second.m4 + second.m5) * 1e6,
@@ -59,13 +76,15 @@ def hand_figures(result):
 def simulated_figures(figures, sweep, full_scale_input=0.3):
     gain_pair, error_pair = square_fit(sweep["vi"], sweep["pair"], full_scale_input)
     gain_core, _ = square_fit(sweep["vi"], sweep["core"], full_scale_input)
+    narrow = np.abs(sweep["vi"]) <= SMALL_INPUT * (1 + 1e-9)
+    gain_small, _ = square_fit(sweep["vi"][narrow], sweep["pair"][narrow], SMALL_INPUT, minimum_points=11)
     last = int(np.argmax(sweep["vi"]))
     return {
         "gain_pair": gain_pair,
+        "gain_pair_small": gain_small,
         "gain_core": gain_core,
         "error_pair_pct": error_pair,
-        **{name: figures[name] for name in ("v00_pair_v", "v00_core_v", "n1_v", "n2_v",
-                                            "idd_pair_ua", "im4_pair_ua")},
+        **{name: figures[name] for name in FIGURES},
         "idd_full_ua": sweep["idd"][last] * 1e6,
         "im4_full_ua": sweep["im4"][last] * 1e6,
     }
@@ -74,12 +93,15 @@ def simulated_figures(figures, sweep, full_scale_input=0.3):
 # The squaring error of the square law is near zero, so its row carries no ratio
 ROWS = (
     ("gain_pair", "k of the pair, V/V^2", "{:.3f}"),
+    ("gain_pair_small", "k of the pair at vi = 0 (hand), fit over +-0.05 V (ngspice), V/V^2", "{:.3f}"),
     ("gain_core", "k of one core on its own R_L, V/V^2", "{:.3f}"),
     ("error_pair_pct", "squaring error of the pair, %", "{:.2f}"),
     ("v00_pair_v", "V00 of the pair, V", "{:.3f}"),
     ("v00_core_v", "V00 of one core, V", "{:.3f}"),
     ("n1_v", "n1 at vi = 0, V", "{:.3f}"),
     ("n2_v", "n2 at vi = 0, V", "{:.3f}"),
+    ("split_n1", "share of vi on n1 of core A", "{:.3f}"),
+    ("split_n2", "share of vi on n2 of core A", "{:.3f}"),
     ("idd_pair_ua", "VDD current of the pair at vi = 0, uA", "{:.2f}"),
     ("im4_pair_ua", "M4 current of both cores at vi = 0, uA", "{:.2f}"),
     ("idd_full_ua", "VDD current of the pair at vi = +0.3 V, uA", "{:.2f}"),

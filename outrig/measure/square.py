@@ -14,8 +14,11 @@ def square_fit(vi, vout, full_scale_input=FULL_SCALE_INPUT, minimum_points=MINIM
     vo is vout less its value at vi = 0. A k of zero or less is returned as it is, because the caller
     must fail a wrong sense on the figure rather than on the run. Its error is then infinite.
     """
-    vi = np.asarray(vi, dtype=float)
-    vout = np.asarray(vout, dtype=float)
+    try:
+        vi = np.asarray(vi, dtype=float)
+        vout = np.asarray(vout, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise SquareFitError(f"the sweep is not numeric: {error}") from None
     if vi.ndim != 1 or vi.shape != vout.shape:
         raise SquareFitError("vi and vout differ in length")
     if len(vi) < minimum_points:
@@ -24,7 +27,8 @@ def square_fit(vi, vout, full_scale_input=FULL_SCALE_INPUT, minimum_points=MINIM
         raise SquareFitError("the sweep holds a value that is not finite")
     if np.any(np.diff(vi) <= 0):
         raise SquareFitError("vi does not rise monotonically")
-    if vi[0] > -full_scale_input * (1 - 1e-9) or vi[-1] < full_scale_input * (1 - 1e-9):
+    ends = np.array([-full_scale_input, full_scale_input])
+    if not np.allclose([vi[0], vi[-1]], ends, rtol=1e-9, atol=1e-12):
         raise SquareFitError(f"the sweep covers {vi[0]:g} to {vi[-1]:g} V, not +-{full_scale_input:g} V")
     zero = np.flatnonzero(np.abs(vi) < 1e-9)
     if len(zero) != 1:

@@ -10,10 +10,11 @@ section II) with its own bias. It serves as a duty-cycled power detector.
 
 | command | what it does |
 |---|---|
-| `make` | builds every layout from source and runs `signoff run` on each configuration in signoff/ |
+| `make` | builds every netlist and layout from source and runs `signoff run` on each configuration in signoff/ |
 | `make test` | runs the unit tests |
 
-`make layout` writes the Magic views alone, into build/mag/.
+`make layout` writes the Magic views alone, into build/mag/. `make netlists` writes the hand sizing's
+tables in doc/hand_analysis.md and its study netlist from the committed device fit.
 
 The first `make` or `make test` sets up a virtual environment in .venv, on `$PYTHON_EXE` with its site
 packages and with pytest from PyPI, and later calls reuse it.

@@ -22,22 +22,14 @@ recompute the paper's discrete example of section III. The sizing below is `outr
 The paper takes every device to be equal and free of body effect. Neither holds here. M3 is a pMOS
 device, and M1 and M4 have their sources above VSS while their bulk is on VSS. We therefore fit
 i = K (vgs - VT)^2 to each stack as it is built, at tt and 27 C, with 1.5 V across the stack and a
-current between 1 and 6 uA (0.19 to 0.47 V of overdrive). The nMOS stack is swept at seven
+current between 1 and 6 uA (about 0.19 to 0.47 V of overdrive). The nMOS stack is swept at seven
 source-bulk voltages from 0 to 1.5 V, and VT = VT0 + gamma (sqrt(2 phi_F + VSB) - sqrt(2 phi_F)) is
-fitted to the seven thresholds. Below 1 uA the devices leave the square law (the fitted law is 8.5%
-low at 0.5 uA), so the hand model is least accurate where an M4 or M5 is turned down by a full-scale
-input.
+fitted to its seven thresholds. The hand model interpolates K of the nMOS stack in VSB, because the
+fitted K rises with it. res_high_po of 1.41 um width is fitted from four lengths.
 
-| stack | K at VSB = 0, uA/V^2 | VT at VSB = 0, V | gamma, V^0.5 | 2 phi_F, V | worst misfit in the window |
-|---|---|---|---|---|---|
-| nMOS, 2 x 3 of 5/5 um | 27.41 | 0.781 | 0.723 | 0.66 | 2.7% |
-| pMOS, 2 x 3 of 8/3 um | 27.47 | 0.998 | | | 1.9% |
-
-The fitted K of the nMOS stack rises with VSB, from 27.4 uA/V^2 at 0 V to 30.2 uA/V^2 at 1 V. The hand
-model interpolates it. res_high_po of 1.41 um width is fitted from four lengths as 230.3 ohm/um with
-278 ohm of end resistance.
-
-The fit is `python -m outrig.hand.fit`, which writes outrig/hand/device_fit.json.
+`python -m outrig.hand.fit` runs the sweeps and writes outrig/hand/device_fit.json, which the sizing
+reads. Below 1 uA the devices leave the square law, and the fitted law is 13 to 15% low at 0.5 uA.
+The hand model is therefore least accurate for an M4 or M5 that a full-scale input turns down.
 
 ## Sizing
 
@@ -47,22 +39,39 @@ The design starts from three choices:
 - k = 1 V/V^2 for the pair, so full scale (vi = 0.3 V on each input) is 90 mV;
 - every device of the main core between 80 and 150 um2 of gate area.
 
-The nMOS stack is two columns of three 5/5 um units (150 um2), and M3 is two columns of three 8/3 um
-units (144 um2). The two stacks then have the same K within 0.3%, so n1 and n2 take equal shares of
-the input as in (2a) and (2b). M2 and M5 are equal stacks, so M5 carries the stage-1 current.
+The nMOS devices are two columns of three 5/5 um units (150 um2), and M3 is two columns of three
+8/3 um units (144 um2). The two stacks then have the same K within 0.3%, so n1 and n2 take equal
+shares of the input as in (2a) and (2b). M2 and M5 are equal stacks, so M5 carries the stage-1
+current.
 
 The stage-1 current follows from a, and VCM from the stage-1 stack with the body effect of M1. VM is
-then set where M4 carries the current of M5, which is the condition the servo will hold. The hand
-model takes the small-signal split of the input onto n1 and n2, and R_L is chosen for k = 1 V/V^2
-from the curvature of the two cores' current. R_L is then rounded to four res_high_po units of a
-whole 0.01 um length.
+then set where M4 carries the current of M5, which is the condition the servo will hold. R_L is
+chosen for k = 1 V/V^2 from the curvature of the two cores' current at VCM, and is rounded to four
+res_high_po units of a whole 0.01 um length. The sweep of the pair over +-0.3 V under the square law
+gives the fitted k and the squaring error of the square law alone, which is near zero because the
+pair cancels the odd terms of stage 1.
+
+The tables below are written by `python -m outrig.hand.sizing --write` (`make netlists`), which also
+writes the study netlist benches/study/hand_core.spice. The column "paper's form" maps the same
+rails onto the paper's, with +VDD = VDD - VM, VSS = VM and Vi = VCM - VM, and takes every device as
+the nMOS stack at VSB = 0, as (5b), (5c), (6a) and (6b) do. The current budget holds only the two
+rows of the core. The other five rows are the plan's starting figures until the bias block is sized.
 
 <!-- begin sizing: written by python -m outrig.hand.sizing --write -->
+| stack, tt, 27 C | VSB, V | K, uA/V^2 | VT, V | worst misfit from 1 to 6 uA, % | misfit at 0.5 uA, % |
+|---|---|---|---|---|---|
+| nfet_g5v0d10v5, 2 x 3 of 5/5 | 0 | 27.41 | 0.781 | 2.7 | -15.0 |
+| nfet_g5v0d10v5, 2 x 3 of 5/5 | 1 | 30.19 | 1.126 | 2.0 | -12.9 |
+| pfet_g5v0d10v5, 2 x 3 of 8/3 | 0 | 27.47 | 0.998 | 1.9 | -13.7 |
+
+Body effect of the nMOS stack: gamma = 0.723 V^0.5, 2 phi_F = 0.660 V. res_high_po of 1.41 um: 230.3 ohm/um and 278 ohm of end resistance.
+
 | device | type | units (columns x series of W/L um) | W/L | gate area, um2 |
 |---|---|---|---|---|
 | M1, M2, M4, M5 | nfet_g5v0d10v5 | 2 x 3 of 5/5 | 10/15 | 150 |
 | M3 | pfet_g5v0d10v5 | 2 x 3 of 8/3 | 16/9 | 144 |
-| R_L | res_high_po | 4 in series of 1.41 x 45.72 | 1.41/182.88 | 43.23 kOhm |
+
+R_L is 4 res_high_po units of 1.41 x 45.72 um in series (W/L 1.41/182.88), 43.23 kOhm.
 
 | figure | hand model | paper's form |
 |---|---|---|
@@ -103,26 +112,52 @@ whole 0.01 um length.
 | total | 40.9 | budget 54 at ff, -40 C and 125 C |
 <!-- end sizing -->
 
+The paper's form misses this design by a wide margin, because the pMOS threshold is about 0.2 V above
+the nMOS one and the body effect adds about 0.35 V to VT of M1 and 0.25 V to VT of M4. With them, a
+is 0.30 V where (5c) gives 0.53 V, and VCM lies about 0.1 V below VDD - VM. The body effect of M1
+also takes about a tenth of the input off the split, so n1 and n2 each carry 0.45 of vi rather than
+half. K of M4 rises with its VSB and wins back part of the loss, so k ends about 16% below K R_L.
+Every device keeps more than 0.2 V of saturation margin at vi = +0.3 V. M1 of core A is the
+tightest, with about 0.24 V at tt and 27 C.
+
 ## Hand against simulation
 
 `python -m outrig.hand.study` runs benches/study/hand_core.sp, a study deck that signs nothing off.
-The deck sweeps vi over -0.3 to 0.3 V in 121 points with ideal sources for VM and VCM, on the pair and
-on one core with its own R_L, and loads the hand netlist benches/study/hand_core.spice that
-`python -m outrig.hand.sizing --write` writes. Both k figures are least-squares fits of vo = -k vi^2,
-with vo taken from OUT less its value at vi = 0. The hand k must lie within 25% of the simulated one.
+It loads the hand netlist with ideal sources for VM and VCM at their hand values, and sweeps vi over
+-0.3 to 0.3 V in 121 points, on the pair and on one core with its own R_L. Both k figures are
+least-squares fits of vo = -k vi^2, with vo taken from OUT less its value at vi = 0. The hand k must
+lie within 25% of the simulated one, which catches a factor of 2 or a lost 1/2 of (6a). The test
+tests/test_hand_study.py runs the deck and checks both the band and that the table below is the one
+the deck gives now.
 
 <!-- begin study: written by python -m outrig.hand.study --write -->
 | figure | hand | ngspice | hand / ngspice |
 |---|---|---|---|
 | k of the pair, V/V^2 | 1.000 | 1.070 | 0.934 |
+| k of the pair at vi = 0 (hand), fit over +-0.05 V (ngspice), V/V^2 | 1.000 | 1.070 | 0.934 |
 | k of one core on its own R_L, V/V^2 | 0.500 | 0.535 | 0.934 |
 | squaring error of the pair, % | 0.00 | 0.04 |  |
 | V00 of the pair, V | 2.873 | 2.875 | 0.999 |
 | V00 of one core, V | 3.087 | 3.087 | 1.000 |
 | n1 at vi = 0, V | 2.003 | 2.003 | 1.000 |
 | n2 at vi = 0, V | 1.081 | 1.081 | 1.000 |
+| share of vi on n1 of core A | 0.451 | 0.448 | 1.005 |
+| share of vi on n2 of core A | 0.451 | 0.451 | 1.000 |
 | VDD current of the pair at vi = 0, uA | 14.80 | 14.72 | 1.005 |
 | M4 current of both cores at vi = 0, uA | 4.93 | 4.92 | 1.002 |
 | VDD current of the pair at vi = +0.3 V, uA | 17.91 | 18.05 | 0.992 |
 | M4 current of both cores at vi = +0.3 V, uA | 6.00 | 6.05 | 0.991 |
 <!-- end study -->
+
+The operating point agrees within 0.5% and the split of the input within 0.6%. The simulated k is
+7% above the hand k. It is the same when the fit is taken over +-0.05 V instead of +-0.3 V (second
+row), so the difference lies in the curvature of the devices at their bias point, which the window
+fit of K averages, and not in the tails of the sweep.
+
+## Open points
+
+- This note covers tt and 27 C only, with ideal VM and VCM. The spread of a over corners and
+  temperature, the unit and column count for the square law at every corner, and the current budget
+  at ff, -40 C and 125 C are sized in the balanced-pair study (step 5).
+- At vi = +-0.3 V the turned-down M4 and M5 run at about 0.15 V of overdrive and 0.6 uA, which is
+  below the fitted window. The step 5 study must hold 0.25 V or more at every corner.
