@@ -36,8 +36,9 @@ or met.
 
 ## CI time
 
-.ci/run runs `make test`, which sets up .venv as above, builds every layout from source, runs
-`signoff run` on both configurations and prints signoff/pending.
+.ci/run runs `make test`, which sets up .venv as above, builds every netlist and layout from source,
+runs `signoff run` on both configurations and prints signoff/pending.
 
-Pinned to two cores (`taskset -c 0,1`) on a clean clone with an empty HOME, .ci/run took 30 s in
-all on commit 9764dae, setting up .venv included, and 5 s from the first bench on.
+Pinned to two cores (`taskset -c 0,1`) on a clean clone with an empty HOME, .ci/run took 48 s in
+all on commit 5135a52, setting up .venv and 36 s of unit tests included, and 6 s from the first bench
+on.
