@@ -211,13 +211,29 @@ def test_load_garbled(tmp_path):
         fit.load(path)
 
 
-@pytest.mark.parametrize("section", ["nmos", "pmos", "res_high_po"])
-def test_load_missing_section(tmp_path, section):
+MISSING = {
+    "nmos section": (("nmos",), "has no nmos section"),
+    "pmos section": (("pmos",), "has no pmos section"),
+    "res_high_po section": (("res_high_po",), "has no res_high_po section"),
+    "temperature": (("temperature",), "lacks temperature"),
+    "window": (("window",), "lacks window"),
+    "low_current": (("low_current",), "lacks low_current"),
+    "nmos body": (("nmos", "body"), "nmos section .* lacks body"),
+    "pmos vt": (("pmos", "vt"), "pmos section .* lacks vt"),
+    "res_high_po per_um": (("res_high_po", "per_um"), "res_high_po section .* lacks per_um"),
+}
+
+
+@pytest.mark.parametrize("keys, message", MISSING.values(), ids=MISSING.keys())
+def test_load_missing_entry(tmp_path, keys, message):
     data = json.loads(fit.FIT_FILE.read_text())
-    del data[section]
+    holder = data
+    for key in keys[:-1]:
+        holder = holder[key]
+    del holder[keys[-1]]
     path = tmp_path / "device_fit.json"
     path.write_text(json.dumps(data))
-    with pytest.raises(FitError, match=f"has no {section} section"):
+    with pytest.raises(FitError, match=message):
         fit.load(path)
 
 
@@ -262,22 +278,3 @@ def test_committed_fit_is_generated(fresh):
             assert generated[path] == value, path
     assert {"/nmos/body/gamma", "/pmos/k[0]", "/res_high_po/per_um"} <= committed.keys()
 
-
-@pytest.mark.parametrize("key", ["temperature", "window", "low_current"])
-def test_load_missing_figure(tmp_path, key):
-    data = json.loads(fit.FIT_FILE.read_text())
-    del data[key]
-    path = tmp_path / "device_fit.json"
-    path.write_text(json.dumps(data))
-    with pytest.raises(FitError, match=f"lacks {key}"):
-        fit.load(path)
-
-
-@pytest.mark.parametrize("section, field", [("nmos", "body"), ("pmos", "vt"), ("res_high_po", "per_um")])
-def test_load_missing_field(tmp_path, section, field):
-    data = json.loads(fit.FIT_FILE.read_text())
-    del data[section][field]
-    path = tmp_path / "device_fit.json"
-    path.write_text(json.dumps(data))
-    with pytest.raises(FitError, match=f"{section} section .* lacks {field}"):
-        fit.load(path)

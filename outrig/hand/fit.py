@@ -68,14 +68,20 @@ def square_law(gate, current, window=WINDOW):
     return float(constant), float(threshold), worst_pct
 
 
+def paired(first, second, minimum, points, fit_name):
+    """Two sweeps as arrays of equal length, at least minimum long and finite."""
+    first = np.asarray(first, dtype=float)
+    second = np.asarray(second, dtype=float)
+    if first.shape != second.shape or first.ndim != 1 or len(first) < minimum:
+        raise FitError(f"the {fit_name} fit needs {points} or more")
+    if not (np.all(np.isfinite(first)) and np.all(np.isfinite(second))):
+        raise FitError(f"the {fit_name} points hold a value that is not finite")
+    return first, second
+
+
 def body_effect(source_bulk, threshold):
     """VT0, gamma and 2 phi_F of VT = VT0 + gamma (sqrt(2 phi_F + VSB) - sqrt(2 phi_F))."""
-    source_bulk = np.asarray(source_bulk, dtype=float)
-    threshold = np.asarray(threshold, dtype=float)
-    if source_bulk.shape != threshold.shape or len(source_bulk) < 3:
-        raise FitError("the body-effect fit needs three source-bulk points or more")
-    if not (np.all(np.isfinite(source_bulk)) and np.all(np.isfinite(threshold))):
-        raise FitError("the body-effect points hold a value that is not finite")
+    source_bulk, threshold = paired(source_bulk, threshold, 3, "three source-bulk points", "body-effect")
 
     surfaces = np.arange(SURFACE[0], SURFACE[1] + SURFACE_STEP / 2, SURFACE_STEP)
     best = None
@@ -96,12 +102,7 @@ def body_effect(source_bulk, threshold):
 
 def straight_line(lengths, resistances):
     """End and per-um resistance of R = end + per_um * L."""
-    lengths = np.asarray(lengths, dtype=float)
-    resistances = np.asarray(resistances, dtype=float)
-    if lengths.shape != resistances.shape or len(lengths) < 2:
-        raise FitError("the resistor fit needs two lengths or more")
-    if not (np.all(np.isfinite(lengths)) and np.all(np.isfinite(resistances))):
-        raise FitError("the resistor points hold a value that is not finite")
+    lengths, resistances = paired(lengths, resistances, 2, "two lengths", "resistor")
     per_um, end = np.polyfit(lengths, resistances, 1)
     if per_um <= 0:
         raise FitError("the resistance does not rise with length")
