@@ -6,7 +6,8 @@ from types import SimpleNamespace
 import pytest
 
 from outrig.hand import fit, sizing
-from outrig.hand.devices import MINIMUM_LENGTH, Resistor, Stack
+from outrig.hand.devices import MODELS, Resistor, Stack
+from outrig.magic.devices import MOS_TYPES
 from outrig.hand.sizing import CoreState, Design, SizingError
 
 
@@ -239,21 +240,24 @@ def test_replace_block_other_markers():
 
 # DEVICES
 
+MINIMUM = MOS_TYPES[MODELS["nfet_g5v0d10v5"]]
+
 @pytest.mark.parametrize("changes, message", [
     (dict(device="nokit_nfet"), "^device: unknown device 'nokit_nfet'"),
-    (dict(length=MINIMUM_LENGTH - 0.01), "^width, length:"),
+    (dict(length=MINIMUM.l_min - 0.01), "^width, length:"),
+    (dict(width=MINIMUM.w_min - 0.01), "^width, length:"),
     (dict(width=0), "^width, length:"),
     (dict(series=0), "^series, columns:"),
     (dict(columns=0), "^series, columns:"),
-], ids=["unknown device", "short unit", "no width", "no series", "no columns"])
+], ids=["unknown device", "short unit", "narrow unit", "no width", "no series", "no columns"])
 def test_stack_bad(changes, message):
     unit = dict(device="nfet_g5v0d10v5", width=5, length=5, series=3, columns=2)
     with pytest.raises(ValueError, match=message):
         Stack(**{**unit, **changes})
 
 
-def test_stack_minimum_length():
-    assert Stack("pfet_g5v0d10v5", 8, MINIMUM_LENGTH, 1, 1).area == 8 * MINIMUM_LENGTH
+def test_stack_minimum_unit():
+    assert Stack("nfet_g5v0d10v5", MINIMUM.w_min, MINIMUM.l_min, 1, 1).area == MINIMUM.w_min * MINIMUM.l_min
 
 
 def test_stack_netlist():

@@ -1,11 +1,10 @@
 from dataclasses import dataclass
 
-MODELS = {
-    "nfet_g5v0d10v5": "sky130_fd_pr__nfet_g5v0d10v5",
-    "pfet_g5v0d10v5": "sky130_fd_pr__pfet_g5v0d10v5",
-}
+from outrig.magic.devices import MOS_TYPES
+
+PREFIX = "sky130_fd_pr__"
+MODELS = {name.removeprefix(PREFIX): name for name in MOS_TYPES}
 RESISTOR_WIDTHS = {0.35: "0p35", 0.69: "0p69", 1.41: "1p41", 2.85: "2p85", 5.73: "5p73"}
-MINIMUM_LENGTH = 0.5  # um, both devices
 
 
 @dataclass(frozen=True)
@@ -21,8 +20,10 @@ class Stack:
     def __post_init__(self):
         if self.device not in MODELS:
             raise ValueError(f"device: unknown device {self.device!r}; known: {', '.join(MODELS)}")
-        if not self.width > 0 or not self.length >= MINIMUM_LENGTH:
-            raise ValueError(f"width, length: a unit of {self.width}/{self.length} um is below the kit's minimum")
+        kind = MOS_TYPES[MODELS[self.device]]
+        if not (self.width >= kind.w_min and self.length >= kind.l_min):
+            raise ValueError(f"width, length: a unit of {self.width}/{self.length} um is below the kit's minimum "
+                             f"of {kind.w_min}/{kind.l_min} um")
         if self.series < 1 or self.columns < 1:
             raise ValueError("series, columns: each must be 1 or more")
 

@@ -104,6 +104,14 @@ class CoreState:
     overdrive5: float
 
     @property
+    def output(self):
+        return self.m4 + self.m5
+
+    @property
+    def supply(self):
+        return self.stage + self.m4 + self.m5
+
+    @property
     def m1_margin(self):
         return (self.n1 - self.n2) - self.overdrive1
 
@@ -146,13 +154,12 @@ def pair_output(devices, vdd, vm, vcm, load, vi):
     """OUT of the balanced pair, core A on VCM + vi and core B on VCM - vi, one R_L to VDD."""
     first = core_state(devices, vdd, vm, vcm + vi)
     second = core_state(devices, vdd, vm, vcm - vi)
-    current = first.m4 + first.m5 + second.m4 + second.m5
+    current = first.output + second.output
     return vdd - load * current, first, second
 
 
 def core_current(devices, vdd, vm, vin):
-    state = core_state(devices, vdd, vm, vin)
-    return state.m4 + state.m5
+    return core_state(devices, vdd, vm, vin).output
 
 
 # SIZING
@@ -368,7 +375,7 @@ def tables(sizing):
     lines.append(f"| M5 overdrive, V | {first.overdrive5:.3f} | {second.overdrive5:.3f} | {worst['M5']:.3f} |")
 
     stage = (first.stage + second.stage) * 1e6
-    signal = (first.m4 + first.m5 + second.m4 + second.m5) * 1e6
+    signal = (first.output + second.output) * 1e6
     total = stage + signal + sum(value for _, value in BIAS_ROWS)
     lines += ["", f"| part, at vi = +{fs:g} V | current, uA | source |", "|---|---|---|",
               f"| stage 1 of both cores | {stage:.2f} | hand model |",

@@ -66,9 +66,9 @@ def hand_figures(result):
         "n2_v": quiet_a.n2,
         "split_n1": result.split_m4,
         "split_n2": result.split_m5,
-        "idd_pair_ua": (quiet_a.stage + quiet_b.stage + quiet_a.m4 + quiet_a.m5 + quiet_b.m4 + quiet_b.m5) * 1e6,
+        "idd_pair_ua": (quiet_a.supply + quiet_b.supply) * 1e6,
         "im4_pair_ua": (quiet_a.m4 + quiet_b.m4) * 1e6,
-        "idd_full_ua": (first.stage + second.stage + first.m4 + first.m5 + second.m4 + second.m5) * 1e6,
+        "idd_full_ua": (first.supply + second.supply) * 1e6,
         "im4_full_ua": (first.m4 + second.m4) * 1e6,
     }
 
