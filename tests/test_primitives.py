@@ -98,3 +98,18 @@ def test_long_pmos_row_gets_one_tap_column_and_no_more():
 def test_pmos_pair_sits_in_an_ntap_ring():
     assert pair(device=PFET, w=12, l=4).tap == "ntap"
     assert pair().tap == "ptap"
+
+
+@pytest.mark.parametrize("ring_width", [0.4, 0.5025])
+def test_pair_ring_width(ring_width):
+    with pytest.raises(ValueError, match="^ring_width:"):
+        pair(ring_width=ring_width)
+
+
+def test_pair_ring_width_at_minimum():
+    pair(ring_width=0.41)
+
+
+def test_ring_width_off_the_grid():
+    with pytest.raises(ValueError, match="^width:"):
+        GuardRing("ptap", inner=(0, 0, 10, 10), width=0.5025)

@@ -15,7 +15,8 @@ class MosType:
 
 
 # Offsets measured on Magic's sky130 generator with nf 1, topc 1, botc 0;
-# tests/test_magic_units.py holds them to what the generator draws.
+# test_unit_model_matches_the_generator in tests/test_layout_build.py holds them to
+# what the generator draws.
 MOS_TYPES = {
     "sky130_fd_pr__nfet_g5v0d10v5": MosType(
         "sky130_fd_pr__nfet_g5v0d10v5", "n", 0.42, 0.50, 31, 32, 46),

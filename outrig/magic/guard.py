@@ -15,6 +15,15 @@ WELL_SURROUND = 100     # nwell beyond the n-tap, 0.5 um
 CONTENT_SPACE = 60      # ring to anything inside it, 0.3 um
 
 
+def check_width(width, name="width"):
+    try:
+        to_units(width)
+    except ValueError:
+        raise ValueError(f"{name}: {width} um is off the 5 nm manufacturing grid") from None
+    if width < MIN_WIDTH_UM:
+        raise ValueError(f"{name}: {width} um is under {MIN_WIDTH_UM} um")
+
+
 @dataclass(frozen=True)
 class GuardRing:
     """A closed tap ring of the given width around an inner box (um)."""
@@ -27,9 +36,7 @@ class GuardRing:
     def __post_init__(self):
         if self.tap not in TAPS:
             raise ValueError(f"tap: {self.tap!r} is not one of {', '.join(TAPS)}")
-        if self.width < MIN_WIDTH_UM:
-            raise ValueError(f"width: {self.width} um is under {MIN_WIDTH_UM} um")
-        to_units(self.width, "width")
+        check_width(self.width)
         inner = self.inner_rect
         if inner.width <= 0 or inner.height <= 0:
             raise ValueError(f"inner: box {self.inner} is empty")

@@ -1,7 +1,7 @@
 from dataclasses import dataclass
 
 from .devices import MosUnit
-from .guard import CONTACT, TAPS, GuardRing
+from .guard import CONTACT, TAPS, GuardRing, check_width
 from .tcl import PER_UM, Rect, TclWriter, bounding, centred
 
 PATTERNS = ("ABBA", "ABBA/BAAB")
@@ -52,7 +52,7 @@ class CommonCentroidPair:
         if self.units % 2:
             raise ValueError(f"units: pattern {self.pattern} needs an even number of "
                              f"units a side, not {self.units}")
-        self.ring  # checks ring_width
+        check_width(self.ring_width, "ring_width")
         if self.centre_tap and self.columns * self.pitch // 4 > LATCHUP_REACH:
             raise ValueError(f"units: a row of {self.units} units a side is too long for "
                              f"one tap column between its middle units")
