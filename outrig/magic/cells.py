@@ -1,3 +1,4 @@
+from .mirror import MatchedMirror
 from .pair import CommonCentroidPair
 
 PRIMITIVES = [
@@ -5,6 +6,12 @@ PRIMITIVES = [
                        w=10, l=8, units=2, pattern="ABBA"),
     CommonCentroidPair("outrig_pair_p_w12l4_u4", "sky130_fd_pr__pfet_g5v0d10v5",
                        w=12, l=4, units=4, pattern="ABBA/BAAB"),
+    MatchedMirror("outrig_mirror_n_w5l5_s3_1to1", "sky130_fd_pr__nfet_g5v0d10v5",
+                  w=5, l=5, series=3, input_units=2, ratio=1, placement="common-centroid"),
+    MatchedMirror("outrig_mirror_n_w5l5_1to4", "sky130_fd_pr__nfet_g5v0d10v5",
+                  w=5, l=5, input_units=1, ratio=4),
+    MatchedMirror("outrig_mirror_p_w8l3_1to2", "sky130_fd_pr__pfet_g5v0d10v5",
+                  w=8, l=3, input_units=1, ratio=2),
 ]
 
 
