@@ -51,3 +51,94 @@ sources are then 7.5 uV higher on average, and the B gate must rise by as much, 
 is +7.5 uV against the +10.65 uV extracted. The sign agrees and the size is within a factor of 1.5.
 We have not traced the remaining difference, and we have made no hand estimate for the two-row
 routing of the pMOS pair.
+
+## Matched mirror
+
+`MatchedMirror` holds a diode-connected input device A and an output device B of one unit W/L, with
+B made of `ratio` times as many columns as A. A column is one device of `series` units stacked drain to
+source under a common gate. Every second unit up a column is turned by 180 degrees, so the gate pads
+of a lower and an upper unit face each other and are joined on metal 1. The series joints then run
+on metal 1 up the right side across a gate gap and up the left side across a diffusion gap, and the
+inner nodes of a column never leave it. A metal 2 line up the centre of each column takes its gate
+pads to the IN track.
+
+Each row has an S track below it and the IN and OUT tracks above it, all on metal 2. IN is both the
+input drain and the common gate, so the diode connection is made inside the cell. A two-row cell joins
+the tracks of its rows with metal 3 straps beyond the right end of the rows. A dummy column at each
+row end has the gate, source and drain of every unit strapped to the ring, and a tap ring of the
+`GuardRing` primitive surrounds the whole cell, as in the pair.
+
+| parameter | meaning |
+|---|---|
+| device | sky130_fd_pr__nfet_g5v0d10v5 or sky130_fd_pr__pfet_g5v0d10v5 |
+| w, l | unit width and length in um, on a 0.01 um grid |
+| series | units in series in each column (default 1) |
+| input_units | columns of the input device |
+| ratio | output columns over input columns, a whole number of 1 or more |
+| placement | interdigitated (one row) or common-centroid (two rows) |
+| dummies | one dummy column at each row end (default on) |
+| guard | tap ring around the cell (default on) |
+| ring_width | width of the tap ring in um |
+
+| port | net |
+|---|---|
+| IN | input drain and common gate |
+| OUT | output drain |
+| S | common source |
+| B | body: the p-tap ring of an nMOS mirror, the n-tap ring and n-well of a pMOS mirror |
+
+`units_placed()` lists every unit with its kind (input, output or dummy), row, column, place in the
+series stack, channel centre and orientation. `centroids()` gives the mean channel centre of the input
+and of the output units.
+
+### Placement rule
+
+An interdigitated row reads the same from either end, so the centroids of A and B both fall on the
+middle of the row. The half row is filled from the row end towards the centre with the less numerous
+device spread evenly, and a device with an odd column count takes the middle column. Such a row
+exists unless both column counts are odd, and that case is refused (1:1 with one input column, for
+example).
+
+A common-centroid cell has two rows, the second being the first reversed, so every column has a
+partner reflected through the centre of the array and the centroids coincide in x and y. Each row
+must hold half of each device, so the input column count must be even.
+
+| cell | device, unit | series | ratio, input columns | placement | rows, bottom first |
+|---|---|---|---|---|---|
+| outrig_mirror_n_w5l5_s3_1to1 | nfet_g5v0d10v5, 5/5 um | 3 | 1:1, 2 | common-centroid | DABD, DBAD |
+| outrig_mirror_n_w5l5_1to4 | nfet_g5v0d10v5, 5/5 um | 1 | 1:4, 1 | interdigitated | DBBABBD |
+| outrig_mirror_p_w8l3_1to2 | pfet_g5v0d10v5, 8/3 um | 1 | 1:2, 1 | interdigitated | DBABD |
+
+The first cell is the squarer's M2/M5 stack, two columns of three 5/5 um units a side. The mirror has
+no tap column. A pMOS cell whose p-diffusion would lie more than 14 um from the contact strip of its
+n-tap ring is refused instead, so that LU.3 (15 um) holds with a margin. With `guard` off the taps are
+left out and only the metal 1 of the ring is drawn as B, so the level above must tap the body. No
+such cell has been through DRC or LVS.
+
+### Measured ratio error
+
+The mirror bench (benches/mirror_ratio.sp) feeds 1.5 uA for each input column into IN and holds OUT at
+the voltage of IN with a unity voltage-controlled source. Zero-volt sources read the input and output
+currents, and the bench prints 100 (I_OUT / (ratio I_IN) - 1) in percent for each cell. S and B are
+at ground for the nMOS cells and at VDD for the pMOS cell. The limit is 1 % either way.
+
+The figures below come from `make layout` and `signoff run signoff/primitives.toml -v` in the mirror
+worktree on commit c48c914, on the extracted netlists with resistance and capacitance, at 27 C, with
+no mismatch. On the schematics the bench reads below 1e-9 % at tt, so every figure below is wiring.
+
+| cell | tt | ss | ff |
+|---|---|---|---|
+| outrig_mirror_n_w5l5_s3_1to1 | -0.0066 % | -0.0066 % | -0.0067 % |
+| outrig_mirror_n_w5l5_1to4 | +0.0074 % | +0.0073 % | +0.0074 % |
+| outrig_mirror_p_w8l3_1to2 | +0.0022 % | +0.0022 % | +0.0022 % |
+
+For the 1:4 cell we estimated the IR drop on metal 2 at 0.125 Ohm a square, about 2.06 Ohm for each
+column pitch of 6.58 um of a 0.4 um track. The S port is at the left end of the S track, and with
+1.5 uA in every unit the sources of the output columns sit on average 3.9 uV below that of the input
+column. The input drain current also runs along the IN track, which carries the gates, so the output
+gates sit on average 1.7 uV above the input gate. The outputs then see 5.5 uV more gate-source
+voltage than the input. At a gm/I of 10.3 per volt for one 5/5 um unit at 1.5 uA (tt, from a small
+ngspice run of two schematic units), that gives +0.0057 % against the +0.0074 % extracted. The sign
+agrees and the size is within a factor of 1.3. We have made no hand estimate for the two-row cell or
+the pMOS cell. The drop on the OUT track lowers the output drains by some tens of uV, and at a gds/I of
+0.008 per volt (same run) that moves the current by less than 0.0001 %.
