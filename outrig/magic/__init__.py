@@ -1,4 +1,5 @@
 from .guard import GuardRing
 from .pair import CommonCentroidPair
+from .resistor import ResistorArray
 
-__all__ = ["CommonCentroidPair", "GuardRing"]
+__all__ = ["CommonCentroidPair", "GuardRing", "ResistorArray"]

@@ -1,10 +1,15 @@
 from .pair import CommonCentroidPair
+from .resistor import ResistorArray
 
 PRIMITIVES = [
     CommonCentroidPair("outrig_pair_n_w10l8_u2", "sky130_fd_pr__nfet_g5v0d10v5",
                        w=10, l=8, units=2, pattern="ABBA"),
     CommonCentroidPair("outrig_pair_p_w12l4_u4", "sky130_fd_pr__pfet_g5v0d10v5",
                        w=12, l=4, units=4, pattern="ABBA/BAAB"),
+    ResistorArray("outrig_res_w1p41_l10_1to1", width=1.41, length=10, units_a=4, units_b=4),
+    ResistorArray("outrig_res_w1p41_l10_1to8", width=1.41, length=10, units_a=1, units_b=8),
+    ResistorArray("outrig_res_w0p69_l8_par2to4", width=0.69, length=8, units_a=2, units_b=4,
+                  connection="parallel"),
 ]
 
 
