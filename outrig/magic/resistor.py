@@ -163,12 +163,11 @@ class ResistorArray:
     # NETS
 
     def ends(self):
-        """(net, side, column) of every unit end on a port; series chains add their links."""
+        """Nets of the unit ends, and the unit end that carries each port label of a series array."""
         a, b = self.columns_of("A"), self.columns_of("B")
         if self.connection == "parallel":
             return ([Net("P", "bottom", tuple(a)), Net("T", "top", tuple(sorted(a + b))),
                      Net("N", "bottom", tuple(b))], {})
-        nets, labels = [], {}
 
         # A runs left to right from its bottom end; B starts on the side where A ends, at its
         # unit nearest to A's last
@@ -176,8 +175,7 @@ class ResistorArray:
             b = b[::-1]
         a_end = "top" if len(a) % 2 else "bottom"
         b_end = other(a_end) if len(b) % 2 else a_end
-        nets += self._chain("a", a, "bottom")
-        nets += self._chain("b", b, a_end)
+        nets = self._chain("a", a, "bottom") + self._chain("b", b, a_end)
         nets += [Net("P", "bottom", (a[0],)), Net("T", a_end, tuple(sorted({a[-1], b[0]}))),
                  Net("N", b_end, (b[-1],))]
         labels = {"P": ("bottom", a[0]), "T": (a_end, a[-1]), "N": (b_end, b[-1])}
