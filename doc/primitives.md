@@ -51,3 +51,101 @@ sources are then 7.5 uV higher on average, and the B gate must rise by as much, 
 is +7.5 uV against the +10.65 uV extracted. The sign agrees and the size is within a factor of 1.5.
 We have not traced the remaining difference, and we have made no hand estimate for the two-row
 routing of the pMOS pair.
+
+## res_high_po array
+
+`ResistorArray` holds two sections A and B of one res_high_po unit, for resistor ratios. Magic's
+generator draws one unit (guard 0), and the class places the units side by side as vertical strips
+at the generator's own spacing of 0.48 um. The end pads are joined on metal 1 stubs and metal 2
+tracks above and below the array. One dummy unit at each end has both ends strapped to a p-tap ring
+of the `GuardRing` primitive. The resistor's third terminal is the substrate under it, which Magic
+extracts onto the ring's net, so the ring is the body port B. The kit model hangs only capacitance
+on that terminal. Its voltage coefficient acts on the drop across each unit.
+
+In a series array the units of each section are chained, and the two chains meet at the tap T. In a
+parallel array the units of A are in parallel between P and T and those of B between T and N, so the
+ratio inverts.
+
+| parameter | meaning |
+|---|---|
+| width | unit width in um: 0.35, 0.69, 1.41, 2.85 or 5.73 (device sky130_fd_pr__res_high_po_0p35 and so on) |
+| length | unit length in um, 0.5 or more, on a 0.01 um grid |
+| units_a, units_b | units in section A and in section B, not both odd |
+| connection | series or parallel |
+| dummies | one dummy at each end of the row, tied to B (default on) |
+| ring_width | width of the tap ring in um |
+
+The drawn ratio R_B / R_A is units_b / units_a in series and units_a / units_b in parallel.
+
+| port | series | parallel |
+|---|---|---|
+| P | free end of A | A ends on the bottom track |
+| T | tap between A and B | every top end, on one track |
+| N | free end of B | B ends on the bottom track |
+| B | p-tap ring, body of every unit and both ends of each dummy | same |
+
+In a series array P, T and N are labelled on the end pads of the units they reach, so that no track
+lies between a port and A. In a parallel array they are labelled on their tracks at the centre of the
+row.
+
+### Placement
+
+The units form one row whose order reads the same from either end, so a linear gradient along the row
+shifts both sections alike. Half the units of each section go on each side of the centre, and the
+odd section, where there is one, takes the centre column. On each half the smaller section is spread
+evenly from the outer end. Two odd counts have no such order and are refused. `units_placed()` lists
+every unit with its section (A, B or D for a dummy) and column, and a placement check will read this
+order.
+
+| cell | unit | units A and B, connection | order | drawn ratio |
+|---|---|---|---|---|
+| outrig_res_w1p41_l10_1to1 | 1.41/10 um | 4 and 4, series | D ABABBABA D | 1 |
+| outrig_res_w1p41_l10_1to8 | 1.41/10 um | 1 and 8, series | D BBBBABBBB D | 8 |
+| outrig_res_w0p69_l8_par2to4 | 0.69/8 um | 2 and 4, parallel | D ABBBBA D | 0.5 |
+
+Each chain of a series array runs in column order. A starts on its bottom end, and B starts at the
+unit nearest the end of A, on the same side, so that T stays on one side of the row. Tracks that
+overlap along the row are given separate rows of tracks.
+
+### Measured ratio
+
+The res bench (benches/res_ratio.sp) holds each tap at 1.0 V, forces a current into P and draws one
+out of N, and reads each section from the port voltages. The currents are set so that every unit
+carries 10 uA in both sections. Each unit then drops the same voltage in both sections (26 mV for a
+1.41/10 um unit, 43 mV for a 0.69/8 um unit), so the voltage coefficient acts alike on both. The
+figure is ratio_err_pct = 100 ((R_B / R_A) / drawn ratio - 1), printed once for each cell. The limit
+is 0.5 % either way.
+
+The figures below come from `make layout` and `signoff run signoff/primitives.toml -v` on commit
+d685bf7, on the extracted netlists with resistance and capacitance, at 27 C, with no mismatch.
+
+| cell | tt | ss | ff |
+|---|---|---|---|
+| outrig_res_w1p41_l10_1to1 | +0.0168 % | +0.0149 % | +0.0195 % |
+| outrig_res_w1p41_l10_1to8 | -0.0989 % | -0.0877 % | -0.1147 % |
+| outrig_res_w0p69_l8_par2to4 | +0.0012 % | +0.0011 % | +0.0014 % |
+
+On the hand schematics the bench reads zero to within 1e-10 % at all three corners, so every
+figure above comes from the extracted wiring.
+
+### Hand estimate for the 1:8 cell
+
+By our own fit at tt, 27 C, the 1.41 um unit has 230 Ohm/um and about 278 Ohm of ends, so a 10 um
+unit is about 2,580 Ohm. Metal 2 is 0.125 Ohm a square, and the current in the B chain runs along
+about 30 squares of 0.8 um track, or 4 Ohm over eight units. That alone would give +0.02 %, and it
+is not the largest term.
+
+The largest term is the end stack (poly contact, local interconnect and metal 1 pad) that the
+extraction places between each port label and the body. We have no hand value for it, so the
+figures in this paragraph are read from the extracted netlist. It is about 10.5 Ohm from each label
+to its body end. The lone A unit carries two of them, 21 Ohm or 0.82 % of the
+unit. Each B unit carries on average 148 Ohm / 8 = 18.5 Ohm, made of the link from T (13.5 Ohm),
+four links on the bottom side (13.5 Ohm each, end stacks and tracks), three on the top side
+(23.4 Ohm each) and the end at N (10.5 Ohm). The estimate is then
+
+    (8 x 2,580 + 148) / (8 x (2,580 + 21)) - 1 = -0.10 %
+
+against -0.099 % extracted at tt. The top and bottom links differ by about 10 Ohm although they are
+drawn alike, and we have not traced why the extraction gives them different end stacks. The ss and
+ff figures scale inversely with the unit's resistance at those corners, as the wiring does not
+change.
