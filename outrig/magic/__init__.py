@@ -1,5 +1,7 @@
+from .capacitor import CapacitorArray
 from .guard import GuardRing
 from .mirror import MatchedMirror
 from .pair import CommonCentroidPair
+from .resistor import ResistorArray
 
-__all__ = ["CommonCentroidPair", "GuardRing", "MatchedMirror"]
+__all__ = ["CapacitorArray", "CommonCentroidPair", "GuardRing", "MatchedMirror", "ResistorArray"]

@@ -1,5 +1,7 @@
+from .capacitor import CapacitorArray
 from .mirror import MatchedMirror
 from .pair import CommonCentroidPair
+from .resistor import ResistorArray
 
 PRIMITIVES = [
     CommonCentroidPair("outrig_pair_n_w10l8_u2", "sky130_fd_pr__nfet_g5v0d10v5",
@@ -12,6 +14,14 @@ PRIMITIVES = [
                   w=5, l=5, input_units=1, ratio=4),
     MatchedMirror("outrig_mirror_p_w8l3_1to2", "sky130_fd_pr__pfet_g5v0d10v5",
                   w=8, l=3, input_units=1, ratio=2),
+    ResistorArray("outrig_res_w1p41_l10_1to1", width=1.41, length=10, units_a=4, units_b=4),
+    ResistorArray("outrig_res_w1p41_l10_1to8", width=1.41, length=10, units_a=1, units_b=8),
+    ResistorArray("outrig_res_w0p69_l8_par2to4", width=0.69, length=8, units_a=2, units_b=4,
+                  connection="parallel"),
+    CapacitorArray("outrig_cap_u10_1to1", unit_w=10, unit_l=10, units_a=2, units_b=2),
+    CapacitorArray("outrig_cap_u10_1to4", unit_w=10, unit_l=10, units_a=1, units_b=4),
+    CapacitorArray("outrig_cap_u10_decap", unit_w=10, unit_l=10, units_a=4,
+                   decoupling=True, dummies=False),
 ]
 
 
