@@ -1,4 +1,5 @@
+from .capacitor import CapacitorArray
 from .guard import GuardRing
 from .pair import CommonCentroidPair
 
-__all__ = ["CommonCentroidPair", "GuardRing"]
+__all__ = ["CapacitorArray", "CommonCentroidPair", "GuardRing"]

@@ -1,0 +1,250 @@
+import math
+from dataclasses import dataclass
+
+from .tcl import PER_UM, Rect, TclWriter, centred, to_units
+
+GENERATOR = "sky130_fd_pr__cap_mim_m3_1"
+UNIT_MIN_UM = 2.0       # wmin and lmin of the kit's generator
+UNIT_MAX_UM = 30.0      # wmax and lmax
+
+# Unit geometry, measured on Magic's generator with nx 1, ny 1 and ccov 100;
+# tests/test_capacitor.py holds the model to what the generator draws.
+PLATE_SURROUND = 40     # metal 3 beyond the MIM body, 0.2 um
+CONTACT_RUN = 332       # metal 3 beyond the body's right edge to the end of the contact strip
+BODY_SHIFT = -146       # body centre from the cell origin, the cell being centred on its metal 3
+TOP_INSET = 39          # metal 4 top plate inside the body
+PAD_NEAR = 232          # body edge to the near side of the via 3 strip's metal 4
+PAD_WIDTH = 96
+PAD_OVER = 28           # strip metal 4 beyond half the body length
+
+# Magic's capm.11 wants 1.34 um from a MIM body to metal 3 of another plate, and the body sits
+# 0.2 um inside its own plate, so the plates are spaced 1.5 um.
+PLATE_GAP = 300
+BUS = 400               # bus width, 2 um
+BUS_GAP = 300           # plate to bus and bus to bus, 1.5 um
+STUB = 200              # stub from a plate to its bus, 1 um
+VIA_MARGIN = 40         # metal beyond a via 2 field, 0.2 um
+LABEL = 40
+
+
+def spread_half(a_count, b_count):
+    """One half of a symmetric row, the A units spread evenly among the B units."""
+    length = a_count + b_count
+    places = {math.ceil((index + 0.5) * length / a_count - 1) for index in range(a_count)}
+    return "".join("A" if place in places else "B" for place in range(length))
+
+
+@dataclass(frozen=True)
+class MimUnit:
+    """Geometry of one generated MIM unit about its cell origin, in internal units."""
+
+    w: float
+    l: float
+
+    def __post_init__(self):
+        for name, value in (("unit_w", self.w), ("unit_l", self.l)):
+            if isinstance(value, bool) or not isinstance(value, (int, float)):
+                raise ValueError(f"{name}: {value!r} is not a number of um")
+            if value < UNIT_MIN_UM:
+                raise ValueError(f"{name}: {value} um is under the kit's minimum MIM size "
+                                 f"of {UNIT_MIN_UM} um")
+            if value > UNIT_MAX_UM:
+                raise ValueError(f"{name}: {value} um is over the kit's maximum MIM size "
+                                 f"of {UNIT_MAX_UM} um")
+            units = value * PER_UM
+            if abs(units - round(units)) > 1e-6 or round(units) % 2:
+                raise ValueError(f"{name}: {value} um must be a multiple of 0.01 um so that "
+                                 f"the unit centres on the 5 nm grid")
+
+    @property
+    def body(self):
+        half_w, half_l = to_units(self.w) // 2, to_units(self.l) // 2
+        return Rect(BODY_SHIFT - half_w, -half_l, BODY_SHIFT + half_w, half_l)
+
+    @property
+    def plate(self):
+        body = self.body
+        return Rect(body.x0 - PLATE_SURROUND, body.y0 - PLATE_SURROUND,
+                    body.x1 + CONTACT_RUN, body.y1 + PLATE_SURROUND)
+
+    @property
+    def top_plate(self):
+        return self.body.grow(-TOP_INSET)
+
+    @property
+    def pad(self):
+        """Metal 4 over the via 3 strip that brings the bottom plate up."""
+        body = self.body
+        return Rect(body.x1 + PAD_NEAR, body.y0 - PAD_OVER,
+                    body.x1 + PAD_NEAR + PAD_WIDTH, body.y1 + PAD_OVER)
+
+    @property
+    def centre_x(self):
+        return BODY_SHIFT
+
+    def generator_params(self):
+        return [("w", self.w), ("l", self.l), ("nx", 1), ("ny", 1)]
+
+
+@dataclass(frozen=True)
+class CapacitorArray:
+    """MIM units in one row: sections A and B in common centroid on their own bottom plates with
+    one common top plate, or a single section for decoupling."""
+
+    name: str
+    unit_w: float
+    unit_l: float
+    units_a: int
+    units_b: int = 0
+    decoupling: bool = False
+    dummies: bool = True
+
+    def __post_init__(self):
+        MimUnit(self.unit_w, self.unit_l)  # checks unit_w and unit_l
+        for name, value in (("units_a", self.units_a), ("units_b", self.units_b)):
+            if isinstance(value, bool) or not isinstance(value, int) or value < 0:
+                raise ValueError(f"{name}: {value!r} must be a whole number of units")
+        if self.units_a < 1:
+            raise ValueError(f"units_a: {self.units_a} leaves section A empty")
+        if self.decoupling:
+            if self.units_b:
+                raise ValueError(f"units_b: a decoupling array has one section, "
+                                 f"so units_b must be 0, not {self.units_b}")
+            if self.dummies:
+                raise ValueError("dummies: a decoupling array has no dummy units, "
+                                 "so dummies must be False")
+        else:
+            if self.units_b < 1:
+                raise ValueError(f"units_b: {self.units_b} leaves section B empty; "
+                                 f"a one-section array is a decoupling array")
+            if self.units_a % 2 and self.units_b % 2:
+                raise ValueError(f"units_b: {self.units_a} A and {self.units_b} B units are both "
+                                 f"odd, and no row puts their centroids together")
+
+    @property
+    def unit(self):
+        return MimUnit(self.unit_w, self.unit_l)
+
+    @property
+    def ports(self):
+        return ("TOP", "BOT") if self.decoupling else ("CA", "CB", "C")
+
+    @property
+    def top_net(self):
+        return "TOP" if self.decoupling else "C"
+
+    @property
+    def bottom_nets(self):
+        return {"A": self.ports[1], "B": self.ports[1]} if self.decoupling \
+            else {"A": "CA", "B": "CB"}
+
+    @property
+    def order(self):
+        """Unit order along the row, left to right, dummies as D."""
+        if self.decoupling:
+            row = "A" * self.units_a
+        else:
+            middle = "A" if self.units_a % 2 else "B" if self.units_b % 2 else ""
+            half = spread_half(self.units_a // 2, self.units_b // 2) if self.units_a > 1 \
+                else "B" * (self.units_b // 2)
+            row = half + middle + half[::-1]
+        return "D" + row + "D" if self.dummies else row
+
+    @property
+    def rows(self):
+        return [self.order]
+
+    @property
+    def pitch(self):
+        return self.unit.plate.width + PLATE_GAP
+
+    def units_placed(self):
+        """(instance, section, row, column, x, y) of every unit, x and y at the MIM body centre."""
+        placed = []
+        count = {"A": 0, "B": 0, "D": 0}
+        for column, kind in enumerate(self.order):
+            count[kind] += 1
+            placed.append((f"x{kind.lower()}{count[kind]}", kind, 0, column,
+                           self.origin_x(column) + self.unit.centre_x, 0))
+        return placed
+
+    def origin_x(self, column):
+        return column * self.pitch
+
+    @property
+    def span(self):
+        plate = self.unit.plate
+        return plate.x0, self.origin_x(len(self.order) - 1) + plate.x1
+
+    def top_bus(self):
+        x0, x1 = self.span
+        y0 = self.unit.plate.y1 + BUS_GAP
+        return Rect(x0, y0, x1, y0 + BUS)
+
+    @property
+    def bus_order(self):
+        """Bottom-plate nets from the row outwards.
+
+        The top plates' fringe field reaches the nearest bus all along the row, so that bus
+        belongs to the larger section, where the fixed extra is the smaller part.
+        """
+        if self.decoupling:
+            return (self.ports[1],)
+        return ("CB", "CA") if self.units_b >= self.units_a else ("CA", "CB")
+
+    def bottom_bus(self, net):
+        x0, x1 = self.span
+        y1 = self.unit.plate.y0 - BUS_GAP - self.bus_order.index(net) * (BUS + BUS_GAP)
+        return Rect(x0, y1 - BUS, x1, y1)
+
+    def tcl(self):
+        unit = self.unit
+        tcl = TclWriter()
+        tcl.comment("unit capacitor")
+        tcl.device_cell("unit", f"{self.name}_scratch", GENERATOR, unit.generator_params())
+        tcl.new_cell(self.name)
+
+        tcl.comment("units")
+        for instance, _, _, column, _, _ in self.units_placed():
+            tcl.place("unit", instance, self.origin_x(column), 0)
+
+        tcl.comment("buses")
+        top = self.top_bus()
+        tcl.paint("metal4", top)
+        for net in self.bus_order:
+            tcl.paint("metal2", self.bottom_bus(net))
+
+        tcl.comment("top plates to the top bus")
+        for *_, x, _ in self.units_placed():
+            plate = unit.top_plate
+            tcl.paint("metal4", Rect(x - STUB // 2, plate.y1 - STUB, x + STUB // 2, top.y1))
+
+        tcl.comment("bottom plates to their buses")
+        for _, kind, *_, x, _ in self.units_placed():
+            if kind == "D":
+                continue
+            bus = self.bottom_bus(self.bottom_nets[kind])
+            stub = Rect(x - STUB // 2, bus.y0, x + STUB // 2, unit.plate.y0 + STUB)
+            tcl.paint("metal3", stub)
+            tcl.paint("via2", Rect(stub.x0 + VIA_MARGIN, bus.y0 + VIA_MARGIN,
+                                   stub.x1 - VIA_MARGIN, bus.y1 - VIA_MARGIN))
+
+        if self.dummies:
+            tcl.comment("dummy bottom plates to the top bus")
+            for _, kind, _, column, _, _ in self.units_placed():
+                if kind != "D":
+                    continue
+                pad = unit.pad.shift(self.origin_x(column), 0)
+                tcl.paint("metal4", Rect(pad.x0, pad.y1 - STUB, pad.x1, top.y1))
+
+        tcl.comment("ports")
+        for index, net in enumerate(self.ports, start=1):
+            if net == self.top_net:
+                bus, layer = top, "metal4"
+            else:
+                bus, layer = self.bottom_bus(net), "metal2"
+            rect = centred(bus.x0 + BUS // 2, (bus.y0 + bus.y1) // 2, LABEL, LABEL)
+            tcl.label(net, layer, rect, index)
+        tcl.save(self.name)
+        tcl.save_cell_of("unit")
+        return tcl.text()

@@ -1,0 +1,173 @@
+import re
+
+import numpy
+import pytest
+
+from outrig.magic import CapacitorArray
+from outrig.magic.build import build
+from outrig.magic.capacitor import MimUnit
+from outrig.magic.cells import by_name
+
+
+def array(**changes):
+    params = dict(name="test_cap", unit_w=10, unit_l=10, units_a=1, units_b=4)
+    params.update(changes)
+    return CapacitorArray(**params)
+
+
+def centroids(cell):
+    points = {}
+    for _, kind, _, _, x, y in cell.units_placed():
+        points.setdefault(kind, []).append((x, y))
+    return {kind: (sum(p[0] for p in group) / len(group), sum(p[1] for p in group) / len(group))
+            for kind, group in points.items()}
+
+
+# PARAMETER ERRORS
+
+@pytest.mark.parametrize("name", ["unit_w", "unit_l"])
+@pytest.mark.parametrize("value", [1.99, 30.01, 10.005, 10.003, "10", None])
+def test_bad_unit_size(name, value):
+    with pytest.raises(ValueError, match=f"^{name}:"):
+        array(**{name: value})
+
+
+@pytest.mark.parametrize("name", ["unit_w", "unit_l"])
+@pytest.mark.parametrize("value", [2, 2.01, 29.99, 30])
+def test_unit_size_limits_are_accepted(name, value):
+    array(**{name: value})
+
+
+@pytest.mark.parametrize("value", [0, -1, 1.0, True, "2"])
+def test_bad_section_a(value):
+    with pytest.raises(ValueError, match="^units_a:"):
+        array(units_a=value, units_b=2)
+
+
+@pytest.mark.parametrize("value", [0, -2, 2.0, None])
+def test_bad_section_b(value):
+    with pytest.raises(ValueError, match="^units_b:"):
+        array(units_a=2, units_b=value)
+
+
+@pytest.mark.parametrize("units_a, units_b", [(1, 1), (1, 3), (3, 5), (5, 1)])
+def test_two_odd_sections_have_no_common_centroid(units_a, units_b):
+    with pytest.raises(ValueError, match="^units_b:"):
+        array(units_a=units_a, units_b=units_b)
+
+
+def test_decoupling_refuses_a_b_section():
+    with pytest.raises(ValueError, match="^units_b:"):
+        array(units_a=4, units_b=1, decoupling=True, dummies=False)
+
+
+def test_decoupling_refuses_dummies():
+    with pytest.raises(ValueError, match="^dummies:"):
+        array(units_a=4, units_b=0, decoupling=True)
+
+
+# PLACEMENT
+
+@pytest.mark.parametrize("units_a, units_b", [(1, 2), (1, 4), (2, 1), (2, 2), (2, 8), (3, 2),
+                                              (4, 4), (4, 6), (6, 3), (1, 16)])
+@pytest.mark.parametrize("dummies", [True, False])
+def test_sections_share_a_centroid(units_a, units_b, dummies):
+    cell = array(units_a=units_a, units_b=units_b, dummies=dummies)
+    kinds = [kind for _, kind, *_ in cell.units_placed()]
+    assert kinds.count("A") == units_a and kinds.count("B") == units_b
+    centres = centroids(cell)
+    assert centres["A"] == centres["B"]
+
+
+def test_declared_orders():
+    cells = by_name()
+    assert cells["outrig_cap_u10_1to1"].order == "DABBAD"
+    assert cells["outrig_cap_u10_1to4"].order == "DBBABBD"
+    assert cells["outrig_cap_u10_decap"].order == "AAAA"
+
+
+def test_dummies_sit_at_the_row_ends():
+    cell = array(units_a=2, units_b=8)
+    placed = cell.units_placed()
+    assert [kind for _, kind, *_ in placed].count("D") == 2
+    assert placed[0][1] == placed[-1][1] == "D"
+    assert "D" not in array(units_a=2, units_b=8, dummies=False).order
+
+
+def test_units_placed_lists_instances_and_pitch():
+    placed = array(units_a=1, units_b=4).units_placed()
+    assert [instance for instance, *_ in placed] == ["xd1", "xb1", "xb2", "xa1", "xb3", "xb4", "xd2"]
+    steps = {b[4] - a[4] for a, b in zip(placed, placed[1:])}
+    assert len(steps) == 1
+
+
+def test_ports():
+    assert array().ports == ("CA", "CB", "C")
+    assert array(units_b=0, decoupling=True, dummies=False).ports == ("TOP", "BOT")
+
+
+def test_tcl_draws_one_unit_cell_and_labels_every_port():
+    for cell in (array(), array(units_a=4, units_b=0, decoupling=True, dummies=False)):
+        text = cell.tcl()
+        assert len(re.findall(r"magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 .* nx 1 ny 1", text)) == 1
+        assert len(re.findall(r"^getcell \$unit", text, re.MULTILINE)) == len(cell.order)
+        for index, port in enumerate(cell.ports, start=1):
+            assert re.search(rf"label {port} c metal\d\nport make {index}\n", text), port
+
+
+# UNIT MODEL AGAINST THE GENERATOR
+
+def bounds(rects):
+    return (min(r[0] for r in rects), min(r[1] for r in rects),
+            max(r[2] for r in rects), max(r[3] for r in rects))
+
+
+def read_mag(path):
+    layers, layer = {}, None
+    for line in path.read_text().splitlines():
+        heading = re.match(r"<< (\S+) >>", line)
+        if heading:
+            layer = heading.group(1)
+        elif line.startswith("rect ") and layer:
+            layers.setdefault(layer, []).append(tuple(int(v) for v in line.split()[1:5]))
+    return layers
+
+
+def covered(rects, target):
+    grid = numpy.zeros((target.height, target.width), dtype=bool)
+    for x0, y0, x1, y1 in rects:
+        x0, x1 = max(x0, target.x0), min(x1, target.x1)
+        y0, y1 = max(y0, target.y0), min(y1, target.y1)
+        if x0 < x1 and y0 < y1:
+            grid[y0 - target.y0:y1 - target.y0, x0 - target.x0:x1 - target.x0] = True
+    return grid.all()
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    out = tmp_path_factory.mktemp("cap") / "mag"
+    cells = [array(name=f"test_cap_{index}", unit_w=w, unit_l=l)
+             for index, (w, l) in enumerate([(10, 10), (2, 2), (7.26, 30)])]
+    build(cells, out)
+    return out, cells
+
+
+def test_unit_model_matches_the_generator(built):
+    out, cells = built
+    for cell in cells:
+        top = (out / f"{cell.name}.mag").read_text()
+        used = set(re.findall(r"^use (\S+)", top, re.MULTILINE))
+        assert len(used) == 1, used
+        layers = read_mag(out / f"{used.pop()}.mag")
+        unit = MimUnit(cell.unit_w, cell.unit_l)
+        body, plate = unit.body, unit.plate
+        mim = layers["mimcap"] + layers["mimcapcontact"]
+        assert bounds(mim) == (body.x0, body.y0, body.x1, body.y1), cell.name
+        metal3 = layers["metal3"] + layers["via3"]
+        assert bounds(metal3) == (plate.x0, plate.y0, plate.x1, plate.y1), cell.name
+        # mimcapcontact and via3 are contacts, so they count as metal 4 too
+        metal4 = layers["metal4"] + layers["mimcapcontact"] + layers["via3"]
+        assert covered(metal4, unit.top_plate), cell.name
+        assert covered(metal4, unit.pad), cell.name
+        assert bounds(layers["metal4"]) == (unit.top_plate.x0, unit.pad.y0,
+                                            unit.pad.x1, unit.pad.y1), cell.name
