@@ -6,6 +6,7 @@ import numpy
 import pytest
 
 from outrig.magic.build import build
+from outrig.magic import CommonCentroidPair, MatchedMirror
 from outrig.magic.cells import PRIMITIVES
 from outrig.magic.devices import MosUnit
 
@@ -60,7 +61,10 @@ def test_every_primitive_is_listed():
 
 
 def test_unit_model_matches_the_generator(built):
-    for cell in PRIMITIVES:
+    # the resistor and capacitor arrays hold their own unit checks
+    mos_cells = [cell for cell in PRIMITIVES if isinstance(cell, (CommonCentroidPair, MatchedMirror))]
+    assert {type(cell) for cell in mos_cells} == {CommonCentroidPair, MatchedMirror}
+    for cell in mos_cells:
         top = (built / f"{cell.name}.mag").read_text()
         used = set(re.findall(r"^use (\S+)", top, re.MULTILINE))
         assert len(used) == 1, used

@@ -160,7 +160,10 @@ def test_parallel_nets():
     assert nets["P"].side == nets["N"].side != nets["T"].side
 
 
-@pytest.mark.parametrize("cell", PRIMITIVES[2:] + [array(units_a=6, units_b=10)], ids=lambda c: c.name)
+RESISTOR_CELLS = [cell for cell in PRIMITIVES if isinstance(cell, ResistorArray)]
+
+
+@pytest.mark.parametrize("cell", RESISTOR_CELLS + [array(units_a=6, units_b=10)], ids=lambda c: c.name)
 def test_tracks_do_not_overlap(cell):
     tracks = cell.tracks()
     spans = [(net.side, tracks[net.name], min(net.columns), max(net.columns))
