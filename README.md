@@ -31,7 +31,7 @@ or met.
 
 | configuration | cells | last verdict |
 |---|---|---|
-| signoff/primitives.toml | outrig_pair_n_w10l8_u2, outrig_pair_p_w12l4_u4 | SIGNOFF OPEN (drc, lvs, pex and spec:pair_offset pass on both cells) |
+| signoff/primitives.toml | two common-centroid pairs, three matched mirrors, three res_high_po arrays and three cap_mim_m3_1 arrays (doc/primitives.md) | SIGNOFF OPEN (drc, lvs and pex pass on all eleven cells, and the pair, mirror, resistor and capacitor ratio rows pass; the pnp array is not built) |
 | signoff/squarer.toml | outrig_squarer, not drawn yet | SIGNOFF OPEN |
 
 ## CI time

@@ -2,7 +2,7 @@
 
 Every primitive is a Python class in outrig/magic/ whose `tcl()` method writes the Magic Tcl of one
 cell. Magic's sky130 generator draws one unit device for each cell, and the class places repeated
-instances of that unit and wires them on metal 1 to metal 3. A cell's SPICE schematic is written by
+instances of that unit and wires them on metal 1 to metal 4. A cell's SPICE schematic is written by
 hand in schematics/, apart from the layout code, and LVS holds the two together.
 
 ## Common-centroid pair
@@ -137,11 +137,13 @@ column pitch of 6.58 um of a 0.4 um track. The S port is at the left end of the 
 1.5 uA in every unit the sources of the output columns sit on average 3.9 uV below that of the input
 column. The input drain current also runs along the IN track, which carries the gates, so the output
 gates sit on average 1.7 uV above the input gate. The outputs then see 5.5 uV more gate-source
-voltage than the input. At a gm/I of 10.3 per volt for one 5/5 um unit at 1.5 uA (tt, from a small
-ngspice run of two schematic units), that gives +0.0057 % against the +0.0074 % extracted. The sign
-agrees and the size is within a factor of 1.3. We have made no hand estimate for the two-row cell or
-the pMOS cell. The drop on the OUT track lowers the output drains by some tens of uV, and at a gds/I of
-0.008 per volt (same run) that moves the current by less than 0.0001 %.
+voltage than the input. The device fit of the hand analysis gives K = 27.41 uA/V^2 for the 10/15
+stack at tt, 27 C, in i = K (vgs - VT)^2, so K = 41.1 uA/V^2 for one 5/5 um unit. At 1.5 uA the
+overdrive is 0.19 V and gm/I = 2 / 0.19 V = 10.5 per volt, which gives +0.0058 % against the
++0.0074 % extracted. The sign agrees and the size is within a factor of 1.3. We have made no hand
+estimate for the two-row cell or the pMOS cell. The drop on the OUT track lowers the output drains by
+some tens of uV. Even at a gds/I of 0.1 per volt, far above that of a 5 um long device, that moves the
+current by less than 0.001 %.
 
 ## res_high_po array
 
