@@ -5,6 +5,29 @@ cell. Magic's sky130 generator draws one unit device for each cell, and the clas
 instances of that unit and wires them on metal 1 to metal 4. A cell's SPICE schematic is written by
 hand in schematics/, apart from the layout code, and LVS holds the two together.
 
+## Cells
+
+Each cell below passes drc, lvs and pex in `signoff run signoff/primitives.toml -v`, and its ratio
+or offset row at tt, ss and ff. The figures come from that run in .ci/run on a clean clone of commit
+774e4be, on the extracted netlists with resistance and capacitance, at 27 C, with no mismatch. The
+sections below give how each figure is measured.
+
+| primitive | cell | parameters | area, um2 | figure | tt | ss | ff |
+|---|---|---|---|---|---|---|---|
+| pair | outrig_pair_n_w10l8_u2 | nfet, 10/8 um, 2 a side, ABBA | 1048.7 | pair.vos_uv, limit +-200 | +10.65 | +10.65 | +10.65 |
+| pair | outrig_pair_p_w12l4_u4 | pfet, 12/4 um, 4 a side, ABBA/BAAB | 1597.7 | pair.vos_uv | -0.008 | -0.008 | -0.008 |
+| mirror | outrig_mirror_n_w5l5_s3_1to1 | nfet, 5/5 um, 3 in series, 1:1 of 2 columns each, common-centroid | 1420.2 | mirror.ratio_err_pct, limit +-1 | -0.0066 | -0.0066 | -0.0067 |
+| mirror | outrig_mirror_n_w5l5_1to4 | nfet, 5/5 um, 1:4, interdigitated | 536.0 | mirror.ratio_err_pct | +0.0074 | +0.0073 | +0.0074 |
+| mirror | outrig_mirror_p_w8l3_1to2 | pfet, 8/3 um, 1:2, interdigitated | 378.3 | mirror.ratio_err_pct | +0.0022 | +0.0022 | +0.0022 |
+| res_high_po array | outrig_res_w1p41_l10_1to1 | 1.41/10 um, 4 + 4 in series | 476.6 | res.ratio_err_pct, limit +-0.5 | +0.017 | +0.015 | +0.019 |
+| res_high_po array | outrig_res_w1p41_l10_1to8 | 1.41/10 um, 1 + 8 in series | 491.8 | res.ratio_err_pct | -0.099 | -0.088 | -0.115 |
+| res_high_po array | outrig_res_w0p69_l8_par2to4 | 0.69/8 um, 2 + 4 in parallel | 229.9 | res.ratio_err_pct | +0.0012 | +0.0011 | +0.0014 |
+| cap_mim_m3_1 array | outrig_cap_u10_1to1 | 10 x 10 um, 2 + 2 | 1644.0 | cap.ratio_err_pct, limit +-1 | -0.029 | -0.026 | -0.033 |
+| cap_mim_m3_1 array | outrig_cap_u10_1to4 | 10 x 10 um, 1 + 4 | 1923.2 | cap.ratio_err_pct | +0.111 | +0.098 | +0.126 |
+| cap_mim_m3_1 array | outrig_cap_u10_decap | 10 x 10 um, 4 in parallel, decoupling | 903.8 | cap.c_decap_ff, no row | 864.7 | 976.8 | 760.4 |
+
+The pnp_05v5 array is not built yet, so its pnp_dvbe row stands in signoff/pending.
+
 ## Common-centroid pair
 
 `CommonCentroidPair` holds two matched devices A and B of one unit W/L. Each unit has its source on
