@@ -1,7 +1,7 @@
 import re
 
-import numpy
 import pytest
+from mag_layers import bounds, covered, read_mag
 
 from outrig.magic import CapacitorArray
 from outrig.magic.build import build
@@ -116,32 +116,6 @@ def test_tcl_draws_one_unit_cell_and_labels_every_port():
 
 
 # UNIT MODEL AGAINST THE GENERATOR
-
-def bounds(rects):
-    return (min(r[0] for r in rects), min(r[1] for r in rects),
-            max(r[2] for r in rects), max(r[3] for r in rects))
-
-
-def read_mag(path):
-    layers, layer = {}, None
-    for line in path.read_text().splitlines():
-        heading = re.match(r"<< (\S+) >>", line)
-        if heading:
-            layer = heading.group(1)
-        elif line.startswith("rect ") and layer:
-            layers.setdefault(layer, []).append(tuple(int(v) for v in line.split()[1:5]))
-    return layers
-
-
-def covered(rects, target):
-    grid = numpy.zeros((target.height, target.width), dtype=bool)
-    for x0, y0, x1, y1 in rects:
-        x0, x1 = max(x0, target.x0), min(x1, target.x1)
-        y0, y1 = max(y0, target.y0), min(y1, target.y1)
-        if x0 < x1 and y0 < y1:
-            grid[y0 - target.y0:y1 - target.y0, x0 - target.x0:x1 - target.x0] = True
-    return grid.all()
-
 
 @pytest.fixture(scope="module")
 def built(tmp_path_factory):

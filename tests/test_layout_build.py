@@ -2,11 +2,11 @@ import re
 import tomllib
 from pathlib import Path
 
-import numpy
 import pytest
+from mag_layers import covered, read_mag
 
-from outrig.magic.build import build
 from outrig.magic import CommonCentroidPair, MatchedMirror
+from outrig.magic.build import build
 from outrig.magic.cells import PRIMITIVES
 from outrig.magic.devices import MosUnit
 
@@ -25,28 +25,6 @@ def built(tmp_path_factory):
     out = tmp_path_factory.mktemp("layout") / "mag"
     build(PRIMITIVES, out)
     return out
-
-
-def read_mag(path):
-    layers, layer = {}, None
-    for line in path.read_text().splitlines():
-        heading = re.match(r"<< (\S+) >>", line)
-        if heading:
-            layer = heading.group(1)
-        elif line.startswith("rect ") and layer:
-            layers.setdefault(layer, []).append(tuple(int(v) for v in line.split()[1:5]))
-    return layers
-
-
-def covered(rects, target):
-    x0, y0, x1, y1 = target
-    grid = numpy.zeros((y1 - y0, x1 - x0), dtype=bool)
-    for a0, b0, a1, b1 in rects:
-        a0, a1 = max(a0, x0), min(a1, x1)
-        b0, b1 = max(b0, y0), min(b1, y1)
-        if a0 < a1 and b0 < b1:
-            grid[b0 - y0:b1 - y0, a0 - x0:a1 - x0] = True
-    return grid.all()
 
 
 def test_every_listed_cell_has_a_layout(built):
@@ -77,7 +55,7 @@ def test_unit_model_matches_the_generator(built):
                 max(r[2] for r in rects), max(r[3] for r in rects)) == (box.x0, box.y0, box.x1, box.y1)
         # viali is the li-to-metal1 contact, so it counts as metal 1 too
         for rect in (unit.stripe(-1), unit.stripe(+1), unit.gate_pad):
-            assert covered(layers["metal1"] + layers["viali"], (rect.x0, rect.y0, rect.x1, rect.y1)), (cell.name, rect)
+            assert covered(layers["metal1"] + layers["viali"], rect), (cell.name, rect)
 
 
 def test_missing_magic_start_up_file_fails(monkeypatch, tmp_path):

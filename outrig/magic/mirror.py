@@ -2,10 +2,10 @@ from dataclasses import dataclass
 from typing import NamedTuple
 
 from .devices import MosUnit
-from .guard import CONTACT, GuardRing
-from .pair import (FIRST_TRACK, LATCHUP_REACH, RING_SPACE, ROW_SPACE, STRAP, STRAP_PITCH,
-                   TRACK, TRACK_PITCH, UNIT_GAP, VIA1, VIA2, VIA2_PAD, VIA_PAD)
-from .tcl import PER_UM, Rect, TclWriter, bounding, centred, to_units
+from .guard import CONTACT, check_width
+from .rows import (FIRST_TRACK, LATCHUP_REACH, TRACK, TRACK_PITCH, UNIT_GAP, VIA_PAD,
+                   TrackedRows)
+from .tcl import PER_UM, Rect, TclWriter, to_units
 
 PLACEMENTS = ("interdigitated", "common-centroid")
 PORTS = ("IN", "OUT", "S", "B")
@@ -51,7 +51,7 @@ def rotate(rect):
 
 
 @dataclass(frozen=True)
-class MatchedMirror:
+class MatchedMirror(TrackedRows):
     """A diode-connected input device and a 1:N output device of one unit, in a guard ring."""
 
     name: str
@@ -65,6 +65,10 @@ class MatchedMirror:
     dummies: bool = True
     guard: bool = True
     ring_width: float = 0.5
+
+    ports = PORTS
+    bottom_nets = BOTTOM_NETS
+    top_nets = TOP_NETS
 
     def __post_init__(self):
         MosUnit(self.device, self.w, self.l)  # checks device, w and l
@@ -81,12 +85,9 @@ class MatchedMirror:
         if self.placement == "common-centroid" and self.input_units % 2:
             raise ValueError(f"input_units: common-centroid needs an even number of input "
                              f"columns to split between two rows, not {self.input_units}")
-        try:
-            ring = self.ring
-        except ValueError as error:
-            raise ValueError(f"ring_width: {str(error).partition(': ')[2]}") from None
+        check_width(self.ring_width, "ring_width")
         if self.guard and self.unit.kind.polarity == "p":
-            reach = self.latchup_reach(ring)
+            reach = self.latchup_reach(self.ring)
             if reach > LATCHUP_REACH:
                 raise ValueError(f"input_units: {self.input_units} input and {outputs} output "
                                  f"columns of {self.series} units put p-diffusion "
@@ -94,14 +95,6 @@ class MatchedMirror:
                                  f"{LATCHUP_REACH / PER_UM:.0f} um kept for LU.3")
 
     # UNIT AND STACK
-
-    @property
-    def unit(self):
-        return MosUnit(self.device, self.w, self.l)
-
-    @property
-    def tap(self):
-        return "ptap" if self.unit.kind.polarity == "n" else "ntap"
 
     @property
     def pitch(self):
@@ -154,10 +147,6 @@ class MatchedMirror:
         above = self.top_edge() + FIRST_TRACK + TRACK_PITCH * (len(TOP_NETS) - 1) + TRACK // 2
         return below, above
 
-    def row_origin(self, index):
-        below, above = self._row_offsets()
-        return below + index * (below + above + ROW_SPACE)
-
     def track_y(self, row, net):
         origin = self.row_origin(row)
         if net in BOTTOM_NETS:
@@ -197,37 +186,16 @@ class MatchedMirror:
         half = self.unit.diffusion.x1 + VIA_PAD // 2
         return -half, self.unit_x(self.columns - 1) + half
 
-    def strap_x(self, net):
-        nets = BOTTOM_NETS + TOP_NETS
-        return self.track_span()[1] + FIRST_TRACK + STRAP_PITCH * nets.index(net)
+    # RING AND LATCH-UP
 
-    def track_end(self):
-        if len(self.rows) > 1:
-            return self.strap_x(TOP_NETS[-1]) + VIA2_PAD // 2
-        return self.track_span()[1]
-
-    # RING
-
-    def content(self):
+    def unit_parts(self):
         unit = self.unit
         parts = []
         for row in range(len(self.rows)):
             for column in range(self.columns):
                 x, y = self.unit_x(column), self.row_origin(row)
                 parts += [self.placed(unit.extent, level, x, y) for level in range(self.series)]
-        x0, x1 = self.track_span()[0], self.track_end()
-        for row in range(len(self.rows)):
-            for net in BOTTOM_NETS + TOP_NETS:
-                y = self.track_y(row, net)
-                parts.append(Rect(x0, y - VIA_PAD // 2, x1, y + VIA_PAD // 2))
-        return bounding(parts)
-
-    @property
-    def ring(self):
-        inner = self.content().grow(RING_SPACE)
-        return GuardRing(self.tap, tuple(v / PER_UM for v in
-                                         (inner.x0, inner.y0, inner.x1, inner.y1)),
-                         self.ring_width)
+        return parts
 
     def latchup_reach(self, ring):
         """Largest distance from any diffusion point to the nearest contact strip of the ring."""
@@ -245,10 +213,6 @@ class MatchedMirror:
         return reach + inset
 
     # DRAWING
-
-    def _via1(self, tcl, x, y):
-        tcl.paint("metal1", centred(x, y, VIA_PAD, VIA_PAD))
-        tcl.paint("via1", centred(x, y, VIA1, VIA1))
 
     def _column(self, tcl, letter, row, x, y):
         unit = self.unit
@@ -359,31 +323,11 @@ class MatchedMirror:
                 else:
                     self._column(tcl, letter, row_index, x, y)
 
-        if len(self.rows) > 1:
-            tcl.comment("straps between rows")
-            for net in BOTTOM_NETS + TOP_NETS:
-                x = self.strap_x(net)
-                ys = [self.track_y(row, net) for row in range(len(self.rows))]
-                tcl.paint("metal3", Rect(x - STRAP // 2, min(ys) - VIA2_PAD // 2,
-                                         x + STRAP // 2, max(ys) + VIA2_PAD // 2))
-                for y in ys:
-                    tcl.paint("metal2", centred(x, y, VIA2_PAD, VIA2_PAD))
-                    tcl.paint("via2", centred(x, y, VIA2, VIA2))
+        self.draw_straps(tcl)
 
         if self.guard:
             ring.draw(tcl)
         else:
             self._frame(tcl, ring)
 
-        tcl.comment("ports")
-        for index, net in enumerate(PORTS, start=1):
-            if net == "B":
-                side = ring.metal("bottom")
-                rect = centred((side.x0 + side.x1) // 2, (side.y0 + side.y1) // 2, 40, 40)
-                tcl.label(net, "metal1", rect, index)
-            else:
-                y = self.track_y(0, net)
-                tcl.label(net, "metal2", centred(x0 + VIA_PAD, y, 40, 40), index)
-        tcl.save(self.name)
-        tcl.save_cell_of("unit")
-        return tcl.text()
+        return self.draw_ports(tcl, ring)

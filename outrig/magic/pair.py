@@ -1,27 +1,16 @@
 from dataclasses import dataclass
 
 from .devices import MosUnit
-from .guard import CONTACT, TAPS, GuardRing, check_width
-from .tcl import PER_UM, Rect, TclWriter, bounding, centred
+from .guard import CONTACT, TAPS, check_width
+from .rows import (FIRST_TRACK, LATCHUP_REACH, TRACK, TRACK_PITCH, UNIT_GAP, VIA2_PAD, VIA_PAD,
+                   TrackedRows)
+from .tcl import Rect, TclWriter
 
 PATTERNS = ("ABBA", "ABBA/BAAB")
 PORTS = ("DA", "DB", "GA", "GB", "S", "B")
 
-UNIT_GAP = 200          # diffusion to diffusion between units, 1.0 um
-TRACK = 80              # metal 2 track width, 0.4 um
-TRACK_PITCH = 160
-FIRST_TRACK = 200       # diffusion edge or gate contact to the first track
-VIA_PAD = 80
-VIA1 = 52
-VIA2 = 60
-VIA2_PAD = 100
-STRAP = 80              # metal 3 strap between rows
-STRAP_PITCH = 200
-ROW_SPACE = 160
-RING_SPACE = 120        # content to the ring's inner edge, 0.6 um
 TAP_WIDTH = 100         # tap column between the middle units, 0.5 um
 TAP_SPACE = 110
-LATCHUP_REACH = 2800    # diffusion to tap, 14 um against the 15 um of LU.3
 BOTTOM_NETS = ("S", "DA", "DB")
 TOP_NETS = ("GA", "GB")
 
@@ -31,7 +20,7 @@ def swapped(row):
 
 
 @dataclass(frozen=True)
-class CommonCentroidPair:
+class CommonCentroidPair(TrackedRows):
     """Two matched devices A and B in common centroid, in a guard ring."""
 
     name: str
@@ -42,6 +31,10 @@ class CommonCentroidPair:
     pattern: str = "ABBA"
     dummies: bool = True
     ring_width: float = 0.5
+
+    ports = PORTS
+    bottom_nets = BOTTOM_NETS
+    top_nets = TOP_NETS
 
     def __post_init__(self):
         MosUnit(self.device, self.w, self.l)  # checks device, w and l
@@ -56,14 +49,6 @@ class CommonCentroidPair:
         if self.centre_tap and self.columns * self.pitch // 4 > LATCHUP_REACH:
             raise ValueError(f"units: a row of {self.units} units a side is too long for "
                              f"one tap column between its middle units")
-
-    @property
-    def unit(self):
-        return MosUnit(self.device, self.w, self.l)
-
-    @property
-    def tap(self):
-        return "ptap" if self.unit.kind.polarity == "n" else "ntap"
 
     @property
     def rows(self):
@@ -87,10 +72,6 @@ class CommonCentroidPair:
             + TRACK_PITCH * (len(BOTTOM_NETS) - 1) + TRACK // 2
         above = unit.gate_pad.y1 + FIRST_TRACK + TRACK_PITCH * (len(TOP_NETS) - 1) + TRACK // 2
         return below, above
-
-    def row_origin(self, index):
-        below, above = self._row_offsets()
-        return below + index * (below + above + ROW_SPACE)
 
     def track_y(self, row, net):
         unit = self.unit
@@ -137,32 +118,8 @@ class CommonCentroidPair:
         half = self.unit.diffusion.x1
         return -half, self.unit_x(self.columns - 1) + half
 
-    def strap_x(self, net):
-        nets = BOTTOM_NETS + TOP_NETS
-        return self.track_span()[1] + FIRST_TRACK + STRAP_PITCH * nets.index(net)
-
-    def content(self):
-        unit = self.unit
-        parts = [unit.extent.shift(x, y) for *_, x, y in self.units_placed()]
-        x0, x1 = self.track_span()
-        if len(self.rows) > 1:
-            x1 = self.strap_x(TOP_NETS[-1]) + VIA2_PAD // 2
-        for row in range(len(self.rows)):
-            for net in BOTTOM_NETS + TOP_NETS:
-                y = self.track_y(row, net)
-                parts.append(Rect(x0, y - VIA_PAD // 2, x1, y + VIA_PAD // 2))
-        return bounding(parts)
-
-    @property
-    def ring(self):
-        inner = self.content().grow(RING_SPACE)
-        return GuardRing(self.tap, tuple(v / PER_UM for v in
-                                         (inner.x0, inner.y0, inner.x1, inner.y1)),
-                         self.ring_width)
-
-    def _via1(self, tcl, x, y):
-        tcl.paint("metal1", centred(x, y, VIA_PAD, VIA_PAD))
-        tcl.paint("via1", centred(x, y, VIA1, VIA1))
+    def unit_parts(self):
+        return [self.unit.extent.shift(x, y) for *_, x, y in self.units_placed()]
 
     def tcl(self):
         unit = self.unit
@@ -214,17 +171,7 @@ class CommonCentroidPair:
                     strap = Rect(outer.x0, mid - 40, ring.inner_rect.x1 + 10, mid + 40)
                 tcl.paint("metal1", strap)
 
-        if len(self.rows) > 1:
-            tcl.comment("straps between rows")
-            for net in BOTTOM_NETS + TOP_NETS:
-                x = self.strap_x(net)
-                ys = [self.track_y(row, net) for row in range(len(self.rows))]
-                tcl.paint("metal3", Rect(x - STRAP // 2, min(ys) - VIA2_PAD // 2,
-                                         x + STRAP // 2, max(ys) + VIA2_PAD // 2))
-                for y in ys:
-                    tcl.paint("metal2", centred(x, y, VIA2_PAD, VIA2_PAD))
-                    tcl.paint("via2", centred(x, y, VIA2, VIA2))
-
+        self.draw_straps(tcl)
         ring.draw(tcl)
         if self.centre_tap:
             diffusion, contact, _ = TAPS[self.tap]
@@ -234,15 +181,4 @@ class CommonCentroidPair:
             tcl.paint("locali", column)
             tcl.paint(contact, column.grow(-(TAP_WIDTH - CONTACT) // 2, -40))
 
-        tcl.comment("ports")
-        for index, net in enumerate(PORTS, start=1):
-            if net == "B":
-                side = ring.metal("bottom")
-                rect = centred((side.x0 + side.x1) // 2, (side.y0 + side.y1) // 2, 40, 40)
-                tcl.label(net, "metal1", rect, index)
-            else:
-                y = self.track_y(0, net)
-                tcl.label(net, "metal2", centred(x0 + VIA_PAD, y, 40, 40), index)
-        tcl.save(self.name)
-        tcl.save_cell_of("unit")
-        return tcl.text()
+        return self.draw_ports(tcl, ring)

@@ -89,7 +89,8 @@ Each row has an S track below it and the IN and OUT tracks above it, all on meta
 input drain and the common gate, so the diode connection is made inside the cell. A two-row cell joins
 the tracks of its rows with metal 3 straps beyond the right end of the rows. A dummy column at each
 row end has the gate, source and drain of every unit strapped to the ring, and a tap ring of the
-`GuardRing` primitive surrounds the whole cell, as in the pair.
+`GuardRing` primitive surrounds the whole cell, as in the pair. The pair and the mirror share this row
+layout of tracks, straps, ring and port labels, in `TrackedRows` (outrig/magic/rows.py).
 
 | parameter | meaning |
 |---|---|
