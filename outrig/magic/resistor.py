@@ -1,6 +1,6 @@
 from dataclasses import dataclass
 
-from .guard import MIN_WIDTH_UM, GuardRing
+from .guard import GuardRing, check_width
 from .tcl import PER_UM, Rect, TclWriter, bounding, centred, to_units
 
 WIDTHS = {0.35: "0p35", 0.69: "0p69", 1.41: "1p41", 2.85: "2p85", 5.73: "5p73"}
@@ -86,10 +86,7 @@ class ResistorArray:
                              f"{', '.join(CONNECTIONS)}")
         if not isinstance(self.dummies, bool):
             raise ValueError(f"dummies: {self.dummies!r} must be True or False")
-        if self.ring_width < MIN_WIDTH_UM:
-            raise ValueError(f"ring_width: {self.ring_width} um is under {MIN_WIDTH_UM} um")
-        if abs(self.ring_width * PER_UM - round(self.ring_width * PER_UM)) > 1e-6:
-            raise ValueError(f"ring_width: {self.ring_width} um is off the 5 nm grid")
+        check_width(self.ring_width, "ring_width")
         arrangement(self.units_a, self.units_b)
 
     # UNIT
