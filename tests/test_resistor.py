@@ -72,7 +72,7 @@ def test_ring_width():
 # PLACEMENT
 
 @pytest.mark.parametrize("units_a, units_b, order", [
-    (1, 8, "DBBBBABBBBD"), (2, 2, "DABBAD"), (4, 4, "DABABBABAD"), (2, 4, "DABBBBAD"),
+    (1, 8, "DBBBBABBBBD"), (2, 2, "DABBAD"), (4, 4, "DABABBABAD"), (2, 4, "DBABBABD"),
     (8, 1, "DAAAABAAAAD"), (3, 2, "DABABAD"),
 ])
 def test_order(units_a, units_b, order):
@@ -104,7 +104,7 @@ def test_units_placed_in_column_order():
     placed = cell.units_placed()
     assert [column for _, _, column, _ in placed] == list(range(len(placed)))
     assert [x for *_, x in placed] == sorted(x for *_, x in placed)
-    assert [instance for instance, *_ in placed] == ["xd1", "xa1", "xb1", "xb2", "xb3", "xb4", "xa2", "xd2"]
+    assert [instance for instance, *_ in placed] == ["xd1", "xb1", "xa1", "xb2", "xb3", "xa2", "xb4", "xd2"]
 
 
 def test_drawn_ratio():

@@ -1,6 +1,6 @@
-import math
 from dataclasses import dataclass
 
+from .placement import symmetric_row
 from .tcl import PER_UM, Rect, TclWriter, centred, to_units
 
 GENERATOR = "sky130_fd_pr__cap_mim_m3_1"
@@ -25,13 +25,6 @@ BUS_GAP = 300           # plate to bus and bus to bus, 1.5 um
 STUB = 200              # stub from a plate to its bus, 1 um
 VIA_MARGIN = 40         # metal beyond a via 2 field, 0.2 um
 LABEL = 40
-
-
-def spread_half(a_count, b_count):
-    """One half of a symmetric row, the A units spread evenly among the B units."""
-    length = a_count + b_count
-    places = {math.ceil((index + 0.5) * length / a_count - 1) for index in range(a_count)}
-    return "".join("A" if place in places else "B" for place in range(length))
 
 
 @dataclass(frozen=True)
@@ -144,10 +137,7 @@ class CapacitorArray:
         if self.decoupling:
             row = "A" * self.units_a
         else:
-            middle = "A" if self.units_a % 2 else "B" if self.units_b % 2 else ""
-            half = spread_half(self.units_a // 2, self.units_b // 2) if self.units_a > 1 \
-                else "B" * (self.units_b // 2)
-            row = half + middle + half[::-1]
+            row = symmetric_row(self.units_a, self.units_b)
         return "D" + row + "D" if self.dummies else row
 
     @property

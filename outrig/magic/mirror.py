@@ -3,6 +3,7 @@ from typing import NamedTuple
 
 from .devices import MosUnit
 from .guard import CONTACT, check_width
+from .placement import half_row, symmetric_row
 from .rows import (FIRST_TRACK, LATCHUP_REACH, TRACK, TRACK_PITCH, UNIT_GAP, VIA_PAD,
                    TrackedRows)
 from .tcl import PER_UM, Rect, TclWriter, to_units
@@ -28,22 +29,6 @@ class PlacedUnit(NamedTuple):
     x: int                  # channel centre, internal units
     y: int
     rotated: bool           # turned 180 degrees, gate pad below the channel
-
-
-def spread(minority, majority, first, second):
-    """A string of first and second with the minority count spread evenly."""
-    length = minority + majority
-    spots = {(2 * index + 1) * length // (2 * minority) for index in range(minority)}
-    return "".join(first if spot in spots else second for spot in range(length))
-
-
-def half_row(inputs, outputs):
-    """One half of a symmetric row, read from its end towards its centre."""
-    if inputs == 0 or outputs == 0:
-        return "A" * inputs + "B" * outputs
-    if outputs <= inputs:
-        return spread(outputs, inputs, "B", "A")
-    return spread(inputs, outputs, "A", "B")
 
 
 def rotate(rect):
@@ -128,9 +113,7 @@ class MatchedMirror(TrackedRows):
         """Column order of each row, bottom row first: A input, B output, D dummy."""
         outputs = self.input_units * self.ratio
         if self.placement == "interdigitated":
-            middle = "A" if self.input_units % 2 else "B" if outputs % 2 else ""
-            half = half_row(self.input_units // 2, outputs // 2)
-            rows = [half + middle + half[::-1]]
+            rows = [symmetric_row(self.input_units, outputs)]
         else:
             first = half_row(self.input_units // 2, outputs // 2)
             rows = [first, first[::-1]]

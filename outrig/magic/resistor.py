@@ -1,6 +1,7 @@
 from dataclasses import dataclass
 
 from .guard import GuardRing, check_width
+from .placement import symmetric_row
 from .tcl import PER_UM, Rect, TclWriter, bounding, centred, to_units
 
 WIDTHS = {0.35: "0p35", 0.69: "0p69", 1.41: "1p41", 2.85: "2p85", 5.73: "5p73"}
@@ -31,20 +32,10 @@ def other(side):
 
 
 def arrangement(units_a, units_b):
-    """Sections in column order, symmetric about the centre, the smaller spread evenly."""
-    if units_a % 2 and units_b % 2:
-        raise ValueError(f"units_a: {units_a} A and {units_b} B units are both odd, so no "
-                         f"order is symmetric about the centre")
-    centre = "A" if units_a % 2 else "B" if units_b % 2 else ""
-    half = (units_a + units_b) // 2
-    if units_a // 2 <= units_b // 2:
-        minority, majority, count = "A", "B", units_a // 2
-    else:
-        minority, majority, count = "B", "A", units_b // 2
-    left = [majority] * half
-    for index in range(count):
-        left[index * half // count] = minority
-    return "".join(left) + centre + "".join(reversed(left))
+    try:
+        return symmetric_row(units_a, units_b)
+    except ValueError as error:
+        raise ValueError(f"units_a: {error}") from None
 
 
 @dataclass(frozen=True)

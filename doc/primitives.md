@@ -210,7 +210,8 @@ row.
 The units form one row whose order reads the same from either end, so a linear gradient along the row
 shifts both sections alike. Half the units of each section go on each side of the centre, and the
 odd section, where there is one, takes the centre column. On each half the smaller section is spread
-evenly from the outer end. Two odd counts have no such order and are refused. `units_placed()` lists
+evenly, each unit in the middle of its share of the half. The mirror and the capacitor array take
+their rows from the same rule (`symmetric_row` in outrig/magic/placement.py). Two odd counts have no such order and are refused. `units_placed()` lists
 every unit with its section (A, B or D for a dummy) and column, and a placement check will read this
 order.
 
@@ -218,7 +219,7 @@ order.
 |---|---|---|---|---|
 | outrig_res_w1p41_l10_1to1 | 1.41/10 um | 4 and 4, series | D ABABBABA D | 1 |
 | outrig_res_w1p41_l10_1to8 | 1.41/10 um | 1 and 8, series | D BBBBABBBB D | 8 |
-| outrig_res_w0p69_l8_par2to4 | 0.69/8 um | 2 and 4, parallel | D ABBBBA D | 0.5 |
+| outrig_res_w0p69_l8_par2to4 | 0.69/8 um | 2 and 4, parallel | D BABBAB D | 0.5 |
 
 Each chain of a series array runs in column order. A starts on its bottom end, and B starts at the
 unit nearest the end of A, on the same side, so that T stays on one side of the row. Tracks that
@@ -304,7 +305,7 @@ substrate under it.
 ### Placement and wiring
 
 The row is symmetric about its centre, so the centroids of A and B coincide. A section with an odd
-count has one unit at the centre. Each half spreads the A units evenly among the B units, and the
+count has one unit at the centre. Each half spreads the less numerous section evenly among the other, and the
 right half mirrors the left. Two odd counts have no common centroid in one row and are refused.
 With dummies, a dummy is placed at each row end, with both plates tied to C, so that the end units
 of the row see a unit on both sides. `order` gives the row as a string and `units_placed()` lists
