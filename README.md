@@ -39,6 +39,6 @@ or met.
 .ci/run runs `make test`, which sets up .venv as above, builds every netlist and layout from source,
 runs `signoff run` on both configurations and prints signoff/pending.
 
-Pinned to two cores (`taskset -c 0,1`) on a clean clone with an empty HOME, .ci/run took 191 s in
-all on commit 774e4be, setting up .venv and 167 s of unit tests included, and 13 s from the first
+Pinned to two cores (`taskset -c 0,1`) on a clean clone with an empty HOME, .ci/run took 204 s in
+all on commit ac858a3, setting up .venv and 174 s of unit tests included, and 16 s from the first
 bench on. Most of the unit-test time is ngspice runs of the benches on their schematic stand-ins.

@@ -9,7 +9,7 @@ hand in schematics/, apart from the layout code, and LVS holds the two together.
 
 Each cell below passes drc, lvs and pex in `signoff run signoff/primitives.toml -v`, and its ratio
 or offset row at tt, ss and ff. The figures come from that run in .ci/run on a clean clone of commit
-774e4be, on the extracted netlists with resistance and capacitance, at 27 C, with no mismatch. The
+ac858a3, on the extracted netlists with resistance and capacitance, at 27 C, with no mismatch. The
 sections below give how each figure is measured.
 
 | primitive | cell | parameters | area, um2 | figure | tt | ss | ff |
@@ -21,7 +21,7 @@ sections below give how each figure is measured.
 | mirror | outrig_mirror_p_w8l3_1to2 | pfet, 8/3 um, 1:2, interdigitated | 378.3 | mirror.ratio_err_pct | +0.0022 | +0.0022 | +0.0022 |
 | res_high_po array | outrig_res_w1p41_l10_1to1 | 1.41/10 um, 4 + 4 in series | 476.6 | res.ratio_err_pct, limit +-0.5 | +0.017 | +0.015 | +0.019 |
 | res_high_po array | outrig_res_w1p41_l10_1to8 | 1.41/10 um, 1 + 8 in series | 491.8 | res.ratio_err_pct | -0.099 | -0.088 | -0.115 |
-| res_high_po array | outrig_res_w0p69_l8_par2to4 | 0.69/8 um, 2 + 4 in parallel | 229.9 | res.ratio_err_pct | +0.0012 | +0.0011 | +0.0014 |
+| res_high_po array | outrig_res_w0p69_l8_par2to4 | 0.69/8 um, 2 + 4 in parallel | 229.9 | res.ratio_err_pct | +0.0031 | +0.0028 | +0.0036 |
 | cap_mim_m3_1 array | outrig_cap_u10_1to1 | 10 x 10 um, 2 + 2 | 1644.0 | cap.ratio_err_pct, limit +-1 | -0.029 | -0.026 | -0.033 |
 | cap_mim_m3_1 array | outrig_cap_u10_1to4 | 10 x 10 um, 1 + 4 | 1923.2 | cap.ratio_err_pct | +0.111 | +0.098 | +0.126 |
 | cap_mim_m3_1 array | outrig_cap_u10_decap | 10 x 10 um, 4 in parallel, decoupling | 903.8 | cap.c_decap_ff, no row | 864.7 | 976.8 | 760.4 |
@@ -146,8 +146,8 @@ the voltage of IN with a unity voltage-controlled source. Zero-volt sources read
 currents, and the bench prints 100 (I_OUT / (ratio I_IN) - 1) in percent for each cell. S and B are
 at ground for the nMOS cells and at VDD for the pMOS cell. The limit is 1 % either way.
 
-The figures below come from `make layout` and `signoff run signoff/primitives.toml -v` in the mirror
-worktree on commit c48c914, on the extracted netlists with resistance and capacitance, at 27 C, with
+The figures below come from `make layout` and `signoff run signoff/primitives.toml -v` on
+commit c48c914, on the extracted netlists with resistance and capacitance, at 27 C, with
 no mismatch. On the schematics the bench reads below 1e-9 % at tt, so every figure below is wiring.
 
 | cell | tt | ss | ff |
@@ -234,14 +234,14 @@ carries 10 uA in both sections. Each unit then drops the same voltage in both se
 figure is ratio_err_pct = 100 ((R_B / R_A) / drawn ratio - 1), printed once for each cell. The limit
 is 0.5 % either way.
 
-The figures below come from `make layout` and `signoff run signoff/primitives.toml -v` on commit
-d685bf7, on the extracted netlists with resistance and capacitance, at 27 C, with no mismatch.
+The figures below come from `signoff run signoff/primitives.toml -v` in .ci/run on a clean clone
+of commit ac858a3, on the extracted netlists with resistance and capacitance, at 27 C, with no mismatch.
 
 | cell | tt | ss | ff |
 |---|---|---|---|
 | outrig_res_w1p41_l10_1to1 | +0.0168 % | +0.0149 % | +0.0195 % |
 | outrig_res_w1p41_l10_1to8 | -0.0989 % | -0.0877 % | -0.1147 % |
-| outrig_res_w0p69_l8_par2to4 | +0.0012 % | +0.0011 % | +0.0014 % |
+| outrig_res_w0p69_l8_par2to4 | +0.0031 % | +0.0028 % | +0.0036 % |
 
 On the hand schematics the bench reads zero to within 1e-10 % at all three corners, so every
 figure above comes from the extracted wiring.
