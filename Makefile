@@ -5,7 +5,7 @@ READY := $(VENV)/.ready
 TEST_REQUIREMENTS := pytest>=8,<10
 IMPORTED := klayout.db numpy
 
-.PHONY: all layout netlists signoff configs test venv clean
+.PHONY: all layout check-layout netlists signoff configs test venv clean
 
 all: signoff
 
@@ -34,6 +34,11 @@ netlists: $(READY)
 
 layout: $(READY)
 	$(PYTHON) -m outrig.magic.build --out build/mag
+
+# The guard-ring and placement checks read the GDS that Magic writes from the layout.
+check-layout: layout
+	$(PYTHON) -m outrig.magic.gds --mag build/mag --out build/gds
+	$(PYTHON) -m outrig.checks --gds build/gds
 
 signoff: netlists layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
