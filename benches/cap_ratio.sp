@@ -3,23 +3,24 @@
 * It takes the section's units and the wiring between the common net and the section's net. The
 * plates' capacitance to the substrate and the coupling between the two sections return through
 * other paths, so they stay out, as do the dummies, whose plates are both on the common net.
+* The tap ring of every array (B) is on ground with the substrate.
 
 * 1:1 ARRAY
 vc_1to1 c_1to1 0 dc 0 ac 1
 va_1to1 a_1to1 0 dc 0
 vb_1to1 b_1to1 0 dc 0
-x1to1 a_1to1 b_1to1 c_1to1 outrig_cap_u10_1to1
+x1to1 a_1to1 b_1to1 c_1to1 0 outrig_cap_u10_1to1
 
 * 1:4 ARRAY
 vc_1to4 c_1to4 0 dc 0 ac 1
 va_1to4 a_1to4 0 dc 0
 vb_1to4 b_1to4 0 dc 0
-x1to4 a_1to4 b_1to4 c_1to4 outrig_cap_u10_1to4
+x1to4 a_1to4 b_1to4 c_1to4 0 outrig_cap_u10_1to4
 
 * DECOUPLING ARRAY
 vt_decap t_decap 0 dc 0 ac 1
 vb_decap b_decap 0 dc 0
-xdecap t_decap b_decap outrig_cap_u10_decap
+xdecap t_decap b_decap 0 outrig_cap_u10_decap
 
 .control
 set num_threads=1

@@ -5,8 +5,12 @@ from mag_layers import bounds, covered, read_mag
 
 from outrig.magic import CapacitorArray
 from outrig.magic.build import build
-from outrig.magic.capacitor import MimUnit
+from outrig.magic.capacitor import RING_SPACE, MimUnit
 from outrig.magic.cells import by_name
+from outrig.magic.tcl import Rect
+
+TAP_LAYERS = ("mvpsubdiff", "mvpsubdiffcont")
+RING_LAYERS = TAP_LAYERS + ("locali", "viali", "metal1")
 
 
 def array(**changes):
@@ -66,6 +70,16 @@ def test_decoupling_refuses_dummies():
         array(units_a=4, units_b=0, decoupling=True)
 
 
+def test_ring_width_at_minimum():
+    array(ring_width=0.41)
+
+
+@pytest.mark.parametrize("value", [0.405, 0.4, 0, -0.5, 0.4125, 0.5025, "0.5", None, True])
+def test_bad_ring_width(value):
+    with pytest.raises(ValueError, match="^ring_width:"):
+        array(ring_width=value)
+
+
 # PLACEMENT
 
 @pytest.mark.parametrize("units_a, units_b", [(1, 2), (1, 4), (2, 1), (2, 2), (2, 8), (3, 2),
@@ -102,8 +116,19 @@ def test_units_placed_lists_instances_and_pitch():
 
 
 def test_ports():
-    assert array().ports == ("CA", "CB", "C")
-    assert array(units_b=0, decoupling=True, dummies=False).ports == ("TOP", "BOT")
+    assert array().ports == ("CA", "CB", "C", "B")
+    assert array(units_b=0, decoupling=True, dummies=False).ports == ("TOP", "BOT", "B")
+
+
+def test_ring_holds_the_content_with_room_to_spare():
+    for cell in (array(), array(units_a=2, units_b=2, ring_width=0.41),
+                 array(units_a=4, units_b=0, decoupling=True, dummies=False, ring_width=1)):
+        ring, content = cell.ring, cell.content()
+        assert ring.tap == "ptap"
+        assert ring.inner_rect == content.grow(RING_SPACE)
+        assert ring.outer_rect == content.grow(RING_SPACE + round(cell.ring_width * 200))
+        for _, _, rect in cell.wiring():
+            assert content.contains(rect)
 
 
 def test_tcl_draws_one_unit_cell_and_labels_every_port():
@@ -113,6 +138,7 @@ def test_tcl_draws_one_unit_cell_and_labels_every_port():
         assert len(re.findall(r"^getcell \$unit", text, re.MULTILINE)) == len(cell.order)
         for index, port in enumerate(cell.ports, start=1):
             assert re.search(rf"label {port} c metal\d\nport make {index}\n", text), port
+        assert re.search(rf"label B c metal1\nport make {len(cell.ports)}\n", text)
 
 
 # UNIT MODEL AGAINST THE GENERATOR
@@ -122,6 +148,9 @@ def built(tmp_path_factory):
     out = tmp_path_factory.mktemp("cap") / "mag"
     cells = [array(name=f"test_cap_{index}", unit_w=w, unit_l=l)
              for index, (w, l) in enumerate([(10, 10), (2, 2), (7.26, 30)])]
+    cells += [array(name="test_cap_tie", units_a=2, units_b=2, ring_width=0.41),
+              array(name="test_cap_decap", units_a=4, units_b=0, decoupling=True, dummies=False,
+                    ring_width=1)]
     build(cells, out)
     return out, cells
 
@@ -145,3 +174,86 @@ def test_unit_model_matches_the_generator(built):
         assert covered(metal4, unit.pad), cell.name
         assert bounds(layers["metal4"]) == (unit.top_plate.x0, unit.pad.y0,
                                             unit.pad.x1, unit.pad.y1), cell.name
+
+
+# GUARD RING
+
+def placed_boxes(text):
+    """Bounding boxes of the subcell instances of a .mag file, in the parent's units."""
+    boxes, transform = [], None
+    for line in text.splitlines():
+        words = line.split()
+        if words[:1] == ["transform"]:
+            transform = [int(v) for v in words[1:7]]
+        elif words[:1] == ["box"] and transform:
+            a, b, c, d, e, f = transform
+            x0, y0, x1, y1 = (int(v) for v in words[1:5])
+            xs = [a * x + b * y + c for x in (x0, x1) for y in (y0, y1)]
+            ys = [d * x + e * y + f for x in (x0, x1) for y in (y0, y1)]
+            boxes.append((min(xs), min(ys), max(xs), max(ys)))
+            transform = None
+    return boxes
+
+
+def enclosed(walls, targets):
+    """Whether every target rectangle lies in a region that the walls close off from outside."""
+    rects = walls + targets
+    xs = sorted({v for r in rects for v in (r[0], r[2])})
+    ys = sorted({v for r in rects for v in (r[1], r[3])})
+    xs = [xs[0] - 1] + xs + [xs[-1] + 1]
+    ys = [ys[0] - 1] + ys + [ys[-1] + 1]
+    column = {x: index for index, x in enumerate(xs)}
+    row = {y: index for index, y in enumerate(ys)}
+
+    def cells(rect):
+        return [(i, j) for i in range(column[rect[0]], column[rect[2]])
+                for j in range(row[rect[1]], row[rect[3]])]
+
+    wall = {cell for rect in walls for cell in cells(rect)}
+    width, height = len(xs) - 1, len(ys) - 1
+    reached = {(i, j) for i in range(width) for j in range(height)
+               if i in (0, width - 1) or j in (0, height - 1)}
+    stack = list(reached)
+    while stack:
+        i, j = stack.pop()
+        for step in ((i + 1, j), (i - 1, j), (i, j + 1), (i, j - 1)):
+            if (0 <= step[0] < width and 0 <= step[1] < height and step not in wall
+                    and step not in reached):
+                reached.add(step)
+                stack.append(step)
+    return all(cell not in wall and cell not in reached
+               for rect in targets for cell in cells(rect))
+
+
+def test_enclosed_finds_a_gap_and_an_overlap():
+    ring = [(0, 0, 100, 10), (0, 90, 100, 100), (0, 10, 10, 90), (90, 10, 100, 90)]
+    inside = [(40, 40, 60, 60)]
+    assert enclosed(ring, inside)
+    assert not enclosed(ring[:3] + [(90, 10, 100, 50), (90, 51, 100, 90)], inside)
+    assert not enclosed(ring, inside + [(40, 40, 60, 95)])
+    assert not enclosed(ring, inside + [(110, 40, 120, 60)])
+
+
+def test_ring_is_closed_around_the_content(built):
+    out, cells = built
+    for cell in cells:
+        text = (out / f"{cell.name}.mag").read_text()
+        layers = read_mag(out / f"{cell.name}.mag")
+        tap = [rect for layer in TAP_LAYERS for rect in layers.get(layer, [])]
+        content = placed_boxes(text)
+        content += [rect for layer, rects in layers.items()
+                    if layer not in RING_LAYERS + ("checkpaint",) for rect in rects]
+        assert tap and len(content) > len(cell.order), cell.name
+        assert enclosed(tap, content), cell.name
+
+        # the ring's metal and local interconnect lie on its tap, and B is labelled on it
+        for layer in ("locali", "metal1"):
+            for rect in layers[layer]:
+                assert covered(tap, Rect(*rect)), (cell.name, layer, rect)
+        label = re.search(r"^rlabel metal1 (-?\d+) (-?\d+) (-?\d+) (-?\d+) 0 B$", text, re.MULTILINE)
+        assert label and covered(tap, Rect(*(int(v) for v in label.groups()))), cell.name
+
+        # room between the content and the ring
+        box = Rect(*bounds(content)).grow(RING_SPACE)
+        for x0, y0, x1, y1 in tap:
+            assert x1 <= box.x0 or x0 >= box.x1 or y1 <= box.y0 or y0 >= box.y1, cell.name

@@ -27,6 +27,31 @@ def ratio_errors(figures):
     return errors
 
 
+def subcircuits(path):
+    """Ports and element lines of each subcircuit in a SPICE file."""
+    found, name = {}, None
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if words[:1] == [".subckt"]:
+            name = words[1]
+            found[name] = (words[2:], [])
+        elif words[:1] == [".ends"]:
+            name = None
+        elif name and words and not words[0].startswith("*"):
+            found[name][1].append(words)
+    return found
+
+
+@pytest.mark.parametrize("path", SCHEMATICS + [STANDINS], ids=lambda path: path.name)
+def test_ring_port_b_carries_no_device(path):
+    found = subcircuits(path)
+    assert set(found) >= ({path.stem} if path in SCHEMATICS else set(CELLS))
+    for name, (ports, elements) in found.items():
+        assert ports[-1] == "B", name
+        assert elements, name
+        assert all("B" not in words[1:] for words in elements), name
+
+
 def test_schematics_read_zero():
     figures = run(SCHEMATICS)
     assert ratio_errors(figures) == [pytest.approx(0, abs=TOLERANCE_PCT)] * 2

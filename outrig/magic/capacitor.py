@@ -1,7 +1,8 @@
 from dataclasses import dataclass
 
+from .guard import GuardRing, check_width
 from .placement import symmetric_row
-from .tcl import PER_UM, Rect, TclWriter, centred, to_units
+from .tcl import PER_UM, Rect, TclWriter, bounding, centred, to_units
 
 GENERATOR = "sky130_fd_pr__cap_mim_m3_1"
 UNIT_MIN_UM = 2.0       # wmin and lmin of the kit's generator
@@ -24,6 +25,7 @@ BUS = 400               # bus width, 2 um
 BUS_GAP = 300           # plate to bus and bus to bus, 1.5 um
 STUB = 200              # stub from a plate to its bus, 1 um
 VIA_MARGIN = 40         # metal beyond a via 2 field, 0.2 um
+RING_SPACE = 200        # content to the ring's inner edge, 1.0 um
 LABEL = 40
 
 
@@ -82,7 +84,7 @@ class MimUnit:
 @dataclass(frozen=True)
 class CapacitorArray:
     """MIM units in one row: sections A and B in common centroid on their own bottom plates with
-    one common top plate, or a single section for decoupling."""
+    one common top plate, or a single section for decoupling, in a p-tap ring."""
 
     name: str
     unit_w: float
@@ -91,9 +93,13 @@ class CapacitorArray:
     units_b: int = 0
     decoupling: bool = False
     dummies: bool = True
+    ring_width: float = 0.5
 
     def __post_init__(self):
         MimUnit(self.unit_w, self.unit_l)  # checks unit_w and unit_l
+        if isinstance(self.ring_width, bool) or not isinstance(self.ring_width, (int, float)):
+            raise ValueError(f"ring_width: {self.ring_width!r} is not a number of um")
+        check_width(self.ring_width, "ring_width")
         for name, value in (("units_a", self.units_a), ("units_b", self.units_b)):
             if isinstance(value, bool) or not isinstance(value, int) or value < 0:
                 raise ValueError(f"{name}: {value!r} must be a whole number of units")
@@ -120,7 +126,7 @@ class CapacitorArray:
 
     @property
     def ports(self):
-        return ("TOP", "BOT") if self.decoupling else ("CA", "CB", "C")
+        return ("TOP", "BOT", "B") if self.decoupling else ("CA", "CB", "C", "B")
 
     @property
     def top_net(self):
@@ -187,50 +193,79 @@ class CapacitorArray:
         y1 = self.unit.plate.y0 - BUS_GAP - self.bus_order.index(net) * (BUS + BUS_GAP)
         return Rect(x0, y1 - BUS, x1, y1)
 
-    def tcl(self):
+    def wiring(self):
+        """(group, layer, rect) of every shape drawn in the top cell, apart from the ring."""
         unit = self.unit
+        top = self.top_bus()
+        shapes = [("buses", "metal4", top)]
+        shapes += [("buses", "metal2", self.bottom_bus(net)) for net in self.bus_order]
+
+        for *_, x, _ in self.units_placed():
+            plate = unit.top_plate
+            shapes.append(("top plates to the top bus", "metal4",
+                           Rect(x - STUB // 2, plate.y1 - STUB, x + STUB // 2, top.y1)))
+
+        for _, kind, *_, x, _ in self.units_placed():
+            if kind == "D":
+                continue
+            bus = self.bottom_bus(self.bottom_nets[kind])
+            stub = Rect(x - STUB // 2, bus.y0, x + STUB // 2, unit.plate.y0 + STUB)
+            shapes.append(("bottom plates to their buses", "metal3", stub))
+            shapes.append(("bottom plates to their buses", "via2",
+                           Rect(stub.x0 + VIA_MARGIN, bus.y0 + VIA_MARGIN,
+                                stub.x1 - VIA_MARGIN, bus.y1 - VIA_MARGIN)))
+
+        for _, kind, _, column, _, _ in self.units_placed():
+            if kind == "D":
+                pad = unit.pad.shift(self.origin_x(column), 0)
+                shapes.append(("dummy bottom plates to the top bus", "metal4",
+                               Rect(pad.x0, pad.y1 - STUB, pad.x1, top.y1)))
+        return shapes
+
+    def content(self):
+        """Bounding box of the units, buses and stubs."""
+        plate = self.unit.plate
+        parts = [plate.shift(self.origin_x(column), 0) for column in range(len(self.order))]
+        parts += [rect for _, _, rect in self.wiring()]
+        return bounding(parts)
+
+    @property
+    def ring(self):
+        content = self.content()
+        inner = content.grow(RING_SPACE)
+        return GuardRing("ptap", tuple(v / PER_UM for v in (inner.x0, inner.y0, inner.x1, inner.y1)),
+                         self.ring_width,
+                         tuple(v / PER_UM for v in (content.x0, content.y0, content.x1, content.y1)))
+
+    def tcl(self):
+        ring = self.ring
         tcl = TclWriter()
         tcl.comment("unit capacitor")
-        tcl.device_cell("unit", f"{self.name}_scratch", GENERATOR, unit.generator_params())
+        tcl.device_cell("unit", f"{self.name}_scratch", GENERATOR, self.unit.generator_params())
         tcl.new_cell(self.name)
 
         tcl.comment("units")
         for instance, _, _, column, _, _ in self.units_placed():
             tcl.place("unit", instance, self.origin_x(column), 0)
 
-        tcl.comment("buses")
-        top = self.top_bus()
-        tcl.paint("metal4", top)
-        for net in self.bus_order:
-            tcl.paint("metal2", self.bottom_bus(net))
+        group = None
+        for name, layer, rect in self.wiring():
+            if name != group:
+                tcl.comment(name)
+                group = name
+            tcl.paint(layer, rect)
 
-        tcl.comment("top plates to the top bus")
-        for *_, x, _ in self.units_placed():
-            plate = unit.top_plate
-            tcl.paint("metal4", Rect(x - STUB // 2, plate.y1 - STUB, x + STUB // 2, top.y1))
-
-        tcl.comment("bottom plates to their buses")
-        for _, kind, *_, x, _ in self.units_placed():
-            if kind == "D":
-                continue
-            bus = self.bottom_bus(self.bottom_nets[kind])
-            stub = Rect(x - STUB // 2, bus.y0, x + STUB // 2, unit.plate.y0 + STUB)
-            tcl.paint("metal3", stub)
-            tcl.paint("via2", Rect(stub.x0 + VIA_MARGIN, bus.y0 + VIA_MARGIN,
-                                   stub.x1 - VIA_MARGIN, bus.y1 - VIA_MARGIN))
-
-        if self.dummies:
-            tcl.comment("dummy bottom plates to the top bus")
-            for _, kind, _, column, _, _ in self.units_placed():
-                if kind != "D":
-                    continue
-                pad = unit.pad.shift(self.origin_x(column), 0)
-                tcl.paint("metal4", Rect(pad.x0, pad.y1 - STUB, pad.x1, top.y1))
+        ring.draw(tcl)
 
         tcl.comment("ports")
         for index, net in enumerate(self.ports, start=1):
+            if net == "B":
+                side = ring.metal("bottom")
+                rect = centred((side.x0 + side.x1) // 2, (side.y0 + side.y1) // 2, LABEL, LABEL)
+                tcl.label(net, "metal1", rect, index)
+                continue
             if net == self.top_net:
-                bus, layer = top, "metal4"
+                bus, layer = self.top_bus(), "metal4"
             else:
                 bus, layer = self.bottom_bus(net), "metal2"
             rect = centred(bus.x0 + BUS // 2, (bus.y0 + bus.y1) // 2, LABEL, LABEL)

@@ -5,7 +5,7 @@
 * the kit's combined library, some of which it never defines.
 
 * 1:1 ARRAY
-.subckt outrig_cap_u10_1to1 CA CB C
+.subckt outrig_cap_u10_1to1 CA CB C B
 XA1 C plate_a sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 XA2 C plate_a sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 XB1 C plate_b sky130_fd_pr__cap_mim_m3_1 W=10 L=10
@@ -20,7 +20,7 @@ cextra C CB {extra_cb_1to1_ff * 1e-15}
 .ends
 
 * 1:4 ARRAY
-.subckt outrig_cap_u10_1to4 CA CB C
+.subckt outrig_cap_u10_1to4 CA CB C B
 XA1 C plate_a sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 XB1 C plate_b sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 XB2 C plate_b sky130_fd_pr__cap_mim_m3_1 W=10 L=10
@@ -36,7 +36,7 @@ cextra C CB {extra_cb_1to4_ff * 1e-15}
 .ends
 
 * DECOUPLING ARRAY
-.subckt outrig_cap_u10_decap TOP BOT
+.subckt outrig_cap_u10_decap TOP BOT B
 XA1 TOP BOT sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 XA2 TOP BOT sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 XA3 TOP BOT sky130_fd_pr__cap_mim_m3_1 W=10 L=10
