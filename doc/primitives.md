@@ -10,7 +10,9 @@ hand in schematics/, apart from the layout code, and LVS holds the two together.
 Each cell below passes drc, lvs and pex in `signoff run signoff/primitives.toml -v`, and its ratio
 or offset row at tt, ss and ff. The figures come from that run in .ci/run on a clean clone of commit
 ac858a3, on the extracted netlists with resistance and capacitance, at 27 C, with no mismatch. The
-sections below give how each figure is measured.
+three cap_mim_m3_1 rows come from `make layout` and `signoff run signoff/primitives.toml -v` on
+commit c414667, which draws those cells in their tap ring, under the same conditions. The sections
+below give how each figure is measured.
 
 | primitive | cell | parameters | area, um2 | figure | tt | ss | ff |
 |---|---|---|---|---|---|---|---|
@@ -22,9 +24,9 @@ sections below give how each figure is measured.
 | res_high_po array | outrig_res_w1p41_l10_1to1 | 1.41/10 um, 4 + 4 in series | 476.6 | res.ratio_err_pct, limit +-0.5 | +0.017 | +0.015 | +0.019 |
 | res_high_po array | outrig_res_w1p41_l10_1to8 | 1.41/10 um, 1 + 8 in series | 491.8 | res.ratio_err_pct | -0.099 | -0.088 | -0.115 |
 | res_high_po array | outrig_res_w0p69_l8_par2to4 | 0.69/8 um, 2 + 4 in parallel | 229.9 | res.ratio_err_pct | +0.0031 | +0.0028 | +0.0036 |
-| cap_mim_m3_1 array | outrig_cap_u10_1to1 | 10 x 10 um, 2 + 2 | 1644.0 | cap.ratio_err_pct, limit +-1 | -0.029 | -0.026 | -0.033 |
-| cap_mim_m3_1 array | outrig_cap_u10_1to4 | 10 x 10 um, 1 + 4 | 1923.2 | cap.ratio_err_pct | +0.111 | +0.098 | +0.126 |
-| cap_mim_m3_1 array | outrig_cap_u10_decap | 10 x 10 um, 4 in parallel, decoupling | 903.8 | cap.c_decap_ff, no row | 864.7 | 976.8 | 760.4 |
+| cap_mim_m3_1 array | outrig_cap_u10_1to1 | 10 x 10 um, 2 + 2 | 1990.9 | cap.ratio_err_pct, limit +-1 | -0.029 | -0.026 | -0.033 |
+| cap_mim_m3_1 array | outrig_cap_u10_1to4 | 10 x 10 um, 1 + 4 | 2315.1 | cap.ratio_err_pct | +0.111 | +0.098 | +0.126 |
+| cap_mim_m3_1 array | outrig_cap_u10_decap | 10 x 10 um, 4 in parallel, decoupling | 1148.8 | cap.c_decap_ff, no row | 864.7 | 976.8 | 760.4 |
 
 The pnp_05v5 array is not built yet, so its pnp_dvbe row stands in signoff/pending.
 
@@ -283,9 +285,10 @@ A line such as VM, VCM or a mirror gate line goes on TOP and its ground on BOT, 
 plate's parasitic to the substrate sits on ground and substrate noise does not reach the line
 through it.
 
-The array has no guard ring. A MIM sits on metal 3 above field oxide and has no junction in the
-substrate, so a ring would have nothing to collect and would not screen the bottom plate from the
-substrate under it.
+A p-tap ring of the `GuardRing` primitive surrounds the units, buses and stubs of every cell, the
+decoupling array included, 1.0 um clear of them. The ring is there because the guard-ring check of
+the Outrig architecture (section "Layout") wants a closed tap ring around every matched primitive.
+Its metal 1 is the port B, and Magic puts the plates' capacitance to the substrate on that net.
 
 | parameter | meaning |
 |---|---|
@@ -294,6 +297,7 @@ substrate under it.
 | units_b | units in section B, 1 or more, and 0 for decoupling |
 | decoupling | one section between TOP and BOT |
 | dummies | one dummy at each row end; must be False for decoupling |
+| ring_width | width of the tap ring in um (default 0.5) |
 
 | port | net |
 |---|---|
@@ -301,6 +305,7 @@ substrate under it.
 | C | top plates of A and B, and both plates of every dummy, metal 4 bus |
 | TOP | decoupling: top plates, metal 4 bus |
 | BOT | decoupling: bottom plates, metal 2 bus |
+| B | p-tap ring, metal 1, and the substrate under the array |
 
 ### Placement and wiring
 
@@ -331,13 +336,14 @@ Magic's resistance extraction works on these cells, so they keep the library's "
 
 The cap bench (benches/cap_ratio.sp) drives C of each sectioned array with 1 V AC at 1 MHz and holds
 CA and CB at AC ground through their own 0 V sources. A section's capacitance is Im(I) / (2 pi f)
-of its source. It takes the section's units and the wiring between C and the section's net. The
-plates' capacitance to the substrate and the coupling between CA and CB return through other paths
-and stay out. The figure is 100 ((C_B / C_A) / drawn ratio - 1).
+of its source. It takes the section's units and the wiring between C and the section's net. B is
+on ground. The plates' capacitance to the ring and the substrate and the coupling between CA and CB
+return through other paths and stay out. The figure is 100 ((C_B / C_A) / drawn ratio - 1).
 
 The figures below come from `make layout` and `signoff run signoff/primitives.toml -v` on commit
-7adda49, on the extracted netlists with resistance and capacitance, at 27 C, with no mismatch. The
-limit is 1 % either way.
+c414667, on the extracted netlists with resistance and capacitance, at 27 C, with no mismatch. The
+limit is 1 % either way. They are the same to the printed digits as before the ring was added,
+because the ring only adds capacitance from the plates to B.
 
 | cell | drawn ratio | tt | ss | ff |
 |---|---|---|---|---|
