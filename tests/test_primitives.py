@@ -100,7 +100,7 @@ def test_pmos_pair_sits_in_an_ntap_ring():
     assert pair().tap == "ptap"
 
 
-@pytest.mark.parametrize("ring_width", [0.4, 0.5025])
+@pytest.mark.parametrize("ring_width", [0.4, 0.5025, "0.5", None, True])
 def test_pair_ring_width(ring_width):
     with pytest.raises(ValueError, match="^ring_width:"):
         pair(ring_width=ring_width)
@@ -113,3 +113,9 @@ def test_pair_ring_width_at_minimum():
 def test_ring_width_off_the_grid():
     with pytest.raises(ValueError, match="^width:"):
         GuardRing("ptap", inner=(0, 0, 10, 10), width=0.5025)
+
+
+@pytest.mark.parametrize("width", ["0.5", None, False])
+def test_ring_width_not_a_number(width):
+    with pytest.raises(ValueError, match="^width:"):
+        GuardRing("ptap", inner=(0, 0, 10, 10), width=width)

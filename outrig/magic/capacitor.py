@@ -97,8 +97,6 @@ class CapacitorArray:
 
     def __post_init__(self):
         MimUnit(self.unit_w, self.unit_l)  # checks unit_w and unit_l
-        if isinstance(self.ring_width, bool) or not isinstance(self.ring_width, (int, float)):
-            raise ValueError(f"ring_width: {self.ring_width!r} is not a number of um")
         check_width(self.ring_width, "ring_width")
         for name, value in (("units_a", self.units_a), ("units_b", self.units_b)):
             if isinstance(value, bool) or not isinstance(value, int) or value < 0:

@@ -16,6 +16,8 @@ CONTENT_SPACE = 60      # ring to anything inside it, 0.3 um
 
 
 def check_width(width, name="width"):
+    if isinstance(width, bool) or not isinstance(width, (int, float)):
+        raise ValueError(f"{name}: {width!r} is not a number of um")
     try:
         to_units(width)
     except ValueError:

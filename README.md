@@ -12,6 +12,7 @@ section II) with its own bias. It serves as a duty-cycled power detector.
 |---|---|
 | `make` | builds every netlist and layout from source and runs `signoff run` on each configuration in signoff/ |
 | `make test` | runs the unit tests |
+| `make check-layout` | builds the layout, writes each primitive cell's GDS with Magic into build/gds/, and runs the guard-ring and placement checks on it (doc/primitives.md, section Layout checks) |
 
 `make layout` writes the Magic views alone, into build/mag/. `make netlists` writes the hand sizing's
 tables in doc/hand_analysis.md and its study netlist from the committed device fit.
