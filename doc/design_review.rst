@@ -5,9 +5,9 @@ This table carries each finding of *Design review of the plan* (R1 to R13) and e
 second review (S1 to S3), with the test or run that shows it closed. The second review worked from
 the text of the Outrig architecture alone, and nothing was simulated for it. Each of its three cases
 holds for the plan as written. The rules that answer S1 to S3 are given in *outrig_bias*, in the
-sections named below. Only the skeleton and the hand sizing are built so far: the common-centroid
-pair, the guard ring and the two pair cells, which pass drc, lvs, pex and ``spec:pair_offset``, and
-the hand analysis at tt and 27 C. Every finding is therefore still open, R8 in part.
+sections named below. Only the primitives and the hand sizing are built so far: the six primitives
+of *Primitives* with their cells, benches and layout checks, and the hand analysis at tt and 27 C.
+No part of the squarer is drawn, so every finding is still open, R8 in part.
 
 .. list-table::
    :header-rows: 1
