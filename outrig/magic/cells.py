@@ -1,6 +1,7 @@
 from .capacitor import CapacitorArray
 from .mirror import MatchedMirror
 from .pair import CommonCentroidPair
+from .pnp import PnpArray
 from .resistor import ResistorArray
 
 PRIMITIVES = [
@@ -22,6 +23,10 @@ PRIMITIVES = [
     CapacitorArray("outrig_cap_u10_1to4", unit_w=10, unit_l=10, units_a=1, units_b=4),
     CapacitorArray("outrig_cap_u10_decap", unit_w=10, unit_l=10, units_a=4,
                    decoupling=True, dummies=False),
+    PnpArray("outrig_pnp_e0p68_1to8", emitter=0.68, ratio=8),
+    PnpArray("outrig_pnp_e0p68_1to8_5x5", emitter=0.68, ratio=8, dummies=True),
+    PnpArray("outrig_pnp_e3p40_1to8", emitter=3.4, ratio=8),
+    PnpArray("outrig_pnp_e3p40_1to8_5x5", emitter=3.4, ratio=8, dummies=True),
 ]
 
 

@@ -1,0 +1,136 @@
+import math
+from pathlib import Path
+
+import pytest
+
+from outrig.measure.ngspice import NgspiceError, run_bench
+
+ROOT = Path(__file__).resolve().parent.parent
+BENCH = ROOT / "benches/pnp_dvbe.sp"
+STANDINS = ROOT / "tests/cases/pnp_standins.spice"
+CELLS = ("e0p68", "e0p68_5x5", "e3p40", "e3p40_5x5")
+SCHEMATICS = [ROOT / f"schematics/outrig_pnp_{name}.spice"
+              for name in ("e0p68_1to8", "e0p68_1to8_5x5", "e3p40_1to8", "e3p40_1to8_5x5")]
+FAULT_FREE = {"extra_en": 0, "r_e1_ohm": 0, "swap": 0, "open_e1": 0, "open_b": 0}
+
+BOLTZMANN_EV = 8.617333262e-5
+IE = 1e-6
+
+# The kit model of the 0.68 um unit reads 5.4 % above V_T ln 8 at tt and 27 C (nf of 1.028, its
+# high-injection knee and its reverse Early voltage), and the 3.40 um unit 1.2 %. 7 % holds both
+# and still catches a factor of 2 or a swapped sense by far.
+HAND_TOLERANCE_PCT = 7
+
+
+def hand_mv(temp, ratio=8):
+    return 1000 * BOLTZMANN_EV * (temp + 273.15) * math.log(ratio)
+
+
+def run(cells=(STANDINS,), temp=None, tmp_path=None, **faults):
+    cells = list(cells)
+    if temp is not None:
+        setting = tmp_path / f"temp_{temp}.spice"
+        setting.write_text(f".temp {temp}\n")
+        cells.append(setting)
+    params = {**FAULT_FREE, **faults} if STANDINS in cells else {}
+    return run_bench(BENCH, cells=cells, section="tt", params=params)
+
+
+def errors(figures):
+    """dvbe_err_pct of every cell, checked against their named copies."""
+    named = [figures[f"dvbe_err_{cell}_pct"][0] for cell in CELLS]
+    assert figures["dvbe_err_pct"] == named
+    return named
+
+
+def dvbe_mv(figures):
+    return [figures[f"dvbe_{cell}_mv"][0] for cell in CELLS]
+
+
+@pytest.fixture(scope="module")
+def schematic_figures():
+    return run(SCHEMATICS)
+
+
+@pytest.fixture(scope="module")
+def standin_figures():
+    return run()
+
+
+# HAND COMPARISON
+
+def test_schematics_against_vt_ln_n_at_27c(schematic_figures):
+    figures = schematic_figures
+    assert figures["vt_mv"] == [pytest.approx(1000 * BOLTZMANN_EV * 300.15, abs=1e-4)]
+    assert figures["hand_mv"] == [pytest.approx(hand_mv(27), abs=1e-4)]
+    for cell, value in zip(CELLS, dvbe_mv(figures)):
+        assert value == pytest.approx(hand_mv(27), rel=HAND_TOLERANCE_PCT / 100), cell
+    # the figure is the same comparison, in percent
+    for value, error in zip(dvbe_mv(figures), errors(figures)):
+        assert error == pytest.approx(100 * (value / figures["hand_mv"][0] - 1), abs=1e-3)
+
+
+def test_schematics_by_emitter_size(schematic_figures):
+    # the larger emitter sits far below its knee, so it reads much nearer to V_T ln N
+    e0p68, e0p68_5x5, e3p40, e3p40_5x5 = errors(schematic_figures)
+    assert e0p68 == pytest.approx(e0p68_5x5, abs=1e-4)
+    assert e3p40 == pytest.approx(e3p40_5x5, abs=1e-4)
+    assert 4 < e0p68 < 7
+    assert 0.5 < e3p40 < 2
+
+
+@pytest.mark.parametrize("temp", [-40, 125])
+def test_thermal_voltage_follows_the_simulated_temperature(tmp_path, temp):
+    # a V_T fixed at 27 C would read -22 % at -40 C and +33 % at 125 C
+    figures = run(SCHEMATICS, temp=temp, tmp_path=tmp_path)
+    assert figures["vt_mv"] == [pytest.approx(1000 * BOLTZMANN_EV * (temp + 273.15), abs=1e-4)]
+    for cell, value in zip(CELLS, dvbe_mv(figures)):
+        assert value == pytest.approx(hand_mv(temp), rel=HAND_TOLERANCE_PCT / 100), cell
+
+
+# STAND-INS
+
+def test_standins_read_as_the_schematics(standin_figures, schematic_figures):
+    assert errors(standin_figures) == [pytest.approx(value, abs=0.01)
+                                       for value in errors(schematic_figures)]
+
+
+def test_one_more_unit_in_en(standin_figures):
+    # 1:9 instead of 1:8 scales dV_BE by ln 9 / ln 8, less a little from the current level
+    base, extra = errors(standin_figures), errors(run(extra_en=1))
+    for before, after in zip(base, extra):
+        assert (1 + after / 100) / (1 + before / 100) == pytest.approx(math.log(9) / math.log(8),
+                                                                       rel=1e-3)
+
+
+def test_resistor_in_series_with_e1(standin_figures):
+    # 1 kOhm at 1 uA adds 1 mV, 1.86 % of V_T ln 8, near the size of the limit
+    base, shifted = errors(standin_figures), errors(run(r_e1_ohm=1000))
+    step = 100 * 1000 * IE * 1000 / hand_mv(27)
+    for before, after in zip(base, shifted):
+        assert after - before == pytest.approx(step, abs=1e-3)
+
+
+def test_swapped_emitters_read_minus_200():
+    for error in errors(run(swap=1)):
+        assert -210 < error < -200
+
+
+@pytest.mark.parametrize("fault", ["open_e1", "open_b"])
+def test_open_single_unit_reads_far_out(fault):
+    assert all(error > 1e4 for error in errors(run(**{fault: 1})))
+
+
+def test_missing_cell_fails():
+    with pytest.raises(NgspiceError, match="unknown subckt"):
+        run(SCHEMATICS[:3])
+    with pytest.raises(NgspiceError):
+        run([])
+
+
+def test_garbled_cell_fails(tmp_path):
+    text = SCHEMATICS[0].read_text().replace("XB8 C B EN", "XB8 C B")
+    garbled = tmp_path / "garbled.spice"
+    garbled.write_text(text)
+    with pytest.raises(NgspiceError):
+        run([garbled] + SCHEMATICS[1:])
