@@ -31,7 +31,7 @@ or met.
 
 | configuration | cells | last verdict |
 |---|---|---|
-| signoff/primitives.toml | two common-centroid pairs, three matched mirrors, three res_high_po arrays and three cap_mim_m3_1 arrays (doc/primitives.md) | SIGNOFF OPEN (drc, lvs and pex pass on all eleven cells, and the pair, mirror, resistor and capacitor ratio rows pass; the pnp array is not built) |
+| signoff/primitives.toml | two common-centroid pairs, three matched mirrors, three res_high_po arrays, three cap_mim_m3_1 arrays and four pnp_05v5 arrays (doc/primitives.md) | SIGNOFF OPEN (drc, lvs and pex pass on all fifteen cells, and the pair, mirror, resistor and capacitor ratio rows pass; the pnp row passes on the 3.40 um arrays and fails on the 0.68 um arrays) |
 | signoff/squarer.toml | outrig_squarer, not drawn yet | SIGNOFF OPEN |
 
 ## CI time

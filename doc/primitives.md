@@ -7,10 +7,12 @@ hand in schematics/, apart from the layout code, and LVS holds the two together.
 
 ## Cells
 
-Each cell below passes drc, lvs and pex in `signoff run signoff/primitives.toml -v`, and its ratio
-or offset row at tt, ss and ff. The figures come from that run in .ci/run on a clean clone of commit
-ac858a3, on the extracted netlists with resistance and capacitance, at 27 C, with no mismatch. The
-sections below give how each figure is measured.
+Each cell below passes drc, lvs and pex in `signoff run signoff/primitives.toml -v`. Every cell
+but the two 0.68 um pnp arrays also passes its ratio or offset row at tt, ss and ff. The figures of
+the first eleven cells come from that run in .ci/run on a clean clone of commit ac858a3, and those
+of the pnp arrays from `make layout` and the same command on commit 6d0d9df. All are on the
+extracted netlists with resistance and capacitance, at 27 C, with no mismatch. The sections below
+give how each figure is measured.
 
 | primitive | cell | parameters | area, um2 | figure | tt | ss | ff |
 |---|---|---|---|---|---|---|---|
@@ -25,8 +27,13 @@ sections below give how each figure is measured.
 | cap_mim_m3_1 array | outrig_cap_u10_1to1 | 10 x 10 um, 2 + 2 | 1644.0 | cap.ratio_err_pct, limit +-1 | -0.029 | -0.026 | -0.033 |
 | cap_mim_m3_1 array | outrig_cap_u10_1to4 | 10 x 10 um, 1 + 4 | 1923.2 | cap.ratio_err_pct | +0.111 | +0.098 | +0.126 |
 | cap_mim_m3_1 array | outrig_cap_u10_decap | 10 x 10 um, 4 in parallel, decoupling | 903.8 | cap.c_decap_ff, no row | 864.7 | 976.8 | 760.4 |
+| pnp_05v5 array | outrig_pnp_e0p68_1to8 | 0.68 um emitters, 1:8, 3 x 3 | 157.5 | pnp.dvbe_err_pct, limit +-2 | +5.685 | +5.736 | +5.634 |
+| pnp_05v5 array | outrig_pnp_e0p68_1to8_5x5 | 0.68 um emitters, 1:8, 5 x 5 with dummies | 400.4 | pnp.dvbe_err_pct | +5.687 | +5.738 | +5.636 |
+| pnp_05v5 array | outrig_pnp_e3p40_1to8 | 3.40 um emitters, 1:8, 3 x 3 | 429.8 | pnp.dvbe_err_pct | +1.251 | +1.294 | +1.205 |
+| pnp_05v5 array | outrig_pnp_e3p40_1to8_5x5 | 3.40 um emitters, 1:8, 5 x 5 with dummies | 1130.6 | pnp.dvbe_err_pct | +1.254 | +1.297 | +1.209 |
 
-The pnp_05v5 array is not built yet, so its pnp_dvbe row stands in signoff/pending.
+The pnp_dvbe row is also judged at -40 and 125 C, where the 0.68 um cells miss it as well. The row
+stands in signoff/pending, and the section on the pnp_05v5 array gives the reason.
 
 ## Common-centroid pair
 
@@ -361,3 +368,114 @@ MIM's own top plate lies between the two metals, so we take this part as a doubl
 device, but it is the same for every unit and cancels in the ratio. What remains is the difference
 per unit, about 0.24 fF for B in the 1:4 cell, where the dummies flank B and the CB bus runs nearest
 the row. In the 1:1 cell the dummies flank A and the CB bus runs nearest, and the two nearly cancel.
+
+## pnp_05v5 unit-ratio array
+
+`PnpArray` holds the 1:N pair of the PTAT reference: one pnp_05v5 unit A in the centre of an odd
+square and N units B placed point-symmetric about it. The units are the kit's fixed cells
+(sky130_fd_pr__rf_pnp_05v5_W0p68L0p68 or _W3p40L3p40), placed by Magic's generator and stepped at
+its own pitch of 3.72 or 6.44 um, so that neighbours abut and share their collector tap. In each
+unit the emitter is the p+ diffusion in the middle, the base is the n-well with its n-tap ring, and
+the collector is the p-substrate, reached through the p-tap ring at the unit's edge. The abutting
+rings form a grid of p-tap between the units, and the outer rings close a p-tap ring round the whole
+array, so the array has no ring of its own.
+
+| parameter | meaning |
+|---|---|
+| emitter | 0.68 or 3.4 um, the kit's two devices sky130_fd_pr__pnp_05v5_W0p68L0p68 and _W3p40L3p40 |
+| ratio | N, even and 2 or more |
+| dummies | a ring of dummy units round the square (default off) |
+
+| port | net |
+|---|---|
+| E1 | emitter of the single unit, on a metal 3 spine |
+| EN | emitters of the N units, on a metal 3 spine |
+| B | every base, on a metal 3 spine |
+| C | collector: every p-tap ring and the substrate, and the emitter and base of every dummy, on a metal 1 strip over the bottom tap |
+
+### Placement and wiring
+
+The square is the smallest odd one that holds 1 + N units (3 x 3 up to N = 8, 5 x 5 up to 24). A
+takes the centre, and B fills the places nearest to it in pairs reflected through the centre, so the
+centroids of A and B coincide in x and y. Places left over get dummies. An odd N has no such layout
+and is refused, as is an N under 2. `rows` gives the square bottom row first, and `units_placed()`
+lists each unit with its instance, section (A, B or D), row, column and emitter centre in 5 nm units.
+
+| cell | emitter | ratio | rows, bottom first |
+|---|---|---|---|
+| outrig_pnp_e0p68_1to8 | 0.68 um | 1:8 | BBB, BAB, BBB |
+| outrig_pnp_e0p68_1to8_5x5 | 0.68 um | 1:8 | DDDDD, DBBBD, DBABD, DBBBD, DDDDD |
+| outrig_pnp_e3p40_1to8 | 3.40 um | 1:8 | BBB, BAB, BBB |
+| outrig_pnp_e3p40_1to8_5x5 | 3.40 um | 1:8 | DDDDD, DBBBD, DBABD, DBBBD, DDDDD |
+
+Each row has its own metal 2 tracks. A metal 1 stub runs from the emitter pad of each unit up to the
+E1 or EN track above it, and a contact on the bottom side of the base ring reaches the B track under
+it. The tracks end on metal 3 spines beyond the right edge of the array. A dummy has its emitter pad,
+base ring and collector tap joined by a metal 1 strap, so that it carries no current. The hand
+schematics hold one instance of the kit's subcircuit (pins c, b and e) for each unit, dummies
+included, with all three pins of a dummy on C.
+
+We leave the dummy ring off by default. The kit's cell already surrounds every unit with the same
+base ring and collector tap, and the model has no term for what lies beyond them. A ring costs 16
+units for N = 8, and the 5 x 5 cells read within 0.005 points of the 3 x 3 cells below.
+
+### Measured dV_BE
+
+The pnp bench (benches/pnp_dvbe.sp) holds base and collector of each cell at 0 V and forces 1 uA
+into E1 and 1 uA into EN, so each B unit runs at 1/8 of the current of A. The figure is
+dvbe_err_pct = 100 (dV_BE / (V_T ln 8) - 1), with dV_BE = V(E1) - V(EN) and V_T = kT/q at the
+simulated temperature. The limit is 2 % either way.
+
+The figures below come from `make layout` and `signoff run signoff/primitives.toml -v` on commit
+6d0d9df, on the extracted netlists with resistance and capacitance, with no mismatch.
+
+| cell | tt -40 C | tt 27 C | tt 125 C | ss -40 C | ss 27 C | ss 125 C | ff -40 C | ff 27 C | ff 125 C |
+|---|---|---|---|---|---|---|---|---|---|
+| outrig_pnp_e0p68_1to8 | +5.084 % | +5.685 % | +5.608 % | +5.156 % | +5.736 % | +5.648 % | +5.014 % | +5.634 % | +5.568 % |
+| outrig_pnp_e0p68_1to8_5x5 | +5.087 % | +5.687 % | +5.610 % | +5.158 % | +5.738 % | +5.649 % | +5.016 % | +5.636 % | +5.570 % |
+| outrig_pnp_e3p40_1to8 | +1.227 % | +1.251 % | +1.360 % | +1.289 % | +1.294 % | +1.389 % | +1.162 % | +1.205 % | +1.332 % |
+| outrig_pnp_e3p40_1to8_5x5 | +1.232 % | +1.254 % | +1.363 % | +1.294 % | +1.297 % | +1.392 % | +1.167 % | +1.209 % | +1.335 % |
+
+The 3.40 um cells meet the row everywhere, with 0.6 points to spare. The 0.68 um cells miss it
+everywhere, by 3 to 3.7 points. The hand schematics, run with `signoff sim
+signoff/primitives.toml pnp --schematic` at each corner and temperature on the same commit, read
++4.66 to +5.47 % for the 0.68 um unit and +1.07 to +1.34 % for the 3.40 um unit. The miss is
+therefore the device's own, and the wiring adds 0.27 points at tt, 27 C for 0.68 um and 0.06
+points for 3.40 um. The extracted netlist of outrig_pnp_e0p68_1to8 has 162 Ohm between the E1 label
+and the emitter of A. At 1 uA against 1/8 uA that is 0.14 mV, or +0.26 %. We have not traced how the
+extraction splits it between the kit cell's contacts and our metal, nor whether the model's own
+emitter resistance already counts the emitter contact.
+
+### Hand estimate
+
+The kit's model of each unit is a Gummel-Poon transistor. The terms below are each taken alone from
+its parameters at tt, 27 C, with 1 uA in A and 1/8 uA in each B, and V_EB read from the bench.
+
+| term | 0.68 um | 3.40 um |
+|---|---|---|
+| emission coefficient, 100 (nf - 1) | nf = 1.028, +2.80 % | nf = 1.0009, +0.09 % |
+| reverse Early voltage, 100 nf V_T / (var - V_EB) | var = 4.3 V, +0.75 % | var = 4.3 V, +0.72 % |
+| high injection, 100 nf ln(qb_A / qb_B) / ln 8 with qb = (1 + sqrt(1 + 4 I_C / ikf)) / 2 | ikf = 33 uA, +1.18 % | ikf = 386 uA, +0.10 % |
+| emitter resistance, 100 re (7/8 uA) / (V_T ln 8) | re = 219 Ohm, +0.36 % | re = 5.4 Ohm, +0.01 % |
+| base resistance, 100 rb (I_B,A - I_B,B) / (V_T ln 8) | rb = 316 Ohm, +0.03 % | rb = 73 Ohm, +0.01 % |
+| recombination current, 100 nf (f_B - f_A) / ln 8 | ne = 1.64, +0.15 % | ne = 1.64, +0.31 % |
+| sum | +5.27 % | +1.24 % |
+| hand schematic at tt, 27 C | +5.42 % | +1.19 % |
+
+Here f is the part of a unit's emitter current that the model's base-emitter recombination term
+(ise, ne) takes, with ise carried from the model's 30 C to 27 C. The first two terms do not depend
+on the current and come to +3.5 % for the 0.68 um unit, so no current level brings it within the
+limit. The same bench on the hand schematics at tt, run as `signoff sim signoff/primitives.toml pnp
+--schematic --corner tt --at ie=10n,100n,1u,10u` on commit 6d0d9df, shows this. Its least reading
+for 0.68 um is +3.27 %.
+
+| ie | 0.68 um, -40 C | 27 C | 125 C | 3.40 um, -40 C | 27 C | 125 C |
+|---|---|---|---|---|---|---|
+| 10 nA | +4.62 % | +4.39 % | +3.27 % | +3.38 % | +2.60 % | +2.03 % |
+| 100 nA | +3.76 % | +4.05 % | +3.30 % | +1.71 % | +1.53 % | +1.44 % |
+| 1 uA | +4.73 % | +5.42 % | +5.41 % | +1.14 % | +1.19 % | +1.31 % |
+| 10 uA | +17.19 % | +19.08 % | +22.97 % | +1.82 % | +2.03 % | +2.45 % |
+
+Below about 100 nA the recombination current grows on both sizes, and above 1 uA the 0.68 um unit
+runs into its knee. The 3.40 um unit meets the row at 100 nA and at 1 uA, and misses it at 10 nA and
+at 10 uA. The reference is planned for 1 to 2 uA.
