@@ -1,6 +1,6 @@
 from dataclasses import dataclass
 
-from ..magic import CapacitorArray, CommonCentroidPair, MatchedMirror, ResistorArray
+from ..magic import CapacitorArray, CommonCentroidPair, MatchedMirror, PnpArray, ResistorArray
 
 
 @dataclass(frozen=True)
@@ -29,5 +29,7 @@ def declaration(cell):
         sections = {"A": "BOT"} if cell.decoupling else {"A": "CA", "B": "CB"}
         ring = getattr(cell, "ring", None)
         return Declaration("mim", tuple(cell.rows), 1, sections, ring.tap if ring else None)
+    if isinstance(cell, PnpArray):
+        return Declaration("pnp", tuple(cell.rows), 1, {"A": "E1", "B": "EN"}, cell.tap)
     raise ValueError(f"cell: {getattr(cell, 'name', cell)!r} is of a kind the layout checks "
                      f"have no declaration for")
