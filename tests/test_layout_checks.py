@@ -6,6 +6,7 @@ from outrig.checks.declared import Declaration, declaration
 from outrig.checks.extract import Extraction, LayoutError, read_cell
 from outrig.checks.guard_ring import check_ring
 from outrig.checks.placement import check_placement
+from outrig.magic import gds
 from outrig.magic.cells import PRIMITIVES
 
 CASES = load_cases()
@@ -161,3 +162,15 @@ def test_command_fails_on_a_missing_gds(tmp_path, capsys):
     assert [line.split(" ", 2)[:2] for line in out[:2]] == [["guard-ring", "FAIL"],
                                                               ["placement", "FAIL"]]
     assert out[-1] == "check-layout: 0 of 2 checks passed"
+
+
+# GDS WRITER
+
+def test_gds_writer_refuses_an_unknown_cell(tmp_path):
+    with pytest.raises(SystemExit, match="unknown cell: nokit_cell"):
+        gds.main(["--mag", str(tmp_path), "--out", str(tmp_path / "gds"), "nokit_cell"])
+
+
+def test_gds_writer_needs_the_layout(tmp_path):
+    with pytest.raises(SystemExit, match="run make layout first"):
+        gds.write_gds([PRIMITIVES[0].name], tmp_path, tmp_path / "gds")

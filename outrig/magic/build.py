@@ -5,7 +5,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from .cells import by_name
+from .cells import selected
 
 
 def magic_command():
@@ -48,11 +48,7 @@ def main(argv=None):
     parser.add_argument("--out", type=Path, default=Path("build/mag"))
     parser.add_argument("cells", nargs="*")
     args = parser.parse_args(argv)
-    library = by_name()
-    unknown = [name for name in args.cells if name not in library]
-    if unknown:
-        raise SystemExit(f"unknown cell: {', '.join(unknown)}")
-    build([library[name] for name in args.cells or library], args.out)
+    build(selected(args.cells), args.out)
 
 
 if __name__ == "__main__":

@@ -30,3 +30,12 @@ PRIMITIVES = [
 
 def by_name():
     return {cell.name: cell for cell in PRIMITIVES}
+
+
+def selected(names):
+    """The named primitive cells, or all of them for no names."""
+    library = by_name()
+    unknown = [name for name in names if name not in library]
+    if unknown:
+        raise SystemExit(f"unknown cell: {', '.join(unknown)}")
+    return [library[name] for name in names or library]

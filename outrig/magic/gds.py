@@ -4,7 +4,7 @@ import sys
 from pathlib import Path
 
 from .build import magic_command
-from .cells import by_name
+from .cells import selected
 
 
 def write_gds(names, mag_dir, out):
@@ -39,11 +39,7 @@ def main(argv=None):
     parser.add_argument("--out", type=Path, default=Path("build/gds"))
     parser.add_argument("cells", nargs="*")
     args = parser.parse_args(argv)
-    library = by_name()
-    unknown = [name for name in args.cells if name not in library]
-    if unknown:
-        raise SystemExit(f"unknown cell: {', '.join(unknown)}")
-    write_gds(args.cells or list(library), args.mag, args.out)
+    write_gds([cell.name for cell in selected(args.cells)], args.mag, args.out)
 
 
 if __name__ == "__main__":
