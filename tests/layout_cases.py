@@ -53,10 +53,10 @@ class Drawing:
             self.shape("tap", polygon)
         self.shape(IMPLANT[tap], outer.enlarged(round(0.125 / DBU)))
 
-    def mim(self, at, net):
+    def mim(self, at, net, plate=1.0):
         x, y = at
         self.shape("met3", centred(x, y, 2, 2))
-        self.shape("capm", centred(x, y, 1, 1))
+        self.shape("capm", box(x - 0.5, y - 0.5, x - 0.5 + plate, y + 0.5))
         self.label("met3", net, x, y + 0.8)
 
     def mos(self, at, left, right, gates=1, pitch=1.5):

@@ -55,6 +55,7 @@ def test_unknown_tap_type_is_refused(tmp_path):
 # PLACEMENT
 
 @pytest.mark.parametrize("name", ["row_coincident", "row_inside_grid_x", "row_a5_b5",
+                                  "row_half_dbu_centres",
                                   "column_coincident", "column_inside_grid_y", "mos_series",
                                   "res_row", "pnp_grid"])
 def test_declared_placement_passes(name, tmp_path):

@@ -27,8 +27,7 @@ def declaration(cell):
         return Declaration("res", (cell.order,), 1, {"A": "P", "B": "N"}, cell.ring.tap)
     if isinstance(cell, CapacitorArray):
         sections = {"A": "BOT"} if cell.decoupling else {"A": "CA", "B": "CB"}
-        ring = getattr(cell, "ring", None)
-        return Declaration("mim", tuple(cell.rows), 1, sections, ring.tap if ring else None)
+        return Declaration("mim", tuple(cell.rows), 1, sections, cell.ring.tap)
     if isinstance(cell, PnpArray):
         return Declaration("pnp", tuple(cell.rows), 1, {"A": "E1", "B": "EN"}, cell.tap)
     raise ValueError(f"cell: {getattr(cell, 'name', cell)!r} is of a kind the layout checks "

@@ -22,8 +22,8 @@ class Terminal:
 @dataclass(frozen=True)
 class Unit:
     kind: str
-    x: int              # centre of the gate, body, MIM top plate or emitter, dbu
-    y: int
+    x2: int             # twice the centre of the gate, body, MIM top plate or emitter, dbu
+    y2: int
     terminals: tuple    # source and drain, both resistor ends, the bottom plate or the emitter
 
 
@@ -156,9 +156,5 @@ class Extraction:
         units = []
         for body, terminals in found:
             box = body.bbox()
-            if (box.left + box.right) % 2 or (box.bottom + box.top) % 2:
-                raise LayoutError(f"{kind} device at ({box.left}, {box.bottom}) dbu has no "
-                                  f"centre on the database grid")
-            units.append(Unit(kind, (box.left + box.right) // 2, (box.bottom + box.top) // 2,
-                              terminals))
-        return sorted(units, key=lambda unit: (unit.y, unit.x))
+            units.append(Unit(kind, box.left + box.right, box.bottom + box.top, terminals))
+        return sorted(units, key=lambda unit: (unit.y2, unit.x2))

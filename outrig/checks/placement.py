@@ -38,7 +38,8 @@ def sections_of(units, sections):
         if len(hits) > 1:
             unit = units[members[0]]
             ports = ", ".join(sections[letter] for letter in hits)
-            raise LayoutError(f"the unit at ({unit.x}, {unit.y}) dbu reaches {ports} at once")
+            raise LayoutError(f"the unit at ({unit.x2 / 2}, {unit.y2 / 2}) dbu reaches {ports} "
+                              f"at once")
         for index in members:
             letters[index] = hits[0] if hits else "D"
     return letters
@@ -48,18 +49,18 @@ def unit_rows(units, letters):
     """Letters of the units row by row, bottom row first, each row left to right."""
     rows = {}
     for unit, letter in zip(units, letters):
-        rows.setdefault(unit.y, []).append((unit.x, letter))
+        rows.setdefault(unit.y2, []).append((unit.x2, letter))
     return ["".join(letter for _, letter in sorted(rows[y])) for y in sorted(rows)]
 
 
 def centroid_gap(units, letters, first, second):
-    """(dx, dy) between the centroids of two sections, dbu, as exact fractions of sums."""
+    """Twice the gap between the centroids of two sections in x and y, each over the scale."""
     picked = {first: [], second: []}
     for unit, letter in zip(units, letters):
         if letter in picked:
             picked[letter].append(unit)
     count_a, count_b = len(picked[first]), len(picked[second])
-    sums = {letter: (sum(u.x for u in group), sum(u.y for u in group))
+    sums = {letter: (sum(u.x2 for u in group), sum(u.y2 for u in group))
             for letter, group in picked.items()}
     # cross-multiplied so that the comparison stays in integers
     dx = sums[first][0] * count_b - sums[second][0] * count_a
@@ -89,8 +90,9 @@ def check_placement(extraction, declaration):
         raise LayoutError("the declaration has two sections but a row holds only one")
     grid = extraction.grid
     dbu_nm = extraction.layout.dbu * 1000
-    gap = f"{abs(dx) / scale * dbu_nm:.2f} nm in x and {abs(dy) / scale * dbu_nm:.2f} nm in y"
-    if abs(dx) >= grid * scale or abs(dy) >= grid * scale:
+    gap = (f"{abs(dx) / scale / 2 * dbu_nm:.2f} nm in x and "
+           f"{abs(dy) / scale / 2 * dbu_nm:.2f} nm in y")
+    if abs(dx) >= 2 * grid * scale or abs(dy) >= 2 * grid * scale:
         return False, (f"{order} as declared, but the centroids of A and B are {gap} apart, "
                        f"one grid step ({grid * dbu_nm:.0f} nm) or more")
     return True, f"{order} as declared; centroids of A and B {gap} apart"

@@ -207,6 +207,19 @@ draw = [
   { element = "mim", at = [15.000, 0.000], net = "C" },
 ]
 
+# plates 1.005 um wide, so that every centre falls on half a database unit
+[row_half_dbu_centres]
+declared = { kind = "mim", rows = ["DABBAD"], sections = { A = "CA", B = "CB" }, tap = "ptap" }
+draw = [
+  { element = "ring", tap = "ptap", inner = [-2, -2, 17, 2] },
+  { element = "mim", at = [0.000, 0.000], net = "C", plate = 1.005 },
+  { element = "mim", at = [3.000, 0.000], net = "CA", plate = 1.005 },
+  { element = "mim", at = [6.000, 0.000], net = "CB", plate = 1.005 },
+  { element = "mim", at = [9.000, 0.000], net = "CB", plate = 1.005 },
+  { element = "mim", at = [12.000, 0.000], net = "CA", plate = 1.005 },
+  { element = "mim", at = [15.000, 0.000], net = "C", plate = 1.005 },
+]
+
 # A B A at even spacing
 [column_coincident]
 declared = { kind = "mim", rows = ["A", "B", "A"], sections = { A = "CA", B = "CB" }, tap = "ptap" }
