@@ -1,10 +1,14 @@
+from functools import partial
+
 import numpy as np
 import pytest
 
 from outrig.hand import fit, sizing, study
 from outrig.hand.study import StudyError
+from outrig.measure.ngspice import result_of, run_together
 
 SWEEP = "dc vsig -0.3 0.3 0.005"
+FIGURE_LINE = 'echo "split_n1 = $&split_n1"\n'
 
 
 @pytest.fixture(scope="module")
@@ -13,8 +17,27 @@ def hand():
 
 
 @pytest.fixture(scope="module")
-def run():
-    return study.simulate()
+def runs(tmp_path_factory):
+    text = study.DECK.read_text()
+    assert text.count(SWEEP) == 1
+    short_sweep = tmp_path_factory.mktemp("short_sweep") / "hand_core.sp"
+    short_sweep.write_text(text.replace(SWEEP, "dc vsig -0.3 0.3 0.01"))
+
+    assert text.count(FIGURE_LINE) == 1
+    missing_figure = tmp_path_factory.mktemp("missing_figure") / "hand_core.sp"
+    missing_figure.write_text(text.replace(FIGURE_LINE, ""))
+
+    calls = {
+        "committed": study.simulate,
+        "short_sweep": partial(study.simulate, short_sweep),
+        "missing_figure": partial(study.simulate, missing_figure),
+    }
+    return dict(zip(calls, run_together(calls.values())))
+
+
+@pytest.fixture(scope="module")
+def run(runs):
+    return result_of(runs["committed"])
 
 
 @pytest.fixture(scope="module")
@@ -46,23 +69,14 @@ def test_doc_block_is_generated(hand, simulated):
     assert sizing.replace_block(text, study.table(hand, simulated), study.BEGIN, study.END) == text
 
 
-def test_short_sweep(tmp_path):
-    text = study.DECK.read_text()
-    assert text.count(SWEEP) == 1
-    deck = tmp_path / "hand_core.sp"
-    deck.write_text(text.replace(SWEEP, "dc vsig -0.3 0.3 0.01"))
+def test_short_sweep(runs):
     with pytest.raises(StudyError, match="hand_core.txt holds 61 points, expected 121"):
-        study.simulate(deck)
+        result_of(runs["short_sweep"])
 
 
-def test_missing_figure(tmp_path):
-    text = study.DECK.read_text()
-    line = 'echo "split_n1 = $&split_n1"\n'
-    assert text.count(line) == 1
-    deck = tmp_path / "hand_core.sp"
-    deck.write_text(text.replace(line, ""))
+def test_missing_figure(runs):
     with pytest.raises(StudyError, match="printed no split_n1"):
-        study.simulate(deck)
+        result_of(runs["missing_figure"])
 
 
 def sweep_text(shift=0.0, column=2):

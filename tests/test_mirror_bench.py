@@ -1,9 +1,10 @@
 import re
+from functools import partial
 from pathlib import Path
 
 import pytest
 
-from outrig.measure.ngspice import NgspiceError, run_bench
+from outrig.measure.ngspice import NgspiceError, result_of, run_bench, run_together
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches/mirror_ratio.sp"
@@ -27,9 +28,33 @@ def run(cells, out_scale=1.0):
     return run_bench(BENCH, cells=[cells], section="tt", params={"vdd": 3.3, "out_scale": out_scale})
 
 
+@pytest.fixture(scope="module")
+def runs(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("mirror_bench")
+
+    # every output column's top drain is cut from OUT, so nothing drives the output port
+    text = re.sub(r"^(XB\S*) OUT ", r"\1 cut ", STANDINS.read_text(), flags=re.MULTILINE)
+    assert text.count(" cut ") == 8
+    open_output = folder / "open.spice"
+    open_output.write_text(text)
+
+    text = STANDINS.read_text()
+    start = text.index(".subckt outrig_mirror_n_w5l5_1to4")
+    missing = folder / "missing.spice"
+    missing.write_text(text[:start] + text[text.index(".ends", start) + len(".ends"):])
+
+    calls = {
+        **{out_scale: partial(run, STANDINS, out_scale) for out_scale, _ in CASES.values()},
+        "doubled": partial(run, STANDINS, 1.02),
+        "open": partial(run, open_output),
+        "missing": partial(run, missing),
+    }
+    return dict(zip(calls, run_together(calls.values())))
+
+
 @pytest.mark.parametrize("out_scale, expected", CASES.values(), ids=CASES.keys())
-def test_mirror_ratio(out_scale, expected):
-    figures = run(STANDINS, out_scale)
+def test_mirror_ratio(runs, out_scale, expected):
+    figures = result_of(runs[out_scale])
 
     # ratio_err_pct comes once per cell, in the order of the named copies
     errors = figures["ratio_err_pct"]
@@ -38,27 +63,16 @@ def test_mirror_ratio(out_scale, expected):
     assert errors == [pytest.approx(expected, abs=tolerance)] * len(CELLS)
 
 
-def test_doubled_output_is_not_read_as_1pct():
-    errors = run(STANDINS, 1.02)["ratio_err_pct"]
+def test_doubled_output_is_not_read_as_1pct(runs):
+    errors = result_of(runs["doubled"])["ratio_err_pct"]
     assert all(error > 1 + TOLERANCE for error in errors)
 
 
-def test_open_output_reads_far_out(tmp_path):
-    # every output column's top drain is cut from OUT, so nothing drives the output port
-    text = re.sub(r"^(XB\S*) OUT ", r"\1 cut ", STANDINS.read_text(), flags=re.MULTILINE)
-    assert text.count(" cut ") == 8
-    standins = tmp_path / "open.spice"
-    standins.write_text(text)
-
-    errors = run(standins)["ratio_err_pct"]
+def test_open_output_reads_far_out(runs):
+    errors = result_of(runs["open"])["ratio_err_pct"]
     assert errors == [pytest.approx(-100, abs=1)] * len(CELLS)
 
 
-def test_missing_cell_fails(tmp_path):
-    text = STANDINS.read_text()
-    start = text.index(".subckt outrig_mirror_n_w5l5_1to4")
-    standins = tmp_path / "missing.spice"
-    standins.write_text(text[:start] + text[text.index(".ends", start) + len(".ends"):])
-
+def test_missing_cell_fails(runs):
     with pytest.raises(NgspiceError):
-        run(standins)
+        result_of(runs["missing"])

@@ -1,8 +1,12 @@
+import os
+import threading
 import time
+from functools import partial
 
 import pytest
 
-from outrig.measure.ngspice import NgspiceError, parse_figures, read_columns, run_bench, run_deck
+from outrig.measure.ngspice import (NgspiceError, parse_figures, read_columns, result_of, run_bench, run_deck,
+                                    run_together)
 
 DIVIDER = """\
 vsupply top 0 {vdd}
@@ -182,3 +186,71 @@ def test_run_deck_returns_output():
 def test_run_deck_missing_output():
     with pytest.raises(NgspiceError, match="ngspice wrote no divider.data"):
         run_deck("* divider sweep\n" + SWEEP, outputs=("divider.txt", "divider.data"))
+
+
+# RUNS TOGETHER
+
+WORKERS = len(os.sched_getaffinity(0))
+
+
+def test_together_keeps_the_order_of_the_calls():
+    # the first call ends last
+    finished = threading.Event()
+
+    def slow():
+        assert finished.wait(timeout=10)
+        return "slow"
+
+    def fast():
+        finished.set()
+        return "fast"
+
+    if WORKERS == 1:
+        assert run_together([fast, slow]) == ["fast", "slow"]
+    else:
+        assert run_together([slow, fast]) == ["slow", "fast"]
+    assert run_together([]) == []
+
+
+def test_together_uses_every_core_and_no_more():
+    # each group of one call per core must meet at the barrier, which breaks after 10 s
+    barrier = threading.Barrier(WORKERS, timeout=10)
+    lock = threading.Lock()
+    running, most = 0, 0
+
+    def call(number):
+        nonlocal running, most
+        with lock:
+            running += 1
+            most = max(most, running)
+        barrier.wait()
+        with lock:
+            running -= 1
+        return number
+
+    numbers = list(range(3 * WORKERS))
+    assert run_together([partial(call, number) for number in numbers]) == numbers
+    assert most == WORKERS
+
+
+def test_together_keeps_each_error_in_its_place(tmp_path):
+    good = deck(tmp_path, control("let mid_v = v(mid)", 'echo "mid_v = $&mid_v"'))
+    bad = tmp_path / "bad.sp"
+    bad.write_text("* runner check\nxcell mid 0 no_such_cell\n" + control('echo "step = 1"'))
+
+    good, bad = partial(run_bench, good, section=None), partial(run_bench, bad, section=None)
+
+    figures, error = run_together([good, bad])
+    assert figures == {"mid_v": [2.475]}
+    assert isinstance(error, NgspiceError) and "unknown subckt" in str(error)
+
+    error, figures = run_together([bad, good])
+    assert figures == {"mid_v": [2.475]}
+    assert isinstance(error, NgspiceError) and "unknown subckt" in str(error)
+
+
+def test_result_of():
+    error = NgspiceError("ngspice exited with code 1")
+    assert result_of({"mid_v": [2.475]}) == {"mid_v": [2.475]}
+    with pytest.raises(NgspiceError, match="exited with code 1"):
+        result_of(error)

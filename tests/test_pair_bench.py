@@ -1,8 +1,9 @@
+from functools import partial
 from pathlib import Path
 
 import pytest
 
-from outrig.measure.ngspice import run_bench
+from outrig.measure.ngspice import result_of, run_bench, run_together
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches/pair_offset.sp"
@@ -17,10 +18,21 @@ CASES = {
 }
 
 
+def run(gate_a_offset, gate_b_offset):
+    return run_bench(BENCH, cells=[STANDINS], section="tt",
+                     params={"vdd": 3.3, "gate_a_offset": gate_a_offset, "gate_b_offset": gate_b_offset})
+
+
+@pytest.fixture(scope="module")
+def runs():
+    calls = {(gate_a_offset, gate_b_offset): partial(run, gate_a_offset, gate_b_offset)
+             for gate_a_offset, gate_b_offset, _ in CASES.values()}
+    return dict(zip(calls, run_together(calls.values())))
+
+
 @pytest.mark.parametrize("gate_a_offset, gate_b_offset, expected", CASES.values(), ids=CASES.keys())
-def test_pair_offset(gate_a_offset, gate_b_offset, expected):
-    figures = run_bench(BENCH, cells=[STANDINS], section="tt",
-                        params={"vdd": 3.3, "gate_a_offset": gate_a_offset, "gate_b_offset": gate_b_offset})
+def test_pair_offset(runs, gate_a_offset, gate_b_offset, expected):
+    figures = result_of(runs[gate_a_offset, gate_b_offset])
 
     # vos_uv comes once per pair, nMOS first
     offsets = figures["vos_uv"]

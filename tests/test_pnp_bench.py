@@ -1,9 +1,10 @@
 import math
+from functools import partial
 from pathlib import Path
 
 import pytest
 
-from outrig.measure.ngspice import NgspiceError, run_bench
+from outrig.measure.ngspice import NgspiceError, result_of, run_bench, run_together
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches/pnp_dvbe.sp"
@@ -18,6 +19,9 @@ IE = 1e-6
 # The kit model of the 3.40 um unit reads 1.2 % above V_T ln 8 at tt and 27 C, mostly from its
 # reverse Early voltage. 2 % holds it and catches a factor of 2 or a swapped sense by far.
 HAND_TOLERANCE_PCT = 2
+
+TEMPS = [-40, 125]
+OPENS = ["open_e1", "open_b"]
 
 
 def hand_mv(temp, ratio=8):
@@ -46,13 +50,34 @@ def dvbe_mv(figures):
 
 
 @pytest.fixture(scope="module")
-def schematic_figures():
-    return run(SCHEMATICS)
+def runs(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("pnp_bench")
+    garbled = folder / "garbled.spice"
+    garbled.write_text(SCHEMATICS[0].read_text().replace("XB8 C B EN", "XB8 C B"))
+
+    calls = {
+        "schematics": partial(run, SCHEMATICS),
+        "standins": run,
+        **{f"temp_{temp}": partial(run, SCHEMATICS, temp=temp, tmp_path=folder) for temp in TEMPS},
+        "extra_en": partial(run, extra_en=1),
+        "r_e1_ohm": partial(run, r_e1_ohm=1000),
+        "swap": partial(run, swap=1),
+        **{fault: partial(run, **{fault: 1}) for fault in OPENS},
+        "one_schematic": partial(run, SCHEMATICS[:1]),
+        "no_cell": partial(run, []),
+        "garbled": partial(run, [garbled] + SCHEMATICS[1:]),
+    }
+    return dict(zip(calls, run_together(calls.values())))
 
 
 @pytest.fixture(scope="module")
-def standin_figures():
-    return run()
+def schematic_figures(runs):
+    return result_of(runs["schematics"])
+
+
+@pytest.fixture(scope="module")
+def standin_figures(runs):
+    return result_of(runs["standins"])
 
 
 # HAND COMPARISON
@@ -74,10 +99,10 @@ def test_schematics_with_and_without_dummies(schematic_figures):
     assert 0.5 < e3p40 < 2
 
 
-@pytest.mark.parametrize("temp", [-40, 125])
-def test_thermal_voltage_follows_the_simulated_temperature(tmp_path, temp):
+@pytest.mark.parametrize("temp", TEMPS)
+def test_thermal_voltage_follows_the_simulated_temperature(runs, temp):
     # a V_T fixed at 27 C would read -22 % at -40 C and +33 % at 125 C
-    figures = run(SCHEMATICS, temp=temp, tmp_path=tmp_path)
+    figures = result_of(runs[f"temp_{temp}"])
     assert figures["vt_mv"] == [pytest.approx(1000 * BOLTZMANN_EV * (temp + 273.15), abs=1e-4)]
     for cell, value in zip(CELLS, dvbe_mv(figures)):
         assert value == pytest.approx(hand_mv(temp), rel=HAND_TOLERANCE_PCT / 100), cell
@@ -90,42 +115,39 @@ def test_standins_read_as_the_schematics(standin_figures, schematic_figures):
                                        for value in errors(schematic_figures)]
 
 
-def test_one_more_unit_in_en(standin_figures):
+def test_one_more_unit_in_en(runs, standin_figures):
     # 1:9 instead of 1:8 scales dV_BE by ln 9 / ln 8, less a little from the current level
-    base, extra = errors(standin_figures), errors(run(extra_en=1))
+    base, extra = errors(standin_figures), errors(result_of(runs["extra_en"]))
     for before, after in zip(base, extra):
         assert (1 + after / 100) / (1 + before / 100) == pytest.approx(math.log(9) / math.log(8),
                                                                        rel=1e-3)
 
 
-def test_resistor_in_series_with_e1(standin_figures):
+def test_resistor_in_series_with_e1(runs, standin_figures):
     # 1 kOhm at 1 uA adds 1 mV, 1.86 % of V_T ln 8, near the size of the limit
-    base, shifted = errors(standin_figures), errors(run(r_e1_ohm=1000))
+    base, shifted = errors(standin_figures), errors(result_of(runs["r_e1_ohm"]))
     step = 100 * 1000 * IE * 1000 / hand_mv(27)
     for before, after in zip(base, shifted):
         assert after - before == pytest.approx(step, abs=1e-3)
 
 
-def test_swapped_emitters_read_minus_200():
-    for error in errors(run(swap=1)):
+def test_swapped_emitters_read_minus_200(runs):
+    for error in errors(result_of(runs["swap"])):
         assert -210 < error < -200
 
 
-@pytest.mark.parametrize("fault", ["open_e1", "open_b"])
-def test_open_single_unit_reads_far_out(fault):
-    assert all(error > 1e4 for error in errors(run(**{fault: 1})))
+@pytest.mark.parametrize("fault", OPENS)
+def test_open_single_unit_reads_far_out(runs, fault):
+    assert all(error > 1e4 for error in errors(result_of(runs[fault])))
 
 
-def test_missing_cell_fails():
+def test_missing_cell_fails(runs):
     with pytest.raises(NgspiceError, match="unknown subckt"):
-        run(SCHEMATICS[:1])
+        result_of(runs["one_schematic"])
     with pytest.raises(NgspiceError):
-        run([])
+        result_of(runs["no_cell"])
 
 
-def test_garbled_cell_fails(tmp_path):
-    text = SCHEMATICS[0].read_text().replace("XB8 C B EN", "XB8 C B")
-    garbled = tmp_path / "garbled.spice"
-    garbled.write_text(text)
+def test_garbled_cell_fails(runs):
     with pytest.raises(NgspiceError):
-        run([garbled] + SCHEMATICS[1:])
+        result_of(runs["garbled"])

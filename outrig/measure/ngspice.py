@@ -5,6 +5,7 @@ import shutil
 import signal
 import subprocess
 import tempfile
+from concurrent.futures import ThreadPoolExecutor, wait
 from pathlib import Path
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=(.*)$")
@@ -108,6 +109,33 @@ def run_bench(bench, cells=(), section="tt", params=None, ngspice="ngspice", tim
     deck = write_deck(bench, section, cells, {"vdd": 3.3, **(params or {})})
     log, _ = run_deck(deck, ngspice=ngspice, timeout=timeout)
     return parse_figures(log)
+
+
+def run_together(calls):
+    """Call every function on a thread pool of one worker per usable core.
+
+    Return each call's result, or the exception it raised, in the order of the calls.
+    """
+    pool = ThreadPoolExecutor(max_workers=len(os.sched_getaffinity(0)))
+    # Queued calls are dropped on an interrupt, so Ctrl-C waits only for the runs under way.
+    try:
+        futures = [pool.submit(call) for call in calls]
+        wait(futures)
+    finally:
+        pool.shutdown(cancel_futures=True)
+
+    outcomes = []
+    for future in futures:
+        error = future.exception()
+        outcomes.append(future.result() if error is None else error)
+    return outcomes
+
+
+def result_of(outcome):
+    """A result kept by run_together, or the exception it kept, raised again."""
+    if isinstance(outcome, BaseException):
+        raise outcome
+    return outcome
 
 
 def read_columns(text, columns, name="data"):
