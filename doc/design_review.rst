@@ -67,8 +67,8 @@ No part of the squarer is drawn, so every finding is still open, R8 in part.
    * - R9. CI time past its bound
      - medium
      - partly addressed
-     - The README carries the time of the skeleton's .ci/run pinned to two cores
-       (``taskset -c 0,1``), 28 s on commit fc64bdf. Open until the squarer benches of steps 4
+     - The README carries the time of .ci/run pinned to two cores (``taskset -c 0,1``) with
+       every primitive built, 218 s on commit 9e374b6. Open until the squarer benches of steps 4
        to 7 run in CI within 60 minutes on two cores, with the added wake cases of S1 and S3.
    * - R10. Shared VM rail degenerates the main M4 alone
      - high

@@ -40,6 +40,7 @@ or met.
 .ci/run runs `make test`, which sets up .venv as above, builds every netlist and layout from source,
 runs `make check-layout`, runs `signoff run` on both configurations and prints signoff/pending.
 
-Pinned to two cores (`taskset -c 0,1`) on a clean clone with an empty HOME, .ci/run took 204 s in
-all on commit ac858a3, setting up .venv and 174 s of unit tests included, and 16 s from the first
-bench on. Most of the unit-test time is ngspice runs of the benches on their schematic stand-ins.
+Pinned to two cores (`taskset -c 0,1`) on a clean clone with an empty HOME, .ci/run took 218 s in
+all on commit 9e374b6, setting up .venv and 143 s of unit tests included, and 51 s from the first
+bench on. Most of the unit-test time is ngspice runs of the benches on their schematic stand-ins,
+which each test module starts together, one run a core.

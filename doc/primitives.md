@@ -7,12 +7,10 @@ hand in schematics/, apart from the layout code, and LVS holds the two together.
 
 ## Cells
 
-Each cell below passes drc, lvs and pex in `signoff run signoff/primitives.toml -v`, and its ratio
-or offset row at tt, ss and ff. The figures come from that run in .ci/run on a clean clone of commit
-ac858a3, on the extracted netlists with resistance and capacitance, at 27 C, with no mismatch. The
-three cap_mim_m3_1 rows come from `make layout` and `signoff run signoff/primitives.toml -v` on
-commit c414667, which draws those cells in their tap ring, under the same conditions. The sections
-below give how each figure is measured.
+Each cell below passes drc, lvs and pex in `signoff run signoff/primitives.toml -v`, and its ratio,
+offset or dV_BE row at tt, ss and ff. The figures come from that run in .ci/run on a clean clone of
+commit 9e374b6, on the extracted netlists with resistance and capacitance, at 27 C, with no mismatch.
+The sections below give how each figure is measured.
 
 | primitive | cell | parameters | area, um2 | figure | tt | ss | ff |
 |---|---|---|---|---|---|---|---|
@@ -27,7 +25,7 @@ below give how each figure is measured.
 | cap_mim_m3_1 array | outrig_cap_u10_1to1 | 10 x 10 um, 2 + 2 | 1990.9 | cap.ratio_err_pct, limit +-1 | -0.029 | -0.026 | -0.033 |
 | cap_mim_m3_1 array | outrig_cap_u10_1to4 | 10 x 10 um, 1 + 4 | 2315.1 | cap.ratio_err_pct | +0.111 | +0.098 | +0.126 |
 | cap_mim_m3_1 array | outrig_cap_u10_decap | 10 x 10 um, 4 in parallel, decoupling | 1148.8 | cap.c_decap_ff, no row | 864.7 | 976.8 | 760.4 |
-| pnp_05v5 array | outrig_pnp_e3p40_1to8 | 3.40 um emitters, 1:8, 3 x 3 | 429.8 | pnp.dvbe_err_pct | +1.251 | +1.294 | +1.205 |
+| pnp_05v5 array | outrig_pnp_e3p40_1to8 | 3.40 um emitters, 1:8, 3 x 3 | 429.8 | pnp.dvbe_err_pct, limit +-2 | +1.251 | +1.294 | +1.205 |
 | pnp_05v5 array | outrig_pnp_e3p40_1to8_5x5 | 3.40 um emitters, 1:8, 5 x 5 with dummies | 1130.6 | pnp.dvbe_err_pct | +1.254 | +1.297 | +1.209 |
 
 The pnp_dvbe row is also judged at -40 and 125 C, and the section on the pnp_05v5 array gives those
@@ -436,7 +434,8 @@ The figures below come from `make layout` and `signoff run signoff/primitives.to
 | outrig_pnp_e3p40_1to8 | +1.227 % | +1.251 % | +1.360 % | +1.289 % | +1.294 % | +1.389 % | +1.162 % | +1.205 % | +1.332 % |
 | outrig_pnp_e3p40_1to8_5x5 | +1.232 % | +1.254 % | +1.363 % | +1.294 % | +1.297 % | +1.392 % | +1.167 % | +1.209 % | +1.335 % |
 
-The 3.40 um cells meet the row everywhere, with 0.6 points to spare. The 0.68 um cells miss it
+The .ci/run on a clean clone of commit 9e374b6 gave the same figures for the 3.40 um cells to the
+digits shown. The 3.40 um cells meet the row everywhere, with 0.6 points to spare. The 0.68 um cells miss it
 everywhere, by 3 to 3.7 points. They passed drc, lvs and pex in that run, and were then taken out
 of the library, so `signoff run` judges only the 3.40 um arrays, and the PTAT reference is to use
 them. `PnpArray` still draws 0.68 um units, and an array of them will miss the row as below. The hand schematics, run with `signoff sim
@@ -526,3 +525,6 @@ the project before it runs `make check-layout`:
 |---|---|---|
 | guard_ring_removed | the pair is drawn without its ring | guard-ring, on both pair cells |
 | centroid_order_broken | every row of the pair is drawn in the order of its first row | placement, on outrig_pair_p_w12l4_u4, whose centroids still coincide |
+
+In the .ci/run on a clean clone of commit 9e374b6, `make check-layout` passed all 26 checks on the
+thirteen cells, and the faults check of `signoff run signoff/primitives.toml` caught both faults.
