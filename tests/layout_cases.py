@@ -3,8 +3,10 @@ from pathlib import Path
 
 import klayout.db as kdb
 
+from outrig.checks.__main__ import run_cell
 from outrig.checks.declared import Declaration
 from outrig.checks.layers import DRAWN, LABELS
+from outrig.magic.gds import write_gds
 
 CASES = Path(__file__).resolve().parent / "cases" / "layout_checks.toml"
 DBU = 0.001
@@ -105,3 +107,10 @@ def declared(case):
     spec = case["declared"]
     return Declaration(spec["kind"], tuple(spec["rows"]), spec.get("levels", 1),
                        dict(spec["sections"]), spec.get("tap"))
+
+
+def check_failures(cells, mag_dir, gds_dir):
+    """(cell, check, words) of every layout check that fails on the GDS of built cells."""
+    write_gds([cell.name for cell in cells], mag_dir, gds_dir)
+    return [(cell.name, check, words) for cell in cells
+            for check, passed, words in run_cell(cell, gds_dir) if not passed]

@@ -1,6 +1,7 @@
 import re
 
 import pytest
+from layout_cases import check_failures
 from mag_layers import bounds, covered, read_mag
 
 from outrig.magic import CapacitorArray
@@ -195,46 +196,12 @@ def placed_boxes(text):
     return boxes
 
 
-def enclosed(walls, targets):
-    """Whether every target rectangle lies in a region that the walls close off from outside."""
-    rects = walls + targets
-    xs = sorted({v for r in rects for v in (r[0], r[2])})
-    ys = sorted({v for r in rects for v in (r[1], r[3])})
-    xs = [xs[0] - 1] + xs + [xs[-1] + 1]
-    ys = [ys[0] - 1] + ys + [ys[-1] + 1]
-    column = {x: index for index, x in enumerate(xs)}
-    row = {y: index for index, y in enumerate(ys)}
-
-    def cells(rect):
-        return [(i, j) for i in range(column[rect[0]], column[rect[2]])
-                for j in range(row[rect[1]], row[rect[3]])]
-
-    wall = {cell for rect in walls for cell in cells(rect)}
-    width, height = len(xs) - 1, len(ys) - 1
-    reached = {(i, j) for i in range(width) for j in range(height)
-               if i in (0, width - 1) or j in (0, height - 1)}
-    stack = list(reached)
-    while stack:
-        i, j = stack.pop()
-        for step in ((i + 1, j), (i - 1, j), (i, j + 1), (i, j - 1)):
-            if (0 <= step[0] < width and 0 <= step[1] < height and step not in wall
-                    and step not in reached):
-                reached.add(step)
-                stack.append(step)
-    return all(cell not in wall and cell not in reached
-               for rect in targets for cell in cells(rect))
+def test_layout_checks_pass_on_the_built_cells(built, tmp_path):
+    out, cells = built
+    assert check_failures(cells, out, tmp_path) == []
 
 
-def test_enclosed_finds_a_gap_and_an_overlap():
-    ring = [(0, 0, 100, 10), (0, 90, 100, 100), (0, 10, 10, 90), (90, 10, 100, 90)]
-    inside = [(40, 40, 60, 60)]
-    assert enclosed(ring, inside)
-    assert not enclosed(ring[:3] + [(90, 10, 100, 50), (90, 51, 100, 90)], inside)
-    assert not enclosed(ring, inside + [(40, 40, 60, 95)])
-    assert not enclosed(ring, inside + [(110, 40, 120, 60)])
-
-
-def test_ring_is_closed_around_the_content(built):
+def test_ring_lies_clear_of_the_content(built):
     out, cells = built
     for cell in cells:
         text = (out / f"{cell.name}.mag").read_text()
@@ -244,7 +211,6 @@ def test_ring_is_closed_around_the_content(built):
         content += [rect for layer, rects in layers.items()
                     if layer not in RING_LAYERS + ("checkpaint",) for rect in rects]
         assert tap and len(content) > len(cell.order), cell.name
-        assert enclosed(tap, content), cell.name
 
         # the ring's metal and local interconnect lie on its tap, and B is labelled on it
         for layer in ("locali", "metal1"):

@@ -3,6 +3,7 @@ import re
 from pathlib import Path
 
 import pytest
+from layout_cases import check_failures
 from mag_layers import covered, read_mag
 
 from outrig.magic import PnpArray
@@ -306,6 +307,11 @@ def built(tmp_path_factory):
     cells = PNP_CELLS + [array(name="test_pnp_1to2", ratio=2)]
     build(cells, out)
     return out, cells
+
+
+def test_layout_checks_pass_on_the_built_cells(built, tmp_path):
+    out, cells = built
+    assert check_failures(cells, out, tmp_path) == []
 
 
 def test_built_cell_uses_the_kit_cell_where_placed(built):
