@@ -154,6 +154,32 @@ The operating point agrees within 0.5% and the split of the input within 0.6%. T
 row), so the difference lies in the curvature of the devices at their bias point, which the window
 fit of K averages, and not in the tails of the sweep.
 
+## Schematic
+
+The core schematic xschem/outrig_squarer_core.sch is written from the sizing above, never by hand. Each
+device is drawn as its columns of kit units in series (nfet_g5v0d10v5 or pfet_g5v0d10v5, nf = 1,
+mult = 1), with M3, M1 and M2 on the left and M4 and M5 on the right. Its netlist is the one source of
+device sizes for the layout.
+
+| port | connects to |
+|---|---|
+| VDD | source and bulk of M3 |
+| VSS | sources of M2 and M5, every nMOS bulk |
+| VM | source of M4 |
+| VIN | gate of M1 |
+| OUT | drains of M4 and M5 |
+
+R_L is not part of the core. The balanced pair has one R_L (res_high_po) from VDD to the OUT node that
+its two cores share, so it is drawn with the pair.
+
+`python -m outrig.hand.schematic --write` rewrites the schematic, and `--netlist DIR` has xschem write
+DIR/outrig_squarer_core.spice and checks it against the sizing. `make netlists` does both, into
+build/xschem. xschem netlists the kit symbols in their LVS format (W, L, nf and m), because their
+simulation format sets nrd and nrs to 0.29/W, which overrides the model's own default of 0.14/w and
+moves the core away from hand_core. The test tests/test_core_schematic.py runs both at tt and 27 C,
+with VM and VCM at their hand values and OUT held at 2.87 V, and holds n1, n2 and the OUT current of
+the netlist to those of hand_core within 1e-6.
+
 ## Open points
 
 - This note covers tt and 27 C only, with ideal VM and VCM. The spread of a over corners and
