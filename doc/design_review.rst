@@ -5,9 +5,10 @@ This table carries each finding of *Design review of the plan* (R1 to R13) and e
 second review (S1 to S3), with the test or run that shows it closed. The second review worked from
 the text of the Outrig architecture alone, and nothing was simulated for it. Each of its three cases
 holds for the plan as written. The rules that answer S1 to S3 are given in *outrig_bias*, in the
-sections named below. Only the primitives and the hand sizing are built so far: the six primitives
-of *Primitives* with their cells, benches and layout checks, and the hand analysis at tt and 27 C.
-No part of the squarer is drawn, so every finding is still open, R8 in part.
+sections named below. Built so far are the six primitives of *Primitives* with their cells,
+benches and layout checks, the hand analysis at tt and 27 C, the squarer core in xschem, and the
+square and harm benches with the first vertex table (*Vertex study of the squarer core*). Neither
+the pair nor the bias is drawn, so every finding is still open, R8 in part.
 
 .. list-table::
    :header-rows: 1
@@ -85,8 +86,10 @@ No part of the squarer is drawn, so every finding is still open, R8 in part.
    * - R12. The servo's null is not the null of the linear term
      - medium
      - open, fix in the plan
-     - Open. First vertex table (step 4) and vertex study (step 5), which set d = 0.17 V.
-       ``spec:linear_term`` at every corner will close it.
+     - Open. The first vertex table (*Vertex study of the squarer core*) puts the null of a
+       static replica pair with d = 0.17 V within 0.04 mV of the null of one core at every corner
+       and temperature, with VM held. The balanced pair (T3) has since replaced that servo, and
+       ``spec:linear_term`` on the pair at every corner will close it.
    * - R13. OUT has no zero-input reference
      - medium
      - open, fix in the plan

@@ -29,14 +29,17 @@ def text(netlist):
 
 
 def edit(text, name, pattern, replacement):
-    """Apply one substitution to the instance line of one unit, and fail if it does not apply once."""
+    """Apply one substitution to the instance of one unit, with its continuation lines, and fail if it
+    does not apply once."""
     lines = text.splitlines(keepends=True)
     matches = [index for index, line in enumerate(lines) if line.startswith(f"{name} ")]
     assert len(matches) == 1, f"no single line for {name}"
-    changed, count = re.subn(pattern, replacement, lines[matches[0]])
+    first = last = matches[0]
+    while last + 1 < len(lines) and lines[last + 1].startswith("+"):
+        last += 1
+    changed, count = re.subn(pattern, replacement, "".join(lines[first:last + 1]))
     assert count == 1, f"{pattern!r} does not occur once on {name}"
-    lines[matches[0]] = changed
-    return "".join(lines)
+    return "".join(lines[:first]) + changed + "".join(lines[last + 1:])
 
 
 def drop(text, pattern):
@@ -219,8 +222,14 @@ def test_missing_figure_is_a_miss():
     assert misses({"n1_relative": [0.0], "iout_relative": [0.0]}) == ["n2_relative missing or given 0 times"]
 
 
-def test_operating_point(netlist):
-    deck = write_deck(CASES / "core_schematic_op.sp", "tt", [sizing.NETLIST, netlist], {"vdd": 3.3})
+# The kit symbols set nrd = nrs = 0.29/W, where hand_core keeps the model's own default. That alone moves
+# the OUT current by about 8.5e-4, so both are dropped from a copy for this comparison.
+def test_operating_point(netlist, tmp_path):
+    text, count = re.subn(r" nrd='0\.29 / W' nrs='0\.29 / W'", "", netlist.read_text())
+    assert count == len(parse_units(netlist.read_text())[0])
+    bare = tmp_path / netlist.name
+    bare.write_text(text)
+    deck = write_deck(CASES / "core_schematic_op.sp", "tt", [sizing.NETLIST, bare], {"vdd": 3.3})
     log, _ = run_deck(deck)
     figures = parse_figures(log)
     assert misses(figures) == []

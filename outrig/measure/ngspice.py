@@ -62,46 +62,56 @@ def write_deck(bench, section, cells, params):
     return "\n".join(lines) + "\n" + body
 
 
-def run_deck(deck, outputs=(), ngspice="ngspice", timeout=120):
-    """Run a deck in a scratch folder; return its log and the text of each file it was to write."""
+def run_deck(deck, outputs=(), ngspice="ngspice", timeout=120, keep=None):
+    """Run a deck in a scratch folder, or in the folder keep, which is left with the deck, the log and
+    what the deck wrote; return the log and the text of each file the deck was to write."""
+    if keep is None:
+        with tempfile.TemporaryDirectory(prefix="outrig_ngspice_") as folder:
+            return run_in(Path(folder), deck, outputs, ngspice, timeout)
+    keep = Path(keep)
+    keep.mkdir(parents=True, exist_ok=True)
+    for name in ("run.sp", "run.log", *outputs):
+        (keep / name).unlink(missing_ok=True)
+    return run_in(keep, deck, outputs, ngspice, timeout)
+
+
+def run_in(folder, deck, outputs, ngspice, timeout):
     spinit = kit_file("ngspice/spinit")
+    shutil.copy(spinit, folder / ".spiceinit")
+    with open(folder / ".spiceinit", "a") as handle:
+        # noacct drops the batch resource report, whose "Stack = 0 bytes." reads as a figure
+        handle.write("\nset num_threads=1\nset noacct\n")
+    (folder / "run.sp").write_text(deck)
 
-    with tempfile.TemporaryDirectory(prefix="outrig_ngspice_") as folder:
-        folder = Path(folder)
-        shutil.copy(spinit, folder / ".spiceinit")
-        with open(folder / ".spiceinit", "a") as handle:
-            # noacct drops the batch resource report, whose "Stack = 0 bytes." reads as a figure
-            handle.write("\nset num_threads=1\nset noacct\n")
-        (folder / "run.sp").write_text(deck)
+    try:
+        process = subprocess.Popen([ngspice, "-b", "run.sp"], cwd=folder,
+                                   stdin=subprocess.DEVNULL, stdout=subprocess.PIPE,
+                                   stderr=subprocess.STDOUT, text=True, errors="replace",
+                                   start_new_session=True)
+    except OSError as error:
+        raise NgspiceError(f"cannot start ngspice ({ngspice}): {error}") from None
 
-        try:
-            process = subprocess.Popen([ngspice, "-b", "run.sp"], cwd=folder,
-                                       stdin=subprocess.DEVNULL, stdout=subprocess.PIPE,
-                                       stderr=subprocess.STDOUT, text=True, errors="replace",
-                                       start_new_session=True)
-        except OSError as error:
-            raise NgspiceError(f"cannot start ngspice ({ngspice}): {error}") from None
+    # Kill the whole session on a time-out, because a child of ngspice (shell) keeps the pipe open.
+    try:
+        log, _ = process.communicate(timeout=timeout)
+    except subprocess.TimeoutExpired:
+        os.killpg(process.pid, signal.SIGKILL)
+        log, _ = process.communicate()
+        raise NgspiceError(f"ngspice timed out after {timeout} s\n{tail(log)}") from None
+    (folder / "run.log").write_text(log)
 
-        # Kill the whole session on a time-out, because a child of ngspice (shell) keeps the pipe open.
-        try:
-            log, _ = process.communicate(timeout=timeout)
-        except subprocess.TimeoutExpired:
-            os.killpg(process.pid, signal.SIGKILL)
-            log, _ = process.communicate()
-            raise NgspiceError(f"ngspice timed out after {timeout} s\n{tail(log)}") from None
+    if process.returncode != 0:
+        raise NgspiceError(f"ngspice exited with code {process.returncode}\n{tail(log)}")
+    for line in log.splitlines():
+        if ERROR.search(line):
+            raise NgspiceError(f"ngspice reported an error: {line.strip()}\n{tail(log)}")
 
-        if process.returncode != 0:
-            raise NgspiceError(f"ngspice exited with code {process.returncode}\n{tail(log)}")
-        for line in log.splitlines():
-            if ERROR.search(line):
-                raise NgspiceError(f"ngspice reported an error: {line.strip()}\n{tail(log)}")
-
-        written = {}
-        for name in outputs:
-            path = folder / name
-            if not path.is_file():
-                raise NgspiceError(f"ngspice wrote no {name}\n{tail(log)}")
-            written[name] = path.read_text()
+    written = {}
+    for name in outputs:
+        path = folder / name
+        if not path.is_file():
+            raise NgspiceError(f"ngspice wrote no {name}\n{tail(log)}")
+        written[name] = path.read_text()
     return log, written
 
 

@@ -1,7 +1,16 @@
+import argparse
+import os
+import sys
+from pathlib import Path
+
 import numpy as np
+
+from outrig.measure.ngspice import NgspiceError, read_columns
 
 FULL_SCALE_INPUT = 0.3  # V, vi at full scale
 MINIMUM_POINTS = 61
+WRONG_SENSE_PCT = 1000.0  # printed for a fit with k <= 0, so that no limit passes it
+RECORD = "square.txt"
 
 
 class SquareFitError(ValueError):
@@ -41,3 +50,54 @@ def square_fit(vi, vout, full_scale_input=FULL_SCALE_INPUT, minimum_points=MINIM
         return gain, float("inf")
     misfit = np.max(np.abs(vo + gain * square))
     return gain, float(misfit / (gain * full_scale_input**2) * 100)
+
+
+# RECORD FROM THE BENCH
+
+def read_record(path):
+    """vi and V(OUT) from the wrdata file of square.sp (columns: vi out)."""
+    path = Path(path)
+    if not path.is_file():
+        raise SquareFitError(f"no record at {path}")
+    try:
+        rows = np.asarray(read_columns(path.read_text(errors="replace"), 2, path.name))
+    except NgspiceError as error:
+        raise SquareFitError(str(error)) from None
+
+    # The sweep's scale reads about 1e-16 V where it passes zero
+    vi = np.where(np.abs(rows[:, 0]) < 1e-12, 0.0, rows[:, 0])
+    return vi, rows[:, 1]
+
+
+def measure(path):
+    vi, vout = read_record(path)
+    gain, error = square_fit(vi, vout)
+    zero = int(np.flatnonzero(vi == 0)[0])
+    return {
+        "err_pct": error if gain > 0 else WRONG_SENSE_PCT,
+        "k": gain,
+        "v00_v": vout[zero],
+        "full_scale_mv": gain * FULL_SCALE_INPUT**2 * 1e3,
+    }
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Squaring error of the square bench, from its wrdata record")
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"),
+                        help="run folder that holds square.txt (default: $SIGNOFF_DIR)")
+    args = parser.parse_args(argv)
+    if not args.dir:
+        print("square: no run folder (give --dir or set SIGNOFF_DIR)", file=sys.stderr)
+        return 1
+    try:
+        figures = measure(Path(args.dir) / RECORD)
+    except SquareFitError as error:
+        print(f"square: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

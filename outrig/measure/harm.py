@@ -1,0 +1,156 @@
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from outrig.measure.ngspice import NgspiceError, read_columns
+
+FIN = 100e3  # Hz
+CYCLES = 1  # whole cycles analysed, the last of the record
+POINTS_PER_CYCLE = 1024
+WHOLE_CYCLES = 1e-6  # largest distance of the record's cycle count from a whole number
+WRONG_SENSE_DBC = 100.0  # printed for a 2fin term of the wrong sense, so that no limit passes it
+MC_LIMIT_DBC = -20.0  # lin20_pass is 1 at or below this figure
+RECORD = "harm.txt"
+
+
+class HarmError(ValueError):
+    pass
+
+
+# RESAMPLING
+
+def resample(time, values, start, stop, points):
+    """values at points uniform instants from start on, the last one interval short of stop."""
+    try:
+        time = np.asarray(time, dtype=float)
+        values = np.asarray(values, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise HarmError(f"the record is not numeric: {error}") from None
+    if time.ndim != 1 or time.shape != values.shape:
+        raise HarmError("time and values differ in length")
+    if len(time) < 2:
+        raise HarmError(f"the record holds {len(time)} points")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(values))):
+        raise HarmError("the record holds a value that is not finite")
+    if np.any(np.diff(time) <= 0):
+        raise HarmError("time does not rise monotonically")
+    if not stop > start:
+        raise HarmError(f"the window {start:g} to {stop:g} s is empty")
+    span = stop - start
+    if time[0] > start + 1e-9 * span or time[-1] < stop - 1e-9 * span:
+        raise HarmError(f"the record covers {time[0]:g} to {time[-1]:g} s, not the window {start:g} to {stop:g} s")
+    instants = start + span * np.arange(points) / points
+    return np.interp(instants, time, values)
+
+
+# COHERENT TERMS
+
+def term(samples, interval, frequency, harmonic):
+    """Complex amplitude of one harmonic in a record of whole cycles: c cos(wt) + ... reads c."""
+    samples = np.asarray(samples, dtype=float)
+    count = len(samples)
+    if count < 4 * harmonic:
+        raise HarmError(f"{count} samples cannot hold harmonic {harmonic}")
+    cycles = count * interval * frequency
+    if round(cycles) < 1 or abs(cycles - round(cycles)) > WHOLE_CYCLES:
+        raise HarmError(f"the record holds {cycles:.6f} cycles of {frequency:g} Hz, not a whole number")
+    phase = 2 * np.pi * harmonic * round(cycles) * np.arange(count) / count
+    return 2 * np.dot(samples, np.exp(-1j * phase)) / count
+
+
+def input_phase(vi, interval, frequency):
+    """exp(j phi0) for vi = A sin(w t + phi0)."""
+    first_in = term(vi, interval, frequency, 1)
+    if abs(first_in) == 0:
+        raise HarmError("the input record has no term at fin")
+    return 1j * first_in / abs(first_in)
+
+
+def fin_parts(vi, vout, interval, frequency):
+    """The fin term of the output in phase with the input's sine and in quadrature to it (its cosine)."""
+    part = term(vout, interval, frequency, 1) * np.conj(input_phase(vi, interval, frequency))
+    return float(-np.imag(part)), float(np.real(part))
+
+
+def linear_term(vi, vout, interval, frequency):
+    """(lin_dbc, X(fin), X(2fin) in the sense of the specified output) of one record.
+
+    The phase of the input's fundamental fixes the sense. For vi = A sin(phi) a squarer whose output
+    falls as the input's power rises gives -k vi^2, whose 2fin term is +k A^2 / 2 cos(2 phi).
+    """
+    rotation = input_phase(vi, interval, frequency)
+    first = abs(term(vout, interval, frequency, 1))
+    second = float(np.real(term(vout, interval, frequency, 2) * np.conj(rotation) ** 2))
+    if second <= 0:
+        return WRONG_SENSE_DBC, first, second
+    if first == 0:
+        raise HarmError("the output has no term at fin, so its ratio has no figure in dB")
+    return 20 * math.log10(first / second), first, second
+
+
+# RECORD FROM THE BENCH
+
+def read_record(path):
+    """time, vi and V(OUT) from the wrdata file of harm.sp (columns: time vi time out)."""
+    path = Path(path)
+    if not path.is_file():
+        raise HarmError(f"no record at {path}")
+    try:
+        rows = np.asarray(read_columns(path.read_text(errors="replace"), 4, path.name))
+    except NgspiceError as error:
+        raise HarmError(str(error)) from None
+    if not np.array_equal(rows[:, 0], rows[:, 2]):
+        raise HarmError(f"{path.name}: the time columns of its vectors differ")
+    return rows[:, 0], rows[:, 1], rows[:, 3]
+
+
+def measure(path, frequency=FIN, cycles=CYCLES, points_per_cycle=POINTS_PER_CYCLE):
+    time, vi, vout = read_record(path)
+    stop = time[-1]
+    ends = stop * frequency
+    if abs(ends - round(ends)) > WHOLE_CYCLES * max(1.0, ends):
+        raise HarmError(f"the record ends at {stop:g} s, {ends:.6f} cycles of {frequency:g} Hz")
+    start = stop - cycles / frequency
+    points = cycles * points_per_cycle
+    interval = (stop - start) / points
+    vi_uniform = resample(time, vi, start, stop, points)
+    vout_uniform = resample(time, vout, start, stop, points)
+    lin_dbc, first, second = linear_term(vi_uniform, vout_uniform, interval, frequency)
+    in_phase, quadrature = fin_parts(vi_uniform, vout_uniform, interval, frequency)
+    return {
+        "lin_dbc": lin_dbc,
+        "lin20_pass": 1 if lin_dbc <= MC_LIMIT_DBC else 0,
+        "x1_mv": first * 1e3,
+        "x2_mv": second * 1e3,
+        "x1_sin_mv": in_phase * 1e3,
+        "x1_cos_mv": quadrature * 1e3,
+        "vi_peak_v": abs(term(vi_uniform, interval, frequency, 1)),
+    }
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Linear term of the harm bench, from its wrdata record")
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"),
+                        help="run folder that holds harm.txt (default: $SIGNOFF_DIR)")
+    parser.add_argument("--fin", type=float, default=FIN)
+    parser.add_argument("--cycles", type=int, default=CYCLES)
+    args = parser.parse_args(argv)
+    if not args.dir:
+        print("harm: no run folder (give --dir or set SIGNOFF_DIR)", file=sys.stderr)
+        return 1
+    try:
+        figures = measure(Path(args.dir) / RECORD, args.fin, args.cycles)
+    except HarmError as error:
+        print(f"harm: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

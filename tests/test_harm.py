@@ -1,0 +1,199 @@
+import math
+
+import numpy as np
+import pytest
+
+from outrig.measure import harm
+from outrig.measure.harm import HarmError, fin_parts, linear_term, measure, resample, term
+
+FIN = 100e3
+AMPLITUDE = 0.2
+POINTS = 1024
+INTERVAL = 1 / FIN / POINTS
+GAIN = 1.0  # V/V^2
+
+
+def sine(count=POINTS, phase=0.0, cycles=1):
+    instants = np.arange(count) * INTERVAL * cycles * POINTS / count
+    return AMPLITUDE * np.sin(2 * np.pi * FIN * instants + phase)
+
+
+def squarer(vi, offset, gain=GAIN):
+    """Output that falls as the input's power rises, with its vertex offset from the input level."""
+    return 2.9 - gain * (vi - offset) ** 2
+
+
+def write_record(path, time, vi, vout):
+    lines = [f"{t:.12e} {a:.12e} {t:.12e} {b:.12e}" for t, a, b in zip(time, vi, vout)]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def bench_record(path, offset=1.58e-3, gain=GAIN, cycles=2, phase=0.0):
+    """A record like the bench's, on a time grid that is not uniform and ends on a whole cycle."""
+    rng = np.random.default_rng(7)
+    steps = rng.uniform(0.5, 1.5, 2500)
+    time = np.concatenate([[0.0], np.cumsum(steps)])
+    time *= cycles / FIN / time[-1]
+    vi = AMPLITUDE * np.sin(2 * np.pi * FIN * time + phase)
+    return write_record(path, time, vi, squarer(vi, offset, gain))
+
+
+# LINEAR TERM
+
+@pytest.mark.parametrize("offset", [1.58e-3, -1.58e-3])
+def test_offset_reads_four_d_over_a(offset):
+    vi = sine()
+    lin, _, _ = linear_term(vi, squarer(vi, offset), INTERVAL, FIN)
+    assert lin == pytest.approx(20 * math.log10(4 * abs(offset) / AMPLITUDE), abs=0.1)
+
+
+@pytest.mark.parametrize("phase", [0.0, 0.7, -2.1])
+def test_phase_of_the_record_does_not_matter(phase):
+    vi = sine(phase=phase)
+    lin, first, second = linear_term(vi, squarer(vi, 1.58e-3), INTERVAL, FIN)
+    assert lin == pytest.approx(20 * math.log10(4 * 1.58e-3 / AMPLITUDE), abs=0.01)
+    assert second == pytest.approx(GAIN * AMPLITUDE**2 / 2, rel=1e-6)
+    assert first == pytest.approx(2 * GAIN * 1.58e-3 * AMPLITUDE, rel=1e-6)
+
+
+def test_several_whole_cycles():
+    vi = sine(count=3 * POINTS, cycles=3)
+    lin, _, second = linear_term(vi, squarer(vi, 1.58e-3), INTERVAL, FIN)
+    assert lin == pytest.approx(20 * math.log10(4 * 1.58e-3 / AMPLITUDE), abs=0.01)
+    assert second == pytest.approx(GAIN * AMPLITUDE**2 / 2, rel=1e-6)
+
+
+# Each side of the -20 dBc line of lin20_pass, set by the vertex offset
+@pytest.mark.parametrize("lin_dbc, passes", [(-20.01, 1), (-19.99, 0)])
+def test_lin20_pass_at_its_limit(tmp_path, lin_dbc, passes):
+    offset = AMPLITUDE / 4 * 10 ** (lin_dbc / 20)
+    figures = measure(bench_record(tmp_path / "harm.txt", offset))
+    assert figures["lin_dbc"] == pytest.approx(lin_dbc, abs=0.005)
+    assert figures["lin20_pass"] == passes
+
+
+def test_in_phase_and_quadrature_parts():
+    vi = sine(phase=0.4)
+    theta = 2 * np.pi * np.arange(POINTS) / POINTS + 0.4
+    vout = 1.2 + 3e-3 * np.sin(theta) - 5e-3 * np.cos(theta) + 0.02 * np.cos(2 * theta)
+    in_phase, quadrature = fin_parts(vi, vout, INTERVAL, FIN)
+    assert in_phase == pytest.approx(3e-3, rel=1e-9)
+    assert quadrature == pytest.approx(-5e-3, rel=1e-9)
+
+
+# WRONG SENSE
+
+@pytest.mark.parametrize("gain", [-1.0, -0.01])
+def test_rising_output_is_wrong_sense(tmp_path, gain):
+    figures = measure(bench_record(tmp_path / "harm.txt", 1.58e-3, gain=gain))
+    assert figures["lin_dbc"] == harm.WRONG_SENSE_DBC
+    assert figures["lin20_pass"] == 0
+    assert figures["x2_mv"] < 0
+
+
+# Each side of a 2fin term of zero
+@pytest.mark.parametrize("gain, right_sense", [(1e-3, True), (-1e-3, False)])
+def test_sense_at_zero_gain(gain, right_sense):
+    vi = sine()
+    lin, _, second = linear_term(vi, squarer(vi, 0.0, gain), INTERVAL, FIN)
+    assert (second > 0) == right_sense
+    assert (lin == harm.WRONG_SENSE_DBC) != right_sense
+
+
+def test_output_without_2fin_is_wrong_sense():
+    vi = sine()
+    lin, _, second = linear_term(vi, 1.0 + 0.01 * vi, INTERVAL, FIN)
+    assert lin == harm.WRONG_SENSE_DBC
+    assert abs(second) < 1e-12
+
+
+# WHOLE CYCLES
+
+@pytest.mark.parametrize("count", [POINTS + 1, POINTS - 3, POINTS // 2 * 3])
+def test_record_not_whole_cycles_is_refused(count):
+    with pytest.raises(HarmError, match="not a whole number"):
+        term(np.ones(count), INTERVAL, FIN, 1)
+
+
+def test_record_ending_between_cycles_is_refused(tmp_path):
+    path = bench_record(tmp_path / "harm.txt", cycles=2)
+    rows = np.loadtxt(path)
+    rows[:, [0, 2]] *= 1.25
+    np.savetxt(path, rows)
+    with pytest.raises(HarmError, match="cycles"):
+        measure(path)
+
+
+# RESAMPLING
+
+def test_resample_is_uniform_and_exact_on_a_line():
+    time = np.array([0.0, 0.3, 1.1, 2.0])
+    values = 3 * time - 1
+    samples = resample(time, values, 0.0, 2.0, 8)
+    assert samples == pytest.approx(3 * np.arange(8) / 4 - 1)
+
+
+@pytest.mark.parametrize("start, stop", [(-0.1, 2.0), (0.0, 2.1), (1.0, 1.0)])
+def test_window_outside_record_is_refused(start, stop):
+    time = np.array([0.0, 1.0, 2.0])
+    with pytest.raises(HarmError):
+        resample(time, time, start, stop, 8)
+
+
+# GARBLED RECORDS
+
+def good_rows(tmp_path):
+    return np.loadtxt(bench_record(tmp_path / "good.txt"))
+
+
+GARBLED = {
+    "empty": lambda rows: "",
+    "text": lambda rows: "time vi time out\n",
+    "three columns": lambda rows: "\n".join(" ".join(f"{v:.9e}" for v in row[:3]) for row in rows),
+    "nan": lambda rows: "\n".join(" ".join(f"{v:.9e}" for v in row) for row in rows).replace(
+        f"{rows[50, 3]:.9e}", "nan", 1),
+    "time columns differ": lambda rows: "\n".join(
+        " ".join(f"{v:.9e}" for v in (row[0], row[1], row[2] * 1.001, row[3])) for row in rows),
+    "time falls": lambda rows: "\n".join(" ".join(f"{v:.9e}" for v in row) for row in rows[::-1]),
+    "cut short": lambda rows: "\n".join(" ".join(f"{v:.9e}" for v in row) for row in rows[: len(rows) // 3]),
+}
+
+
+@pytest.mark.parametrize("garble", GARBLED.values(), ids=GARBLED.keys())
+def test_garbled_record_fails(tmp_path, garble):
+    path = tmp_path / "harm.txt"
+    path.write_text(garble(good_rows(tmp_path)))
+    with pytest.raises(HarmError):
+        measure(path)
+
+
+def test_missing_record_fails(tmp_path):
+    with pytest.raises(HarmError, match="no record"):
+        measure(tmp_path / "harm.txt")
+
+
+# COMMAND LINE
+
+def test_command_prints_figures(tmp_path, capsys):
+    bench_record(tmp_path / "harm.txt")
+    assert harm.main(["--dir", str(tmp_path)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["lin_dbc"]) == pytest.approx(20 * math.log10(4 * 1.58e-3 / AMPLITUDE), abs=0.01)
+    assert printed["lin20_pass"] == "1"
+
+
+@pytest.mark.parametrize("content", [None, "", "0 0.1 0 2.9\n1e-5 oops 1e-5 2.9\n"], ids=["missing", "empty", "garbled"])
+def test_command_fails_without_figures(tmp_path, capsys, content):
+    if content is not None:
+        (tmp_path / "harm.txt").write_text(content)
+    assert harm.main(["--dir", str(tmp_path)]) != 0
+    captured = capsys.readouterr()
+    assert "=" not in captured.out
+    assert captured.err.startswith("harm: ")
+
+
+def test_command_without_folder_fails(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert harm.main([]) != 0
+    assert capsys.readouterr().out == ""

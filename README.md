@@ -15,14 +15,17 @@ section II) with its own bias. It serves as a duty-cycled power detector.
 | `make check-layout` | builds the layout, writes each primitive cell's GDS with Magic into build/gds/, and runs the guard-ring and placement checks on it (doc/primitives.md, section Layout checks) |
 
 `make layout` writes the Magic views alone, into build/mag/. `make netlists` writes the hand sizing's
-tables in doc/hand_analysis.md and its study netlist from the committed device fit.
+tables in doc/hand_analysis.md and its study netlist from the committed device fit, writes the core
+schematic xschem/outrig_squarer_core.sch from the same sizing, and has xschem netlist it into
+build/xschem/. `python -m outrig.study.vertex --write` runs the vertex study of one core at every
+corner and temperature and rewrites its table in doc/vertex_study.md. The unit tests run its tt, 27 C point again and compare it with the table.
 
 The first `make` or `make test` sets up a virtual environment in .venv, on `$PYTHON_EXE` with its site
 packages and with pytest from PyPI, and later calls reuse it.
 
 ## Tools
 
-The project needs these on PATH: `signoff`, Magic, netgen and ngspice, with the sky130A kit under
+The project needs these on PATH: `signoff`, Magic, netgen, ngspice and xschem, with the sky130A kit under
 `$PDK_ROOT`, and `$PYTHON_EXE` naming a Python 3.11 that carries klayout and numpy. `signoff` is the
 project's sign-off. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed stands in signoff/pending, which lists every row, cell and fault not yet built

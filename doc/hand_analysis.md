@@ -174,11 +174,12 @@ its two cores share, so it is drawn with the pair.
 
 `python -m outrig.hand.schematic --write` rewrites the schematic, and `--netlist DIR` has xschem write
 DIR/outrig_squarer_core.spice and checks it against the sizing. `make netlists` does both, into
-build/xschem. xschem netlists the kit symbols in their LVS format (W, L, nf and m), because their
-simulation format sets nrd and nrs to 0.29/W, which overrides the model's own default of 0.14/w and
-moves the core away from hand_core. The test tests/test_core_schematic.py runs both at tt and 27 C,
-with VM and VCM at their hand values and OUT held at 2.87 V, and holds n1, n2 and the OUT current of
-the netlist to those of hand_core within 1e-6.
+build/xschem. xschem netlists the kit symbols in their simulation format, with source and drain areas
+and perimeters and nrd = nrs = 0.29/W. The test tests/test_core_schematic.py runs the netlist against
+hand_core at tt and 27 C, with VM and VCM at their hand values and OUT held at 2.87 V. With nrd and nrs
+dropped from a copy, n1, n2 and the OUT current of the netlist agree with those of hand_core within
+1e-6. Left in, the symbols' nrd and nrs, which replace the model's own default, move the OUT current by
+about 8.5e-4.
 
 ## Open points
 
