@@ -92,7 +92,7 @@ VM is held at 0.6824 V. Shifts are taken from the vertex, in mV.
 
 ## Runs
 
-The tables were written by `python -m outrig.study.vertex --write` on commit COMMIT. Each point's runs
+The tables were written by `python -m outrig.study.vertex --write` on commit 3c6cabb. Each point's runs
 are kept in build/study/vertex/POINT/ (for example build/study/vertex/ss_-40/), one folder a run,
 each with its deck run.sp, its log run.log and its record:
 
