@@ -3,8 +3,6 @@ import math
 import os
 import re
 import shutil
-import signal
-import subprocess
 import sys
 import tempfile
 from dataclasses import dataclass
@@ -13,6 +11,7 @@ from pathlib import Path
 from outrig.hand import fit, paper
 from outrig.hand.devices import MODELS
 from outrig.hand.sizing import Devices, SizingError, size
+from outrig.measure.ngspice import run_process, tail
 
 ROOT = Path(__file__).resolve().parents[2]
 FOLDER = ROOT / "xschem"
@@ -158,10 +157,6 @@ def schematic(sizing):
 
 # NETLIST
 
-def tail(log, lines=25):
-    return "\n".join(log.splitlines()[-lines:])
-
-
 def write_netlist(schematic, out_dir, xschem="xschem", rcfile=RCFILE, ports=PORTS, timeout=TIMEOUT):
     """Netlist a schematic with xschem in batch; return the path of the .spice file it wrote."""
     schematic, out_dir = Path(schematic).resolve(), Path(out_dir).resolve()
@@ -181,22 +176,10 @@ def write_netlist(schematic, out_dir, xschem="xschem", rcfile=RCFILE, ports=PORT
 
     # A scratch HOME keeps a user's ~/.xschem out of the netlist and xschem's start-up files out of HOME.
     with tempfile.TemporaryDirectory(prefix="outrig_xschem_") as home:
-        try:
-            process = subprocess.Popen(command, cwd=home, env={**os.environ, "HOME": home},
-                                       stdin=subprocess.DEVNULL, stdout=subprocess.PIPE,
-                                       stderr=subprocess.STDOUT, text=True, errors="replace",
-                                       start_new_session=True)
-        except OSError as error:
-            raise SchematicError(f"cannot start xschem ({executable}): {error}") from None
-        try:
-            log, _ = process.communicate(timeout=timeout)
-        except subprocess.TimeoutExpired:
-            os.killpg(process.pid, signal.SIGKILL)
-            log, _ = process.communicate()
-            raise SchematicError(f"xschem timed out after {timeout} s on {schematic.name}\n{tail(log)}") from None
+        returncode, log = run_process("xschem", command, home, timeout, SchematicError, {**os.environ, "HOME": home})
 
-    if process.returncode != 0:
-        raise SchematicError(f"xschem exited with code {process.returncode} on {schematic.name}\n{tail(log)}")
+    if returncode != 0:
+        raise SchematicError(f"xschem exited with code {returncode} on {schematic.name}\n{tail(log)}")
     errors = [line.strip() for line in log.splitlines() if LOG_ERROR.search(line)]
     if errors:
         raise SchematicError(f"xschem reported {errors[0]!r} on {schematic.name}\n{tail(log)}")

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from outrig.measure.ngspice import NgspiceError, read_columns
+from outrig.measure.ngspice import NgspiceError, read_columns, report_figures
 
 FIN = 100e3  # Hz
 CYCLES = 1  # whole cycles analysed, the last of the record
@@ -139,17 +139,7 @@ def main(argv=None):
     parser.add_argument("--fin", type=float, default=FIN)
     parser.add_argument("--cycles", type=int, default=CYCLES)
     args = parser.parse_args(argv)
-    if not args.dir:
-        print("harm: no run folder (give --dir or set SIGNOFF_DIR)", file=sys.stderr)
-        return 1
-    try:
-        figures = measure(Path(args.dir) / RECORD, args.fin, args.cycles)
-    except HarmError as error:
-        print(f"harm: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report_figures("harm", args.dir, lambda folder: measure(folder / RECORD, args.fin, args.cycles), HarmError)
 
 
 if __name__ == "__main__":

@@ -4,6 +4,7 @@ import re
 import shutil
 import signal
 import subprocess
+import sys
 import tempfile
 from concurrent.futures import ThreadPoolExecutor, wait
 from pathlib import Path
@@ -83,25 +84,11 @@ def run_in(folder, deck, outputs, ngspice, timeout):
         handle.write("\nset num_threads=1\nset noacct\n")
     (folder / "run.sp").write_text(deck)
 
-    try:
-        process = subprocess.Popen([ngspice, "-b", "run.sp"], cwd=folder,
-                                   stdin=subprocess.DEVNULL, stdout=subprocess.PIPE,
-                                   stderr=subprocess.STDOUT, text=True, errors="replace",
-                                   start_new_session=True)
-    except OSError as error:
-        raise NgspiceError(f"cannot start ngspice ({ngspice}): {error}") from None
-
-    # Kill the whole session on a time-out, because a child of ngspice (shell) keeps the pipe open.
-    try:
-        log, _ = process.communicate(timeout=timeout)
-    except subprocess.TimeoutExpired:
-        os.killpg(process.pid, signal.SIGKILL)
-        log, _ = process.communicate()
-        raise NgspiceError(f"ngspice timed out after {timeout} s\n{tail(log)}") from None
+    returncode, log = run_process("ngspice", [ngspice, "-b", "run.sp"], folder, timeout)
     (folder / "run.log").write_text(log)
 
-    if process.returncode != 0:
-        raise NgspiceError(f"ngspice exited with code {process.returncode}\n{tail(log)}")
+    if returncode != 0:
+        raise NgspiceError(f"ngspice exited with code {returncode}\n{tail(log)}")
     for line in log.splitlines():
         if ERROR.search(line):
             raise NgspiceError(f"ngspice reported an error: {line.strip()}\n{tail(log)}")
@@ -113,6 +100,41 @@ def run_in(folder, deck, outputs, ngspice, timeout):
             raise NgspiceError(f"ngspice wrote no {name}\n{tail(log)}")
         written[name] = path.read_text()
     return log, written
+
+
+def run_process(name, command, cwd, timeout, error=NgspiceError, env=None):
+    """Run a tool in a session of its own; return its exit code and its log."""
+    try:
+        process = subprocess.Popen(command, cwd=cwd, env=env, stdin=subprocess.DEVNULL, stdout=subprocess.PIPE,
+                                   stderr=subprocess.STDOUT, text=True, errors="replace", start_new_session=True)
+    except OSError as exc:
+        raise error(f"cannot start {name} ({command[0]}): {exc}") from None
+
+    # Kill the whole session on a time-out, because a child of the tool (a shell) keeps the pipe open.
+    try:
+        log, _ = process.communicate(timeout=timeout)
+    except subprocess.TimeoutExpired:
+        os.killpg(process.pid, signal.SIGKILL)
+        log, _ = process.communicate()
+        raise error(f"{name} timed out after {timeout} s\n{tail(log)}") from None
+    return process.returncode, log
+
+
+def report_figures(name, folder, compute, errors):
+    """Print the figures that compute finds in a run folder as 'name = value'; return the exit code.
+
+    A failure prints one line on stderr, starting with the post's name, and no figure."""
+    if not folder:
+        print(f"{name}: no run folder (give --dir or set SIGNOFF_DIR)", file=sys.stderr)
+        return 1
+    try:
+        figures = compute(Path(folder))
+    except errors as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        return 1
+    for figure, value in figures.items():
+        print(f"{figure} = {value:.6g}")
+    return 0
 
 
 def run_bench(bench, cells=(), section="tt", params=None, ngspice="ngspice", timeout=120):

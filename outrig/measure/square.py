@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from outrig.measure.ngspice import NgspiceError, read_columns
+from outrig.measure.ngspice import NgspiceError, read_columns, report_figures
 
 FULL_SCALE_INPUT = 0.3  # V, vi at full scale
 MINIMUM_POINTS = 61
@@ -86,17 +86,7 @@ def main(argv=None):
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"),
                         help="run folder that holds square.txt (default: $SIGNOFF_DIR)")
     args = parser.parse_args(argv)
-    if not args.dir:
-        print("square: no run folder (give --dir or set SIGNOFF_DIR)", file=sys.stderr)
-        return 1
-    try:
-        figures = measure(Path(args.dir) / RECORD)
-    except SquareFitError as error:
-        print(f"square: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report_figures("square", args.dir, lambda folder: measure(folder / RECORD), SquareFitError)
 
 
 if __name__ == "__main__":
