@@ -36,14 +36,14 @@ or met.
 | configuration | cells | last verdict |
 |---|---|---|
 | signoff/primitives.toml | two common-centroid pairs, three matched mirrors, three res_high_po arrays, three cap_mim_m3_1 arrays and two pnp_05v5 arrays (doc/primitives.md) | SIGNOFF PASS (drc, lvs and pex pass on all thirteen cells, the five characterisation rows pass, and both layout faults are caught) |
-| signoff/squarer.toml | outrig_squarer, not drawn yet | SIGNOFF OPEN |
+| signoff/squarer.toml | outrig_squarer: the core schematic is drawn (xschem/outrig_squarer_core.sch) and its square and harm benches run it through a study wrapper; the balanced pair, the bias and the layout are not drawn yet | SIGNOFF OPEN |
 
 ## CI time
 
 .ci/run runs `make test`, which sets up .venv as above, builds every netlist and layout from source,
 runs `make check-layout`, runs `signoff run` on both configurations and prints signoff/pending.
 
-Pinned to two cores (`taskset -c 0,1`) on a clean clone with an empty HOME, .ci/run took 218 s in
-all on commit 9e374b6, setting up .venv and 143 s of unit tests included, and 51 s from the first
+Pinned to two cores (`taskset -c 0,1`) on a clean clone with an empty HOME, .ci/run took 226 s in
+all on commit 44663fc, setting up .venv and 150 s of unit tests included, and 53 s from the first
 bench on. Most of the unit-test time is ngspice runs of the benches on their schematic stand-ins,
 which each test module starts together, one run a core.
