@@ -8,9 +8,8 @@ import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
-from outrig.hand import fit, paper
 from outrig.hand.devices import MODELS
-from outrig.hand.sizing import Devices, SizingError, size
+from outrig.hand.sizing import committed_sizing
 from outrig.measure.ngspice import run_process, tail
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -393,10 +392,8 @@ def main(argv=None):
     parser.add_argument("--netlist", type=Path, metavar="DIR",
                         help=f"netlist the schematic with xschem into DIR/{CELL}.spice and check it")
     args = parser.parse_args(argv)
-    try:
-        sizing = size(Devices(fit.load()))
-    except (fit.FitError, SizingError, paper.HandInputError) as error:
-        print(f"schematic: {error}", file=sys.stderr)
+    sizing = committed_sizing("schematic")
+    if sizing is None:
         return 1
 
     text = schematic(sizing)

@@ -411,15 +411,22 @@ def replace_block(text, block, begin=BEGIN, end=END):
     return f"{head}{begin}\n{block}{end}{tail}"
 
 
+def committed_sizing(program):
+    """The sizing from the committed device fit, or None after a message on stderr that names program."""
+    try:
+        return size(Devices(fit.load()))
+    except (fit.FitError, SizingError, paper.HandInputError) as error:
+        print(f"{program}: {error}", file=sys.stderr)
+        return None
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Hand sizing of the 3.3 V squarer core")
     parser.add_argument("--write", action="store_true",
                         help="rewrite the sizing tables in the hand analysis note and the study netlist")
     args = parser.parse_args(argv)
-    try:
-        sizing = size(Devices(fit.load()))
-    except (fit.FitError, SizingError, paper.HandInputError) as error:
-        print(f"sizing: {error}", file=sys.stderr)
+    sizing = committed_sizing("sizing")
+    if sizing is None:
         return 1
     block = tables(sizing)
     if args.write:

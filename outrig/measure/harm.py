@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from outrig.measure.ngspice import NgspiceError, read_columns, report_figures
+from outrig.measure.ngspice import read_wrdata, report_figures, rising_curve
 
 FIN = 100e3  # Hz
 CYCLES = 1  # whole cycles analysed, the last of the record
@@ -25,19 +25,7 @@ class HarmError(ValueError):
 
 def resample(time, values, start, stop, points):
     """values at points uniform instants from start on, the last one interval short of stop."""
-    try:
-        time = np.asarray(time, dtype=float)
-        values = np.asarray(values, dtype=float)
-    except (TypeError, ValueError) as error:
-        raise HarmError(f"the record is not numeric: {error}") from None
-    if time.ndim != 1 or time.shape != values.shape:
-        raise HarmError("time and values differ in length")
-    if len(time) < 2:
-        raise HarmError(f"the record holds {len(time)} points")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(values))):
-        raise HarmError("the record holds a value that is not finite")
-    if np.any(np.diff(time) <= 0):
-        raise HarmError("time does not rise monotonically")
+    time, values = rising_curve(time, values, 2, HarmError, ("time", "values"))
     if not stop > start:
         raise HarmError(f"the window {start:g} to {stop:g} s is empty")
     span = stop - start
@@ -96,15 +84,9 @@ def linear_term(vi, vout, interval, frequency):
 
 def read_record(path):
     """time, vi and V(OUT) from the wrdata file of harm.sp (columns: time vi time out)."""
-    path = Path(path)
-    if not path.is_file():
-        raise HarmError(f"no record at {path}")
-    try:
-        rows = np.asarray(read_columns(path.read_text(errors="replace"), 4, path.name))
-    except NgspiceError as error:
-        raise HarmError(str(error)) from None
+    rows = np.asarray(read_wrdata(path, 4, HarmError))
     if not np.array_equal(rows[:, 0], rows[:, 2]):
-        raise HarmError(f"{path.name}: the time columns of its vectors differ")
+        raise HarmError(f"{Path(path).name}: the time columns of its vectors differ")
     return rows[:, 0], rows[:, 1], rows[:, 3]
 
 

@@ -9,6 +9,8 @@ import tempfile
 from concurrent.futures import ThreadPoolExecutor, wait
 from pathlib import Path
 
+import numpy as np
+
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=(.*)$")
 ERROR = re.compile(r"^\s*error\b|error:|could not find", re.IGNORECASE)
 
@@ -189,3 +191,32 @@ def read_columns(text, columns, name="data"):
     if not rows:
         raise NgspiceError(f"{name} holds no data")
     return rows
+
+
+def read_wrdata(path, columns, error=NgspiceError):
+    """Rows of the wrdata file at path, as read_columns gives them; a missing or garbled file raises error."""
+    path = Path(path)
+    if not path.is_file():
+        raise error(f"no record at {path}")
+    try:
+        return read_columns(path.read_text(errors="replace"), columns, path.name)
+    except NgspiceError as failure:
+        raise error(str(failure)) from None
+
+
+def rising_curve(x, y, minimum, error, names=("x", "y"), what="record"):
+    """x and y as float arrays of one length, finite, with x strictly rising; anything else raises error."""
+    try:
+        x = np.asarray(x, dtype=float)
+        y = np.asarray(y, dtype=float)
+    except (TypeError, ValueError) as failure:
+        raise error(f"the {what} is not numeric: {failure}") from None
+    if x.ndim != 1 or x.shape != y.shape:
+        raise error(f"{names[0]} and {names[1]} differ in length")
+    if len(x) < minimum:
+        raise error(f"the {what} holds {len(x)} points, it needs {minimum} or more")
+    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
+        raise error(f"the {what} holds a value that is not finite")
+    if np.any(np.diff(x) <= 0):
+        raise error(f"{names[0]} does not rise monotonically")
+    return x, y

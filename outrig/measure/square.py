@@ -1,11 +1,10 @@
 import argparse
 import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
-from outrig.measure.ngspice import NgspiceError, read_columns, report_figures
+from outrig.measure.ngspice import read_wrdata, report_figures, rising_curve
 
 FULL_SCALE_INPUT = 0.3  # V, vi at full scale
 MINIMUM_POINTS = 61
@@ -23,19 +22,7 @@ def square_fit(vi, vout, full_scale_input=FULL_SCALE_INPUT, minimum_points=MINIM
     vo is vout less its value at vi = 0. A k of zero or less is returned as it is, because the caller
     must fail a wrong sense on the figure rather than on the run. Its error is then infinite.
     """
-    try:
-        vi = np.asarray(vi, dtype=float)
-        vout = np.asarray(vout, dtype=float)
-    except (TypeError, ValueError) as error:
-        raise SquareFitError(f"the sweep is not numeric: {error}") from None
-    if vi.ndim != 1 or vi.shape != vout.shape:
-        raise SquareFitError("vi and vout differ in length")
-    if len(vi) < minimum_points:
-        raise SquareFitError(f"{len(vi)} points, the sweep needs {minimum_points} or more")
-    if not (np.all(np.isfinite(vi)) and np.all(np.isfinite(vout))):
-        raise SquareFitError("the sweep holds a value that is not finite")
-    if np.any(np.diff(vi) <= 0):
-        raise SquareFitError("vi does not rise monotonically")
+    vi, vout = rising_curve(vi, vout, minimum_points, SquareFitError, ("vi", "vout"), "sweep")
     ends = np.array([-full_scale_input, full_scale_input])
     if not np.allclose([vi[0], vi[-1]], ends, rtol=1e-9, atol=1e-12):
         raise SquareFitError(f"the sweep covers {vi[0]:g} to {vi[-1]:g} V, not +-{full_scale_input:g} V")
@@ -56,13 +43,7 @@ def square_fit(vi, vout, full_scale_input=FULL_SCALE_INPUT, minimum_points=MINIM
 
 def read_record(path):
     """vi and V(OUT) from the wrdata file of square.sp (columns: vi out)."""
-    path = Path(path)
-    if not path.is_file():
-        raise SquareFitError(f"no record at {path}")
-    try:
-        rows = np.asarray(read_columns(path.read_text(errors="replace"), 2, path.name))
-    except NgspiceError as error:
-        raise SquareFitError(str(error)) from None
+    rows = np.asarray(read_wrdata(path, 2, SquareFitError))
 
     # The sweep's scale reads about 1e-16 V where it passes zero
     vi = np.where(np.abs(rows[:, 0]) < 1e-12, 0.0, rows[:, 0])
