@@ -135,11 +135,12 @@ def lowest_overdrive(devices, overdrive):
 
 
 def test_cut_off_limit(devices):
-    low, high = 0.05, 0.30
-    assert lowest_overdrive(devices, low) < 0 < lowest_overdrive(devices, high)
+    # M5 of core B cuts off with stage 1, whose hand overdrive stops at zero, so the edge is <= 0
+    low, high = 0.05, 0.35
+    assert lowest_overdrive(devices, low) <= 0 < lowest_overdrive(devices, high)
     for _ in range(40):
         middle = (low + high) / 2
-        low, high = (middle, high) if lowest_overdrive(devices, middle) < 0 else (low, middle)
+        low, high = (middle, high) if lowest_overdrive(devices, middle) <= 0 else (low, middle)
 
     sizing.check(sizing.solve(devices, Design(overdrive=high)))
     with pytest.raises(SizingError, match="cuts off at vi"):
@@ -160,14 +161,14 @@ def test_balance_vm_headroom(devices, above, passes):
 # GATE AREA
 
 AREAS = {
-    79.5: dict(width=1.5, length=53, series=1, columns=1),
-    80.0: dict(width=4, length=5, series=2, columns=2),
-    150.0: dict(width=5, length=5, series=3, columns=2),
-    150.5: dict(width=7, length=21.5, series=1, columns=1),
+    99.5: dict(width=1, length=99.5, series=1, columns=1),
+    100.0: dict(width=5, length=5, series=2, columns=2),
+    300.0: dict(width=5, length=5, series=4, columns=3),
+    300.5: dict(width=1, length=300.5, series=1, columns=1),
 }
 
 
-@pytest.mark.parametrize("area, passes", [(79.5, False), (80.0, True), (150.0, True), (150.5, False)])
+@pytest.mark.parametrize("area, passes", [(99.5, False), (100.0, True), (300.0, True), (300.5, False)])
 @pytest.mark.parametrize("role", ["nmos", "pmos"])
 def test_area_limits(devices, role, area, passes):
     changed = copy.copy(devices)
@@ -184,7 +185,7 @@ def test_area_limits(devices, role, area, passes):
 
 def test_area_checked_by_size(devices):
     changed = copy.copy(devices)
-    changed.pmos = dataclasses.replace(devices.pmos, **AREAS[150.5])
+    changed.pmos = dataclasses.replace(devices.pmos, **AREAS[300.5])
     with pytest.raises(SizingError, match="^area: pMOS"):
         sizing.size(changed)
 

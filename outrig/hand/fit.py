@@ -11,8 +11,8 @@ from outrig.measure.ngspice import NgspiceError, kit_file, parse_figures, read_c
 
 FIT_FILE = Path(__file__).with_name("device_fit.json")
 
-NMOS = Stack("nfet_g5v0d10v5", width=5, length=5, series=3, columns=2)
-PMOS = Stack("pfet_g5v0d10v5", width=8, length=3, series=3, columns=2)
+NMOS = Stack("nfet_g5v0d10v5", width=5, length=5, series=4, columns=2)
+PMOS = Stack("pfet_g5v0d10v5", width=8, length=3, series=3, columns=4)
 RESISTOR_WIDTH = 1.41
 RESISTOR_LENGTHS = (10, 20, 40, 80)
 

@@ -16,7 +16,7 @@ NETLIST = ROOT / "benches/study/hand_core.spice"
 BEGIN = "<!-- begin sizing: written by python -m outrig.hand.sizing --write -->"
 END = "<!-- end sizing -->"
 
-AREA_RANGE = (80.0, 150.0)  # um2, each device of the main core
+AREA_RANGE = (100.0, 300.0)  # um2, each device of the main core
 CURRENT_BUDGET = 54.0  # uA, the active limit less 10%
 SWEEP_POINTS = 61
 STEP = 1e-3  # V, for the numeric derivatives about VCM
@@ -38,7 +38,7 @@ class SizingError(ValueError):
 @dataclass(frozen=True)
 class Design:
     vdd: float = 3.3
-    overdrive: float = 0.30  # V, a of M2 and M5 at vi = 0
+    overdrive: float = 0.35  # V, a of M2 and M5 at vi = 0, tt and 27 C
     gain: float = 1.0  # V/V^2, k of the pair
     full_scale_input: float = 0.3  # V, vi on each input
     resistor_units: int = 4
@@ -390,7 +390,8 @@ def netlist(sizing):
     devices = sizing.devices
     lines = ["* Hand-sized squarer core for the study decks. Written by python -m outrig.hand.sizing --write; "
              "do not edit.",
-             f".param vm_hand={sizing.vm:.4f} vcm_hand={sizing.vcm:.4f}",
+             f".param vm_hand={sizing.vm:.4f} vcm_hand={sizing.vcm:.4f} "
+             f"istage_hand={sizing.quiescent[0].stage:.4e}",
              "", ".subckt hand_core vdd vss vm vin out"]
     lines += devices.pmos.netlist("m3", "n1", "n1", "vdd", "vdd")
     lines += devices.nmos.netlist("m1", "n1", "vin", "n2", "vss")
@@ -399,7 +400,11 @@ def netlist(sizing):
     lines += devices.nmos.netlist("m5", "out", "n2", "vss", "vss")
     lines += [".ends hand_core", "", ".subckt hand_load top out body"]
     lines += sizing.resistor.netlist("rl", "top", "out", "body")
-    lines += [".ends hand_load"]
+    lines += [".ends hand_load", "", "* VM replica of the follower: M3 as a diode on n1r, and M4 from n1r to vmr",
+              ".subckt hand_follower vdd vss n1r vmr"]
+    lines += devices.pmos.netlist("m3", "n1r", "n1r", "vdd", "vdd")
+    lines += devices.nmos.netlist("m4", "vdd", "n1r", "vmr", "vss")
+    lines += [".ends hand_follower"]
     return "\n".join(lines) + "\n"
 
 

@@ -24,6 +24,7 @@ SERVO_OFFSET = 0.17  # V, d of the static replica pair, sqrt(3)/2 of the amplitu
 FIT_WINDOW = 0.2  # V, half width of the polynomial fit about the vertex
 FIT_DEGREE = 6
 SEARCH = 0.1  # V, half width about the vertex in which each level is sought
+BALANCE_SEARCH = 0.45  # V, the same for the level of equal M4 and M5 currents, which lies far from the vertex when M3 is wider than the nMOS stack
 SAMPLES = 1024  # points of one cycle in the fin term of the DC curve
 DC_POINTS = 1001  # dc vshift -0.5 0.5 0.001 in the deck
 
@@ -110,7 +111,8 @@ def levels(level, out, m4, m5):
     top = vertex(level, out)
     low, high = top - SEARCH, top + SEARCH
     null = root(lambda x: fin_term(level, out, x)[0], low, high, "fin-term null")
-    balance = root(lambda x: float(interpolate(level, m4 - m5, x)), low, high, "M4 and M5 balance")
+    balance = root(lambda x: float(interpolate(level, m4 - m5, x)), max(top - BALANCE_SEARCH, level[0]),
+                   min(top + BALANCE_SEARCH, level[-1] - 1e-3), "M4 and M5 balance")
     servo = root(lambda x: float(interpolate(level, out, x + SERVO_OFFSET) - interpolate(level, out, x - SERVO_OFFSET)),
                  low, high, "servo null")
     return {"vertex": top, "null": null, "balance": balance, "servo": servo}

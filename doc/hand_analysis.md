@@ -35,14 +35,23 @@ The hand model is therefore least accurate for an M4 or M5 that a full-scale inp
 
 The design starts from three choices:
 
-- a = 0.30 V of overdrive on M5 at vi = 0, the figure of the plan's current budget;
+- a = 0.35 V of overdrive on M5 at vi = 0 at tt and 27 C, so that M4 and M5 keep 0.25 V or more
+  at -40 C, where K is largest and the bias current is the same;
 - k = 1 V/V^2 for the pair, so full scale (vi = 0.3 V on each input) is 90 mV;
-- every device of the main core between 80 and 150 um2 of gate area.
+- every device of the main core between 100 and 300 um2 of gate area. At 100 um2 the plan's
+  21 mV um / sqrt(2 A_core) gives 1.48 mV of sigma(D_eff), inside the 1.6 mV that the Monte Carlo
+  study keeps for the schematic.
 
-The nMOS devices are two columns of three 5/5 um units (150 um2), and M3 is two columns of three
-8/3 um units (144 um2). The two stacks then have the same K within 0.3%, so n1 and n2 take equal
-shares of the input as in (2a) and (2b). M2 and M5 are equal stacks, so M5 carries the stage-1
-current.
+The nMOS devices are two columns of four 5/5 um units (200 um2), and M3 is four columns of three
+8/3 um units (288 um2). M3 has about 2.4 times the K of the nMOS stack, which lowers its overdrive
+and the share of the input on n1, and both give M1 room at ss and -40 C. Stage 1 stays linear in the
+input under the square law whatever the ratio, because M1 and M2 are equal, so the pair still squares.
+M2 and M5 are equal stacks, so M5 carries the stage-1 current.
+
+The unequal shares move the vertex of one core well away from the level of equal M4 and M5 currents
+(about 150 mV at tt and 27 C, *Vertex study of the squarer core*). The balanced pair does not need
+them to meet, because its odd terms cancel by symmetry. The servo holds equal currents, which keeps
+M4 and M5 equally far from cut-off at full scale.
 
 The stage-1 current follows from a, and VCM from the stage-1 stack with the body effect of M1. VM is
 then set where M4 carries the current of M5, which is the condition the servo will hold. R_L is
@@ -60,65 +69,64 @@ rows of the core. The other five rows are the plan's starting figures until the 
 <!-- begin sizing: written by python -m outrig.hand.sizing --write -->
 | stack, tt, 27 C | VSB, V | K, uA/V^2 | VT, V | worst misfit from 1 to 6 uA, % | misfit at 0.5 uA, % |
 |---|---|---|---|---|---|
-| nfet_g5v0d10v5, 2 x 3 of 5/5 | 0 | 27.41 | 0.781 | 2.7 | -15.0 |
-| nfet_g5v0d10v5, 2 x 3 of 5/5 | 1 | 30.19 | 1.126 | 2.0 | -12.9 |
-| pfet_g5v0d10v5, 2 x 3 of 8/3 | 0 | 27.47 | 0.998 | 1.9 | -13.7 |
+| nfet_g5v0d10v5, 2 x 4 of 5/5 | 0 | 20.74 | 0.787 | 2.0 | -11.9 |
+| nfet_g5v0d10v5, 2 x 4 of 5/5 | 1 | 22.66 | 1.130 | 1.5 | -9.7 |
+| pfet_g5v0d10v5, 4 x 3 of 8/3 | 0 | 50.39 | 0.986 | 4.9 | -27.1 |
 
-Body effect of the nMOS stack: gamma = 0.723 V^0.5, 2 phi_F = 0.660 V. res_high_po of 1.41 um: 230.3 ohm/um and 278 ohm of end resistance.
+Body effect of the nMOS stack: gamma = 0.724 V^0.5, 2 phi_F = 0.670 V. res_high_po of 1.41 um: 230.3 ohm/um and 278 ohm of end resistance.
 
 | device | type | units (columns x series of W/L um) | W/L | gate area, um2 |
 |---|---|---|---|---|
-| M1, M2, M4, M5 | nfet_g5v0d10v5 | 2 x 3 of 5/5 | 10/15 | 150 |
-| M3 | pfet_g5v0d10v5 | 2 x 3 of 8/3 | 16/9 | 144 |
+| M1, M2, M4, M5 | nfet_g5v0d10v5 | 2 x 4 of 5/5 | 10/20 | 200 |
+| M3 | pfet_g5v0d10v5 | 4 x 3 of 8/3 | 32/9 | 288 |
 
-R_L is 4 res_high_po units of 1.41 x 45.72 um in series (W/L 1.41/182.88), 43.23 kOhm.
+R_L is 4 res_high_po units of 1.41 x 87.4 um in series (W/L 1.41/349.6), 81.63 kOhm.
 
 | figure | hand model | paper's form |
 |---|---|---|
-| K of the nMOS stack at VSB = 0, uA/V^2 | 27.41 | same |
-| K of M4 at VSB = VM, uA/V^2 | 29.54 | 27.41 |
-| K of the pMOS stack, uA/V^2 | 27.47 | as nMOS |
-| VT of the nMOS stack at VSB = 0, V | 0.781 | same |
-| VT of M1 at VSB = n2, V | 1.148 | 0.781 |
-| VT of M4 at VSB = VM, V | 1.031 | 0.781 |
-| abs(VT) of the pMOS stack, V | 0.998 | 0.781 |
-| VM, V | 0.682 | same |
-| VCM, V | 2.514 | 2.618 |
-| overdrive a of M5, V | 0.300 | 0.528 |
-| overdrive a of M4, V | 0.289 | 0.528 |
-| share of vi on n1 and on n2 | 0.451 and 0.451 | 0.500 each |
-| k of the pair at vi = 0, V/V^2 | 1.000 | 1.185 |
-| k of the pair, fit over +-0.3 V, V/V^2 | 1.000 | 1.185 |
-| full scale k * 0.09, mV | 90.0 | 106.7 |
-| squaring error of the square law alone, % | 0.00 | 0 |
-| V00, V | 2.873 | 1.980 |
-| OUT at vi = +0.3 V, V | 2.783 | |
+| K of the nMOS stack at VSB = 0, uA/V^2 | 20.74 | same |
+| K of M4 at VSB = VM, uA/V^2 | 22.26 | 20.74 |
+| K of the pMOS stack, uA/V^2 | 50.39 | as nMOS |
+| VT of the nMOS stack at VSB = 0, V | 0.787 | same |
+| VT of M1 at VSB = n2, V | 1.167 | 0.787 |
+| VT of M4 at VSB = VM, V | 1.044 | 0.787 |
+| abs(VT) of the pMOS stack, V | 0.986 | 0.787 |
+| VM, V | 0.708 | same |
+| VCM, V | 2.637 | 2.592 |
+| overdrive a of M5, V | 0.350 | 0.509 |
+| overdrive a of M4, V | 0.338 | 0.509 |
+| share of vi on n1 and on n2 | 0.290 and 0.452 | 0.500 each |
+| k of the pair at vi = 0, V/V^2 | 1.000 | 1.693 |
+| k of the pair, fit over +-0.3 V, V/V^2 | 1.000 | 1.693 |
+| full scale k * 0.09, mV | 90.0 | 152.4 |
+| squaring error of the square law alone, % | 0.01 | 0 |
+| V00, V | 2.470 | 1.542 |
+| OUT at vi = +0.3 V, V | 2.380 | |
 
 | device at vi = +0.3 V | core A | core B | saturation margin, worst core |
 |---|---|---|---|
-| M1 overdrive, V | 0.413 | 0.158 | 0.237 |
-| M4 overdrive, V | 0.153 | 0.424 | 1.677 |
-| M5 overdrive, V | 0.436 | 0.165 | 2.348 |
+| M1 overdrive, V | 0.462 | 0.206 | 0.268 |
+| M4 overdrive, V | 0.251 | 0.424 | 1.248 |
+| M5 overdrive, V | 0.486 | 0.215 | 1.894 |
 
 | part, at vi = +0.3 V | current, uA | source |
 |---|---|---|
-| stage 1 of both cores | 5.95 | hand model |
-| M4 and M5 of both cores, with signal | 11.95 | hand model |
+| stage 1 of both cores | 5.86 | hand model |
+| M4 and M5 of both cores, with signal | 11.27 | hand model |
 | servo replica, a quarter of the columns | 4.0 | starting figure of the plan, set with the bias block |
 | OUTREF replica, a quarter of the columns | 4.0 | starting figure of the plan, set with the bias block |
 | reference, PTAT and V_BE/R | 5.0 | starting figure of the plan, set with the bias block |
 | servo amplifier, quiescent | 4.0 | starting figure of the plan, set with the bias block |
 | VM followers | 6.0 | starting figure of the plan, set with the bias block |
-| total | 40.9 | budget 54 at ff, -40 C and 125 C |
+| total | 40.1 | budget 54 at ff, -40 C and 125 C |
 <!-- end sizing -->
 
 The paper's form misses this design by a wide margin, because the pMOS threshold is about 0.2 V above
-the nMOS one and the body effect adds about 0.35 V to VT of M1 and 0.25 V to VT of M4. With them, a
-is 0.30 V where (5c) gives 0.53 V, and VCM lies about 0.1 V below VDD - VM. The body effect of M1
-also takes about a tenth of the input off the split, so n1 and n2 each carry 0.45 of vi rather than
-half. K of M4 rises with its VSB and wins back part of the loss, so k ends about 16% below K R_L.
-Every device keeps more than 0.2 V of saturation margin at vi = +0.3 V. M1 of core A is the
-tightest, with about 0.24 V at tt and 27 C.
+the nMOS one and the body effect adds about 0.38 V to VT of M1 and 0.26 V to VT of M4. With them, a
+is 0.35 V where (5c) gives 0.51 V. The body effect of M1 takes about a tenth of the input off n2,
+which carries 0.45 of vi, and the wider M3 leaves 0.29 of vi on n1. Every device keeps more than
+0.25 V of saturation margin at vi = +0.3 V at tt and 27 C. M1 of core A is the tightest, with about
+0.27 V.
 
 ## Hand against simulation
 
@@ -133,26 +141,26 @@ the deck gives now.
 <!-- begin study: written by python -m outrig.hand.study --write -->
 | figure | hand | ngspice | hand / ngspice |
 |---|---|---|---|
-| k of the pair, V/V^2 | 1.000 | 1.070 | 0.934 |
-| k of the pair at vi = 0 (hand), fit over +-0.05 V (ngspice), V/V^2 | 1.000 | 1.070 | 0.934 |
-| k of one core on its own R_L, V/V^2 | 0.500 | 0.535 | 0.934 |
-| squaring error of the pair, % | 0.00 | 0.04 |  |
-| V00 of the pair, V | 2.873 | 2.875 | 0.999 |
-| V00 of one core, V | 3.087 | 3.087 | 1.000 |
-| n1 at vi = 0, V | 2.003 | 2.003 | 1.000 |
-| n2 at vi = 0, V | 1.081 | 1.081 | 1.000 |
-| share of vi on n1 of core A | 0.451 | 0.448 | 1.005 |
-| share of vi on n2 of core A | 0.451 | 0.451 | 1.000 |
-| VDD current of the pair at vi = 0, uA | 14.80 | 14.72 | 1.005 |
-| M4 current of both cores at vi = 0, uA | 4.93 | 4.92 | 1.002 |
-| VDD current of the pair at vi = +0.3 V, uA | 17.91 | 18.05 | 0.992 |
-| M4 current of both cores at vi = +0.3 V, uA | 6.00 | 6.05 | 0.991 |
+| k of the pair, V/V^2 | 1.000 | 1.138 | 0.879 |
+| k of the pair at vi = 0 (hand), fit over +-0.05 V (ngspice), V/V^2 | 1.000 | 1.131 | 0.884 |
+| k of one core on its own R_L, V/V^2 | 0.500 | 0.569 | 0.878 |
+| squaring error of the pair, % | 0.01 | 0.22 |  |
+| V00 of the pair, V | 2.470 | 2.477 | 0.997 |
+| V00 of one core, V | 2.885 | 2.888 | 0.999 |
+| n1 at vi = 0, V | 2.090 | 2.088 | 1.001 |
+| n2 at vi = 0, V | 1.137 | 1.137 | 1.000 |
+| share of vi on n1 of core A | 0.290 | 0.290 | 1.000 |
+| share of vi on n2 of core A | 0.452 | 0.452 | 1.000 |
+| VDD current of the pair at vi = 0, uA | 15.25 | 15.13 | 1.007 |
+| M4 current of both cores at vi = 0, uA | 5.08 | 5.02 | 1.011 |
+| VDD current of the pair at vi = +0.3 V, uA | 17.12 | 17.22 | 0.995 |
+| M4 current of both cores at vi = +0.3 V, uA | 5.41 | 5.46 | 0.991 |
 <!-- end study -->
 
-The operating point agrees within 0.5% and the split of the input within 0.6%. The simulated k is
-7% above the hand k. It is the same when the fit is taken over +-0.05 V instead of +-0.3 V (second
-row), so the difference lies in the curvature of the devices at their bias point, which the window
-fit of K averages, and not in the tails of the sweep.
+The operating point agrees within 1.1% and the split of the input within 0.1%. The simulated k is
+14% above the hand k. It is nearly the same when the fit is taken over +-0.05 V instead of +-0.3 V
+(second row), so the difference lies in the curvature of the devices at their bias point, which the
+window fit of K averages, and not in the tails of the sweep.
 
 ## Schematic
 
@@ -183,8 +191,8 @@ about 8.5e-4.
 
 ## Open points
 
-- This note covers tt and 27 C only, with ideal VM and VCM. The spread of a over corners and
-  temperature, the unit and column count for the square law at every corner, and the current budget
-  at ff, -40 C and 125 C are sized in the balanced-pair study (step 5).
-- At vi = +-0.3 V the turned-down M4 and M5 run at about 0.15 V of overdrive and 0.6 uA, which is
-  below the fitted window. The step 5 study must hold 0.25 V or more at every corner.
+- This note covers tt and 27 C only, with ideal VM and VCM. The overdrive, the saturation margins,
+  k and the current at every corner and temperature are in *Balanced-pair study*, and the column
+  count is chosen there by Monte Carlo.
+- At vi = +-0.3 V the turned-down M5 runs at about 0.21 V of overdrive and 1 uA, at the lower
+  end of the fitted window.
