@@ -31,12 +31,35 @@ def write_record(path, time, vi, vout):
 
 def bench_record(path, offset=1.58e-3, gain=GAIN, cycles=2, phase=0.0):
     """A record like the bench's, on a time grid that is not uniform and ends on a whole cycle."""
+    return output_record(path, lambda vi: squarer(vi, offset, gain), cycles, phase)
+
+
+def output_record(path, output, cycles=2, phase=0.0):
     rng = np.random.default_rng(7)
     steps = rng.uniform(0.5, 1.5, 2500)
     time = np.concatenate([[0.0], np.cumsum(steps)])
     time *= cycles / FIN / time[-1]
     vi = AMPLITUDE * np.sin(2 * np.pi * FIN * time + phase)
-    return write_record(path, time, vi, squarer(vi, offset, gain))
+    return write_record(path, time, vi, output(vi))
+
+
+def exact_record(path, output, cycles=2):
+    """A record whose samples fall on the post's own instants, so its terms read without interpolation."""
+    time = np.arange(cycles * POINTS + 1) * INTERVAL
+    vi = AMPLITUDE * np.sin(2 * np.pi * FIN * time)
+    return write_record(path, time, vi, output(vi))
+
+
+def terms(first, second):
+    """Output whose fin term in phase with vi is first and whose 2fin term is second, in the output's sense."""
+    return lambda vi: 2.9 + first * vi / AMPLITUDE + second * (1 - 2 * (vi / AMPLITUDE) ** 2)
+
+
+def printed(tmp_path, capsys):
+    assert harm.main(["--dir", str(tmp_path)]) == 0
+    captured = capsys.readouterr()
+    assert captured.err == ""
+    return {name: float(value) for name, value in (line.split(" = ") for line in captured.out.splitlines())}
 
 
 # LINEAR TERM
@@ -87,25 +110,110 @@ def test_in_phase_and_quadrature_parts():
 @pytest.mark.parametrize("gain", [-1.0, -0.01])
 def test_rising_output_is_wrong_sense(tmp_path, gain):
     figures = measure(bench_record(tmp_path / "harm.txt", 1.58e-3, gain=gain))
-    assert figures["lin_dbc"] == harm.WRONG_SENSE_DBC
+    assert figures["lin_dbc"] == harm.NOT_SQUARING_DBC
     assert figures["lin20_pass"] == 0
     assert figures["x2_mv"] < 0
 
 
-# Each side of a 2fin term of zero
+# Each side of a 2fin term of zero, both far below the floor, so neither reads a ratio
 @pytest.mark.parametrize("gain, right_sense", [(1e-3, True), (-1e-3, False)])
 def test_sense_at_zero_gain(gain, right_sense):
     vi = sine()
     lin, _, second = linear_term(vi, squarer(vi, 0.0, gain), INTERVAL, FIN)
     assert (second > 0) == right_sense
-    assert (lin == harm.WRONG_SENSE_DBC) != right_sense
+    assert second < harm.SQUARE_FLOOR
+    assert lin == harm.NOT_SQUARING_DBC
 
 
 def test_output_without_2fin_is_wrong_sense():
     vi = sine()
     lin, _, second = linear_term(vi, 1.0 + 0.01 * vi, INTERVAL, FIN)
-    assert lin == harm.WRONG_SENSE_DBC
+    assert lin == harm.NOT_SQUARING_DBC
     assert abs(second) < 1e-12
+
+
+# Output falling as the input's power rises, and rising
+@pytest.mark.parametrize("gain", [GAIN, -GAIN])
+def test_command_reads_the_sense(tmp_path, capsys, gain):
+    bench_record(tmp_path / "harm.txt", 1.58e-3, gain=gain)
+    figures = printed(tmp_path, capsys)
+    if gain > 0:
+        assert figures["x2_mv"] == pytest.approx(gain * AMPLITUDE**2 / 2 * 1e3, rel=1e-4)
+        assert figures["lin_dbc"] == pytest.approx(20 * math.log10(4 * 1.58e-3 / AMPLITUDE), abs=0.01)
+        assert figures["squares"] == 1
+        assert "deff_mv" in figures
+    else:
+        assert figures["x2_mv"] == pytest.approx(gain * AMPLITUDE**2 / 2 * 1e3, rel=1e-4)
+        assert figures["lin_dbc"] == harm.NOT_SQUARING_DBC
+        assert figures["lin20_pass"] == 0
+        assert figures["squares"] == 0
+        assert "deff_mv" not in figures
+    assert figures["vi_peak_v"] == pytest.approx(AMPLITUDE, rel=1e-4)
+
+
+# SQUARE FLOOR
+
+# Each side of the floor, set on the 2fin term in volts, with a fin term of a twentieth of it
+@pytest.mark.parametrize("scale, passes", [(1.0001, True), (0.9999, False)])
+def test_command_at_the_square_floor(tmp_path, capsys, scale, passes):
+    second = scale * harm.SQUARE_FLOOR
+    exact_record(tmp_path / "harm.txt", terms(0.05 * second, second))
+    figures = printed(tmp_path, capsys)
+    assert figures["x2_mv"] == pytest.approx(second * 1e3, rel=1e-6)
+    assert figures["x1_sin_mv"] == pytest.approx(0.05 * second * 1e3, rel=1e-5)
+    assert figures["squares"] == (1 if passes else 0)
+    if passes:
+        assert figures["lin_dbc"] == pytest.approx(20 * math.log10(0.05), abs=1e-3)
+        assert figures["lin20_pass"] == 1
+        assert "deff_mv" in figures
+    else:
+        assert figures["lin_dbc"] == harm.NOT_SQUARING_DBC
+        assert figures["lin20_pass"] == 0
+        assert "deff_mv" not in figures
+
+
+def test_squares_on_each_side_of_the_floor():
+    assert harm.squares(1.0001 * harm.SQUARE_FLOOR)
+    assert not harm.squares(0.9999 * harm.SQUARE_FLOOR)
+    assert not harm.squares(0.0)
+    assert not harm.squares(-1.0)
+    assert not harm.squares(math.nan)
+
+
+# A small fin and a large 2fin term, and the two swapped
+@pytest.mark.parametrize("first, second", [(2, 30), (30, 2)])
+def test_command_with_fin_and_2fin_swapped(tmp_path, capsys, first, second):
+    floor = harm.SQUARE_FLOOR
+    exact_record(tmp_path / "harm.txt", terms(first * floor, second * floor))
+    figures = printed(tmp_path, capsys)
+    assert figures["squares"] == 1
+    assert figures["lin_dbc"] == pytest.approx(20 * math.log10(first / second), abs=1e-3)
+    assert figures["lin20_pass"] == (1 if first < second else 0)
+
+
+# D_EFF
+
+def core(offset):
+    return lambda vi: 2.9 - GAIN * (vi + offset) ** 2
+
+
+def pair(offset_a, offset_b):
+    return lambda vi: 2.9 - GAIN * (vi + offset_a) ** 2 - GAIN * (-vi + offset_b) ** 2
+
+
+@pytest.mark.parametrize("output, deff", [(pair(2e-3, 0.0), 1e-3), (pair(0.0, 2e-3), -1e-3), (core(1.58e-3), 1.58e-3)],
+                         ids=["pair, D_A", "pair, D_B", "one core"])
+def test_command_prints_deff(tmp_path, capsys, output, deff):
+    output_record(tmp_path / "harm.txt", output)
+    figures = printed(tmp_path, capsys)
+    assert figures["squares"] == 1
+    assert figures["deff_mv"] == pytest.approx(deff * 1e3, rel=0.005)
+
+
+@pytest.mark.parametrize("second", [0.5, 0.0, -2.0])
+def test_deff_of_a_block_that_does_not_square_fails(second):
+    with pytest.raises(HarmError, match="does not square"):
+        harm.effective_offset(AMPLITUDE, 1e-3, second * harm.SQUARE_FLOOR)
 
 
 # WHOLE CYCLES
@@ -187,10 +295,11 @@ def test_command_prints_figures(tmp_path, capsys):
 def test_command_fails_without_figures(tmp_path, capsys, content):
     if content is not None:
         (tmp_path / "harm.txt").write_text(content)
-    assert harm.main(["--dir", str(tmp_path)]) != 0
+    assert harm.main(["--dir", str(tmp_path)]) == 1
     captured = capsys.readouterr()
-    assert "=" not in captured.out
+    assert captured.out == ""
     assert captured.err.startswith("harm: ")
+    assert len(captured.err.splitlines()) == 1
 
 
 def test_command_without_folder_fails(monkeypatch, capsys):

@@ -50,7 +50,7 @@ def test_fin_term_of_the_curve():
     assert first == pytest.approx(2 * -0.5 * 1e-3 * 0.2, rel=1e-3)
     assert second == pytest.approx(0.5 * 0.04 / 2, rel=1e-4)
     assert vertex.dbc(first, second) == pytest.approx(20 * np.log10(4e-3 / 0.2), abs=0.01)
-    assert vertex.dbc(first, -second) == vertex.harm.WRONG_SENSE_DBC
+    assert vertex.dbc(first, -second) == vertex.harm.NOT_SQUARING_DBC
 
 
 # The vertex is the higher of two peaks, whichever comes first

@@ -12,9 +12,14 @@ FIN = 100e3  # Hz
 CYCLES = 1  # whole cycles analysed, the last of the record
 POINTS_PER_CYCLE = 1024
 WHOLE_CYCLES = 1e-6  # largest distance of the record's cycle count from a whole number
-WRONG_SENSE_DBC = 100.0  # printed for a 2fin term of the wrong sense, so that no limit passes it
+NOT_SQUARING_DBC = 100.0  # printed when the 2fin term fails the squaring rule, so that no limit passes it
 MC_LIMIT_DBC = -20.0  # lin20_pass is 1 at or below this figure
 RECORD = "harm.txt"
+
+# A tenth of the smallest k A^2 / 2 of the balanced pair over the corner table of the balanced-pair
+# study (*Balanced-pair study*, section Corner table), from <RUN>. A pair that no longer squares still
+# cancels its fin term, so below this floor the ratio would read small.
+SQUARE_FLOOR = 1.0e-3  # V
 
 
 class HarmError(ValueError):
@@ -64,17 +69,37 @@ def fin_parts(vi, vout, interval, frequency):
     return float(-np.imag(part)), float(np.real(part))
 
 
+def effective_offset(amplitude, in_phase, second):
+    """D_eff = -A X_sin(fin) / (4 X(2fin)), in volts, for a 2fin term that passes squares().
+
+    One core, vo = -k (vi + D)^2 with vi = A sin(wt), reads D. The pair,
+    vo = -k_A (vi + D_A)^2 - k_B (-vi + D_B)^2 with k_A = k_B, reads (D_A - D_B) / 2.
+    """
+    if not squares(second):
+        raise HarmError(f"a 2fin term of {second:g} V does not square, so D_eff has no value")
+    return -amplitude * in_phase / (4 * second)
+
+
+def squares(second):
+    """True for a 2fin term, in volts and in the sense of the specified output, of a block that squares.
+
+    A term of the wrong sense (zero or less) or below SQUARE_FLOOR fails.
+    """
+    return second > 0 and second >= SQUARE_FLOOR
+
+
 def linear_term(vi, vout, interval, frequency):
     """(lin_dbc, X(fin), X(2fin) in the sense of the specified output) of one record.
 
     The phase of the input's fundamental fixes the sense. For vi = A sin(phi) a squarer whose output
-    falls as the input's power rises gives -k vi^2, whose 2fin term is +k A^2 / 2 cos(2 phi).
+    falls as the input's power rises gives -k vi^2, whose 2fin term is +k A^2 / 2 cos(2 phi). A 2fin
+    term that fails squares() reads NOT_SQUARING_DBC rather than a ratio.
     """
     rotation = input_phase(vi, interval, frequency)
     first = abs(term(vout, interval, frequency, 1))
     second = float(np.real(term(vout, interval, frequency, 2) * np.conj(rotation) ** 2))
-    if second <= 0:
-        return WRONG_SENSE_DBC, first, second
+    if not squares(second):
+        return NOT_SQUARING_DBC, first, second
     if first == 0:
         raise HarmError("the output has no term at fin, so its ratio has no figure in dB")
     return 20 * math.log10(first / second), first, second
@@ -103,15 +128,22 @@ def measure(path, frequency=FIN, cycles=CYCLES, points_per_cycle=POINTS_PER_CYCL
     vout_uniform = resample(time, vout, start, stop, points)
     lin_dbc, first, second = linear_term(vi_uniform, vout_uniform, interval, frequency)
     in_phase, quadrature = fin_parts(vi_uniform, vout_uniform, interval, frequency)
-    return {
+    amplitude = abs(term(vi_uniform, interval, frequency, 1))
+    figures = {
         "lin_dbc": lin_dbc,
         "lin20_pass": 1 if lin_dbc <= MC_LIMIT_DBC else 0,
         "x1_mv": first * 1e3,
         "x2_mv": second * 1e3,
         "x1_sin_mv": in_phase * 1e3,
         "x1_cos_mv": quadrature * 1e3,
-        "vi_peak_v": abs(term(vi_uniform, interval, frequency, 1)),
+        "vi_peak_v": amplitude,
+        "squares": 1 if squares(second) else 0,
     }
+
+    # D_eff is left out, never zeroed, when the block does not square
+    if figures["squares"]:
+        figures["deff_mv"] = effective_offset(amplitude, in_phase, second) * 1e3
+    return figures
 
 
 def main(argv=None):

@@ -102,7 +102,7 @@ def fin_term(level, out, centre, amplitude=AMPLITUDE):
 
 
 def dbc(first, second):
-    return 20 * math.log10(abs(first) / second) if second > 0 else harm.WRONG_SENSE_DBC
+    return 20 * math.log10(abs(first) / second) if second > 0 else harm.NOT_SQUARING_DBC
 
 
 def levels(level, out, m4, m5):
