@@ -29,7 +29,8 @@ $(READY): pyproject.toml Makefile
 # NETLISTS, LAYOUT AND SIGNOFF
 # The hand sizing writes the study netlist and the tables of doc/hand_analysis.md from the committed
 # device fit. The fit and the study run ngspice and are called by hand (doc/hand_analysis.md).
-# The core schematic is written from the same sizing, and xschem netlists it into build/xschem.
+# The core and pair schematics and the pair symbol are written from the same sizing, and xschem
+# netlists both schematics into build/xschem.
 netlists: $(READY)
 	$(PYTHON) -m outrig.hand.sizing --write
 	$(PYTHON) -m outrig.hand.schematic --write --netlist build/xschem

@@ -156,8 +156,11 @@ def schematic(sizing):
 
 # NETLIST
 
-def write_netlist(schematic, out_dir, xschem="xschem", rcfile=RCFILE, ports=PORTS, timeout=TIMEOUT):
-    """Netlist a schematic with xschem in batch; return the path of the .spice file it wrote."""
+def write_netlist(schematic, out_dir, xschem="xschem", rcfile=RCFILE, ports=PORTS, timeout=TIMEOUT, frame=None):
+    """Netlist a schematic with xschem in batch; return the path of the .spice file it wrote.
+
+    frame gives the problems of the netlist's subcircuit lines, by default those of a netlist that holds
+    the one subcircuit of the schematic with the given ports."""
     schematic, out_dir = Path(schematic).resolve(), Path(out_dir).resolve()
     if not schematic.is_file():
         raise SchematicError(f"no schematic at {schematic}")
@@ -184,7 +187,8 @@ def write_netlist(schematic, out_dir, xschem="xschem", rcfile=RCFILE, ports=PORT
         raise SchematicError(f"xschem reported {errors[0]!r} on {schematic.name}\n{tail(log)}")
     if not netlist.is_file():
         raise SchematicError(f"xschem wrote no {netlist.name}\n{tail(log)}")
-    problems = frame_problems(netlist.read_text(), schematic.stem, ports)
+    text = netlist.read_text()
+    problems = frame_problems(text, schematic.stem, ports) if frame is None else frame(text)
     if problems:
         raise SchematicError(f"{netlist} is not a netlist of {schematic.stem}: " + "; ".join(problems)
                              + f"\n{tail(log)}")
@@ -387,33 +391,49 @@ def check_netlist(text, sizing, cell=CELL):
 # COMMAND LINE
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Schematic of the squarer core from the hand sizing")
-    parser.add_argument("--write", action="store_true", help=f"rewrite {SCHEMATIC.relative_to(ROOT)}")
+    # The pair module builds on this one, so it is imported here and not at the top.
+    from outrig.hand import pair
+
+    parser = argparse.ArgumentParser(description="Schematics of the squarer core and the balanced pair from the "
+                                                 "hand sizing")
+    parser.add_argument("--write", action="store_true",
+                        help=f"rewrite {SCHEMATIC.relative_to(ROOT)}, {pair.SCHEMATIC.relative_to(ROOT)} and "
+                             f"{pair.SYMBOL.relative_to(ROOT)}")
     parser.add_argument("--netlist", type=Path, metavar="DIR",
-                        help=f"netlist the schematic with xschem into DIR/{CELL}.spice and check it")
+                        help=f"netlist both schematics with xschem into DIR/{CELL}.spice and DIR/{pair.CELL}.spice "
+                             f"and check them")
     args = parser.parse_args(argv)
     sizing = committed_sizing("schematic")
     if sizing is None:
         return 1
 
-    text = schematic(sizing)
+    texts = {SCHEMATIC: schematic(sizing), pair.SCHEMATIC: pair.schematic(sizing), pair.SYMBOL: pair.symbol()}
     if args.write:
-        SCHEMATIC.write_text(text)
+        for path, text in texts.items():
+            path.write_text(text)
     elif not args.netlist:
-        print(text, end="")
-    if args.netlist:
+        print(texts[SCHEMATIC], end="")
+    if not args.netlist:
+        return 0
+
+    status = 0
+    cells = ((CELL, SCHEMATIC, None, check_netlist),
+             (pair.CELL, pair.SCHEMATIC, pair.frame_problems, pair.check_netlist))
+    for cell, path, frame, check in cells:
         try:
-            netlist = write_netlist(SCHEMATIC, args.netlist)
+            netlist = write_netlist(path, args.netlist, frame=frame)
         except SchematicError as error:
             print(f"schematic: {error}", file=sys.stderr)
-            return 1
-        problems = check_netlist(netlist.read_text(), sizing)
+            status = 1
+            continue
+        problems = check(netlist.read_text(), sizing)
         for problem in problems:
-            print(f"schematic: {problem}", file=sys.stderr)
+            print(f"schematic: {cell}: {problem}", file=sys.stderr)
         if problems:
-            return 1
-        print(f"{CELL}: {netlist}")
-    return 0
+            status = 1
+        else:
+            print(f"{cell}: {netlist}")
+    return status
 
 
 if __name__ == "__main__":

@@ -172,14 +172,37 @@ device sizes for the layout.
 R_L is not part of the core. The balanced pair has one R_L (res_high_po) from VDD to the OUT node that
 its two cores share, so it is drawn with the pair.
 
-`python -m outrig.hand.schematic --write` rewrites the schematic, and `--netlist DIR` has xschem write
-DIR/outrig_squarer_core.spice and checks it against the sizing. `make netlists` does both, into
-build/xschem. xschem netlists the kit symbols in their simulation format, with source and drain areas
-and perimeters and nrd = nrs = 0.29/W. The test tests/test_core_schematic.py runs the netlist against
-hand_core at tt and 27 C, with VM and VCM at their hand values and OUT held at 2.87 V. With nrd and nrs
-dropped from a copy, n1, n2 and the OUT current of the netlist agree with those of hand_core within
-1e-6. Left in, the symbols' nrd and nrs, which replace the model's own default, move the OUT current by
-about 8.5e-4.
+The pair schematic xschem/outrig_squarer_pair.sch is also written from the sizing. It holds two
+instances of the core symbol, xa for core A and xb for core B, and R_L as the sizing's res_high_po
+units in series from VDD to OUT. Each unit is a single device (mult = 1) of the sizing's length with
+its body on VSS, and the series nodes are named rl_s1, rl_s2 and so on, as in hand_load. The pair
+symbol xschem/outrig_squarer_pair.sym is written with it and has its ports in the order below.
+
+| port | connects to |
+|---|---|
+| VDD | VDD of both cores, top end of R_L |
+| VSS | VSS of both cores, every R_L body |
+| VM | VM of both cores |
+| VIP | VIN of core A |
+| VIN | VIN of core B |
+| OUT | OUT of both cores, bottom end of R_L |
+
+`python -m outrig.hand.schematic --write` rewrites both schematics and the pair symbol, and
+`--netlist DIR` has xschem write DIR/outrig_squarer_core.spice and DIR/outrig_squarer_pair.spice and
+checks each against the sizing. The pair check also runs the core check on the core subcircuit that the
+pair netlist carries. `make netlists` does both, into build/xschem. xschem netlists the kit symbols in
+their simulation format, with source and drain areas and perimeters and nrd = nrs = 0.29/W.
+
+The test tests/test_core_schematic.py runs the core netlist against hand_core at tt and 27 C, with VM
+and VCM at their hand values and OUT held at 2.87 V. With nrd and nrs dropped from a copy, n1, n2 and
+the OUT current of the netlist agree with those of hand_core within 1e-6. Left in, the symbols' nrd and
+nrs, which replace the model's own default, move the OUT current by about 8.5e-4.
+
+The test tests/test_pair_schematic.py runs the pair netlist, as xschem writes it, against two hand_core
+and one hand_load at tt and 27 C, with VM at vm_hand and both inputs at vcm_hand. OUT of the netlist
+and OUT of the hand cells must agree within 1 mV. They differ by about 0.4 mV, and with nrd and nrs
+dropped from a copy the difference falls below 1 uV. A copy with one R_L unit dropped, on either side,
+must miss by more than 1 mV.
 
 ## Open points
 
