@@ -5,7 +5,7 @@ READY := $(VENV)/.ready
 TEST_REQUIREMENTS := pytest>=8,<10
 IMPORTED := klayout.db numpy
 
-.PHONY: all layout check-layout netlists signoff configs test venv clean
+.PHONY: all layout check-layout netlists signoff configs test venv clean balanced-study
 
 all: signoff
 
@@ -48,6 +48,11 @@ signoff: netlists layout
 
 configs:
 	@echo $(CONFIGS)
+
+# STUDIES
+# The balanced-pair study runs one ngspice process a core and rewrites its tables in doc/balanced_study.md.
+balanced-study: netlists
+	$(PYTHON) -m outrig.study.pair --write
 
 # UNIT TESTS
 test: $(READY)

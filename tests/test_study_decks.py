@@ -85,3 +85,16 @@ def test_study_deck_without_the_cell_fails(tmp_path):
     bench.write_text("* bench title\nxdut a b c outrig_squarer_core\n.end\n")
     with pytest.raises(StudyError, match="instantiates no outrig_squarer"):
         decks.study_deck(bench, "tt", 27, substitute={"outrig_squarer": "study_core_wrapper"})
+
+
+@pytest.mark.parametrize("crossing, process, rescap", [("ss_rlow", "ss", "res_low__cap_low"),
+                                                       ("ff_rhigh", "ff", "res_high__cap_high")])
+def test_crossing_takes_the_opposite_res_and_cap(crossing, process, rescap):
+    files = includes(decks.header(crossing, -40))
+    assert f"continuous/parameters_fet_{process}.spice" in files
+    assert f"rescap/{rescap}.spice" in files
+
+
+def test_crossing_points():
+    assert decks.crossing_points() == [("ss_rlow", -40), ("ss_rlow", 27), ("ss_rlow", 125),
+                                       ("ff_rhigh", -40), ("ff_rhigh", 27), ("ff_rhigh", 125)]

@@ -36,8 +36,8 @@ N -100 320 -120 320 {lab=VIN}
 C {lab_pin.sym} -120 320 0 1 {name=l9 sig_type=std_logic lab=VIN}
 N 100 300 120 300 {lab=OUT}
 C {lab_pin.sym} 120 300 0 0 {name=l10 sig_type=std_logic lab=OUT}
-T {R_L, 4 x res_high_po 1.41 x 45.72 in series} 340 -170 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 400 -80 0 0 {name=RL_u0 L=45.72 model=res_high_po_1p41 spiceprefix=X mult=1}
+T {R_L, 4 x res_high_po 1.41 x 87.4 in series} 340 -170 0 0 0.3 0.3 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 400 -80 0 0 {name=RL_u0 L=87.4 model=res_high_po_1p41 spiceprefix=X mult=1}
 N 380 -80 360 -80 {lab=VSS}
 C {lab_pin.sym} 360 -80 0 1 {name=l11 sig_type=std_logic lab=VSS}
 N 400 -110 400 -130 {lab=VDD}
@@ -45,19 +45,19 @@ C {lab_pin.sym} 400 -130 0 1 {name=l12 sig_type=std_logic lab=VDD}
 N 400 -50 400 -30 {lab=rl_s1}
 N 400 -30 400 -10 {lab=rl_s1}
 C {lab_pin.sym} 400 -30 0 0 {name=l13 sig_type=std_logic lab=rl_s1}
-C {sky130_fd_pr/res_high_po_1p41.sym} 400 20 0 0 {name=RL_u1 L=45.72 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 400 20 0 0 {name=RL_u1 L=87.4 model=res_high_po_1p41 spiceprefix=X mult=1}
 N 380 20 360 20 {lab=VSS}
 C {lab_pin.sym} 360 20 0 1 {name=l14 sig_type=std_logic lab=VSS}
 N 400 50 400 70 {lab=rl_s2}
 N 400 70 400 90 {lab=rl_s2}
 C {lab_pin.sym} 400 70 0 0 {name=l15 sig_type=std_logic lab=rl_s2}
-C {sky130_fd_pr/res_high_po_1p41.sym} 400 120 0 0 {name=RL_u2 L=45.72 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 400 120 0 0 {name=RL_u2 L=87.4 model=res_high_po_1p41 spiceprefix=X mult=1}
 N 380 120 360 120 {lab=VSS}
 C {lab_pin.sym} 360 120 0 1 {name=l16 sig_type=std_logic lab=VSS}
 N 400 150 400 170 {lab=rl_s3}
 N 400 170 400 190 {lab=rl_s3}
 C {lab_pin.sym} 400 170 0 0 {name=l17 sig_type=std_logic lab=rl_s3}
-C {sky130_fd_pr/res_high_po_1p41.sym} 400 220 0 0 {name=RL_u3 L=45.72 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 400 220 0 0 {name=RL_u3 L=87.4 model=res_high_po_1p41 spiceprefix=X mult=1}
 N 380 220 360 220 {lab=VSS}
 C {lab_pin.sym} 360 220 0 1 {name=l18 sig_type=std_logic lab=VSS}
 N 400 250 400 270 {lab=OUT}

@@ -30,16 +30,26 @@ def corners(limits=LIMITS):
     return found
 
 
+# Each process with the opposite res and cap corner (Outrig architecture, section Specification)
+CROSSINGS = {"ss_rlow": ("ss", "low", "low"), "ff_rhigh": ("ff", "high", "high")}
+
+
 def points(limits=LIMITS):
     """Every corner at every temperature of the binding rows, corner first."""
     return [(name, temperature) for name in corners(limits) for temperature in TEMPERATURES]
 
 
+def crossing_points():
+    """Every crossing at every temperature of the binding rows."""
+    return [(name, temperature) for name in CROSSINGS for temperature in TEMPERATURES]
+
+
 def header(corner, temperature, limits=LIMITS):
-    """The model lines that signoff writes for a corner of the specification, without mismatch."""
-    table = corners(limits)
+    """The model lines that signoff writes for a corner of the specification, or for a crossing, without
+    mismatch."""
+    table = {**corners(limits), **CROSSINGS}
     if corner not in table:
-        raise StudyError(f"no corner {corner!r} in {limits}")
+        raise StudyError(f"no corner {corner!r} in {limits} and no crossing of that name")
     process, res, cap = table[corner]
     res_parameters, res_rescap = LEVELS["res"][res]
     cap_parameters, cap_rescap = LEVELS["cap"][cap]

@@ -208,7 +208,7 @@ nrs, which replace the model's own default, move the OUT current by about 8.5e-4
 
 The test tests/test_pair_schematic.py runs the pair netlist, as xschem writes it, against two hand_core
 and one hand_load at tt and 27 C, with VM at vm_hand and both inputs at vcm_hand. OUT of the netlist
-and OUT of the hand cells must agree within 1 mV. They differ by about 0.4 mV, and with nrd and nrs
+and OUT of the hand cells must agree within 1 mV. They differ by about 0.6 mV, and with nrd and nrs
 dropped from a copy the difference falls below 1 uV. A copy with one R_L unit dropped, on either side,
 must miss by more than 1 mV.
 
