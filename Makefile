@@ -5,7 +5,7 @@ READY := $(VENV)/.ready
 TEST_REQUIREMENTS := pytest>=8,<10
 IMPORTED := klayout.db numpy
 
-.PHONY: all layout check-layout netlists signoff configs test venv clean balanced-study
+.PHONY: all layout check-layout netlists signoff configs test venv clean balanced-study rails-study
 
 all: signoff
 
@@ -53,6 +53,10 @@ configs:
 # The balanced-pair study runs one ngspice process a core and rewrites its tables in doc/balanced_study.md.
 balanced-study: netlists
 	$(PYTHON) -m outrig.study.pair --write
+
+# signoff sim on the pair with VCM held at each rail, as with the servo open (tests/cases/sense_rule).
+rails-study: netlists
+	$(PYTHON) -m outrig.study.rails --write
 
 # UNIT TESTS
 test: $(READY)

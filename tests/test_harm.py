@@ -159,7 +159,7 @@ def test_command_at_the_square_floor(tmp_path, capsys, scale, passes):
     second = scale * harm.SQUARE_FLOOR
     exact_record(tmp_path / "harm.txt", terms(0.05 * second, second))
     figures = printed(tmp_path, capsys)
-    assert figures["x2_mv"] == pytest.approx(second * 1e3, rel=1e-6)
+    assert figures["x2_mv"] == pytest.approx(second * 1e3, rel=1e-5)  # printed to six digits
     assert figures["x1_sin_mv"] == pytest.approx(0.05 * second * 1e3, rel=1e-5)
     assert figures["squares"] == (1 if passes else 0)
     if passes:

@@ -17,9 +17,9 @@ MC_LIMIT_DBC = -20.0  # lin20_pass is 1 at or below this figure
 RECORD = "harm.txt"
 
 # A tenth of the smallest k A^2 / 2 of the balanced pair over the corner table of the balanced-pair
-# study (*Balanced-pair study*, section Corner table), from <RUN>. A pair that no longer squares still
-# cancels its fin term, so below this floor the ratio would read small.
-SQUARE_FLOOR = 1.0e-3  # V
+# study (*Balanced-pair study*, section Corner table; make balanced-study on commit 6476803). A pair
+# that no longer squares still cancels its fin term, so below this floor the ratio would read small.
+SQUARE_FLOOR = 1.147e-3  # V
 
 
 class HarmError(ValueError):
