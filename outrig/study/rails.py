@@ -7,7 +7,7 @@ from pathlib import Path
 from outrig.hand import sizing
 from outrig.measure.ngspice import NgspiceError, run_process
 from outrig.study.decks import ROOT, StudyError
-from outrig.study.pair import DOC, PAIR, PAIR_WRAPPER, netlist
+from outrig.study.pair import DOC, PAIR, PAIR_WRAPPER, commit, netlist
 
 CONFIG = ROOT / "tests/cases/sense_rule/squarer.toml"
 FOLDER = ROOT / "build/study/rails"
@@ -83,7 +83,8 @@ def run_rail(rail, bench, vm):
 
 
 def table(found):
-    lines = ["| VCM held at, V | row | signoff sim's verdict on the schematic |", "|---|---|---|"]
+    lines = [f"Written by `make rails-study` on commit {commit()}.", "",
+             "| VCM held at, V | row | signoff sim's verdict on the schematic |", "|---|---|---|"]
     for (rail, bench), (_, rows) in found.items():
         for row in BENCHES[bench]:
             lines.append(f"| {RAILS[rail]:g} | {row} | {rows[row]} |")
