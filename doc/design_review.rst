@@ -6,9 +6,10 @@ second review (S1 to S3), with the test or run that shows it closed. The second 
 the text of the Outrig architecture alone, and nothing was simulated for it. Each of its three cases
 holds for the plan as written. The rules that answer S1 to S3 are given in *outrig_bias*, in the
 sections named below. Built so far are the six primitives of *Primitives* with their cells,
-benches and layout checks, the hand analysis at tt and 27 C, the squarer core in xschem, and the
-square and harm benches with the first vertex table (*Vertex study of the squarer core*). Neither
-the pair nor the bias is drawn, so every finding is still open, R8 in part.
+benches and layout checks, the hand analysis at tt and 27 C, the squarer core and the balanced pair
+in xschem, the square and harm benches with the first vertex table (*Vertex study of the squarer
+core*), and the corner table of the pair (*Balanced-pair study*). The bias is not drawn, so every
+finding is still open, R8 in part.
 
 .. list-table::
    :header-rows: 1
@@ -87,7 +88,7 @@ the pair nor the bias is drawn, so every finding is still open, R8 in part.
      - medium
      - open, fix in the plan
      - Open. The first vertex table (*Vertex study of the squarer core*) puts the null of a
-       static replica pair with d = 0.17 V within 0.04 mV of the null of one core at every corner
+       static replica pair with d = 0.17 V within 0.12 mV of the null of one core at every corner
        and temperature, with VM held. The balanced pair (T3) has since replaced that servo, and
        ``spec:linear_term`` on the pair at every corner will close it.
    * - R13. OUT has no zero-input reference

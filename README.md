@@ -16,9 +16,16 @@ section II) with its own bias. It serves as a duty-cycled power detector.
 
 `make layout` writes the Magic views alone, into build/mag/. `make netlists` writes the hand sizing's
 tables in doc/hand_analysis.md and its study netlist from the committed device fit, writes the core
-schematic xschem/outrig_squarer_core.sch from the same sizing, and has xschem netlist it into
-build/xschem/. `python -m outrig.study.vertex --write` runs the vertex study of one core at every
-corner and temperature and rewrites its table in doc/vertex_study.md. The unit tests run its tt, 27 C point again and compare it with the table.
+and pair schematics (xschem/outrig_squarer_core.sch, xschem/outrig_squarer_pair.sch) from the same
+sizing, and has xschem netlist them into build/xschem/.
+
+| study | command | note |
+|---|---|---|
+| one core at every corner and temperature | `python -m outrig.study.vertex --write` | doc/vertex_study.md |
+| the balanced pair at every corner, temperature and crossing | `make balanced-study` | doc/balanced_study.md |
+| signoff sim on the pair with VCM held at each rail | `make rails-study` | doc/balanced_study.md |
+
+The unit tests run the tt, 27 C point of the first two again and compare it with the tables.
 
 The first `make` or `make test` sets up a virtual environment in .venv, on `$PYTHON_EXE` with its site
 packages and with pytest from PyPI, and later calls reuse it.
@@ -36,7 +43,7 @@ or met.
 | configuration | cells | last verdict |
 |---|---|---|
 | signoff/primitives.toml | two common-centroid pairs, three matched mirrors, three res_high_po arrays, three cap_mim_m3_1 arrays and two pnp_05v5 arrays (doc/primitives.md) | SIGNOFF PASS (drc, lvs and pex pass on all thirteen cells, the five characterisation rows pass, and both layout faults are caught) |
-| signoff/squarer.toml | outrig_squarer: the core schematic is drawn (xschem/outrig_squarer_core.sch) and its square and harm benches run it through a study wrapper; the balanced pair, the bias and the layout are not drawn yet | SIGNOFF OPEN |
+| signoff/squarer.toml | outrig_squarer: the core and the balanced pair are drawn in xschem, and the square and harm benches run the pair through a study wrapper; the bias and the layout are not drawn yet | SIGNOFF OPEN |
 
 ## CI time
 

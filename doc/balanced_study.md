@@ -57,7 +57,7 @@ a1 = a2 level keeps M4 and M5 equally far from cut-off at full scale.
 ## Results
 
 <!-- begin balanced: written by python -m outrig.study.pair --write -->
-Written by `make balanced-study` on commit 6476803.
+Written by `make balanced-study` on commit 569ef03.
 
 | figure, tt, 27 C | hand | ngspice |
 |---|---|---|
@@ -181,6 +181,16 @@ with the square and harm benches at every corner and temperature, the mismatch r
 samples included. Every run printed its figures, and each row was missed at every point:
 
 <!-- begin rails: written by python -m outrig.study.rails --write -->
+Written by `make rails-study` on commit 569ef03.
+
+| VCM held at, V | row | signoff sim's verdict on the schematic |
+|---|---|---|
+| 0 | squaring_error | missed on the schematic: 1000 % of full-scale output (at most 2) at tt temp=-40; 9 values from 1000 to 1000, 9 outside |
+| 0 | linear_term | missed on the schematic: 100 dBc (at most -30) at tt temp=-40; 9 values from 100 to 100, 9 outside |
+| 0 | linear_term_mc | missed on the schematic: 0 share of runs (at least 0.9) at tt temp=-40, mean of 40 samples; 9 values from 0 to 0, 9 outside |
+| 3.3 | squaring_error | missed on the schematic: 1000 % of full-scale output (at most 2) at tt temp=-40; 9 values from 1000 to 1000, 9 outside |
+| 3.3 | linear_term | missed on the schematic: 100 dBc (at most -30) at tt temp=-40; 9 values from 100 to 100, 9 outside |
+| 3.3 | linear_term_mc | missed on the schematic: 0 share of runs (at least 0.9) at tt temp=-40, mean of 40 samples; 9 values from 0 to 0, 9 outside |
 <!-- end rails -->
 
 ## D_eff check

@@ -6,6 +6,11 @@ its section IV. Section IV also notes that the adjustment which removes the line
 critical one, and that controlling it automatically leads to a more complex circuit. The
 servo below is that circuitry. It acts on the input level VCM rather than on V_SS.
 
+This note predates the balanced pair. The plan has since dropped the static replica pair and the
+VCM preset described below: the servo sets VCM where one replica's M4 and M5 currents are equal, and
+its sense is the same from either rail (*Outrig architecture*, section "Bias block"). The note will be
+rewritten with the bias block.
+
 The block contains these parts:
 
 - **Reference.** A pnp_05v5 array of 1:8 units, with the single unit in the centre, and a

@@ -90,7 +90,7 @@ table of this note.
 
 ## Runs
 
-The tables were written by `python -m outrig.study.vertex --write` on commit 3c6cabb. Each point's runs
+The tables were written by `python -m outrig.study.vertex --write` on commit 569ef03. Each point's runs
 are kept in build/study/vertex/POINT/ (for example build/study/vertex/ss_-40/), one folder a run,
 each with its deck run.sp, its log run.log and its record:
 
