@@ -12,6 +12,7 @@ from outrig.study.pair import DOC, PAIR, PAIR_WRAPPER, commit, netlist
 CONFIG = ROOT / "tests/cases/sense_rule/squarer.toml"
 FOLDER = ROOT / "build/study/rails"
 RAILS = {"0": 0.0, "3v3": 3.3}  # [vars] rail of the configuration, and VCM in V
+CONTROL = "hand"  # [vars] rail of the control run, with VCM at the hand sizing's a1 = a2 level
 BENCHES = {"square": ("squaring_error",), "harm": ("linear_term", "linear_term_mc")}
 CORNERS = 3
 TEMPERATURES = 3
@@ -65,10 +66,10 @@ def check_output(figures, rows, bench):
         raise StudyError(f"signoff sim printed no verdict for {', '.join(missing)}")
 
 
-def run_rail(rail, bench, vm):
+def run_rail(rail, level, bench, vm):
     FOLDER.mkdir(parents=True, exist_ok=True)
     cell = FOLDER / f"outrig_squarer_vcm_{rail}.spice"
-    cell.write_text(cell_netlist(RAILS[rail], vm, netlist(PAIR).read_text(), PAIR_WRAPPER.read_text()))
+    cell.write_text(cell_netlist(level, vm, netlist(PAIR).read_text(), PAIR_WRAPPER.read_text()))
     command = ["signoff", "sim", str(CONFIG.relative_to(ROOT)), bench, "--schematic", "-D", f"rail={rail}",
                "-j", str(len(os.sched_getaffinity(0))), "--out", str(FOLDER / f"signoff_{rail}_{bench}")]
     returncode, log = run_process("signoff", command, ROOT, TIMEOUT, StudyError)
@@ -76,7 +77,7 @@ def run_rail(rail, bench, vm):
 
     # signoff sim exits 1 when a row is missed, which is the case under study
     if returncode not in (0, 1):
-        raise StudyError(f"signoff sim exited with code {returncode} on VCM = {RAILS[rail]:g} V, {bench}")
+        raise StudyError(f"signoff sim exited with code {returncode} on VCM = {level:g} V, {bench}")
     figures, rows = read_output(log, bench)
     check_output(figures, rows, bench)
     return figures, rows
@@ -85,9 +86,9 @@ def run_rail(rail, bench, vm):
 def table(found):
     lines = [f"Written by `make rails-study` on commit {commit()}.", "",
              "| VCM held at, V | row | signoff sim's verdict on the schematic |", "|---|---|---|"]
-    for (rail, bench), (_, rows) in found.items():
+    for (level, bench), (_, rows) in found.items():
         for row in BENCHES[bench]:
-            lines.append(f"| {RAILS[rail]:g} | {row} | {rows[row]} |")
+            lines.append(f"| {level:g} | {row} | {rows[row]} |")
     return "\n".join(lines) + "\n"
 
 
@@ -100,9 +101,9 @@ def main(argv=None):
         return 1
     found = {}
     try:
-        for rail in RAILS:
+        for rail, level in {**RAILS, CONTROL: round(hand.vcm, 4)}.items():
             for bench in BENCHES:
-                found[(rail, bench)] = run_rail(rail, bench, hand.vm)
+                found[(level, bench)] = run_rail(rail, level, bench, hand.vm)
     except (StudyError, NgspiceError) as error:
         print(f"rails: {error}", file=sys.stderr)
         return 1

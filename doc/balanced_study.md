@@ -178,7 +178,10 @@ signoff reads those figures as row misses, not as failed runs. `python -m outrig
 (`make rails-study`) writes the pair and its wrapper with VCM held at 0 V and at 3.3 V as a netlist of
 outrig_squarer, and runs `signoff sim` on the case configuration tests/cases/sense_rule/squarer.toml
 with the square and harm benches at every corner and temperature, the mismatch row with its 40
-samples included. Every run printed its figures, and each row was missed at every point:
+samples included. As a control, the same run holds VCM at the hand sizing's a1 = a2 level
+(2.6372 V) at every point. Every run printed its figures. At both rails each row was missed at every
+point, and at the control level each was met, so the misses come from the figures the benches print
+and not from the way signoff reads a figure in dBc:
 
 <!-- begin rails: written by python -m outrig.study.rails --write -->
 Written by `make rails-study` on commit 569ef03.
@@ -217,7 +220,7 @@ build/study/balanced/POINT/, one folder a run, with its deck, log and record:
 | deff_none, deff_core A, deff_core B (tt, 27 C) | benches/harm.sp | a1 = a2 |
 | rail_square_0, _0.3, _3.3 and rail_harm_0, _0.3, _3.3 (tt, 27 C) | benches/square.sp, benches/harm.sp | held |
 
-`make rails-study` took 96 s on 8 cores, and keeps signoff's runs in build/study/rails/.
+`make rails-study` keeps signoff's runs in build/study/rails/.
 
 ## Open points
 
