@@ -184,7 +184,7 @@ point, and at the control level each was met, so the misses come from the figure
 and not from the way signoff reads a figure in dBc:
 
 <!-- begin rails: written by python -m outrig.study.rails --write -->
-Written by `make rails-study` on commit 569ef03.
+Written by `make rails-study` on commit 0286125.
 
 | VCM held at, V | row | signoff sim's verdict on the schematic |
 |---|---|---|
@@ -194,7 +194,16 @@ Written by `make rails-study` on commit 569ef03.
 | 3.3 | squaring_error | missed on the schematic: 1000 % of full-scale output (at most 2) at tt temp=-40; 9 values from 1000 to 1000, 9 outside |
 | 3.3 | linear_term | missed on the schematic: 100 dBc (at most -30) at tt temp=-40; 9 values from 100 to 100, 9 outside |
 | 3.3 | linear_term_mc | missed on the schematic: 0 share of runs (at least 0.9) at tt temp=-40, mean of 40 samples; 9 values from 0 to 0, 9 outside |
+| 2.6372 | squaring_error | met on the schematic: 0.324833 % of full-scale output (at most 2) at ff temp=-40; 9 values from 0.08766 to 0.32483 |
+| 2.6372 | linear_term | met on the schematic: -195.237 dBc (at most -30) at ff temp=125; 9 values from -208.79 to -195.24 |
+| 2.6372 | linear_term_mc | met on the schematic: 1 share of runs (at least 0.9) at tt temp=-40, mean of 40 samples; 9 values from 1 to 1 |
 <!-- end rails -->
+
+The control run also gives a first look at mismatch, with VCM at one level for every point rather
+than at each point's a1 = a2 level. Over its 40 samples at each of the nine points, the harm post's
+D_eff has a sigma of 0.99 to 1.06 mV and the worst sample reads -26.1 dBc (signoff sim's summary in
+build/study/rails/signoff_hand_harm.log, make rails-study on commit 0286125). The Monte Carlo study of
+the column count repeats it at each point's own level.
 
 ## D_eff check
 
