@@ -172,16 +172,7 @@ def parse_instances(lines):
         if not tokens[0].lower().startswith("x") or len(positional) < 3:
             problems.append(f"line {line!r} is not a subcircuit instance with nodes and a cell")
             continue
-        parameters = {}
-        for token in tokens[len(positional):]:
-            match = PARAMETER.match(token)
-            if not match:
-                problems.append(f"{tokens[0]}: cannot read {token!r} as a parameter")
-                continue
-            key = match.group(1).lower()
-            if key in parameters:
-                problems.append(f"{tokens[0]}: parameter {key} is given twice")
-            parameters[key] = match.group(2)
+        parameters = core.read_parameters(tokens[0], tokens[len(positional):], problems)
         nodes = tuple(node.lower() for node in positional[1:-1])
         instances.append(Instance(positional[0], nodes, positional[-1].lower(), parameters))
     return instances, problems
@@ -208,16 +199,6 @@ def frame_problems(text):
     for line in outside:
         problems.append(f"line {line!r} lies outside every .subckt ... .ends")
     return problems
-
-
-def value_of(instance, key, default=None):
-    text = instance.parameters.get(key, default)
-    if text is None:
-        return None
-    try:
-        return float(text)
-    except ValueError:
-        return math.nan
 
 
 def core_problems(instances):
@@ -255,16 +236,16 @@ def unit_problems(unit, resistor):
         return problems
     if unit.nodes[2] != "vss":
         problems.append(f"{unit.name}: body on {unit.nodes[2]}, expected vss")
-    length = value_of(unit, "l")
+    length = core.number(unit, "l")
     if length is None:
         problems.append(f"{unit.name}: L is missing")
     elif not math.isclose(length, resistor.length, rel_tol=1e-9):
         problems.append(f"{unit.name}: L={unit.parameters['l']}, expected {resistor.length:g}")
-    width = value_of(unit, "w")
+    width = core.number(unit, "w")
     if width is not None and not math.isclose(width, resistor.width, rel_tol=1e-9):
         problems.append(f"{unit.name}: W={unit.parameters['w']}, expected {resistor.width:g}")
     for key in ("mult", "m"):
-        if value_of(unit, key, "1") != 1:
+        if core.number(unit, key, "1") != 1:
             problems.append(f"{unit.name}: {key}={unit.parameters[key]}, every unit must be a single device")
     return problems
 
@@ -324,15 +305,8 @@ def check_netlist(text, sizing):
     instances, parse_problems = parse_instances(body)
     problems += parse_problems
 
-    names = [instance.name.lower() for instance in instances]
-    duplicates = sorted({name for name in names if names.count(name) > 1})
-    if duplicates:
-        problems.append(f"instance names used twice: {', '.join(duplicates)}")
-
-    uses = {}
-    for instance in instances:
-        for node in instance.nodes:
-            uses[node] = uses.get(node, 0) + 1
+    problems += core.repeated_names(instance.name for instance in instances)
+    uses = core.node_uses(instance.nodes for instance in instances)
 
     cores, units = [], []
     for instance in instances:

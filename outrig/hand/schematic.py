@@ -261,18 +261,39 @@ def parse_units(text):
             problems.append(f"line {line!r} is not a subcircuit instance with four terminals and a model")
             continue
         name, drain, gate, source, bulk, model = tokens[:6]
-        parameters = {}
-        for token in tokens[6:]:
-            match = PARAMETER.match(token)
-            if not match:
-                problems.append(f"{name}: cannot read {token!r} as a parameter")
-                continue
-            key = match.group(1).lower()
-            if key in parameters:
-                problems.append(f"{name}: parameter {key} is given twice")
-            parameters[key] = match.group(2)
+        parameters = read_parameters(name, tokens[6:], problems)
         units.append(Unit(name, drain.lower(), gate.lower(), source.lower(), bulk.lower(), model.lower(), parameters))
     return units, problems
+
+
+def read_parameters(name, tokens, problems):
+    """key=value tokens of an instance as a dict, lower-case keys; a bad or repeated one adds a problem."""
+    parameters = {}
+    for token in tokens:
+        match = PARAMETER.match(token)
+        if not match:
+            problems.append(f"{name}: cannot read {token!r} as a parameter")
+            continue
+        key = match.group(1).lower()
+        if key in parameters:
+            problems.append(f"{name}: parameter {key} is given twice")
+        parameters[key] = match.group(2)
+    return parameters
+
+
+def repeated_names(names):
+    names = [name.lower() for name in names]
+    duplicates = sorted({name for name in names if names.count(name) > 1})
+    return [f"instance names used twice: {', '.join(duplicates)}"] if duplicates else []
+
+
+def node_uses(node_lists):
+    """How many instance terminals each node reaches."""
+    uses = {}
+    for nodes in node_lists:
+        for node in nodes:
+            uses[node] = uses.get(node, 0) + 1
+    return uses
 
 
 def number(unit, key, default=None):
@@ -355,15 +376,8 @@ def check_netlist(text, sizing, cell=CELL):
     problems += parse_problems
     devices = sizing.devices
 
-    names = [unit.name.lower() for unit in units]
-    duplicates = sorted({name for name in names if names.count(name) > 1})
-    if duplicates:
-        problems.append(f"instance names used twice: {', '.join(duplicates)}")
-
-    uses = {}
-    for unit in units:
-        for node in (unit.drain, unit.gate, unit.source, unit.bulk):
-            uses[node] = uses.get(node, 0) + 1
+    problems += repeated_names(unit.name for unit in units)
+    uses = node_uses((unit.drain, unit.gate, unit.source, unit.bulk) for unit in units)
 
     roles = {role.name: role for role in ROLES}
     grouped = {name: [] for name in roles}

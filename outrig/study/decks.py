@@ -2,6 +2,7 @@ import re
 import tomllib
 from pathlib import Path
 
+from outrig.hand.sizing import replace_block
 from outrig.measure.ngspice import NgspiceError, kit_file
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -86,3 +87,10 @@ def study_deck(bench, corner, temperature, cells=(), params=None, substitute=Non
     lines += [f".param {name}={value}" for name, value in {"vdd": 3.3, **(params or {})}.items()]
     lines += [f".include {Path(cell).resolve()}" for cell in cells]
     return "\n".join(lines) + "\n" + body
+
+
+def publish(block, doc, begin, end, write):
+    """Print a study's block and, with write, put it between its markers in the study note."""
+    if write:
+        doc.write_text(replace_block(doc.read_text(), block, begin, end))
+    print(block, end="")

@@ -9,7 +9,7 @@ import numpy as np
 from outrig.hand import sizing
 from outrig.measure import harm, square
 from outrig.measure.ngspice import NgspiceError, parse_figures, read_columns, result_of, run_deck, run_together
-from outrig.study.decks import ROOT, StudyError, crossing_points, points, study_deck
+from outrig.study.decks import ROOT, StudyError, crossing_points, points, publish, study_deck
 from outrig.study.vertex import root
 
 DOC = ROOT / "doc/balanced_study.md"
@@ -338,9 +338,7 @@ def main(argv=None):
     except (StudyError, NgspiceError, KeyError) as error:
         print(f"balanced: {error}", file=sys.stderr)
         return 1
-    if args.write:
-        DOC.write_text(sizing.replace_block(DOC.read_text(), block, BEGIN, END))
-    print(block, end="")
+    publish(block, DOC, BEGIN, END, args.write)
     return 0
 
 

@@ -6,7 +6,7 @@ from pathlib import Path
 
 from outrig.hand import sizing
 from outrig.measure.ngspice import NgspiceError, run_process
-from outrig.study.decks import ROOT, StudyError
+from outrig.study.decks import ROOT, StudyError, publish
 from outrig.study.pair import DOC, PAIR, PAIR_WRAPPER, commit, netlist
 
 CONFIG = ROOT / "tests/cases/sense_rule/squarer.toml"
@@ -108,9 +108,7 @@ def main(argv=None):
         print(f"rails: {error}", file=sys.stderr)
         return 1
     block = table(found)
-    if args.write:
-        DOC.write_text(sizing.replace_block(DOC.read_text(), block, BEGIN, END))
-    print(block, end="")
+    publish(block, DOC, BEGIN, END, args.write)
     return 0
 
 

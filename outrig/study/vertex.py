@@ -9,7 +9,7 @@ import numpy as np
 from outrig.hand import sizing
 from outrig.measure import harm, square
 from outrig.measure.ngspice import NgspiceError, read_columns, result_of, run_deck, run_together
-from outrig.study.decks import ROOT, StudyError, points, study_deck
+from outrig.study.decks import ROOT, StudyError, points, publish, study_deck
 
 DOC = ROOT / "doc/vertex_study.md"
 RUNS = ROOT / "build/study/vertex"
@@ -232,9 +232,7 @@ def main(argv=None):
         print(f"vertex: {error}", file=sys.stderr)
         return 1
     block = table(found, hand.vm)
-    if args.write:
-        DOC.write_text(sizing.replace_block(DOC.read_text(), block, BEGIN, END))
-    print(block, end="")
+    publish(block, DOC, BEGIN, END, args.write)
     return 0
 
 
