@@ -306,3 +306,9 @@ def test_command_without_folder_fails(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert harm.main([]) != 0
     assert capsys.readouterr().out == ""
+
+
+# A fin term at or below the round-off of the 2fin term reads the round-off figure, never a failed run
+@pytest.mark.parametrize("first, expected", [(0.0, -300.0), (1e-17, -300.0), (1e-15, -300.0), (1e-14, -280.0)])
+def test_ratio_at_round_off(first, expected):
+    assert harm.ratio_dbc(first, 1.0) == pytest.approx(expected)

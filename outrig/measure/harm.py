@@ -14,6 +14,7 @@ POINTS_PER_CYCLE = 1024
 WHOLE_CYCLES = 1e-6  # largest distance of the record's cycle count from a whole number
 NOT_SQUARING_DBC = 100.0  # printed when the 2fin term fails the squaring rule, so that no limit passes it
 MC_LIMIT_DBC = -20.0  # lin20_pass is 1 at or below this figure
+ROUNDOFF_DBC = -300.0  # a fin term 1e-15 of the 2fin term or less is round-off of double precision
 RECORD = "harm.txt"
 
 # A tenth of the smallest k A^2 / 2 of the balanced pair over the corner table of the balanced-pair
@@ -100,9 +101,15 @@ def linear_term(vi, vout, interval, frequency):
     second = float(np.real(term(vout, interval, frequency, 2) * np.conj(rotation) ** 2))
     if not squares(second):
         return NOT_SQUARING_DBC, first, second
-    if first == 0:
-        raise HarmError("the output has no term at fin, so its ratio has no figure in dB")
-    return 20 * math.log10(first / second), first, second
+    return ratio_dbc(first, second), first, second
+
+
+def ratio_dbc(first, second):
+    """20 log10(first / second), read as ROUNDOFF_DBC where first lies below the round-off of second.
+
+    An exactly symmetric pair can leave no fin term at all, and its figure is then the arithmetic's.
+    """
+    return 20 * math.log10(max(first / second, 10 ** (ROUNDOFF_DBC / 20)))
 
 
 # RECORD FROM THE BENCH
