@@ -10,7 +10,7 @@ from outrig.hand import sizing
 from outrig.measure import harm, square
 from outrig.measure.ngspice import NgspiceError, parse_figures, read_columns, result_of, run_deck, run_together
 from outrig.study.decks import ROOT, StudyError, crossing_points, points, publish, study_deck
-from outrig.study.vertex import root
+from outrig.study.vertex import root, vertex
 
 DOC = ROOT / "doc/balanced_study.md"
 RUNS = ROOT / "build/study/balanced"
@@ -74,7 +74,8 @@ def run_balance(corner, temperature, folder, core=CORE):
     cells = [netlist(core), sizing.NETLIST]
     deck = study_deck(BALANCE_DECK, corner, temperature, cells)
     log, written = run_deck(deck, outputs=("balance_dc.txt",), keep=folder, timeout=300)
-    return {"vm": follower_vm(log), "level": balance_level(*read_balance(written["balance_dc.txt"]))}
+    level, m4, m5 = read_balance(written["balance_dc.txt"])
+    return {"vm": follower_vm(log), "level": balance_level(level, m4, m5), "vertex": vertex(level, -(m4 + m5))}
 
 
 def pair_params(vm, vcm, offsets=(0.0, 0.0)):
@@ -218,17 +219,18 @@ def commit():
 
 
 def bias_table(found):
-    lines = ["| point | VM, V | VCM at a1 = a2, V | a of M4, V | a of M5, V | M1 margin, V | M4 margin, V "
-             "| M5 margin, V | lowest M4 or M5 overdrive at full scale, V | pair current at vi = 0, uA "
-             "| at vi = +0.3 V, uA |",
-             "|" + "---|" * 11]
+    lines = ["| point | VM, V | VCM at a1 = a2, V | less one core's vertex, mV | a of M4, V | a of M5, V "
+             "| M1 margin, V | M4 margin, V | M5 margin, V | lowest M4 or M5 overdrive at full scale, V "
+             "| pair current at vi = 0, uA | at vi = +0.3 V, uA |",
+             "|" + "---|" * 12]
     for point, result in found.items():
         op = result["op"]
         m1 = min(op["m1_margin_a_v"], op["m1_margin_b_v"])
         m4 = min(op["m4_margin_a_v"], op["m4_margin_b_v"])
         m5 = min(op["m5_margin_a_v"], op["m5_margin_b_v"])
         lowest = min(op["ov4_a_fs_v"], op["ov4_b_fs_v"], op["ov5_a_fs_v"], op["ov5_b_fs_v"])
-        lines.append(f"| {point_name(point)} | {result['vm']:.4f} | {result['level']:.4f} | {op['ov4_v']:.3f} | "
+        lines.append(f"| {point_name(point)} | {result['vm']:.4f} | {result['level']:.4f} | "
+                     f"{(result['level'] - result['vertex']) * 1e3:+.1f} | {op['ov4_v']:.3f} | "
                      f"{op['ov5_v']:.3f} | {m1:.3f} | {m4:.3f} | {m5:.3f} | {lowest:.3f} | {op['idd_q_ua']:.2f} | "
                      f"{op['idd_fs_ua']:.2f} |")
     return lines

@@ -157,6 +157,12 @@ against simulation.
   that to first order, but the wake figure is taken on OUT alone. Holding OUT within 1% of full scale
   needs VCM within 1.83 mV at ss, 125 C, not the band of about 16 mV that the plan's wake-up budget
   assumed. signoff/pending carries it for the budget by hand.
+- **Gain mismatch.** The a1 = a2 level lies 103 to 236 mV above one core's vertex (second table), so
+  VCM sits that far from the vertex of both cores. *Outrig architecture*, section "Mismatch budget",
+  gives eps E / 2 of D_eff for a common error E and a relative gain mismatch eps of the cores: at
+  E = 236 mV and eps = 1% that is 1.2 mV, not the 0.15 mV the plan took for E = 30 mV. The kit's
+  models carry threshold mismatch alone, so a Monte Carlo on them cannot show this term, and
+  signoff/pending carries it.
 
 ## Sense rule and floor
 
