@@ -50,7 +50,9 @@ or met.
 .ci/run runs `make test`, which sets up .venv as above, builds every netlist and layout from source,
 runs `make check-layout`, runs `signoff run` on both configurations and prints signoff/pending.
 
-Pinned to two cores (`taskset -c 0,1`) on a clean clone with an empty HOME, .ci/run took 226 s in
-all on commit 44663fc, setting up .venv and 150 s of unit tests included, and 53 s from the first
-bench on. Most of the unit-test time is ngspice runs of the benches on their schematic stand-ins,
+Pinned to two cores (`taskset -c 2,3`) on a clean clone with an empty HOME, .ci/run took 185 s in
+all on commit ca28259, setting up .venv and 128 s of unit tests included, and 40 s from the first
+bench on. `make test` alone on a fresh clone of commit ec2ec6e, pinned the same way, took 132 s with
+the venv set-up.
+Most of the unit-test time is ngspice runs of the benches on their schematic stand-ins,
 which each test module starts together, one run a core.

@@ -223,7 +223,7 @@ levels of VCM and the tt, 27 C rows of the tables above.
 ## Runs
 
 `make balanced-study` runs `python -m outrig.study.pair --write`, one ngspice process a core, and
-rewrites the tables above. It took 20 s on 8 cores. Each point keeps its runs in
+rewrites the tables above. On commit 6476803 it took 20 s on 8 cores. Each point keeps its runs in
 build/study/balanced/POINT/, one folder a run, with its deck, log and record:
 
 | run | deck | input level |
