@@ -3,7 +3,7 @@ from dataclasses import dataclass
 
 from outrig.hand import schematic as core
 from outrig.hand.devices import RESISTOR_WIDTHS
-from outrig.hand.schematic import FOLDER, NOTICE, PARAMETER, TOKEN, XSCHEM_VERSION, Drawing, logical_lines
+from outrig.hand.schematic import FOLDER, NOTICE, PARAMETER, TOKEN, XSCHEM_VERSION, Drawing
 
 CELL = "outrig_squarer_pair"
 SCHEMATIC = FOLDER / f"{CELL}.sch"
@@ -131,34 +131,6 @@ class Instance:
     parameters: dict
 
 
-def blocks(text):
-    """The subcircuits of a netlist as (.subckt line, body lines), the lines outside every one, and the
-    .subckt lines that no .ends closes."""
-    found, outside, unclosed = [], [], []
-    current = None
-    for line in logical_lines(text):
-        if not line or line.startswith("*"):
-            continue
-        keyword = line.split()[0].lower()
-        if keyword == ".subckt":
-            if current is not None:
-                unclosed.append(current[0])
-            current = (line, [])
-        elif keyword == ".ends":
-            if current is None:
-                outside.append(line)
-            else:
-                found.append(current)
-                current = None
-        elif current is None:
-            outside.append(line)
-        else:
-            current[1].append(line)
-    if current is not None:
-        unclosed.append(current[0])
-    return found, outside, unclosed
-
-
 def parse_instances(lines):
     """Subcircuit instances as name, nodes, cell and parameters, with the problems of every other line."""
     instances, problems = [], []
@@ -180,7 +152,7 @@ def parse_instances(lines):
 
 def frame_problems(text):
     """Problems with the subcircuits of the pair netlist: the pair's own, then the core's, nothing else."""
-    found, outside, unclosed = blocks(text)
+    found, outside, unclosed = core.blocks(text)
     expected = f".subckt {CELL} {' '.join(PORTS)}"
     problems = []
     heads = [head for head, _ in found]
@@ -194,7 +166,7 @@ def frame_problems(text):
     for head in heads:
         if head.split()[1:2] not in ([CELL], [core.CELL]):
             problems.append(f"the netlist holds a subcircuit that is no part of the pair: {head!r}")
-    for head in unclosed:
+    for head, _ in unclosed:
         problems.append(f"no .ends closes {head!r}")
     for line in outside:
         problems.append(f"line {line!r} lies outside every .subckt ... .ends")
@@ -298,7 +270,7 @@ def chain_problems(units, resistor, uses):
 def check_netlist(text, sizing):
     """Every problem of an xschem netlist of the pair against the hand sizing; an empty list if none."""
     problems = frame_problems(text)
-    found, _, _ = blocks(text)
+    found, _, _ = core.blocks(text)
     resistor = sizing.resistor
 
     body = next((lines for head, lines in found if head.split()[1:2] == [CELL]), [])

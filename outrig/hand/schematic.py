@@ -239,23 +239,41 @@ def frame_problems(text, cell=CELL, ports=PORTS):
     return problems
 
 
-def parse_units(text):
-    """Instance lines of the one subcircuit, with the problems of every line that is not one."""
-    problems = []
-    units = []
-    inside = False
+def blocks(text):
+    """The subcircuits of a netlist as (.subckt line, body lines), the lines outside every one, and the
+    subcircuits, in the same form, that no .ends closes."""
+    found, outside, unclosed = [], [], []
+    current = None
     for line in logical_lines(text):
         if not line or line.startswith("*"):
             continue
         keyword = line.split()[0].lower()
         if keyword == ".subckt":
-            inside = True
-            continue
-        if keyword == ".ends":
-            inside = False
-            continue
-        if not inside:
-            continue
+            if current is not None:
+                unclosed.append(current)
+            current = (line, [])
+        elif keyword == ".ends":
+            if current is None:
+                outside.append(line)
+            else:
+                found.append(current)
+                current = None
+        elif current is None:
+            outside.append(line)
+        else:
+            current[1].append(line)
+    if current is not None:
+        unclosed.append(current)
+    return found, outside, unclosed
+
+
+def parse_units(text):
+    """Instance lines of the one subcircuit, with the problems of every line that is not one."""
+    problems = []
+    units = []
+    found, _, unclosed = blocks(text)
+    for line in [line for _, body in found + unclosed for line in body]:
+        keyword = line.split()[0].lower()
         tokens = TOKEN.findall(line)
         if not keyword.startswith("x") or len(tokens) < 6:
             problems.append(f"line {line!r} is not a subcircuit instance with four terminals and a model")
