@@ -6,9 +6,9 @@ from types import SimpleNamespace
 import pytest
 
 from outrig.hand import fit, sizing
-from outrig.hand.devices import MODELS, Resistor, Stack
-from outrig.magic.devices import MOS_TYPES
+from outrig.hand.devices import Resistor, Stack
 from outrig.hand.sizing import CoreState, Design, SizingError
+from outrig.kit import MODELS, MOS
 
 
 @pytest.fixture(scope="module")
@@ -241,7 +241,7 @@ def test_replace_block_other_markers():
 
 # DEVICES
 
-MINIMUM = MOS_TYPES[MODELS["nfet_g5v0d10v5"]]
+MINIMUM = MOS[MODELS["nfet_g5v0d10v5"]]
 
 @pytest.mark.parametrize("changes, message", [
     (dict(device="nokit_nfet"), "^device: unknown device 'nokit_nfet'"),

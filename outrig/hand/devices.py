@@ -1,10 +1,6 @@
 from dataclasses import dataclass
 
-from outrig.magic.devices import MOS_TYPES
-
-PREFIX = "sky130_fd_pr__"
-MODELS = {name.removeprefix(PREFIX): name for name in MOS_TYPES}
-RESISTOR_WIDTHS = {0.35: "0p35", 0.69: "0p69", 1.41: "1p41", 2.85: "2p85", 5.73: "5p73"}
+from outrig.kit import MODELS, MOS, RESISTOR_WIDTHS, resistor_model
 
 
 @dataclass(frozen=True)
@@ -20,7 +16,7 @@ class Stack:
     def __post_init__(self):
         if self.device not in MODELS:
             raise ValueError(f"device: unknown device {self.device!r}; known: {', '.join(MODELS)}")
-        kind = MOS_TYPES[MODELS[self.device]]
+        kind = MOS[MODELS[self.device]]
         if not (self.width >= kind.w_min and self.length >= kind.l_min):
             raise ValueError(f"width, length: a unit of {self.width}/{self.length} um is below the kit's minimum "
                              f"of {kind.w_min}/{kind.l_min} um")
@@ -66,7 +62,7 @@ class Resistor:
 
     @property
     def model(self):
-        return f"sky130_fd_pr__res_high_po_{RESISTOR_WIDTHS[self.width]}"
+        return resistor_model(self.width)
 
     def netlist(self, name, top, bottom, body):
         nodes = [top] + [f"{name}_s{step}" for step in range(1, self.units)] + [bottom]

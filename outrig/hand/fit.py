@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from outrig.hand.devices import Resistor, Stack
+from outrig.kit import MODEL_LIBRARY
 from outrig.measure.ngspice import NgspiceError, kit_file, parse_figures, read_columns, run_deck
 
 FIT_FILE = Path(__file__).with_name("device_fit.json")
@@ -117,7 +118,7 @@ def sweep_points(start, stop):
 
 def fit_deck():
     lines = ["* device fit for the hand sizing",
-             f".lib {kit_file('combined/sky130.lib.spice')} {SECTION}",
+             f".lib {kit_file(MODEL_LIBRARY)} {SECTION}",
              f".temp {TEMPERATURE}",
              "",
              "* NMOS, source at 0, bulk at -vsb",

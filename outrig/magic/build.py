@@ -5,6 +5,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from outrig.kit import KIT, MAGIC_STARTUP
+
 from .cells import selected
 
 
@@ -12,7 +14,7 @@ def magic_command():
     pdk_root = os.environ.get("PDK_ROOT")
     if not pdk_root:
         raise SystemExit("PDK_ROOT is not set")
-    rcfile = Path(pdk_root) / "sky130A/libs.tech/magic/sky130A.magicrc"
+    rcfile = Path(pdk_root) / KIT / "libs.tech" / MAGIC_STARTUP
     if not rcfile.is_file():
         raise SystemExit(f"no Magic start-up file at {rcfile}")
     if shutil.which("magic") is None:

@@ -1,10 +1,11 @@
 from dataclasses import dataclass
 
+from outrig.kit import CAPACITOR
+
 from .guard import GuardRing, check_width
 from .placement import symmetric_row
 from .tcl import PER_UM, Rect, TclWriter, bounding, centred, to_units
 
-GENERATOR = "sky130_fd_pr__cap_mim_m3_1"
 UNIT_MIN_UM = 2.0       # wmin and lmin of the kit's generator
 UNIT_MAX_UM = 30.0      # wmax and lmax
 
@@ -239,7 +240,7 @@ class CapacitorArray:
         ring = self.ring
         tcl = TclWriter()
         tcl.comment("unit capacitor")
-        tcl.device_cell("unit", f"{self.name}_scratch", GENERATOR, self.unit.generator_params())
+        tcl.device_cell("unit", f"{self.name}_scratch", CAPACITOR, self.unit.generator_params())
         tcl.new_cell(self.name)
 
         tcl.comment("units")

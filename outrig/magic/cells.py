@@ -1,3 +1,5 @@
+from outrig.kit import NFET, PFET
+
 from .capacitor import CapacitorArray
 from .mirror import MatchedMirror
 from .pair import CommonCentroidPair
@@ -5,15 +7,15 @@ from .pnp import PnpArray
 from .resistor import ResistorArray
 
 PRIMITIVES = [
-    CommonCentroidPair("outrig_pair_n_w10l8_u2", "sky130_fd_pr__nfet_g5v0d10v5",
+    CommonCentroidPair("outrig_pair_n_w10l8_u2", NFET,
                        w=10, l=8, units=2, pattern="ABBA"),
-    CommonCentroidPair("outrig_pair_p_w12l4_u4", "sky130_fd_pr__pfet_g5v0d10v5",
+    CommonCentroidPair("outrig_pair_p_w12l4_u4", PFET,
                        w=12, l=4, units=4, pattern="ABBA/BAAB"),
-    MatchedMirror("outrig_mirror_n_w5l5_s3_1to1", "sky130_fd_pr__nfet_g5v0d10v5",
+    MatchedMirror("outrig_mirror_n_w5l5_s3_1to1", NFET,
                   w=5, l=5, series=3, input_units=2, ratio=1, placement="common-centroid"),
-    MatchedMirror("outrig_mirror_n_w5l5_1to4", "sky130_fd_pr__nfet_g5v0d10v5",
+    MatchedMirror("outrig_mirror_n_w5l5_1to4", NFET,
                   w=5, l=5, input_units=1, ratio=4),
-    MatchedMirror("outrig_mirror_p_w8l3_1to2", "sky130_fd_pr__pfet_g5v0d10v5",
+    MatchedMirror("outrig_mirror_p_w8l3_1to2", PFET,
                   w=8, l=3, input_units=1, ratio=2),
     ResistorArray("outrig_res_w1p41_l10_1to1", width=1.41, length=10, units_a=4, units_b=4),
     ResistorArray("outrig_res_w1p41_l10_1to8", width=1.41, length=10, units_a=1, units_b=8),

@@ -1,14 +1,12 @@
-from dataclasses import dataclass
+from dataclasses import astuple, dataclass
+
+from outrig.kit import MOS, NFET, PFET, MosDevice
 
 from .tcl import Rect, to_units
 
 
 @dataclass(frozen=True)
-class MosType:
-    name: str
-    polarity: str
-    w_min: float
-    l_min: float
+class MosType(MosDevice):
     diff_drop: int      # diffusion centre below the cell origin, internal units
     pad_gap: int        # diffusion top to gate-contact metal, internal units
     pad_height: int
@@ -18,10 +16,8 @@ class MosType:
 # test_unit_model_matches_the_generator in tests/test_layout_build.py holds them to
 # what the generator draws.
 MOS_TYPES = {
-    "sky130_fd_pr__nfet_g5v0d10v5": MosType(
-        "sky130_fd_pr__nfet_g5v0d10v5", "n", 0.42, 0.50, 31, 32, 46),
-    "sky130_fd_pr__pfet_g5v0d10v5": MosType(
-        "sky130_fd_pr__pfet_g5v0d10v5", "p", 0.42, 0.50, 36, 41, 46),
+    NFET: MosType(*astuple(MOS[NFET]), 31, 32, 46),
+    PFET: MosType(*astuple(MOS[PFET]), 36, 41, 46),
 }
 
 DIFF_END = 58           # diffusion beyond the gate on each side

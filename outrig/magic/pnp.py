@@ -1,5 +1,7 @@
 from dataclasses import dataclass
 
+from outrig.kit import PNP
+
 from .tcl import Rect, TclWriter, centred
 
 PORTS = ("E1", "EN", "B", "C")
@@ -32,10 +34,8 @@ class PnpUnit:
 # The kit's fixed cells, as placed by Magic's generator at its own xstep of 3.72 and 6.44 um, so
 # that neighbours share their collector tap. tests/test_pnp.py holds this model to the kit cells.
 UNITS = {
-    0.68: PnpUnit("sky130_fd_pr__pnp_05v5_W0p68L0p68", "sky130_fd_pr__rf_pnp_05v5_W0p68L0p68",
-                  half_pitch=372, cell_centre=398, pad_half=83),
-    3.4: PnpUnit("sky130_fd_pr__pnp_05v5_W3p40L3p40", "sky130_fd_pr__rf_pnp_05v5_W3p40L3p40",
-                 half_pitch=644, cell_centre=670, pad_half=305),
+    0.68: PnpUnit(*PNP[0.68], half_pitch=372, cell_centre=398, pad_half=83),
+    3.4: PnpUnit(*PNP[3.4], half_pitch=644, cell_centre=670, pad_half=305),
 }
 
 # Both kit cells, measured inwards from the outer edge of the collector tap

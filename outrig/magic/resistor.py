@@ -1,10 +1,11 @@
 from dataclasses import dataclass
 
+from outrig.kit import RESISTOR_WIDTHS, resistor_model
+
 from .guard import GuardRing, check_width
 from .placement import symmetric_row
 from .tcl import PER_UM, Rect, TclWriter, bounding, centred, to_units
 
-WIDTHS = {0.35: "0p35", 0.69: "0p69", 1.41: "1p41", 2.85: "2p85", 5.73: "5p73"}
 CONNECTIONS = ("series", "parallel")
 PORTS = ("P", "T", "N", "B")
 LENGTH_MIN_UM = 0.5     # lmin of the kit generator
@@ -59,9 +60,9 @@ class ResistorArray:
     ring_width: float = 0.5
 
     def __post_init__(self):
-        if self.width not in WIDTHS:
+        if self.width not in RESISTOR_WIDTHS:
             raise ValueError(f"width: {self.width} um is not a res_high_po width; the kit has "
-                             f"{', '.join(str(w) for w in WIDTHS)} um")
+                             f"{', '.join(str(w) for w in RESISTOR_WIDTHS)} um")
         if not isinstance(self.length, (int, float)) or self.length < LENGTH_MIN_UM:
             raise ValueError(f"length: {self.length!r} um is under the generator's minimum "
                              f"of {LENGTH_MIN_UM} um")
@@ -84,7 +85,7 @@ class ResistorArray:
 
     @property
     def device(self):
-        return f"sky130_fd_pr__res_high_po_{WIDTHS[self.width]}"
+        return resistor_model(self.width)
 
     @property
     def half_width(self):

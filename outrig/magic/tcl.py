@@ -1,5 +1,7 @@
 from dataclasses import dataclass
 
+from outrig.kit import MAGIC_GENERATORS
+
 UNIT_NM = 5
 PER_UM = 1000 // UNIT_NM
 
@@ -94,7 +96,7 @@ class TclWriter:
         """Draw one device with the kit's generator and keep its cell name."""
         args = " ".join(f"{key} {value}" for key, value in params)
         self.new_cell(scratch)
-        self.lines.append(f"magic::gencell sky130::{generator} scratch_device {args}")
+        self.lines.append(f"magic::gencell {MAGIC_GENERATORS}::{generator} scratch_device {args}")
         self.lines.append(f"set {variable} [lindex [cellname list children {scratch}] 0]")
 
     def place(self, variable, instance, x, y):

@@ -11,6 +11,8 @@ from pathlib import Path
 
 import numpy as np
 
+from outrig.kit import KIT, MODEL_LIBRARY
+
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=(.*)$")
 ERROR = re.compile(r"^\s*error\b|error:|could not find", re.IGNORECASE)
 
@@ -23,7 +25,7 @@ def kit_file(relative):
     pdk_root = os.environ.get("PDK_ROOT")
     if not pdk_root:
         raise NgspiceError("PDK_ROOT is not set")
-    path = Path(pdk_root) / "sky130A/libs.tech" / relative
+    path = Path(pdk_root) / KIT / "libs.tech" / relative
     if not path.is_file():
         raise NgspiceError(f"no kit file at {path}")
     return path
@@ -60,7 +62,7 @@ def write_deck(bench, section, cells, params):
     lines = [f"* {bench.stem} at {section or 'no models'}"]
     lines += [f".param {name}={value}" for name, value in params.items()]
     if section:
-        lines.append(f".lib {kit_file('combined/sky130.lib.spice')} {section}")
+        lines.append(f".lib {kit_file(MODEL_LIBRARY)} {section}")
     lines += [f".include {Path(cell).resolve()}" for cell in cells]
     return "\n".join(lines) + "\n" + body
 
