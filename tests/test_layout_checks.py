@@ -1,3 +1,4 @@
+import klayout.db as kdb
 import pytest
 from layout_cases import declared, draw, load_cases
 
@@ -5,6 +6,7 @@ from outrig.checks import __main__ as cli
 from outrig.checks.declared import Declaration, declaration
 from outrig.checks.extract import Extraction, LayoutError, read_cell
 from outrig.checks.guard_ring import check_ring
+from outrig.checks.layers import DRAWN
 from outrig.checks.placement import check_placement
 from outrig.magic import gds
 from outrig.magic.cells import PRIMITIVES
@@ -122,6 +124,30 @@ def test_truncated_gds_fails(tmp_path):
     cut.write_bytes(path.read_bytes()[:200])
     with pytest.raises(LayoutError):
         read_cell(cut, "case")
+
+
+def one_box_gds(path, dbu):
+    layout = kdb.Layout()
+    layout.dbu = dbu
+    cell = layout.create_cell("case")
+    cell.shapes(layout.layer(*DRAWN["met1"])).insert(kdb.Box(0, 0, 1000, 1000))
+    layout.write(str(path))
+    return path
+
+
+# 3 nm and 10 nm do not divide the 5 nm grid; 2.5 nm does, twice over
+@pytest.mark.parametrize("dbu", [0.003, 0.01])
+def test_database_unit_off_the_grid_is_refused(tmp_path, dbu):
+    path = one_box_gds(tmp_path / "coarse.gds", dbu)
+    with pytest.raises(LayoutError, match=f"database unit {dbu} um is not a whole part of the 5 nm grid"):
+        read_cell(path, "case")
+
+
+@pytest.mark.parametrize("dbu, grid", [(0.005, 1), (0.0025, 2), (0.001, 5)])
+def test_database_unit_on_the_grid_is_read(tmp_path, dbu, grid):
+    layout, cell = read_cell(one_box_gds(tmp_path / "fine.gds", dbu), "case")
+    assert layout.dbu == pytest.approx(dbu)
+    assert Extraction(layout, cell).grid == grid
 
 
 def test_other_cell_name_fails(tmp_path):
