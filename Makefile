@@ -33,7 +33,7 @@ $(READY): pyproject.toml Makefile
 # netlists both schematics into build/xschem.
 netlists: $(READY)
 	$(PYTHON) -m outrig.hand.sizing --write
-	$(PYTHON) -m outrig.hand.schematic --write --netlist build/xschem
+	$(PYTHON) -m outrig.xschem --write --netlist build/xschem
 
 layout: $(READY)
 	$(PYTHON) -m outrig.magic.build --out build/mag

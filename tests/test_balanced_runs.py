@@ -2,11 +2,12 @@ import re
 
 import pytest
 
-from outrig.hand import pair as pair_schematic
 from outrig.hand import sizing
-from outrig.hand.schematic import SCHEMATIC, write_netlist
 from outrig.measure import harm, square
 from outrig.study import pair
+from outrig.xschem import core as core_schematic
+from outrig.xschem import pair as pair_schematic
+from outrig.xschem.netlist import write_netlist
 
 POINT = pair.CHECK_POINT
 DEFF_TOLERANCE = 0.05  # of the 1 mV that a 2 mV source in one core gives
@@ -15,7 +16,7 @@ DEFF_TOLERANCE = 0.05  # of the 1 mV that a 2 mV source in one core gives
 @pytest.fixture(scope="module")
 def runs(tmp_path_factory):
     folder = tmp_path_factory.mktemp("balanced")
-    core = write_netlist(SCHEMATIC, folder / "xschem")
+    core = write_netlist(core_schematic.SCHEMATIC, folder / "xschem", frame=core_schematic.frame_problems)
     netlist = write_netlist(pair_schematic.SCHEMATIC, folder / "xschem", frame=pair_schematic.frame_problems)
     found = pair.study(folder / "runs", [POINT], core, netlist)
     deff = pair.deff_check(found, folder / "runs", netlist)

@@ -4,9 +4,12 @@ from pathlib import Path
 
 import pytest
 
-from outrig.hand import fit, schematic, sizing
-from outrig.hand.schematic import CELL, PORTS, ROLES, SchematicError, check_netlist, parse_units, write_netlist
+from outrig.hand import fit, sizing
 from outrig.measure.ngspice import parse_figures, run_deck, write_deck
+from outrig.xschem import __main__ as command
+from outrig.xschem import core
+from outrig.xschem.core import CELL, PORTS, ROLES, check_netlist, frame_problems, parse_units
+from outrig.xschem.netlist import SchematicError, write_netlist
 
 CASES = Path(__file__).parent / "cases"
 LIMIT = 1e-6  # relative, schematic against hand_core
@@ -20,7 +23,7 @@ def result():
 
 @pytest.fixture(scope="module")
 def netlist(tmp_path_factory):
-    return write_netlist(schematic.SCHEMATIC, tmp_path_factory.mktemp("xschem"))
+    return write_netlist(core.SCHEMATIC, tmp_path_factory.mktemp("xschem"), frame=frame_problems)
 
 
 @pytest.fixture(scope="module")
@@ -58,12 +61,12 @@ def fake_xschem(folder, body):
 # GENERATED SCHEMATIC
 
 def test_schematic_is_generated(result):
-    assert schematic.SCHEMATIC.read_text() == schematic.schematic(result)
+    assert core.SCHEMATIC.read_text() == core.schematic(result)
 
 
 def test_schematic_says_it_is_generated():
-    lines = schematic.SCHEMATIC.read_text().splitlines()
-    assert any(line.startswith(f"T {{{schematic.NOTICE}}}") for line in lines)
+    lines = core.SCHEMATIC.read_text().splitlines()
+    assert any(line.startswith(f"T {{{core.NOTICE}}}") for line in lines)
 
 
 # NETLIST OF THE COMMITTED SCHEMATIC
@@ -142,14 +145,14 @@ def test_miswired_netlist_refused(text, result, case):
 
 def test_missing_executable(tmp_path):
     with pytest.raises(SchematicError, match="not on PATH"):
-        write_netlist(schematic.SCHEMATIC, tmp_path, xschem="nokit-xschem")
+        write_netlist(core.SCHEMATIC, tmp_path, frame=frame_problems, xschem="nokit-xschem")
 
 
 def test_xschem_not_on_path(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(SchematicError, match="not on PATH"):
-        write_netlist(schematic.SCHEMATIC, tmp_path)
-    assert schematic.main(["--netlist", str(tmp_path)]) == 1
+        write_netlist(core.SCHEMATIC, tmp_path, frame=frame_problems)
+    assert command.main(["--netlist", str(tmp_path)]) == 1
 
 
 @pytest.mark.parametrize("case, message", [
@@ -160,12 +163,12 @@ def test_garbled_schematic(tmp_path, case, message):
     garbled = tmp_path / f"{CELL}.sch"
     shutil.copy(CASES / case, garbled)
     with pytest.raises(SchematicError, match=message):
-        write_netlist(garbled, tmp_path / "out")
+        write_netlist(garbled, tmp_path / "out", frame=frame_problems)
 
 
 def test_missing_schematic(tmp_path):
     with pytest.raises(SchematicError, match="no schematic"):
-        write_netlist(tmp_path / f"{CELL}.sch", tmp_path)
+        write_netlist(tmp_path / f"{CELL}.sch", tmp_path, frame=frame_problems)
 
 
 FRAME = f".subckt {CELL} VDD VSS VM VIN OUT"
@@ -182,7 +185,7 @@ FRAME = f".subckt {CELL} VDD VSS VM VIN OUT"
 ])
 def test_xschem_faults(tmp_path, body, message):
     with pytest.raises(SchematicError, match=message):
-        write_netlist(schematic.SCHEMATIC, tmp_path / "out", xschem=fake_xschem(tmp_path, body))
+        write_netlist(core.SCHEMATIC, tmp_path / "out", frame=frame_problems, xschem=fake_xschem(tmp_path, body))
 
 
 def test_stale_netlist_not_read(tmp_path, text):
@@ -190,13 +193,13 @@ def test_stale_netlist_not_read(tmp_path, text):
     out.mkdir()
     (out / f"{CELL}.spice").write_text(text)
     with pytest.raises(SchematicError, match="wrote no"):
-        write_netlist(schematic.SCHEMATIC, out, xschem=fake_xschem(tmp_path, "exit 0"))
+        write_netlist(core.SCHEMATIC, out, frame=frame_problems, xschem=fake_xschem(tmp_path, "exit 0"))
 
 
 def test_timeout(tmp_path):
     with pytest.raises(SchematicError, match="timed out"):
-        write_netlist(schematic.SCHEMATIC, tmp_path / "out", xschem=fake_xschem(tmp_path, "exec sleep 30"),
-                      timeout=1)
+        write_netlist(core.SCHEMATIC, tmp_path / "out", frame=frame_problems,
+                      xschem=fake_xschem(tmp_path, "exec sleep 30"), timeout=1)
 
 
 # OPERATING POINT AGAINST HAND_CORE

@@ -4,10 +4,14 @@ from pathlib import Path
 
 import pytest
 
-from outrig.hand import fit, pair, schematic, sizing
-from outrig.hand.devices import RESISTOR_WIDTHS, Resistor
-from outrig.hand.schematic import SchematicError, write_netlist
+from outrig.hand import fit, sizing
+from outrig.hand.devices import Resistor
+from outrig.kit import RESISTOR_WIDTHS
 from outrig.measure.ngspice import parse_figures, result_of, run_deck, run_together, write_deck
+from outrig.xschem import __main__ as command
+from outrig.xschem import core, pair
+from outrig.xschem.drawing import NOTICE
+from outrig.xschem.netlist import SchematicError, write_netlist
 
 CASES = Path(__file__).parent / "cases"
 LIMIT = 1.0  # mV, OUT of the schematic against hand_core and hand_load
@@ -87,7 +91,7 @@ def test_symbol_is_generated():
 
 def test_schematic_says_it_is_generated():
     lines = pair.SCHEMATIC.read_text().splitlines()
-    assert any(line.startswith(f"T {{{schematic.NOTICE}}}") for line in lines)
+    assert any(line.startswith(f"T {{{NOTICE}}}") for line in lines)
     assert any(line.startswith("T {") and "Outrig architecture, section Squarer core" in line for line in lines)
 
 
@@ -125,7 +129,7 @@ def test_load_follows_sizing(made_up):
 
 def test_netlist_ports(netlist):
     heads = [line for line in netlist.read_text().splitlines() if line.lower().startswith(".subckt")]
-    assert heads == [f".subckt {pair.CELL} VDD VSS VM VIP VIN OUT", f".subckt {schematic.CELL} VDD VSS VM VIN OUT"]
+    assert heads == [f".subckt {pair.CELL} VDD VSS VM VIP VIN OUT", f".subckt {core.CELL} VDD VSS VM VIN OUT"]
 
 
 def test_netlist_topology(netlist, result):
@@ -139,7 +143,7 @@ def test_made_up_netlist(made_up_text, made_up, result):
 
 
 def test_command_line(tmp_path, capsys):
-    assert schematic.main(["--netlist", str(tmp_path)]) == 0
+    assert command.main(["--netlist", str(tmp_path)]) == 0
     assert f"{pair.CELL}: {tmp_path / pair.CELL}.spice" in capsys.readouterr().out
 
 

@@ -3,13 +3,12 @@ from functools import partial
 import pytest
 
 from outrig.hand import fit, sizing
-from outrig.hand.schematic import write_netlist
 from outrig.hand.study import hand_figures
 from outrig.measure.ngspice import result_of, run_together
 from outrig.study import vertex
+from outrig.xschem import core as core_schematic
+from outrig.xschem.netlist import write_netlist
 
-ROOT = vertex.ROOT
-SCHEMATIC = ROOT / "xschem/outrig_squarer_core.sch"
 AGREEMENT = 0.25  # hand k against square.k
 POINT = ("tt", 27)
 
@@ -17,7 +16,7 @@ POINT = ("tt", 27)
 @pytest.fixture(scope="module")
 def runs(tmp_path_factory):
     folder = tmp_path_factory.mktemp("squarer_benches")
-    core = write_netlist(SCHEMATIC, folder / "xschem")
+    core = write_netlist(core_schematic.SCHEMATIC, folder / "xschem", frame=core_schematic.frame_problems)
     hand = sizing.size(sizing.Devices(fit.load()))
     corner, temperature = POINT
     calls = {

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {Written by python -m outrig.hand.schematic --write from the hand sizing. Do not edit by hand.} -400 -200 0 0 0.4 0.4 {}
+T {Written by python -m outrig.xschem --write from the hand sizing. Do not edit by hand.} -400 -200 0 0 0.4 0.4 {}
 T {Squarer core (Outrig architecture, section Squarer core). R_L sits outside the core, on OUT of the balanced pair.} -400 -160 0 0 0.3 0.3 {}
 C {iopin.sym} -400 0 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -400 40 0 0 {name=p2 lab=VSS}

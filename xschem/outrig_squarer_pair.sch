@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {Written by python -m outrig.hand.schematic --write from the hand sizing. Do not edit by hand.} -400 -260 0 0 0.4 0.4 {}
+T {Written by python -m outrig.xschem --write from the hand sizing. Do not edit by hand.} -400 -260 0 0 0.4 0.4 {}
 T {Balanced pair of two squarer cores with one R_L (Outrig architecture, section Squarer core).} -400 -220 0 0 0.3 0.3 {}
 C {iopin.sym} -400 0 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -400 40 0 0 {name=p2 lab=VSS}

@@ -1,5 +1,5 @@
 v {xschem version=3.4.7 file_version=1.2
-* Written by python -m outrig.hand.schematic --write from the hand sizing. Do not edit by hand.
+* Written by python -m outrig.xschem --write from the hand sizing. Do not edit by hand.
 }
 G {}
 K {type=subcircuit

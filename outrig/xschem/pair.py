@@ -1,9 +1,10 @@
 import math
 from dataclasses import dataclass
 
-from outrig.hand import schematic as core
-from outrig.hand.devices import RESISTOR_WIDTHS
-from outrig.hand.schematic import FOLDER, NOTICE, PARAMETER, TOKEN, XSCHEM_VERSION, Drawing
+from outrig.kit import LIBRARY, RESISTOR, RESISTOR_WIDTHS
+from outrig.xschem import core
+from outrig.xschem.drawing import FOLDER, NOTICE, XSCHEM_VERSION, Drawing
+from outrig.xschem.netlist import PARAMETER, TOKEN, blocks, node_uses, number, read_parameters, repeated_names
 
 CELL = "outrig_squarer_pair"
 SCHEMATIC = FOLDER / f"{CELL}.sch"
@@ -12,7 +13,6 @@ PORTS = ("VDD", "VSS", "VM", "VIP", "VIN", "OUT")
 DIRECTIONS = {"VDD": "inout", "VSS": "inout", "VM": "inout", "VIP": "in", "VIN": "in", "OUT": "out"}
 PIN_SYMBOLS = {"inout": "iopin.sym", "in": "ipin.sym", "out": "opin.sym"}
 LOAD = "RL"  # R_L units are RL_u0, RL_u1, ..., netlisted with the X prefix
-LOAD_MODEL = "sky130_fd_pr__res_high_po"
 
 # Drawing grid, in xschem units
 CORE_PITCH = 300
@@ -76,7 +76,7 @@ def schematic(sizing):
     drawing.text(f"R_L, {resistor.units} x res_high_po {resistor.width:g} x {resistor.length:g} in series",
                  LOAD_COLUMN - 60, -170, 0.3)
     nodes = ["VDD"] + [load_node(step) for step in range(1, resistor.units)] + ["OUT"]
-    unit_symbol = f"sky130_fd_pr/res_high_po_{RESISTOR_WIDTHS[resistor.width]}.sym"
+    unit_symbol = f"{LIBRARY}/res_high_po_{RESISTOR_WIDTHS[resistor.width]}.sym"
     for step in range(resistor.units):
         y = -80 + step * LOAD_PITCH
         drawing.instance(unit_symbol, LOAD_COLUMN, y,
@@ -94,8 +94,7 @@ def schematic(sizing):
             drawing.wire(LOAD_COLUMN, middle, LOAD_COLUMN, y + LOAD_PITCH - 30, nodes[step + 1])
             drawing.label(LOAD_COLUMN, middle, nodes[step + 1])
 
-    head = [f"v {{xschem version={XSCHEM_VERSION} file_version=1.2}}", "G {}", "K {}", "V {}", "S {}", "E {}"]
-    return "\n".join(head + drawing.lines) + "\n"
+    return drawing.schematic()
 
 
 def symbol():
@@ -144,7 +143,7 @@ def parse_instances(lines):
         if not tokens[0].lower().startswith("x") or len(positional) < 3:
             problems.append(f"line {line!r} is not a subcircuit instance with nodes and a cell")
             continue
-        parameters = core.read_parameters(tokens[0], tokens[len(positional):], problems)
+        parameters = read_parameters(tokens[0], tokens[len(positional):], problems)
         nodes = tuple(node.lower() for node in positional[1:-1])
         instances.append(Instance(positional[0], nodes, positional[-1].lower(), parameters))
     return instances, problems
@@ -152,7 +151,7 @@ def parse_instances(lines):
 
 def frame_problems(text):
     """Problems with the subcircuits of the pair netlist: the pair's own, then the core's, nothing else."""
-    found, outside, unclosed = core.blocks(text)
+    found, outside, unclosed = blocks(text)
     expected = f".subckt {CELL} {' '.join(PORTS)}"
     problems = []
     heads = [head for head, _ in found]
@@ -208,16 +207,16 @@ def unit_problems(unit, resistor):
         return problems
     if unit.nodes[2] != "vss":
         problems.append(f"{unit.name}: body on {unit.nodes[2]}, expected vss")
-    length = core.number(unit, "l")
+    length = number(unit, "l")
     if length is None:
         problems.append(f"{unit.name}: L is missing")
     elif not math.isclose(length, resistor.length, rel_tol=1e-9):
         problems.append(f"{unit.name}: L={unit.parameters['l']}, expected {resistor.length:g}")
-    width = core.number(unit, "w")
+    width = number(unit, "w")
     if width is not None and not math.isclose(width, resistor.width, rel_tol=1e-9):
         problems.append(f"{unit.name}: W={unit.parameters['w']}, expected {resistor.width:g}")
     for key in ("mult", "m"):
-        if core.number(unit, key, "1") != 1:
+        if number(unit, key, "1") != 1:
             problems.append(f"{unit.name}: {key}={unit.parameters[key]}, every unit must be a single device")
     return problems
 
@@ -270,21 +269,21 @@ def chain_problems(units, resistor, uses):
 def check_netlist(text, sizing):
     """Every problem of an xschem netlist of the pair against the hand sizing; an empty list if none."""
     problems = frame_problems(text)
-    found, _, _ = core.blocks(text)
+    found, _, _ = blocks(text)
     resistor = sizing.resistor
 
     body = next((lines for head, lines in found if head.split()[1:2] == [CELL]), [])
     instances, parse_problems = parse_instances(body)
     problems += parse_problems
 
-    problems += core.repeated_names(instance.name for instance in instances)
-    uses = core.node_uses(instance.nodes for instance in instances)
+    problems += repeated_names(instance.name for instance in instances)
+    uses = node_uses(instance.nodes for instance in instances)
 
     cores, units = [], []
     for instance in instances:
         if instance.cell == core.CELL:
             cores.append(instance)
-        elif instance.cell.startswith(LOAD_MODEL):
+        elif instance.cell.startswith(RESISTOR):
             units.append(instance)
         else:
             problems.append(f"{instance.name} ({instance.cell}) is neither a core nor an R_L unit")

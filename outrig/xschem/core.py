@@ -1,29 +1,16 @@
-import argparse
 import math
-import os
-import re
-import shutil
-import sys
-import tempfile
 from dataclasses import dataclass
-from pathlib import Path
 
-from outrig.hand.devices import MODELS
-from outrig.hand.sizing import committed_sizing
-from outrig.measure.ngspice import run_process, tail
+from outrig.kit import LIBRARY, MODELS
+from outrig.xschem import netlist
+from outrig.xschem.drawing import FOLDER, NOTICE, Drawing
+from outrig.xschem.netlist import TOKEN, blocks, node_uses, number, read_parameters, repeated_names
 
-ROOT = Path(__file__).resolve().parents[2]
-FOLDER = ROOT / "xschem"
 CELL = "outrig_squarer_core"
 SCHEMATIC = FOLDER / f"{CELL}.sch"
-RCFILE = FOLDER / "xschemrc"
 PORTS = ("VDD", "VSS", "VM", "VIN", "OUT")
 PIN_SYMBOLS = {"VDD": "iopin.sym", "VSS": "iopin.sym", "VM": "iopin.sym", "VIN": "ipin.sym", "OUT": "opin.sym"}
 INTERNAL = ("n1", "n2")
-TIMEOUT = 60  # s, a guard against a hung xschem; a netlist takes well under a second
-LOG_ERROR = re.compile(r"^\s*error\b|symbol not found|malformed|unable to open", re.IGNORECASE)
-XSCHEM_VERSION = "3.4.7"
-NOTICE = "Written by python -m outrig.hand.schematic --write from the hand sizing. Do not edit by hand."
 
 # Drawing grid, in xschem units
 UNIT_PITCH = 100
@@ -31,10 +18,6 @@ COLUMN_PITCH = 260
 GROUP_GAP = 200
 GATE_BUS = -40  # from the symbol origin
 BULK_BUS = 150
-
-
-class SchematicError(RuntimeError):
-    pass
 
 
 @dataclass(frozen=True)
@@ -68,25 +51,6 @@ def unit_name(role, column, step):
 
 # SCHEMATIC
 
-class Drawing:
-    def __init__(self):
-        self.lines = []
-        self.labels = 0
-
-    def text(self, text, x, y, size=0.4):
-        self.lines.append(f"T {{{text}}} {x} {y} 0 0 {size} {size} {{}}")
-
-    def wire(self, x1, y1, x2, y2, net):
-        self.lines.append(f"N {x1} {y1} {x2} {y2} {{lab={net}}}")
-
-    def label(self, x, y, net, flip=0):
-        self.labels += 1
-        self.lines.append(f"C {{lab_pin.sym}} {x} {y} 0 {flip} {{name=l{self.labels} sig_type=std_logic lab={net}}}")
-
-    def instance(self, symbol, x, y, attributes):
-        self.lines.append(f"C {{{symbol}}} {x} {y} 0 0 {{{attributes}}}")
-
-
 def draw_role(drawing, role, stack, left, top):
     """Columns of units in series, source end at the bottom for nMOS and at the top for pMOS."""
     pmos = role.stack == "pmos"
@@ -105,7 +69,7 @@ def draw_role(drawing, role, stack, left, top):
         for index, y in enumerate(centres):
             attributes = (f"name={unit_name(role, column, index)} W={stack.width:g} L={stack.length:g} nf=1 mult=1 "
                           f"model={stack.device} spiceprefix=X")
-            drawing.instance(f"sky130_fd_pr/{stack.device}.sym", x, y, attributes)
+            drawing.instance(f"{LIBRARY}/{stack.device}.sym", x, y, attributes)
             drawing.wire(gate, y, x - 20, y, role.gate)
             drawing.wire(pin, y, bulk, y, role.bulk)
 
@@ -150,49 +114,7 @@ def schematic(sizing):
         left = role.group * (left_width + GROUP_GAP)
         draw_role(drawing, role, stacks[role.name], left, role.row * row_pitch)
 
-    head = [f"v {{xschem version={XSCHEM_VERSION} file_version=1.2}}", "G {}", "K {}", "V {}", "S {}", "E {}"]
-    return "\n".join(head + drawing.lines) + "\n"
-
-
-# NETLIST
-
-def write_netlist(schematic, out_dir, xschem="xschem", rcfile=RCFILE, ports=PORTS, timeout=TIMEOUT, frame=None):
-    """Netlist a schematic with xschem in batch; return the path of the .spice file it wrote.
-
-    frame gives the problems of the netlist's subcircuit lines, by default those of a netlist that holds
-    the one subcircuit of the schematic with the given ports."""
-    schematic, out_dir = Path(schematic).resolve(), Path(out_dir).resolve()
-    if not schematic.is_file():
-        raise SchematicError(f"no schematic at {schematic}")
-    if not Path(rcfile).is_file():
-        raise SchematicError(f"no xschemrc at {rcfile}")
-    executable = shutil.which(xschem)
-    if executable is None:
-        raise SchematicError(f"xschem ({xschem}) is not on PATH")
-
-    out_dir.mkdir(parents=True, exist_ok=True)
-    netlist = out_dir / f"{schematic.stem}.spice"
-    netlist.unlink(missing_ok=True)
-    command = [executable, "-n", "-s", "-q", "-x", "-r", "--rcfile", str(Path(rcfile).resolve()),
-               "-o", str(out_dir), "-N", netlist.name, str(schematic)]
-
-    # A scratch HOME keeps a user's ~/.xschem out of the netlist and xschem's start-up files out of HOME.
-    with tempfile.TemporaryDirectory(prefix="outrig_xschem_") as home:
-        returncode, log = run_process("xschem", command, home, timeout, SchematicError, {**os.environ, "HOME": home})
-
-    if returncode != 0:
-        raise SchematicError(f"xschem exited with code {returncode} on {schematic.name}\n{tail(log)}")
-    errors = [line.strip() for line in log.splitlines() if LOG_ERROR.search(line)]
-    if errors:
-        raise SchematicError(f"xschem reported {errors[0]!r} on {schematic.name}\n{tail(log)}")
-    if not netlist.is_file():
-        raise SchematicError(f"xschem wrote no {netlist.name}\n{tail(log)}")
-    text = netlist.read_text()
-    problems = frame_problems(text, schematic.stem, ports) if frame is None else frame(text)
-    if problems:
-        raise SchematicError(f"{netlist} is not a netlist of {schematic.stem}: " + "; ".join(problems)
-                             + f"\n{tail(log)}")
-    return netlist
+    return drawing.schematic()
 
 
 # NETLIST CHECK
@@ -208,63 +130,8 @@ class Unit:
     parameters: dict
 
 
-TOKEN = re.compile(r"\S+?='[^']*'|\S+")
-PARAMETER = re.compile(r"^([A-Za-z_]\w*)=(\S.*)$")
-
-
-def logical_lines(text):
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line.strip())
-    return lines
-
-
-def frame_problems(text, cell=CELL, ports=PORTS):
-    """Problems with the .subckt line of the cell, its .ends, and anything outside the two."""
-    lines = [line for line in logical_lines(text) if line and not line.startswith("*")]
-    heads = [index for index, line in enumerate(lines) if line.lower().startswith(".subckt")]
-    ends = [index for index, line in enumerate(lines) if line.lower().split()[0] == ".ends"]
-    expected = f".subckt {cell} {' '.join(ports)}"
-    problems = []
-    if len(heads) != 1 or lines[heads[0]].split() != expected.split():
-        problems.append(f"the netlist needs exactly one line {expected!r}, it has "
-                        + (", ".join(repr(lines[index]) for index in heads) or "none"))
-    if len(ends) != 1 or (heads and ends[0] < heads[0]):
-        problems.append(f"the netlist needs exactly one .ends after the .subckt line, it has {len(ends)}")
-    elif ends[0] != len(lines) - 1 or (heads and heads[0] != 0):
-        problems.append("the netlist holds lines outside its .subckt ... .ends")
-    return problems
-
-
-def blocks(text):
-    """The subcircuits of a netlist as (.subckt line, body lines), the lines outside every one, and the
-    subcircuits, in the same form, that no .ends closes."""
-    found, outside, unclosed = [], [], []
-    current = None
-    for line in logical_lines(text):
-        if not line or line.startswith("*"):
-            continue
-        keyword = line.split()[0].lower()
-        if keyword == ".subckt":
-            if current is not None:
-                unclosed.append(current)
-            current = (line, [])
-        elif keyword == ".ends":
-            if current is None:
-                outside.append(line)
-            else:
-                found.append(current)
-                current = None
-        elif current is None:
-            outside.append(line)
-        else:
-            current[1].append(line)
-    if current is not None:
-        unclosed.append(current)
-    return found, outside, unclosed
+def frame_problems(text):
+    return netlist.frame_problems(text, CELL, PORTS)
 
 
 def parse_units(text):
@@ -282,47 +149,6 @@ def parse_units(text):
         parameters = read_parameters(name, tokens[6:], problems)
         units.append(Unit(name, drain.lower(), gate.lower(), source.lower(), bulk.lower(), model.lower(), parameters))
     return units, problems
-
-
-def read_parameters(name, tokens, problems):
-    """key=value tokens of an instance as a dict, lower-case keys; a bad or repeated one adds a problem."""
-    parameters = {}
-    for token in tokens:
-        match = PARAMETER.match(token)
-        if not match:
-            problems.append(f"{name}: cannot read {token!r} as a parameter")
-            continue
-        key = match.group(1).lower()
-        if key in parameters:
-            problems.append(f"{name}: parameter {key} is given twice")
-        parameters[key] = match.group(2)
-    return parameters
-
-
-def repeated_names(names):
-    names = [name.lower() for name in names]
-    duplicates = sorted({name for name in names if names.count(name) > 1})
-    return [f"instance names used twice: {', '.join(duplicates)}"] if duplicates else []
-
-
-def node_uses(node_lists):
-    """How many instance terminals each node reaches."""
-    uses = {}
-    for nodes in node_lists:
-        for node in nodes:
-            uses[node] = uses.get(node, 0) + 1
-    return uses
-
-
-def number(unit, key, default=None):
-    text = unit.parameters.get(key, default)
-    if text is None:
-        return None
-    try:
-        value = float(text)
-    except ValueError:
-        return math.nan
-    return value
 
 
 def unit_problems(unit, role, stack):
@@ -387,9 +213,9 @@ def path_problems(role, stack, units, uses):
     return problems
 
 
-def check_netlist(text, sizing, cell=CELL):
+def check_netlist(text, sizing):
     """Every problem of an xschem netlist of the core against the hand sizing; an empty list if none."""
-    problems = frame_problems(text, cell)
+    problems = frame_problems(text)
     units, parse_problems = parse_units(text)
     problems += parse_problems
     devices = sizing.devices
@@ -418,55 +244,3 @@ def check_netlist(text, sizing, cell=CELL):
             problems += unit_problems(unit, role, stack)
         problems += path_problems(role, stack, members, uses)
     return problems
-
-
-# COMMAND LINE
-
-def main(argv=None):
-    # The pair module builds on this one, so it is imported here and not at the top.
-    from outrig.hand import pair
-
-    parser = argparse.ArgumentParser(description="Schematics of the squarer core and the balanced pair from the "
-                                                 "hand sizing")
-    parser.add_argument("--write", action="store_true",
-                        help=f"rewrite {SCHEMATIC.relative_to(ROOT)}, {pair.SCHEMATIC.relative_to(ROOT)} and "
-                             f"{pair.SYMBOL.relative_to(ROOT)}")
-    parser.add_argument("--netlist", type=Path, metavar="DIR",
-                        help=f"netlist both schematics with xschem into DIR/{CELL}.spice and DIR/{pair.CELL}.spice "
-                             f"and check them")
-    args = parser.parse_args(argv)
-    sizing = committed_sizing("schematic")
-    if sizing is None:
-        return 1
-
-    texts = {SCHEMATIC: schematic(sizing), pair.SCHEMATIC: pair.schematic(sizing), pair.SYMBOL: pair.symbol()}
-    if args.write:
-        for path, text in texts.items():
-            path.write_text(text)
-    elif not args.netlist:
-        print(texts[SCHEMATIC], end="")
-    if not args.netlist:
-        return 0
-
-    status = 0
-    cells = ((CELL, SCHEMATIC, None, check_netlist),
-             (pair.CELL, pair.SCHEMATIC, pair.frame_problems, pair.check_netlist))
-    for cell, path, frame, check in cells:
-        try:
-            netlist = write_netlist(path, args.netlist, frame=frame)
-        except SchematicError as error:
-            print(f"schematic: {error}", file=sys.stderr)
-            status = 1
-            continue
-        problems = check(netlist.read_text(), sizing)
-        for problem in problems:
-            print(f"schematic: {cell}: {problem}", file=sys.stderr)
-        if problems:
-            status = 1
-        else:
-            print(f"{cell}: {netlist}")
-    return status
-
-
-if __name__ == "__main__":
-    sys.exit(main())

@@ -6,6 +6,21 @@ generators draw its devices. The first block, `outrig_squarer`, is an integrated
 direct-coupled MOS squaring circuit of Seriki and Newcomb ("Direct-Coupled MOS Squaring Circuit",
 section II) with its own bias. It serves as a duty-cycled power detector.
 
+## Code
+
+| folder | what it holds |
+|---|---|
+| outrig/kit.py | kit names that several folders read: the kit folder and its model library, device and model names, MOS minimum sizes, res_high_po widths |
+| outrig/measure/ | the ngspice runner and the bench post-processing that signoff runs |
+| outrig/hand/ | the paper's equations, the device fit, the sizing of the integrated design and its hand study |
+| outrig/xschem/ | the core and pair schematic and symbol writers, xschem netlisting, and the netlist checks against the sizing |
+| outrig/magic/ | the Tcl writer, the layout primitives and the GDS writer |
+| outrig/checks/ | the guard-ring and placement checks on GDS |
+| outrig/study/ | study decks and their runs (vertex, balanced pair, rails) |
+
+A module imports only from its own folder and from those listed before it, never in a circle.
+tests/test_rooms.py holds that order.
+
 ## Commands
 
 | command | what it does |
@@ -17,7 +32,7 @@ section II) with its own bias. It serves as a duty-cycled power detector.
 `make layout` writes the Magic views alone, into build/mag/. `make netlists` writes the hand sizing's
 tables in doc/hand_analysis.md and its study netlist from the committed device fit, writes the core
 and pair schematics (xschem/outrig_squarer_core.sch, xschem/outrig_squarer_pair.sch) from the same
-sizing, and has xschem netlist them into build/xschem/.
+sizing with `python -m outrig.xschem`, and has xschem netlist them into build/xschem/.
 
 | study | command | note |
 |---|---|---|

@@ -195,7 +195,7 @@ symbol xschem/outrig_squarer_pair.sym is written with it and has its ports in th
 | VIN | VIN of core B |
 | OUT | OUT of both cores, bottom end of R_L |
 
-`python -m outrig.hand.schematic --write` rewrites both schematics and the pair symbol, and
+`python -m outrig.xschem --write` rewrites both schematics and the pair symbol, and
 `--netlist DIR` has xschem write DIR/outrig_squarer_core.spice and DIR/outrig_squarer_pair.spice and
 checks each against the sizing. The pair check also runs the core check on the core subcircuit that the
 pair netlist carries. `make netlists` does both, into build/xschem. xschem netlists the kit symbols in
