@@ -65,9 +65,8 @@ or met.
 .ci/run runs `make test`, which sets up .venv as above, builds every netlist and layout from source,
 runs `make check-layout`, runs `signoff run` on both configurations and prints signoff/pending.
 
-Pinned to two cores (`taskset -c 2,3`) on a clean clone with an empty HOME, .ci/run took 185 s in
-all on commit ca28259, setting up .venv and 128 s of unit tests included, and 40 s from the first
-bench on. `make test` alone on a fresh clone of commit ec2ec6e, pinned the same way, took 132 s with
-the venv set-up.
+Pinned to two cores (`taskset -c 0,1`) on a clean clone with an empty HOME, .ci/run took 192 s in
+all on commit 9322be4, and 39 s from the first bench on. Its `make test`, the first step on the fresh
+clone, set up .venv and passed 1457 tests in 135 s.
 Most of the unit-test time is ngspice runs of the benches on their schematic stand-ins,
 which each test module starts together, one run a core.
