@@ -1,12 +1,11 @@
 import klayout.db as kdb
 import pytest
-from layout_cases import declared, draw, load_cases
+from layout_cases import Drawing, declared, draw, load_cases
 
 from outrig.checks import __main__ as cli
 from outrig.checks.declared import Declaration, declaration
 from outrig.checks.extract import Extraction, LayoutError, read_cell
 from outrig.checks.guard_ring import check_ring
-from outrig.checks.layers import DRAWN
 from outrig.checks.placement import check_placement
 from outrig.magic import gds
 from outrig.magic.cells import PRIMITIVES
@@ -127,11 +126,10 @@ def test_truncated_gds_fails(tmp_path):
 
 
 def one_box_gds(path, dbu):
-    layout = kdb.Layout()
-    layout.dbu = dbu
-    cell = layout.create_cell("case")
-    cell.shapes(layout.layer(*DRAWN["met1"])).insert(kdb.Box(0, 0, 1000, 1000))
-    layout.write(str(path))
+    drawing = Drawing("case")
+    drawing.layout.dbu = dbu
+    drawing.shape("met1", kdb.Box(0, 0, 1000, 1000))  # in database units, whatever their size
+    drawing.write(path)
     return path
 
 
