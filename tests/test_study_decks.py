@@ -45,6 +45,18 @@ def test_header_loads_the_corner(corner, parameters, rescap):
     assert lines[-1] == ".temp 125"
 
 
+def test_header_draws_a_mismatch_sample():
+    lines = decks.header("tt", 27, seed=7)
+    assert ".param MC_MM_SWITCH=1" in lines
+    assert lines[-2:] == [".option seed=7", ".temp 27"]
+
+
+@pytest.mark.parametrize("seed", [0, -1, 2.0, True, "7"])
+def test_bad_seed_fails(seed):
+    with pytest.raises(StudyError, match="sample seed"):
+        decks.header("tt", 27, seed=seed)
+
+
 def test_unknown_corner_fails():
     with pytest.raises(StudyError, match="no corner 'nokit'"):
         decks.header("nokit", 27)

@@ -2,10 +2,11 @@
 vdd vdd 0 {vdd}
 
 * FOLLOWER REPLICA
-* The stage-1 current of the hand sizing stands for I_ref, which is flat in temperature.
+* The stage-1 current of the hand sizing stands for I_ref, which is flat in temperature. The study sets
+* istage_scale, 1 except where it moves I_ref.
 xfollow vdd 0 n1r vmr hand_follower
-istage n1r 0 {istage_hand}
-ifollow vmr 0 {istage_hand}
+istage n1r 0 {istage_hand * istage_scale}
+ifollow vmr 0 {istage_hand * istage_scale}
 evm vm 0 vmr 0 1
 
 * REPLICA CORE

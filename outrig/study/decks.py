@@ -45,9 +45,9 @@ def crossing_points():
     return [(name, temperature) for name in CROSSINGS for temperature in TEMPERATURES]
 
 
-def header(corner, temperature, limits=LIMITS):
+def header(corner, temperature, limits=LIMITS, seed=None):
     """The model lines that signoff writes for a corner of the specification, or for a crossing, without
-    mismatch."""
+    mismatch, or with the mismatch of signoff's sample seed."""
     table = {**corners(limits), **CROSSINGS}
     if corner not in table:
         raise StudyError(f"no corner {corner!r} in {limits} and no crossing of that name")
@@ -61,20 +61,25 @@ def header(corner, temperature, limits=LIMITS):
     files += [f"corners/{process}.spice", f"corners/{process}/specialized_cells.spice",
               f"rescap/res_{res_rescap}__cap_{cap_rescap}.spice",
               f"rescap/res_{res_rescap}__cap_{cap_rescap}__lin.spice"]
+    if seed is not None and (isinstance(seed, bool) or not isinstance(seed, int) or seed < 1):
+        raise StudyError(f"a sample seed is a whole number of 1 or more, not {seed!r}")
     lines = [f".param {name}={value}" for name, value in
-             (("MC_MM_SWITCH", 0), ("MC_PR_SWITCH", 0), ("corner_factor", 1), ("process_mc_factor", 1),
+             (("MC_MM_SWITCH", 0 if seed is None else 1), ("MC_PR_SWITCH", 0), ("corner_factor", 1), ("process_mc_factor", 1),
               ("mismatch_factor", 1))]
     try:
         lines += [f".include {kit_file('combined/' + name)}" for name in files]
     except NgspiceError as error:
         raise StudyError(str(error)) from None
+    if seed is not None:
+        lines.append(f".option seed={seed}")
     lines.append(f".temp {temperature}")
     return lines
 
 
-def study_deck(bench, corner, temperature, cells=(), params=None, substitute=None):
+def study_deck(bench, corner, temperature, cells=(), params=None, substitute=None, seed=None):
     """A bench with the corner's models, the study cells and parameters; substitute maps a cell that
-    the bench instantiates to the study cell that stands in for it."""
+    the bench instantiates to the study cell that stands in for it, and seed draws signoff's mismatch
+    sample of that number."""
     bench = Path(bench)
     title, _, body = bench.read_text().partition("\n")
     for cell, stand_in in (substitute or {}).items():
@@ -83,7 +88,7 @@ def study_deck(bench, corner, temperature, cells=(), params=None, substitute=Non
         if count == 0:
             raise StudyError(f"{bench.name} instantiates no {cell}")
     lines = [f"{title} ({corner}, {temperature} C, study)"]
-    lines += header(corner, temperature)
+    lines += header(corner, temperature, seed=seed)
     lines += [f".param {name}={value}" for name, value in {"vdd": 3.3, **(params or {})}.items()]
     lines += [f".include {Path(cell).resolve()}" for cell in cells]
     return "\n".join(lines) + "\n" + body

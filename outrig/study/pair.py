@@ -70,9 +70,10 @@ def netlist(path):
     return Path(path)
 
 
-def run_balance(corner, temperature, folder, core=CORE):
+def run_balance(corner, temperature, folder, core=CORE, scale=1.0):
+    """VM, the a1 = a2 level and one core's vertex, with the stage-1 current of the hand sizing times scale."""
     cells = [netlist(core), sizing.NETLIST]
-    deck = study_deck(BALANCE_DECK, corner, temperature, cells)
+    deck = study_deck(BALANCE_DECK, corner, temperature, cells, {"istage_scale": f"{scale:.9g}"})
     log, written = run_deck(deck, outputs=("balance_dc.txt",), keep=folder, timeout=300)
     level, m4, m5 = read_balance(written["balance_dc.txt"])
     return {"vm": follower_vm(log), "level": balance_level(level, m4, m5), "vertex": vertex(level, -(m4 + m5))}
