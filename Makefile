@@ -5,7 +5,7 @@ READY := $(VENV)/.ready
 TEST_REQUIREMENTS := pytest>=8,<10
 IMPORTED := klayout.db numpy
 
-.PHONY: all layout check-layout netlists signoff configs test venv clean balanced-study rails-study
+.PHONY: all layout check-layout netlists signoff configs test venv clean balanced-study rails-study mismatch-study
 
 all: signoff
 
@@ -57,6 +57,11 @@ balanced-study: netlists
 # signoff sim on the pair with VCM held at each rail, as with the servo open (tests/cases/sense_rule).
 rails-study: netlists
 	$(PYTHON) -m outrig.study.rails --write
+
+# The mismatch study runs signoff's 40 seeds on the pair at each column count and on one core, the VM
+# followers, the M4 faults and the inputs of the wake-up budget, after the rail study.
+mismatch-study: rails-study
+	$(PYTHON) -m outrig.study.mismatch --write
 
 # UNIT TESTS
 test: $(READY)

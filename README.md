@@ -16,7 +16,7 @@ section II) with its own bias. It serves as a duty-cycled power detector.
 | outrig/xschem/ | the core and pair schematic and symbol writers, xschem netlisting, and the netlist checks against the sizing |
 | outrig/magic/ | the Tcl writer, the layout primitives and the GDS writer |
 | outrig/checks/ | the guard-ring and placement checks on GDS |
-| outrig/study/ | study decks and their runs (vertex, balanced pair, rails) |
+| outrig/study/ | study decks and their runs (vertex, balanced pair, rails, mismatch) |
 
 A module imports only from its own folder and from those listed before it, never in a circle.
 tests/test_rooms.py holds that order.
@@ -39,6 +39,7 @@ sizing with `python -m outrig.xschem`, and has xschem netlist them into build/xs
 | one core at every corner and temperature | `python -m outrig.study.vertex --write` | doc/vertex_study.md |
 | the balanced pair at every corner, temperature and crossing | `make balanced-study` | doc/balanced_study.md |
 | signoff sim on the pair with VCM held at each rail | `make rails-study` | doc/balanced_study.md |
+| Monte Carlo of the column count, VM followers, M4 faults and wake-up budget, with the rail study | `make mismatch-study` | doc/balanced_study.md |
 
 The unit tests run the tt, 27 C point of the first two again and compare it with the tables.
 
