@@ -40,6 +40,7 @@ CURRENT_STEP = 0.01  # I_ref raised by 1% for V00 per share of bias current
 RUN_BUDGET = 6.0  # s, the harm bench's average time a run (Outrig architecture, section Budgets)
 TIMEOUT = 300  # s, one ngspice run
 SEED_SAMPLES = 3  # seeds that signoff sim and the study decks both run
+LOAD = 1e-12  # F on OUT in every bench
 
 # Stand-ins for outrig_squarer, each with the drawn or derived pair and the wrapper that feeds it
 CONFIGURATIONS = {
@@ -544,7 +545,9 @@ def choice_table(found):
     return lines
 
 
-def vm_table(found):
+def vm_table(found, hand):
+    quiet = hand.quiescent[0]
+    by_hand = 2 * quiet.m4 / quiet.overdrive4 * hand.split_m4 * pair.AMPLITUDE
     lines = ["| point | VM | VM, V | M4 current a core, uA | fin of M4A's current, uA | fin of M4B's, uA "
              "| fin of their sum, uA | sum over one, dB | fin on VM of core A, uV | 2fin on VM, uV | 2fin term of OUT, mV "
              "| lin_dbc |", "|" + "---|" * 12]
@@ -557,7 +560,9 @@ def vm_table(found):
                          f"{run['imb_1'] * 1e6:.4f} | {run['isum_1'] * 1e6:.2e} | {ratio:.0f} | "
                          f"{run['vma_1'] * 1e6:.2e} | {run['vma_2'] * 1e6:.1f} | {run['x2_mv']:.3f} | "
                          f"{run['lin_dbc']:.1f} |")
-    lines += ["", f"| VM, {pair.point_name(CHECK_POINT)}, 40 seeds | sigma(D_eff), mV | worst lin_dbc | seed "
+    lines += ["", f"By hand, M4's g_m (2 I / a) times n1's share of the input ({hand.split_m4:.3f}) times the "
+                  f"{pair.AMPLITUDE:g} V peak gives a fin current of {by_hand * 1e6:.3f} uA a core at tt, 27 C.",
+              "", f"| VM, {pair.point_name(CHECK_POINT)}, 40 seeds | sigma(D_eff), mV | worst lin_dbc | seed "
                   "| samples at -20 dBc |", "|---|---|---|---|---|"]
     for scheme in ("shared", "split"):
         summary = found["vm_summaries"][(scheme, CHECK_POINT)]
@@ -596,7 +601,8 @@ def wake_tables(found):
                   f"a of M4), so VCM must be within {condition.vcm_band * 1e3:.2f} mV and VM within "
                   f"{condition.vm_band * 1e3:.3f} mV. OUT has {runs['ac']['resistance'] / 1e3:.1f} kOhm and its "
                   f"pole at {runs['ac']['corner_hz'] / 1e6:.2f} MHz, a time constant of "
-                  f"{condition.tau_out * 1e9:.0f} ns.", "",
+                  f"{condition.tau_out * 1e9:.0f} ns ({runs['ac']['resistance'] * LOAD * 1e9:.0f} ns by hand for "
+                  f"R_L with the 1 pF load alone).", "",
                   "| line | quantity | band | start | time constants | time constant, ns | slew, us | time, us "
                   "| given, us |", "|" + "---|" * 9]
         for line in wake.lines(condition):
@@ -620,9 +626,9 @@ def seed_table(found):
     return lines
 
 
-def tables(found):
+def tables(found, hand):
     lines = [f"Written by `make mismatch-study` on commit {pair.commit()}.", ""]
-    lines += mc_tables(found) + [""] + choice_table(found) + [""] + vm_table(found) + [""]
+    lines += mc_tables(found) + [""] + choice_table(found) + [""] + vm_table(found, hand) + [""]
     lines += fault_table(found) + [""] + wake_tables(found) + seed_table(found)
     return "\n".join(lines) + "\n"
 
@@ -631,11 +637,12 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Monte Carlo, VM, faults and wake-up inputs of the balanced pair")
     parser.add_argument("--write", action="store_true", help=f"rewrite the tables in {DOC.relative_to(ROOT)}")
     args = parser.parse_args(argv)
-    if sizing.committed_sizing("mismatch") is None:
+    hand = sizing.committed_sizing("mismatch")
+    if hand is None:
         return 1
     try:
         found = study()
-        block = tables(found)
+        block = tables(found, hand)
     except (StudyError, NgspiceError, wake.WakeError) as error:
         print(f"mismatch: {error}", file=sys.stderr)
         return 1
