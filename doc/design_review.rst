@@ -1,15 +1,17 @@
 Design review table
 ===================
 
-This table carries each finding of *Design review of the plan* (R1 to R13) and each case of the
-second review (S1 to S3), with the test or run that shows it closed. The second review worked from
-the text of the Outrig architecture alone, and nothing was simulated for it. Each of its three cases
-holds for the plan as written. The rules that answer S1 to S3 are given in *outrig_bias*, in the
-sections named below. Built so far are the six primitives of *Primitives* with their cells,
-benches and layout checks, the hand analysis at tt and 27 C, the squarer core and the balanced pair
-in xschem, the square and harm benches with the first vertex table (*Vertex study of the squarer
-core*), and the corner table of the pair (*Balanced-pair study*). The bias is not drawn, so every
-finding is still open, R8 in part.
+This table carries each finding of *Design review of the plan* (R1 to R13), each case of the
+second review (S1 to S3), and the findings of its second and third rounds (T1 to T6 and U1 to U5),
+with the test or run that shows each closed. The second review worked from the text of the Outrig
+architecture alone, and nothing was simulated for it. The rules that answer S1 to S3 are given in
+*outrig_bias*, in the sections named below. Built so far are the six primitives of *Primitives* with
+their cells, benches and layout checks, the hand analysis at tt and 27 C, the squarer core and the
+balanced pair in xschem, the square and harm benches with the first vertex table (*Vertex study of
+the squarer core*), and the corner table, Monte Carlo, VM comparison, M4 faults and wake-up budget of
+the pair (*Balanced-pair study*). The bias and the layout of the squarer are not drawn, so no finding
+is closed on the block. A status of "schematic measured" means the study has run it on the pair's
+schematic through a wrapper, and "moot" that the balanced pair removed the part it was about.
 
 .. list-table::
    :header-rows: 1
@@ -26,10 +28,11 @@ finding is still open, R8 in part.
        and the fault that removes the PD switch of the main M3 must fail ``spec:pd_current``.
    * - R2. Mismatch budget without the squarer's own devices
      - high
-     - open, fix in the plan
-     - Open. Vertex study (step 5), whose schematic Monte Carlo with signoff's 40 seeds is set
-       against the 2.3 mV hand budget before any squarer layout. ``spec:linear_term_mc`` after
-       extraction (step 7) will close it.
+     - schematic measured
+     - Balanced-pair study, section Mismatch, VM and faults (``make mismatch-study`` on commit a26757d). With signoff's 40 seeds on
+       every device of both cores, the drawn pair (2 + 2 columns) gives sigma(D_eff) of 0.995 to
+       1.062 mV over the nine points, against 1.05 mV by hand and the 2.3 mV budget, and every
+       sample meets -20 dBc. ``spec:linear_term_mc`` on the extracted block (step 7) will close it.
    * - R3. No start-up for the VCM servo
      - high
      - open, fix in the plan
@@ -49,21 +52,23 @@ finding is still open, R8 in part.
        that the run completes and prints ``harm.lin_dbc``.
    * - R6. Servo budget without the mismatch between the two replicas
      - high
-     - open, fix in the plan
-     - Open. Vertex study (step 5). With the chopped replica dropped (S2), its Monte Carlo sizes
-       the static pair for the de term and records the area and current.
+     - moot
+     - Made moot by the balanced pair (T3). No replica pair sets the null, so there is no de term.
+       The Monte Carlo of the Balanced-pair study (``make mismatch-study`` on commit a26757d) compares the pair with one core at its
+       own null instead.
    * - R7. Wake-up needs VCM within 1.5 mV of its servo point
      - high
-     - open, fix in the plan
-     - Open. Vertex study (step 5) for the wake-up sum by hand at ss and -40 C, then
-       ``spec:wakeup`` on the wake bench (step 6) and after extraction (step 7).
+     - budget by hand
+     - The wake-up budget by hand in the Balanced-pair study (``make mismatch-study`` on commit a26757d) needs VCM within 4.25 mV at
+       ss, -40 C and 1.83 mV at ss, 125 C, and its lines add up to 3.87 and 3.96 us, 1 us or more
+       inside the 5 us row. ``spec:wakeup`` on the wake bench (step 6) and after extraction (step 7)
+       will close it.
    * - R8. Current budget without the signal current and the hot fast corner
      - medium
      - partly addressed
-     - Partly addressed. The hand sizing (*Hand analysis of the squarer core*, section Sizing)
-       gives the core's rows of the budget at vi = +0.3 V, tt and 27 C: 5.95 uA for stage 1 and
-       11.95 uA for M4 and M5 of both cores, 40.9 uA in all with the plan's starting figures for the
-       bias block. The budget at ff, -40 C and 125 C goes to the balanced-pair study (step 5), and
+     - Partly addressed. The corner table of the Balanced-pair study (``make balanced-study``) gives
+       the pair 18.54 uA at ff, -40 C and 16.48 uA at ff, 125 C, both at vi = +0.3 V, which with the
+       plan's starting figures for the bias is 41.5 and 39.5 uA against the budget of 54 uA.
        ``spec:active_current`` and ``spec:ref_drift`` (step 6) will show the current and the
        temperature coefficient of I_ref.
    * - R9. CI time past its bound
@@ -74,23 +79,26 @@ finding is still open, R8 in part.
        to 7 run in CI within 60 minutes on two cores, with the added wake cases of S1 and S3.
    * - R10. Shared VM rail degenerates the main M4 alone
      - high
-     - open, fix in the plan
-     - Open. VM followers (step 6), one for each core. ``spec:linear_term`` after extraction
-       (step 7) will close it.
+     - changed by T3
+     - The balanced pair shares one follower, because the fin currents of M4A and M4B cancel on it.
+       In the VM comparison of the Balanced-pair study (``make mismatch-study`` on commit a26757d) the shared VM carries no fin term,
+       while a follower for each core carries about 4 mV and doubles sigma(D_eff) through the two
+       followers' own mismatch. The replicas' own followers (step 6) and ``spec:linear_term`` after
+       extraction (step 7) will close it.
    * - R11. Width-scaled replicas sit off the main core's null
      - high
      - open, fix in the plan
-     - Open. The pair primitive builds every device of a cell from one unit W/L
-       (outrig_pair_n_w10l8_u2 and outrig_pair_p_w12l4_u4), but no replica is built. Vertex study
-       (step 5) and replica servo (step 6), where a schematic run must hold the replicas' null
-       within 0.2 mV of the main core's at every corner.
+     - Open for the replicas of step 6, where a schematic run must hold the servo replica's
+       a1 = a2 level and OUTREF to the main pair's. The Monte Carlo of the Balanced-pair study
+       (``make mismatch-study`` on commit a26757d) builds its one-column pair as a subset of the drawn columns with R_L in whole units,
+       as the plan asks of a replica.
    * - R12. The servo's null is not the null of the linear term
      - medium
-     - open, fix in the plan
-     - Open. The first vertex table (*Vertex study of the squarer core*) puts the null of a
-       static replica pair with d = 0.17 V within 0.12 mV of the null of one core at every corner
-       and temperature, with VM held. The balanced pair (T3) has since replaced that servo, and
-       ``spec:linear_term`` on the pair at every corner will close it.
+     - moot
+     - Made moot by the balanced pair. Its fin term is at round-off without mismatch at the
+       a1 = a2 level of every point, 103 to 236 mV from one core's vertex (``make balanced-study``),
+       and the Monte Carlo at that level meets -20 dBc in every sample (``make mismatch-study`` on commit a26757d).
+       ``spec:linear_term`` after extraction (step 7) will show it on the block.
    * - R13. OUT has no zero-input reference
      - medium
      - open, fix in the plan
@@ -105,15 +113,84 @@ finding is still open, R8 in part.
        in ``spec:wakeup``.
    * - S2. Chopped servo has no DC operating point and no clock
      - high
-     - open, holds as filed, chopped replica dropped
-     - Open. Vertex study (step 5), which sizes the static pair for its de term (*outrig_bias*,
-       section Static replica servo). The benches of steps 6 and 7 each need a DC operating point.
+     - moot
+     - Made moot. No chopped or static replica pair sets the null. The Monte Carlo of the
+       Balanced-pair study (``make mismatch-study`` on commit a26757d) compares the pair with one core at its own null, and every
+       stand-in in it has a DC operating point.
    * - S3. No bench loads the VCM pin
      - high
      - open, holds as filed
      - Open. Reference, PD and servo (step 6). Every bench will put 5 pF and 100 nA on VCM, and
        the wake bench runs loaded and unloaded (*outrig_bias*, section Load on VCM).
        ``spec:wakeup`` and ``spec:linear_term`` will show the preset and the servo sized for the load.
+
+   * - T1. The squaring gain is about 1 V/V^2, not 2
+     - medium
+     - closed
+     - The hand sizing is made for k = 1 V/V^2 (*Hand analysis of the squarer core*, section Sizing,
+       tests/test_hand_sizing.py), and the drawn pair gives 1.135 V/V^2 at tt, 27 C on the schematic
+       (Balanced-pair study, ``make balanced-study``).
+   * - T2. The static replica pair cannot meet the mismatch budget
+     - high
+     - moot
+     - Made moot by T3. The Monte Carlo of the Balanced-pair study (``make mismatch-study`` on commit a26757d) runs the pair and one
+       core at its own null, and no replica sets the null.
+   * - T3. A balanced pair replaces the null-seeking servo
+     - high
+     - schematic measured
+     - Balanced-pair study: the fin term is at round-off at every point and crossing
+       (``make balanced-study``), the D_eff check is run again by tests/test_balanced_runs.py, and
+       with signoff's 40 seeds the drawn pair gives sigma(D_eff) of 1.062 mV or less and 40 of 40
+       samples at -20 dBc at all nine points (``make mismatch-study`` on commit a26757d). ``spec:linear_term`` and
+       ``spec:linear_term_mc`` on the extracted block (step 7) will close it.
+   * - T4. The probe's core ran near weak inversion
+     - medium
+     - schematic measured
+     - M4 and M5 keep 0.265 V or more of overdrive at vi = 0 at every point and crossing, with VM
+       from a model of the follower (Balanced-pair study, ``make balanced-study``). Open until the
+       drawn follower shows it (signoff/pending, ``overdrive_follower``).
+   * - T5. A balanced pair hides two faults unless the benches are written for it
+     - high
+     - schematic measured
+     - The harm post's sense rule and floor (tests/test_harm.py), and ``make rails-study``, where
+       signoff sim misses squaring_error, linear_term and linear_term_mc at both rails at every
+       point. With M4 widened in core A the pair reads -1.7 to -5.3 dBc, and widened in both it
+       stays at round-off (``make mismatch-study`` on commit a26757d). The ``main_m4_widened`` and ``servo_loop_opened`` faults come
+       with the pair's layout and the servo (signoff/pending).
+   * - T6. The wake-up window depends on bias settling, not on VCM
+     - medium
+     - budget by hand
+     - The wake-up budget by hand (``make mismatch-study`` on commit a26757d) carries I_ref within 0.195% at ss, -40 C and 0.071% at
+       ss, 125 C, and VM within 0.41 and 0.24 mV. ``spec:wakeup`` on the wake bench (step 6) will
+       close it.
+   * - U1. The one-core M4 fault could not be drawn
+     - high
+     - open, fix in the plan
+     - Open. The common-centroid pair with a width for each side comes with the layout of the pair
+       (step 7), and with it the ``main_m4_widened`` fault. On the schematic, M4A at 6/5 um units
+       fails ``linear_term`` at every point, -1.7 to -5.3 dBc (``make mismatch-study`` on commit a26757d).
+   * - U2. The wake and current budgets were checked at the old pure-PTAT corners
+     - medium
+     - budget by hand
+     - The wake-up budget holds by hand at ss, -40 C and ss, 125 C with 1 us of margin (``make mismatch-study`` on commit a26757d), and
+       the corner table gives the pair's current at ff, -40 C and ff, 125 C (``make balanced-study``).
+       ``spec:wakeup`` and ``spec:active_current`` (step 6) will close it.
+   * - U3. The supply-rise wake case had no t0
+     - medium
+     - open, fix in the plan
+     - Open. Wake bench and its settling measure (step 6), with a unit test in which a case without
+       a t0 fails.
+   * - U4. The mismatch row was held at one condition only
+     - medium
+     - schematic measured
+     - The Monte Carlo of the Balanced-pair study (``make mismatch-study`` on commit a26757d) runs the 40 seeds at all nine points, and
+       the harm bench takes 0.71 s a run on average against the 6 s of the time budget.
+       ``spec:linear_term_mc`` in CI (steps 6 and 7) will close it.
+   * - U5. The mismatch formula contradicted its own example
+     - medium
+     - closed
+     - The formula gives 1.05 mV at 2 + 2 columns, and the drawn pair measures 0.995 to 1.062 mV
+       over the nine points (``make mismatch-study`` on commit a26757d). At 1 + 1 it gives 1.48 mV against 1.81 to 1.98 mV measured.
 
 Questions on the plan
 ---------------------

@@ -8,8 +8,9 @@ servo below is that circuitry. It acts on the input level VCM rather than on V_S
 
 This note predates the balanced pair. The plan has since dropped the static replica pair and the
 VCM preset described below: the servo sets VCM where one replica's M4 and M5 currents are equal, and
-its sense is the same from either rail (*Outrig architecture*, section "Bias block"). The note will be
-rewritten with the bias block.
+its sense is the same from either rail (*Outrig architecture*, section "Bias block"). The main pair
+shares one VM follower, as the VM comparison of *Balanced-pair study* shows, and the replicas have
+their own. The note will be rewritten with the bias block.
 
 The block contains these parts:
 
