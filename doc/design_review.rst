@@ -184,7 +184,7 @@ schematic through a wrapper, and "moot" that the balanced pair removed the part 
      - medium
      - schematic measured
      - The Monte Carlo of the Balanced-pair study (``make mismatch-study`` on commit a26757d) runs the 40 seeds at all nine points, and
-       the harm bench takes 0.71 s a run on average against the 6 s of the time budget.
+       the harm bench takes 0.79 s a run on average against the 6 s of the time budget.
        ``spec:linear_term_mc`` in CI (steps 6 and 7) will close it.
    * - U5. The mismatch formula contradicted its own example
      - medium

@@ -3,7 +3,6 @@ import math
 import os
 import re
 import sys
-import time
 from functools import partial
 from pathlib import Path
 
@@ -11,7 +10,7 @@ import numpy as np
 
 from outrig.hand import sizing, wake
 from outrig.kit import MODELS
-from outrig.measure import harm, montecarlo, square
+from outrig.measure import harm, montecarlo
 from outrig.measure.ngspice import NgspiceError, parse_figures, read_wrdata, result_of, run_deck, run_process, \
     run_together
 from outrig.study import pair, rails, vertex
@@ -169,21 +168,6 @@ def write_cells(folder, pair_text):
 
 # RUNS
 
-def timed_bench(bench, corner, temperature, folder, cells, params, stand_in, seed=None):
-    """Figures of the square or harm bench, with the wall time of its ngspice run."""
-    record = {"harm": harm.RECORD, "square": square.RECORD}[bench]
-    deck = study_deck(ROOT / f"benches/{bench}.sp", corner, temperature, cells, params,
-                      {"outrig_squarer": stand_in}, seed)
-    began = time.monotonic()
-    run_deck(deck, outputs=(record,), keep=folder, timeout=TIMEOUT)
-    elapsed = time.monotonic() - began
-    measure = harm.measure if bench == "harm" else square.measure
-    try:
-        return {**measure(Path(folder) / record), "seconds": elapsed}
-    except (harm.HarmError, square.SquareFitError) as error:
-        raise StudyError(f"{folder}: {error}") from None
-
-
 def stand_in(name, cells, level):
     """Cells, parameters and wrapper of a stand-in at a point with its VM and input level."""
     vm = level["vm"]
@@ -215,7 +199,7 @@ def monte_carlo(runs, cells, levels, names, selected, seeds=montecarlo.SEEDS):
             files, params, wrapper = stand_in(name, cells, levels[point])
             for seed in (None, *seeds):
                 folder = runs / f"{corner}_{temperature}" / name / ("nominal" if seed is None else f"seed_{seed}")
-                calls.append(partial(timed_bench, "harm", corner, temperature, folder, files, params, wrapper, seed))
+                calls.append(partial(pair.run_bench, "harm", corner, temperature, folder, files, params, wrapper, seed))
                 keys.append((name, point, seed))
     found = {}
     for (name, point, seed), outcome in zip(keys, run_together(calls)):
@@ -313,7 +297,7 @@ def fault_runs(runs, cells, levels, selected):
             files = [cells[name], pair.PAIR_WRAPPER]
             for bench in ("square", "harm"):
                 folder = runs / f"{corner}_{temperature}" / name / bench
-                calls.append(partial(timed_bench, bench, corner, temperature, folder, files, params, wrapper))
+                calls.append(partial(pair.run_bench, bench, corner, temperature, folder, files, params, wrapper))
                 keys.append((name, point, bench))
     found = {}
     for (name, point, bench), outcome in zip(keys, run_together(calls)):
@@ -375,7 +359,8 @@ def wake_runs(runs, levels):
     # V00 with I_ref raised: the raised VM and a1 = a2 level, then the square bench
     calls = [partial(pair.run_pair, "square", corner, temperature, found[(corner, temperature)]["raised"]["vm"],
                      found[(corner, temperature)]["raised"]["level"],
-                     runs / f"{corner}_{temperature}" / "wake" / "current_raised") for corner, temperature in WAKE_POINTS]
+                     runs / f"{corner}_{temperature}" / "wake" / "current_raised")
+             for corner, temperature in WAKE_POINTS]
     for point, outcome in zip(WAKE_POINTS, run_together(calls)):
         found[point]["current_raised"] = result_of(outcome)
     return found
@@ -418,7 +403,7 @@ def seed_check(runs, cells, levels):
     except montecarlo.MonteCarloError as error:
         raise StudyError(f"seed check: {error}") from None
     files, params, wrapper = stand_in("pair_2", cells, levels[CHECK_POINT])
-    calls = [partial(timed_bench, "harm", corner, temperature, folder / f"study_seed_{seed}", files, params, wrapper,
+    calls = [partial(pair.run_bench, "harm", corner, temperature, folder / f"study_seed_{seed}", files, params, wrapper,
                      seed) for seed in seeds]
     ours = {seed: result_of(outcome) for seed, outcome in zip(seeds, run_together(calls))}
     return {seed: (signed[seed]["deff_mv"], ours[seed]["deff_mv"]) for seed in seeds}
@@ -549,13 +534,15 @@ def vm_table(found, hand):
     quiet = hand.quiescent[0]
     by_hand = 2 * quiet.m4 / quiet.overdrive4 * hand.split_m4 * pair.AMPLITUDE
     lines = ["| point | VM | VM, V | M4 current a core, uA | fin of M4A's current, uA | fin of M4B's, uA "
-             "| fin of their sum, uA | sum over one, dB | fin on VM of core A, uV | 2fin on VM, uV | 2fin term of OUT, mV "
+             "| fin of their sum, uA | sum over one, dB | fin on VM of core A, uV | 2fin on VM, uV "
+             "| 2fin term of OUT, mV "
              "| lin_dbc |", "|" + "---|" * 12]
     for point in VM_POINTS:
         for scheme in ("shared", "split"):
             run = found["vm"][(scheme, point)][None]
             ratio = 20 * math.log10(max(run["isum_1"] / run["ima_1"], 1e-15))
-            lines.append(f"| {pair.point_name(point)} | {'one for both cores' if scheme == 'shared' else 'one a core'} | "
+            scheme_name = "one for both cores" if scheme == "shared" else "one a core"
+            lines.append(f"| {pair.point_name(point)} | {scheme_name} | "
                          f"{run['vma_v']:.4f} | {run['im4a_a'] * 1e6:.3f} | {run['ima_1'] * 1e6:.4f} | "
                          f"{run['imb_1'] * 1e6:.4f} | {run['isum_1'] * 1e6:.2e} | {ratio:.0f} | "
                          f"{run['vma_1'] * 1e6:.2e} | {run['vma_2'] * 1e6:.1f} | {run['x2_mv']:.3f} | "

@@ -1,6 +1,7 @@
 import argparse
 import subprocess
 import sys
+import time
 from functools import partial
 from pathlib import Path
 
@@ -94,14 +95,17 @@ def run_op(corner, temperature, vm, vcm, folder, pair=PAIR):
     return single
 
 
-def run_bench(bench, corner, temperature, folder, cells, params, stand_in):
+def run_bench(bench, corner, temperature, folder, cells, params, stand_in, seed=None):
+    """Figures of the square or harm bench on a stand-in, with the wall time of its ngspice run in seconds."""
     record = {"harm": harm.RECORD, "square": square.RECORD}[bench]
     deck = study_deck(ROOT / f"benches/{bench}.sp", corner, temperature, cells, params,
-                      {"outrig_squarer": stand_in})
+                      {"outrig_squarer": stand_in}, seed)
+    began = time.monotonic()
     run_deck(deck, outputs=(record,), keep=folder, timeout=300)
+    elapsed = time.monotonic() - began
     measure = harm.measure if bench == "harm" else square.measure
     try:
-        return measure(Path(folder) / record)
+        return {**measure(Path(folder) / record), "seconds": elapsed}
     except (harm.HarmError, square.SquareFitError) as error:
         raise StudyError(f"{folder}: {error}") from None
 

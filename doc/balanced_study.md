@@ -366,9 +366,9 @@ The 1 + 1 pair misses the rule at every point, so the schematic keeps two column
 of both to the rows they bear on are in the third table, and the squaring error of the drawn pair
 (0.39% at worst against 2%) is in the corner table above.
 
-The harm bench took 0.71 s a run on average and 1.98 s at most over the 1107 runs of the Monte Carlo,
+The harm bench took 0.79 s a run on average and 1.73 s at most over the 1107 runs of the Monte Carlo,
 eight at a time on eight cores, against the 6 s average of the time budget. The 360 runs of
-linear_term_mc would take about 4.3 minutes of one core at that rate. The study wrapper holds VM and
+linear_term_mc would take about 4.7 minutes of one core at that rate. The study wrapper holds VM and
 VCM on ideal sources, so the drawn bias will add to it.
 
 ### VM follower
