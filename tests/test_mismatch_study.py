@@ -64,6 +64,12 @@ def test_m4_widened_in_core_a_alone(drawn):
     assert instances == {"xa": "outrig_squarer_core_a", "xb": "outrig_squarer_core"}
 
 
+def test_m4_widened_in_core_a_stays_before_an_end_line(drawn):
+    text = mismatch.widened_m4(drawn + ".end\n", 1.2, True)
+    assert text.rstrip().endswith(".end")
+    assert text.index(".ends outrig_squarer_core_a") < text.rindex(".end")
+
+
 def test_m4_widened_in_both_cores(drawn):
     text = mismatch.widened_m4(drawn, 1.2, False)
     assert widths(text, "M4") == {6.0}

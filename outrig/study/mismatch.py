@@ -115,27 +115,32 @@ def count_load_units(text):
     return sum(1 for line in logical_lines(text) if re.match(r"^XRL_u\d+\s", line, re.IGNORECASE))
 
 
+def core_block(text):
+    """The outrig_squarer_core subcircuit of a netlist, from its .subckt line to its .ends line."""
+    found = re.findall(r"(?ims)^\.subckt\s+outrig_squarer_core\s.*?^\.ends\b[^\n]*", text)
+    if len(found) != 1:
+        raise StudyError("the netlist holds no single outrig_squarer_core block")
+    return found[0]
+
+
 def widened_m4(text, scale, core_a_only):
     """M4 units of the core given scale times their width, in core A alone or in both cores.
 
-    For core A alone the core's block is copied as outrig_squarer_core_a, which xa takes, so core B
-    keeps the drawn subcircuit."""
-    blocks = re.split(r"(?im)^(?=\.subckt\s)", text)
-    core = [block for block in blocks if re.match(r"(?i)\.subckt\s+outrig_squarer_core\s", block)]
-    if len(core) != 1:
-        raise StudyError("the pair netlist holds no single outrig_squarer_core block")
+    For core A alone the core's block is copied as outrig_squarer_core_a just after it, and xa takes
+    the copy, so core B keeps the drawn subcircuit."""
+    core = core_block(text)
     widths = re.compile(r"^(XM4_c\d+u\d+\s.*?\bW=)([0-9.]+)", re.IGNORECASE | re.MULTILINE)
-    wide, count = widths.subn(lambda match: f"{match.group(1)}{float(match.group(2)) * scale:g}", core[0])
+    wide, count = widths.subn(lambda match: f"{match.group(1)}{float(match.group(2)) * scale:g}", core)
     if count == 0:
         raise StudyError("the core holds no M4 unit")
     if not core_a_only:
-        return text.replace(core[0], wide)
+        return text.replace(core, wide)
     wide = re.sub(r"(?i)^\.subckt\s+outrig_squarer_core\s", ".subckt outrig_squarer_core_a ", wide)
     wide = re.sub(r"(?im)^\.ends\b.*$", ".ends outrig_squarer_core_a", wide)
     text, count = re.subn(r"(?im)^(xa\s.*\s)outrig_squarer_core\s*$", r"\1outrig_squarer_core_a", text)
     if count != 1:
         raise StudyError("the pair netlist holds no single instance xa of outrig_squarer_core")
-    return text + "\n" + wide
+    return text.replace(core, core + "\n\n" + wide)
 
 
 def gate_area(text):
@@ -433,10 +438,7 @@ def study(runs=RUNS, selected=None):
 
 def core_area_of_text(text):
     """um2, gate area of one core's MOS units, from the outrig_squarer_core block of a netlist."""
-    block = re.search(r"(?ims)^\.subckt\s+outrig_squarer_core\s.*?^\.ends\b", text)
-    if block is None:
-        raise StudyError("the netlist holds no outrig_squarer_core block")
-    return gate_area(block.group(0))
+    return gate_area(core_block(text))
 
 
 def core_area(path):
