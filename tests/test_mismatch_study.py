@@ -134,3 +134,17 @@ def test_worst_and_least_in_either_order(order):
     assert mismatch.worst_point(found, "pair_2", points, "sigma_deff_mv") == ("ss", -40)
     assert mismatch.worst_point(found, "pair_2", points, "worst_dbc") == ("ss", -40)
     assert mismatch.least_point(found, "pair_2", points) == ("ss", -40)
+
+
+# KEYED RUNS
+
+def test_nested_groups_by_all_but_the_last_key():
+    results = {("pair_2", ("tt", 27), None): 1, ("pair_2", ("tt", 27), 1): 2, (("ss", 125), "ac"): 3}
+    assert mismatch.nested(results) == {("pair_2", ("tt", 27)): {None: 1, 1: 2}, ("ss", 125): {"ac": 3}}
+
+
+def test_failed_run_raises():
+    def fails():
+        raise StudyError("no run")
+    with pytest.raises(StudyError, match="no run"):
+        mismatch.run_keyed([("good", lambda: 1), ("bad", fails)])

@@ -63,9 +63,9 @@ def header(corner, temperature, limits=LIMITS, seed=None):
               f"rescap/res_{res_rescap}__cap_{cap_rescap}__lin.spice"]
     if seed is not None and (isinstance(seed, bool) or not isinstance(seed, int) or seed < 1):
         raise StudyError(f"a sample seed is a whole number of 1 or more, not {seed!r}")
-    lines = [f".param {name}={value}" for name, value in
-             (("MC_MM_SWITCH", 0 if seed is None else 1), ("MC_PR_SWITCH", 0), ("corner_factor", 1), ("process_mc_factor", 1),
-              ("mismatch_factor", 1))]
+    switches = (("MC_MM_SWITCH", 0 if seed is None else 1), ("MC_PR_SWITCH", 0), ("corner_factor", 1),
+                ("process_mc_factor", 1), ("mismatch_factor", 1))
+    lines = [f".param {name}={value}" for name, value in switches]
     try:
         lines += [f".include {kit_file('combined/' + name)}" for name in files]
     except NgspiceError as error:

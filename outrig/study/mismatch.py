@@ -40,6 +40,7 @@ RUN_BUDGET = 6.0  # s, the harm bench's average time a run (Outrig architecture,
 TIMEOUT = 300  # s, one ngspice run
 SEED_SAMPLES = 3  # seeds that signoff sim and the study decks both run
 LOAD = 1e-12  # F on OUT in every bench
+VDD = 3.3  # V, the supply of every study deck
 
 # Stand-ins for outrig_squarer, each with the drawn or derived pair and the wrapper that feeds it
 CONFIGURATIONS = {
@@ -173,6 +174,20 @@ def write_cells(folder, pair_text):
 
 # RUNS
 
+def run_keyed(jobs):
+    """Run (key, call) pairs together; return key -> result, raising the first failure."""
+    keys = [key for key, _ in jobs]
+    return {key: result_of(outcome) for key, outcome in zip(keys, run_together([call for _, call in jobs]))}
+
+
+def nested(results):
+    """(group, member) -> result as group -> {member: result}."""
+    found = {}
+    for (*group, member), result in results.items():
+        found.setdefault(group[0] if len(group) == 1 else tuple(group), {})[member] = result
+    return found
+
+
 def stand_in(name, cells, level):
     """Cells, parameters and wrapper of a stand-in at a point with its VM and input level."""
     vm = level["vm"]
@@ -184,32 +199,27 @@ def stand_in(name, cells, level):
 
 def run_levels(runs, selected):
     """VM, the a1 = a2 level and one core's null at each point."""
-    calls = [partial(pair.run_balance, corner, temperature, runs / f"{corner}_{temperature}" / "balance")
-             for corner, temperature in selected]
-    found = {point: result_of(outcome) for point, outcome in zip(selected, run_together(calls))}
-    calls = [partial(vertex.run_dc, corner, temperature, found[(corner, temperature)]["vm"],
-                     found[(corner, temperature)]["vertex"], runs / f"{corner}_{temperature}" / "core_dc")
-             for corner, temperature in selected]
-    for point, outcome in zip(selected, run_together(calls)):
-        found[point]["null"] = vertex.levels(*result_of(outcome))["null"]
+    found = run_keyed([(point, partial(pair.run_balance, *point, runs / f"{point[0]}_{point[1]}" / "balance"))
+                       for point in selected])
+    curves = run_keyed([(point, partial(vertex.run_dc, *point, found[point]["vm"], found[point]["vertex"],
+                                        runs / f"{point[0]}_{point[1]}" / "core_dc")) for point in selected])
+    for point, curve in curves.items():
+        found[point]["null"] = vertex.levels(*curve)["null"]
     return found
 
 
 def monte_carlo(runs, cells, levels, names, selected, seeds=montecarlo.SEEDS):
     """The harm bench on every stand-in at every point, without mismatch and at each seed."""
-    calls, keys = [], []
+    jobs = []
     for name in names:
         for point in selected:
             corner, temperature = point
             files, params, wrapper = stand_in(name, cells, levels[point])
             for seed in (None, *seeds):
                 folder = runs / f"{corner}_{temperature}" / name / ("nominal" if seed is None else f"seed_{seed}")
-                calls.append(partial(pair.run_bench, "harm", corner, temperature, folder, files, params, wrapper, seed))
-                keys.append((name, point, seed))
-    found = {}
-    for (name, point, seed), outcome in zip(keys, run_together(calls)):
-        found.setdefault((name, point), {})[seed] = result_of(outcome)
-    return found
+                jobs.append(((name, point, seed), partial(pair.run_bench, "harm", corner, temperature, folder, files,
+                                                          params, wrapper, seed)))
+    return nested(run_keyed(jobs))
 
 
 def summaries(found, seeds=montecarlo.SEEDS):
@@ -271,30 +281,24 @@ def run_vm(scheme, corner, temperature, level, folder, seed=None):
 
 
 def vm_study(runs, levels):
-    calls, keys = [], []
+    jobs = []
     for scheme in ("shared", "split"):
         for point in VM_POINTS:
             corner, temperature = point
             folder = runs / f"{corner}_{temperature}" / f"vm_{scheme}"
-            calls.append(partial(run_vm, scheme, corner, temperature, levels[point]["level"], folder / "nominal"))
-            keys.append((scheme, point, None))
-            if point != CHECK_POINT:
-                continue
-            for seed in montecarlo.SEEDS:
-                calls.append(partial(run_vm, scheme, corner, temperature, levels[point]["level"],
-                                     folder / f"seed_{seed}", seed))
-                keys.append((scheme, point, seed))
-    found = {}
-    for (scheme, point, seed), outcome in zip(keys, run_together(calls)):
-        found.setdefault((scheme, point), {})[seed] = result_of(outcome)
-    return found
+            seeds = (None, *montecarlo.SEEDS) if point == CHECK_POINT else (None,)
+            for seed in seeds:
+                jobs.append(((scheme, point, seed), partial(run_vm, scheme, corner, temperature, levels[point]["level"],
+                                                            folder / ("nominal" if seed is None else f"seed_{seed}"),
+                                                            seed)))
+    return nested(run_keyed(jobs))
 
 
 # FAULTS
 
 def fault_runs(runs, cells, levels, selected):
     """Square and harm on the pair with M4 widened in core A and in both cores, at the drawn levels."""
-    calls, keys = [], []
+    jobs = []
     for name in ("m4a_wide", "m4_wide"):
         for point in selected:
             corner, temperature = point
@@ -302,12 +306,9 @@ def fault_runs(runs, cells, levels, selected):
             files = [cells[name], pair.PAIR_WRAPPER]
             for bench in ("square", "harm"):
                 folder = runs / f"{corner}_{temperature}" / name / bench
-                calls.append(partial(pair.run_bench, bench, corner, temperature, folder, files, params, wrapper))
-                keys.append((name, point, bench))
-    found = {}
-    for (name, point, bench), outcome in zip(keys, run_together(calls)):
-        found.setdefault((name, point), {})[bench] = result_of(outcome)
-    return found
+                jobs.append(((name, point, bench), partial(pair.run_bench, bench, corner, temperature, folder, files,
+                                                           params, wrapper)))
+    return nested(run_keyed(jobs))
 
 
 # WAKE-UP INPUTS
@@ -340,7 +341,7 @@ def run_out_ac(corner, temperature, vm, level, folder):
 
 def wake_runs(runs, levels):
     """At each wake point: V00 and k at the a1 = a2 level, V00 with VCM, VM and I_ref moved, OUT's pole."""
-    calls, keys = [], []
+    jobs = []
     for point in WAKE_POINTS:
         corner, temperature = point
         vm, level = levels[point]["vm"], levels[point]["level"]
@@ -348,38 +349,33 @@ def wake_runs(runs, levels):
         cases = {"base": (vm, level), "vcm_low": (vm, level - VCM_STEP), "vcm_high": (vm, level + VCM_STEP),
                  "vm_low": (vm - VM_STEP, level), "vm_high": (vm + VM_STEP, level)}
         for name, (at_vm, at_level) in cases.items():
-            calls.append(partial(pair.run_pair, "square", corner, temperature, at_vm, at_level, folder / name))
-            keys.append((point, name))
-        calls.append(partial(run_out_ac, corner, temperature, vm, level, folder / "out_ac"))
-        keys.append((point, "ac"))
-        calls.append(partial(pair.run_op, corner, temperature, vm, level, folder / "op"))
-        keys.append((point, "op"))
-        calls.append(partial(pair.run_balance, corner, temperature, folder / "balance_raised", pair.CORE,
-                             1 + CURRENT_STEP))
-        keys.append((point, "raised"))
-    found = {}
-    for (point, name), outcome in zip(keys, run_together(calls)):
-        found.setdefault(point, {})[name] = result_of(outcome)
+            jobs.append(((point, name), partial(pair.run_pair, "square", corner, temperature, at_vm, at_level,
+                                                folder / name)))
+        jobs.append(((point, "ac"), partial(run_out_ac, corner, temperature, vm, level, folder / "out_ac")))
+        jobs.append(((point, "op"), partial(pair.run_op, corner, temperature, vm, level, folder / "op")))
+        jobs.append(((point, "raised"), partial(pair.run_balance, corner, temperature, folder / "balance_raised",
+                                                pair.CORE, 1 + CURRENT_STEP)))
+    found = nested(run_keyed(jobs))
 
     # V00 with I_ref raised: the raised VM and a1 = a2 level, then the square bench
-    calls = [partial(pair.run_pair, "square", corner, temperature, found[(corner, temperature)]["raised"]["vm"],
-                     found[(corner, temperature)]["raised"]["level"],
-                     runs / f"{corner}_{temperature}" / "wake" / "current_raised")
-             for corner, temperature in WAKE_POINTS]
-    for point, outcome in zip(WAKE_POINTS, run_together(calls)):
-        found[point]["current_raised"] = result_of(outcome)
+    jobs = [(point, partial(pair.run_pair, "square", point[0], point[1], found[point]["raised"]["vm"],
+                            found[point]["raised"]["level"],
+                            runs / f"{point[0]}_{point[1]}" / "wake" / "current_raised"))
+            for point in WAKE_POINTS]
+    for point, result in run_keyed(jobs).items():
+        found[point]["current_raised"] = result
     return found
 
 
 def wake_condition(point, runs, levels):
     base = runs["base"]
-    drop = 3.3 - base["v00_v"]
+    drop = VDD - base["v00_v"]
     return wake.Condition(
         name=pair.point_name(point), gain=base["k"], drop=drop,
         per_vcm=(runs["vcm_high"]["v00_v"] - runs["vcm_low"]["v00_v"]) / (2 * VCM_STEP),
         per_vm=(runs["vm_high"]["v00_v"] - runs["vm_low"]["v00_v"]) / (2 * VM_STEP),
         vm=levels[point]["vm"], vcm=levels[point]["level"],
-        tau_out=1 / (2 * math.pi * runs["ac"]["corner_hz"]))
+        tau_out=1 / (2 * math.pi * runs["ac"]["corner_hz"]), vdd=VDD)
 
 
 # SEED CHECK
@@ -408,9 +404,8 @@ def seed_check(runs, cells, levels):
     except montecarlo.MonteCarloError as error:
         raise StudyError(f"seed check: {error}") from None
     files, params, wrapper = stand_in("pair_2", cells, levels[CHECK_POINT])
-    calls = [partial(pair.run_bench, "harm", corner, temperature, folder / f"study_seed_{seed}", files, params, wrapper,
-                     seed) for seed in seeds]
-    ours = {seed: result_of(outcome) for seed, outcome in zip(seeds, run_together(calls))}
+    ours = run_keyed([(seed, partial(pair.run_bench, "harm", corner, temperature, folder / f"study_seed_{seed}", files,
+                                     params, wrapper, seed)) for seed in seeds])
     return {seed: (signed[seed]["deff_mv"], ours[seed]["deff_mv"]) for seed in seeds}
 
 
