@@ -5,7 +5,8 @@ READY := $(VENV)/.ready
 TEST_REQUIREMENTS := pytest>=8,<10
 IMPORTED := klayout.db numpy
 
-.PHONY: all layout check-layout netlists signoff configs test venv clean balanced-study rails-study mismatch-study
+.PHONY: all layout check-layout netlists signoff configs test venv clean balanced-study rails-study mismatch-study \
+        reference-study
 
 all: signoff
 
@@ -62,6 +63,11 @@ rails-study: netlists
 # followers, the M4 faults and the inputs of the wake-up budget, after the rail study.
 mismatch-study: rails-study
 	$(PYTHON) -m outrig.study.mismatch --write
+
+# The reference study runs its operating points, temperature sweeps and start-up cases one ngspice process
+# a core, with the start-up device removed by tests/faults/startup_removed_ref.patch on a copy.
+reference-study: netlists
+	$(PYTHON) -m outrig.study.reference --write
 
 # UNIT TESTS
 test: $(READY)

@@ -210,7 +210,7 @@ def point_name(point):
     return f"{names.get(corner, corner)}, {temperature} C"
 
 
-def commit():
+def commit(doc=DOC):
     """The short hash of HEAD, marked when tracked files other than the study note differ from it."""
     try:
         head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True,
@@ -219,7 +219,7 @@ def commit():
                                  capture_output=True, text=True, check=True).stdout.splitlines()
     except (OSError, subprocess.CalledProcessError) as error:
         raise StudyError(f"cannot read the commit: {error}") from None
-    changed = [line for line in changed if not line.endswith(str(DOC.relative_to(ROOT)))]
+    changed = [line for line in changed if not line.endswith(str(doc.relative_to(ROOT)))]
     return head + (" with uncommitted changes" if changed else "")
 
 
