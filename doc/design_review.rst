@@ -2,16 +2,18 @@ Design review table
 ===================
 
 This table carries each finding of *Design review of the plan* (R1 to R13), each case of the
-second review (S1 to S3), and the findings of its second and third rounds (T1 to T6 and U1 to U5),
-with the test or run that shows each closed. The second review worked from the text of the Outrig
-architecture alone, and nothing was simulated for it. The rules that answer S1 to S3 are given in
-*outrig_bias*, in the sections named below. Built so far are the six primitives of *Primitives* with
-their cells, benches and layout checks, the hand analysis at tt and 27 C, the squarer core and the
-balanced pair in xschem, the square and harm benches with the first vertex table (*Vertex study of
-the squarer core*), and the corner table, Monte Carlo, VM comparison, M4 faults and wake-up budget of
-the pair (*Balanced-pair study*). The bias and the layout of the squarer are not drawn, so no finding
-is closed on the block. A status of "schematic measured" means the study has run it on the pair's
-schematic through a wrapper, and "moot" that the balanced pair removed the part it was about.
+second review (S1 to S3), and the findings of its second, third and fourth rounds (T1 to T6, U1 to
+U5 and V1 to V5), with the test or run that shows each closed. The second review worked from the
+text of the Outrig architecture alone, and nothing was simulated for it. The rules that answer S1 to
+S3 are given in *outrig_bias*, in the sections named below. Built so far are the six primitives of
+*Primitives* with their cells, benches and layout checks, the hand analysis at tt and 27 C, the
+squarer core and the balanced pair in xschem, the square and harm benches with the first vertex
+table (*Vertex study of the squarer core*), the corner table, Monte Carlo, VM comparison, M4 faults
+and wake-up budget of the pair (*Balanced-pair study*), and the reference of the bias block with its
+study (*outrig_ref*). The rest of the bias and the layout of the squarer are not drawn, so no
+finding is closed on the block. A status of "schematic measured" means a study has run it on a
+schematic (the pair's through a wrapper), "reference measured" that the reference study shows the
+reference's share of it, and "moot" that the balanced pair removed the part it was about.
 
 .. list-table::
    :header-rows: 1
@@ -25,7 +27,9 @@ schematic through a wrapper, and "moot" that the balanced pair removed the part 
      - high
      - open, fix in the plan
      - Open. Reference, PD and servo (step 6). The pd bench will enter PD from the active state,
-       and the fault that removes the PD switch of the main M3 must fail ``spec:pd_current``.
+       and the fault that removes the PD switch of the main M3 must fail ``spec:pd_current``. The
+       reference's share is measured: with PD high outrig_ref draws 0.113 nA at tt, 27 C (``make
+       reference-study`` on commit @STUDY@).
    * - R2. Mismatch budget without the squarer's own devices
      - high
      - schematic measured
@@ -191,6 +195,39 @@ schematic through a wrapper, and "moot" that the balanced pair removed the part 
      - closed
      - The formula gives 1.05 mV at 2 + 2 columns, and the drawn pair measures 0.995 to 1.062 mV
        over the nine points (``make mismatch-study`` on commit a26757d). At 1 + 1 it gives 1.48 mV against 1.81 to 1.98 mV measured.
+   * - V1. VCM's landing knocked VM off after its wake-up line had closed
+     - high
+     - open, fix in the plan
+     - Open. The VM followers and their decoupling (step 6) tabulate VM's excursion and recovery in
+       wakes from both rails, and the wake bench holds the line "VM back within 0.5 mV after VCM
+       lands".
+   * - V2. The startup row could pass a reference that never starts
+     - high
+     - schematic measured
+     - The start-up ratio of ``outrig.measure.startup`` divides by an operating value from an
+       operating point steered with .nodeset and refuses one below half the hand value
+       (tests/test_startup_post.py, 2 pA over 2 pA fails). The reference study (``make
+       reference-study`` on commit @STUDY@) steers its operating points, so every case ends at 1.0000
+       of its operating value, and with the start-up device removed by
+       tests/faults/startup_removed_ref.patch the reference ends its window at 0.16 of it or less.
+       The startup bench of the top schematic and its ``startup_removed`` fault (step 6) will close it.
+   * - V3. The PD switch used up M1's headroom
+     - high
+     - open, fix in the plan
+     - Open. The main cores' series switches are sized for under 10 mV of drop with the pair's PD
+       pin, and M1's margin is shown again on the top schematic with the switches (step 6).
+   * - V4. The wake bench would break the CI time budget
+     - medium
+     - open, fix in the plan
+     - Open. The wake bench runs every case of a condition in one ngspice session (step 6). The
+       reference study's decks already keep a run with no event within a tenth of the 0.071% band.
+   * - V5. No wake case started from a long power-down
+     - medium
+     - open, reference measured
+     - In outrig_ref every node that would float is held at a rail with PD high, and the reference
+       study (``make reference-study`` on commit @STUDY@) wakes it from the PD-high operating point
+       within 2.03 us to 0.16% at tt, 27 C and at ss, -40 C and 125 C. The followers, the servo and
+       the wake bench (step 6) will close it.
 
 Questions on the plan
 ---------------------

@@ -5,7 +5,7 @@ from functools import partial
 
 import pytest
 
-from outrig.measure.ngspice import (NgspiceError, parse_figures, read_columns, result_of, run_bench, run_deck,
+from outrig.measure.ngspice import (NgspiceError, parse_figures, read_columns, read_wrdata, result_of, run_bench, run_deck,
                                     run_together)
 
 DIVIDER = """\
@@ -168,6 +168,25 @@ def test_read_columns():
 def test_read_columns_garbled(text, message):
     with pytest.raises(NgspiceError, match=message):
         read_columns(text, 2, "sweep.txt")
+
+
+def test_read_wrdata_whole_file(tmp_path):
+    path = tmp_path / "sweep.txt"
+    path.write_text(COLUMNS)
+    assert read_wrdata(path, 2) == [[0.0, 2.87], [0.15, -2.85], [0.3, 2.78]]
+
+
+def test_read_wrdata_cut_last_line(tmp_path):
+    # the last value reads as a number and the column count is right, so only the newline tells
+    path = tmp_path / "sweep.txt"
+    path.write_text(COLUMNS + " 4.5e-01  2.")
+    with pytest.raises(NgspiceError, match="sweep.txt: the last line is cut short"):
+        read_wrdata(path, 2)
+
+
+def test_read_wrdata_missing(tmp_path):
+    with pytest.raises(NgspiceError, match="no record at"):
+        read_wrdata(tmp_path / "sweep.txt", 2)
 
 
 # DECK OUTPUT FILES

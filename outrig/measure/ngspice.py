@@ -200,8 +200,13 @@ def read_wrdata(path, columns, error=NgspiceError):
     path = Path(path)
     if not path.is_file():
         raise error(f"no record at {path}")
+    text = path.read_text(errors="replace")
+
+    # ngspice ends every line it writes, so a last line without its newline was cut off mid-number
+    if text.strip() and not text.endswith("\n"):
+        raise error(f"{path.name}: the last line is cut short")
     try:
-        return read_columns(path.read_text(errors="replace"), columns, path.name)
+        return read_columns(text, columns, path.name)
     except NgspiceError as failure:
         raise error(str(failure)) from None
 

@@ -130,12 +130,7 @@ def read_waveform(path, columns):
     if isinstance(columns, bool) or not isinstance(columns, numbers.Integral) or columns < 1:
         raise StartupError(f"{columns!r} is not a count of vectors")
     rows = np.asarray(read_wrdata(path, 2 * columns, StartupError))
-
-    # ngspice ends every line, so a record without a final newline was cut off while it was written
     path = Path(path)
-    if not path.read_bytes().endswith(b"\n"):
-        raise StartupError(f"{path.name}: the last line is cut short")
-
     scales = rows[:, 0::2]
     if np.any(scales != scales[:, :1]):
         raise StartupError(f"{path.name}: the time columns of its vectors differ")

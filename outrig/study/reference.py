@@ -14,7 +14,7 @@ from outrig.hand import reference as hand
 from outrig.kit import CAPACITOR
 from outrig.measure import startup
 from outrig.measure.ngspice import NgspiceError, parse_figures, run_deck
-from outrig.study.decks import ROOT, StudyError, points, publish, study_deck
+from outrig.study.decks import ROOT, StudyError, crossing_points, points, publish, study_deck
 from outrig.study.mismatch import run_keyed
 from outrig.study.pair import commit, point_name
 from outrig.xschem import reference as schematic
@@ -33,6 +33,9 @@ END = "<!-- end reference -->"
 
 LOADS = {"source_load": 1.0, "sink_load": 2.0}  # V, the outputs' far ends
 CONDITIONS = (("tt", 27), ("ss", -40), ("ss", 125))
+OTHER_CONDITIONS = (("ff", -40), ("ff", 125), ("ss_rlow", -40), ("ss_rlow", 125), ("ff_rhigh", -40),
+                    ("ff_rhigh", 125))
+OTHER_CASES = ("pd", "zero", "ramp_1us")
 PD_POINTS = (("tt", 27), ("ff", 125))
 HEADROOM_POINTS = (("ss", -40), ("ff", 125))
 CORNERS = ("tt", "ss", "ff")
@@ -113,6 +116,11 @@ def level_lines(parts=None):
         lines += [f"let vds_{key} = abs({model}[vds])", f"let vdsat_{key} = abs({model}[vdsat])",
                   f"let margin_{key} = vds_{key} - vdsat_{key}",
                   f'echo "margin_{key}_v = $&margin_{key}"']
+    for part in parts.values():
+        if part.kind in ("nmos", "pmos"):
+            key = part.name.lower()
+            lines += [f"let id_{key} = abs(@m.xref.x{key}_c0u0.m{part.model}[id]) * 1e6",
+                      f'echo "id_{key}_ua = $&id_{key}"']
     lines += ["let r1_kohm = 0.1 / (-i(vpr1)) / 1e3", "let r2_kohm = 0.1 / (-i(vpr2)) / 1e3",
               'echo "r1_kohm = $&r1_kohm"', 'echo "r2_kohm = $&r2_kohm"',
               f"let ptat_unit = abs(@m.xref.xmp1_c0u0.m{parts['MP1'].model}[id])",
@@ -219,12 +227,15 @@ def fault_netlist(folder, patch=FAULT_PATCH):
 
 def study(runs=RUNS):
     cell = netlist()
-    jobs = [(("op", point), partial(run_op, *point, runs / f"op_{point[0]}_{point[1]}")) for point in points()]
+    jobs = [(("op", point), partial(run_op, *point, runs / f"op_{point[0]}_{point[1]}"))
+            for point in points() + crossing_points()]
     jobs += [(("pd", point), partial(run_op, *point, runs / f"pd_{point[0]}_{point[1]}", pd_level=VDD))
              for point in PD_POINTS]
     jobs += [(("temp", corner), partial(run_temp, corner, runs / f"temp_{corner}")) for corner in CORNERS]
     jobs += [(("start", case, point), partial(run_start, case, *point, runs / f"start_{case}_{point[0]}_{point[1]}"))
              for case in CASES for point in CONDITIONS]
+    jobs += [(("start", case, point), partial(run_start, case, *point, runs / f"start_{case}_{point[0]}_{point[1]}"))
+             for case in OTHER_CASES for point in OTHER_CONDITIONS]
 
     base = cell.read_text()
     for name, pgp_side, pgc_side in DECOUPLING[1:]:
@@ -282,6 +293,37 @@ def fmt(value, digits=3):
     return f"{value:.{digits}f}"
 
 
+def size_of(part):
+    if part.kind in ("nmos", "pmos"):
+        return f"{part.width:g}/{part.length:g}"
+    if part.kind == "res":
+        return f"{part.width:g} x {part.length:g}"
+    if part.kind == "cap":
+        return f"{part.width:g} x {part.length:g} um"
+    return "3.40 um emitter"
+
+
+def device_table(found):
+    rows = ["| device | kind | role | unit, um | units | tt, 27 C, uA a unit |", "|---|---|---|---|---|---|"]
+    currents = found[("op", ("tt", 27))]
+    for part in hand.all_parts():
+        units = f"{part.count}" if part.series == 1 else f"{part.count} x {part.series} in series"
+        current = currents.get(f"id_{part.name.lower()}_ua")
+        rows.append(f"| {part.name} | {part.kind} | {part.role} | {size_of(part)} | {units} | "
+                    f"{'' if current is None else f'{current:.3f}'} |")
+    return rows
+
+
+def output_table(found):
+    rows = ["| pin | direction | feeds | " + " | ".join(f"{corner}, 27 C, uA" for corner in CORNERS) + " |",
+            "|---|---|---|" + "---|" * len(CORNERS)]
+    for output in hand.OUTPUTS:
+        key = "iref_src_ua" if output.polarity == "source" else "iref_snk_ua"
+        cells = [f"{found[('op', (corner, 27))][key]:.3f}" for corner in CORNERS]
+        rows.append(f"| {output.pin} | {output.polarity} | {output.feeds} | " + " | ".join(cells) + " |")
+    return rows
+
+
 def hand_table(found):
     op = found[("op", ("tt", 27))]
     ptat, vbe, output = hand_values(op, 27)
@@ -302,12 +344,15 @@ def hand_table(found):
 
 def point_table(found):
     rows = ["| point | source output, uA | sink output, uA | own VDD current, uA | PTAT branch, uA "
-            "| V_BE/R branch, uA | least saturation margin, V (device) |", "|---|---|---|---|---|---|---|"]
-    for point in points():
+            "| V_BE/R branch, uA | MSU over the source output | least saturation margin, V (device) |",
+            "|---|---|---|---|---|---|---|---|"]
+    for point in points() + crossing_points():
         op = found[("op", point)]
         device, margin = least_margin(op)
+        share = op["id_msu_ua"] / op["iref_src_ua"]
         rows.append(f"| {point_name(point)} | {op['iref_src_ua']:.3f} | {op['iref_snk_ua']:.3f} | "
-                    f"{op['own_ua']:.3f} | {op['ptat_ua']:.3f} | {op['vbe_ua']:.3f} | {margin:.3f} ({device}) |")
+                    f"{op['own_ua']:.3f} | {op['ptat_ua']:.3f} | {op['vbe_ua']:.3f} | {share:.1e} | "
+                    f"{margin:.3f} ({device}) |")
     return rows
 
 
@@ -347,11 +392,11 @@ def drift_table(found):
     return rows
 
 
-def start_table(found):
+def start_table(found, cases=CASES, conditions=CONDITIONS):
     rows = ["| case | point | I_ref operating value, uA | end of window over it | within 10%, us | within 0.16%, us "
             "| within 0.071%, us | peak over the operating value |", "|---|---|---|---|---|---|---|---|"]
-    for case in CASES:
-        for point in CONDITIONS:
+    for case in cases:
+        for point in conditions:
             op = found[("op", point)]
             figures = start_figures(found[("start", case, point)], op, point[1])
             rows.append(f"| {case} | {point_name(point)} | {op['iref_src_ua']:.3f} | {figures['ratio']:.4f} | "
@@ -399,8 +444,11 @@ def tables(found):
     problems = [problem for problem in quiet if problem]
     if problems:
         raise StudyError(problems[0])
-    sections = [("Hand check", hand_table), ("Operating points", point_table), ("Headroom", headroom_table),
+    sections = [("Devices", device_table), ("Outputs", output_table), ("Hand check", hand_table),
+                ("Operating points", point_table), ("Headroom", headroom_table),
                 ("Temperature drift", drift_table), ("Start-up and wake", start_table),
+                ("Start-up at ff and at the crossings", partial(start_table, cases=OTHER_CASES,
+                                                                 conditions=OTHER_CONDITIONS)),
                 ("Decoupling", decoupling_table), ("Power-down current", pd_table),
                 ("Start-up device removed", fault_table)]
     lines = [f"Written by `make reference-study` on commit {commit(DOC)}.", ""]

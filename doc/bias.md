@@ -14,10 +14,10 @@ their own. The note will be rewritten with the bias block.
 
 The block contains these parts:
 
-- **Reference.** A pnp_05v5 array of 1:8 units, with the single unit in the centre, and a
-  res_high_po resistor give a PTAT current of 1 to 2 uA at 27 C. A V_BE/R current from the same
-  array is added in a mirror, so that I_ref has a near-zero temperature coefficient at 27 C. The
-  start-up device conducts only while the reference sits at zero current.
+- **Reference.** outrig_ref is drawn, and *outrig_ref* describes it with its study. A PTAT current
+  of about 1 uA from 1:8 pnp_05v5 units and a V_BE/R current from the same single unit are summed in
+  mirrors, so that I_ref has a near-zero temperature coefficient at 27 C. The start-up device
+  conducts only while the reference sits at zero current.
 - **VM followers.** The main core, both servo replicas and the OUTREF replica each have a flipped
   voltage follower and shunt of their own. Each follower is a unit of M4 whose gate sits on a
   replica of n1, and all are scaled by unit count and driven from one gate line.

@@ -1,7 +1,192 @@
 # outrig_ref
 
+outrig_ref is the current reference of the bias block (Outrig architecture, section Bias block). A
+PTAT current from the pnp_05v5 units and a V_BE/R current from the same single unit are summed in
+mirrors, so that every output carries about 1 uA with a temperature drift near 1% from -40 to 125 C.
+It runs from the 3.3 V supply, starts itself from any state, and draws no DC current with PD high.
+The schematic, xschem/outrig_ref.sch, and its symbol are written from the part list in
+outrig/hand/reference.py by `python -m outrig.xschem --write`, one kit device a unit, and
+`make netlists` checks xschem's netlist against the same list.
+
+## Pins
+
+| pin | use |
+|---|---|
+| VDD | 3.3 V supply |
+| VSS | ground and substrate |
+| PD | power-down, active high at 3.3 V logic |
+| IVM_P, IVMS_P, IVMO_P, ISRV_P | I_ref sourced from VDD into the pin |
+| IVM_N, IVMS_N, IVMO_N, ISRV_N | I_ref sunk from the pin into VSS |
+
+The table Outputs below names the branch each pin is meant for. The bias block's followers and servo
+are not drawn yet, so the pairing of pins and branches, and the count of outputs, may change with them.
+The study loads every source output with 1.0 V and every sink output with 2.0 V.
+
+## Headroom and the loop
+
+At ss and -40 C a plain stack of a pMOS mirror, an nMOS pair and the pnp units leaves about 0.14 V of
+the supply, too little for the PTAT resistor and any saturation margin. We therefore force the two
+emitter branches equal with an amplifier. Its pMOS input pair (MA1, MA2) sits at the emitter level,
+0.48 to 0.80 V, with its body on its own tail, and its output g6 sits one nMOS V_GS above VSS. That
+level cannot drive the pMOS gate line, so a second stage follows: M6 pulls the PTAT gate line pgp
+down against the diode MD. MP1 and MP2 feed the single unit Q1 and the eight units Q8 through the
+level-shift diodes MN1A and MN1B, and R1 carries dV_BE = V_T ln 8. With the diodes in both branches
+MP1 and MP2 see the same drain voltage. The amplifier's tail MT1 hangs on pgp, so the loop biases
+itself and has one zero-current state.
+
+The loop's dominant pole is g6 with the MiM CC. Its second pole is pgp, whose gate capacitance is
+about 0.4 pF, and MD carries 1 uA so that the pole sits well above the loop's unity-gain frequency.
+
+## V_BE/R branch
+
+MN2 has its gate on g1a, one V_GS above Q1's emitter, and its source on R2, so R2 sees V_EB of Q1
+less the difference of the two V_GS. MN1A and MN2 carry about the same current at 27 C, so that
+difference is a few mV. MN2's drain current, V_EB / R2, goes into the diode MDC of the V_BE/R gate
+line pgc. The branch is a follower and not a loop, so it has no zero-current state of its own. R2 is
+chosen so that the V_BE/R current equals the PTAT current at 27 C, and every output then takes equal
+units from pgp and pgc. The sum branch (MSP, MSC into MNR) sets the line nref of the sink outputs.
+
+## Start-up
+
+A small copy of the PTAT current (MSS into the diode MSN) sets the sense line ns. The detector node x
+is pulled down by MSD on ns and pulled up by MW from the PTAT line and by MWY, a weak chain from VDD.
+While the PTAT loop sits at zero current, x is high and MSU, a follower from VDD through MSW, lifts
+g6 until M6 pulls pgp down. Once the sense current outgrows the two pull-ups, x falls to a few tens
+of mV and MSU is cut off. At every operating point of the study MSU carries less than 1e-20 of
+I_ref, and MWY's 0.17 uA at tt and 27 C is the start-up's whole share of the supply.
+
+MW takes its source from pgp rather than from VDD, for two reasons. Its pull-up fades as pgp falls,
+so the start-up stops lifting g6 as the loop comes up, and the peak of I_ref stays under 3.5 times its
+final value in every case of the study. Its gate is one small unit, so a fast VDD rise does not pump ns through it. MWY keeps x
+high when pgp itself hangs below VDD with no PTAT current, which a slow VDD rise at ss and -40 C
+produced without it in an earlier draft.
+
+The patch tests/faults/startup_removed_ref.patch removes MSU from a copy of the part list. From the
+zero-current state the patched reference ends the 20 us window at under a fifth of its operating
+value at every condition of the study, so the startup row fails, as the table at the end shows.
+
+## Power-down
+
+With PD high, SPP and SPC hold pgp and pgc at VDD, and SG6, ST1, SGA, SGB, SNR and SNS hold g6, the
+amplifier tail, both level-shift diodes, nref and ns at VSS. MSW opens MSU's supply, and x is pulled to
+VDD with no path to VSS. Every MiM capacitor is then held at zero volts, and no DC path from VDD
+remains. The local inverter MIP and MIN makes PD's inverse for the pMOS switches. Without SGA, g1a
+floats with PD high, and MN2 can conduct from VDD through MDC and R2.
+
+## Decoupling
+
+The PTAT line pgp is inside the loop, and its gate capacitance already couples it to VDD. A MiM from
+pgp to VDD slows the loop's second pole, and the table Decoupling shows that 5 x 5 um costs up to
+0.5 us of the wake-up budget, so pgp gets none. The V_BE/R line pgc lies outside every loop and takes
+10 x 10 um, and the sink line nref takes 20 x 20 um.
+
+## Results
+
+The tables below are written by `make reference-study`, which runs one ngspice process a core on the
+xschem netlist with the models that signoff loads. Its decks use `.option reltol=1e-5`. At the
+default tolerance the operating point left g6 unresolved by a few mV, which moved I_ref by up to 10%
+from one point of a temperature sweep to the next, so the ref and startup benches of the top schematic
+will need the same option. The start-up decks integrate with Gear's method, because the trapezoidal
+rule let a run with no event drift by 0.07% over 15 us at ss and 125 C. The study fails if the run
+with no event (case steady) moves by more than a tenth of the 0.071% band.
+
+- **Hand check.** At tt and 27 C the PTAT branch is within 1% of V_T ln 8 / R1 and the V_BE/R branch
+  within 1% of V_EB / R2, with R1 and R2 from probes of the same units and V_EB from Q1's emitter.
+  The PTAT branch rises and the V_BE/R branch falls from -40 to 125 C at every corner.
+- **Current budget.** The reference's own VDD current, the outputs left out, is within its 5 uA line
+  at tt and 27 C, and about 6.3 uA at ff and 125 C, where the budget is checked.
+- **Drift.** The source and sink outputs drift by 1.2% and 1.0% at every corner, against the stretch
+  limit of 5% and our goal of 2%.
+- **Start-up.** Every case ends its 20 us window at the operating value. Case zero starts from pgp held
+  at VDD and g6 at VSS (the PTAT loop's zero-current state), zero_detector_low adds x held at VSS,
+  vbe_off holds pgc at VDD and R2 at VSS with the PTAT loop running, pd wakes from the PD-high
+  operating point, and the ramp cases raise VDD with PD low, with t0 where VDD reaches 99%.
+- **Wake-up budget.** The wake-up budget gives the reference 0.8 us to come up and 1.5 us more to
+  settle within 0.16%, 2.3 us in all. Every case settles within 0.16% in 2.02 us or less, and within
+  the 0.071% that the Balanced-pair study asks of a bias current in 2.10 us or less, at ff and at
+  the crossings as well. The start-up overshoots, so the last exit from a 10% band comes at up to
+  1.3 us, later than the first line's 0.8 us. Only the sum of the two lines holds.
+- **Power-down.** The VDD current with PD high is well under 1 nA at tt, 27 C and at ff, 125 C.
+
+## Not yet covered
+
+- The reference has no Monte Carlo. The amplifier's offset and the MP1 to MP2 mismatch move the PTAT
+  current, and no row limits I_ref's spread.
+- The ramp of 100 us, zero_detector_low and vbe_off run at tt, 27 C and at ss only.
+- The layout is not drawn. Q1 and Q8 are the units of the pnp array cell outrig_pnp_e3p40_1to8.
+
 <!-- begin reference: written by python -m outrig.study.reference --write -->
-Written by `make reference-study` on commit 4d06a80 with uncommitted changes.
+Written by `make reference-study` on commit 3568e4b with uncommitted changes.
+
+### Devices
+
+| device | kind | role | unit, um | units | tt, 27 C, uA a unit |
+|---|---|---|---|---|---|
+| MP1 | pmos | PTAT source, single pnp | 1/8 | 4 | 0.247 |
+| MP2 | pmos | PTAT source, eight pnp units | 1/8 | 4 | 0.247 |
+| MN1A | nmos | level shift, gate of the V_BE/R follower | 4/4 | 1 | 0.986 |
+| MN1B | nmos | level shift, balances MP2 with MP1 | 4/4 | 1 | 0.986 |
+| R1 | res | dV_BE resistor | 0.35 x 26.5 | 1 x 2 in series |  |
+| Q1 | pnp | single pnp unit, centre of the array | 3.40 um emitter | 1 |  |
+| Q8 | pnp | eight pnp units round it | 3.40 um emitter | 8 |  |
+| MT1 | pmos | amplifier tail | 1/8 | 1 | 0.247 |
+| MA1 | pmos | amplifier input, single pnp side | 10/2 | 1 | 0.124 |
+| MA2 | pmos | amplifier input, eight-unit side | 10/2 | 1 | 0.124 |
+| ML1 | nmos | amplifier load, diode | 1/8 | 1 | 0.124 |
+| ML2 | nmos | amplifier load | 1/8 | 1 | 0.124 |
+| M6 | nmos | second stage | 1/8 | 4 | 0.246 |
+| MD | pmos | diode of the PTAT gate line | 1/8 | 4 | 0.246 |
+| CC | cap | compensation | 8 x 8 um | 1 |  |
+| MN2 | nmos | V_BE/R follower | 4/4 | 1 | 0.992 |
+| R2 | res | V_BE/R resistor | 0.35 x 85 | 1 x 8 in series |  |
+| MDC | pmos | diode of the V_BE/R gate line | 1/8 | 4 | 0.248 |
+| CPC | cap | decoupling of the V_BE/R gate line | 10 x 10 um | 1 |  |
+| MSP | pmos | PTAT share of the sum | 1/8 | 1 | 0.250 |
+| MSC | pmos | V_BE/R share of the sum | 1/8 | 1 | 0.252 |
+| MNR | nmos | diode of the sink gate line | 1/8 | 2 | 0.251 |
+| CN | cap | decoupling of the sink gate line | 20 x 20 um | 1 |  |
+| MSS | pmos | PTAT sense | 0.42/8 | 1 | 0.124 |
+| MSN | nmos | PTAT sense, diode | 0.42/8 | 1 | 0.124 |
+| MSD | nmos | detector pull-down | 0.42/8 | 4 | 0.041 |
+| MW | pmos | detector pull-up from the PTAT line | 0.42/8 | 1 | 0.000 |
+| MWY | pmos | detector pull-up from VDD, weak | 0.42/20 | 1 x 5 in series | 0.166 |
+| MSW | pmos | start-up supply switch | 0.42/0.5 | 1 | 0.000 |
+| MSU | nmos | start-up device, lifts g6 | 0.42/20 | 1 | 0.000 |
+| MIP | pmos | PD inverter | 1/0.5 | 1 | 0.000 |
+| MIN | nmos | PD inverter | 0.42/0.5 | 1 | 0.000 |
+| SPP | pmos | holds the PTAT gate line at VDD | 0.42/0.5 | 1 | 0.000 |
+| SPC | pmos | holds the V_BE/R gate line at VDD | 0.42/0.5 | 1 | 0.000 |
+| SG6 | nmos | holds g6 at VSS | 0.42/0.5 | 1 | 0.000 |
+| SGA | nmos | holds the V_BE/R follower's gate at VSS | 0.42/0.5 | 1 | 0.000 |
+| SGB | nmos | holds g1b at VSS, as g1a | 0.42/0.5 | 1 | 0.000 |
+| ST1 | nmos | holds the amplifier tail at VSS | 0.42/0.5 | 1 | 0.000 |
+| SNR | nmos | holds the sink gate line at VSS | 0.42/0.5 | 1 | 0.000 |
+| SNS | nmos | holds the sense line at VSS | 0.42/0.5 | 1 | 0.000 |
+| MO_IVM_P_P | pmos | main VM follower, drain of the follower device, PTAT share | 1/8 | 2 | 0.250 |
+| MO_IVM_P_C | pmos | main VM follower, drain of the follower device, V_BE/R share | 1/8 | 2 | 0.252 |
+| MO_IVM_N | nmos | main VM follower, replica of n1 | 1/8 | 4 | 0.254 |
+| MO_IVMS_P_P | pmos | servo replica's VM follower, drain of the follower device, PTAT share | 1/8 | 2 | 0.250 |
+| MO_IVMS_P_C | pmos | servo replica's VM follower, drain of the follower device, V_BE/R share | 1/8 | 2 | 0.252 |
+| MO_IVMS_N | nmos | servo replica's VM follower, replica of n1 | 1/8 | 4 | 0.254 |
+| MO_IVMO_P_P | pmos | OUTREF replica's VM follower, drain of the follower device, PTAT share | 1/8 | 2 | 0.250 |
+| MO_IVMO_P_C | pmos | OUTREF replica's VM follower, drain of the follower device, V_BE/R share | 1/8 | 2 | 0.252 |
+| MO_IVMO_N | nmos | OUTREF replica's VM follower, replica of n1 | 1/8 | 4 | 0.254 |
+| MO_ISRV_P_P | pmos | servo amplifier, input stage, PTAT share | 1/8 | 2 | 0.250 |
+| MO_ISRV_P_C | pmos | servo amplifier, input stage, V_BE/R share | 1/8 | 2 | 0.252 |
+| MO_ISRV_N | nmos | servo amplifier, class-AB output stage | 1/8 | 4 | 0.254 |
+
+### Outputs
+
+| pin | direction | feeds | tt, 27 C, uA | ss, 27 C, uA | ff, 27 C, uA |
+|---|---|---|---|---|---|
+| IVM_P | source | main VM follower, drain of the follower device | 1.005 | 0.914 | 1.137 |
+| IVM_N | sink | main VM follower, replica of n1 | 1.014 | 0.922 | 1.148 |
+| IVMS_P | source | servo replica's VM follower, drain of the follower device | 1.005 | 0.914 | 1.137 |
+| IVMS_N | sink | servo replica's VM follower, replica of n1 | 1.014 | 0.922 | 1.148 |
+| IVMO_P | source | OUTREF replica's VM follower, drain of the follower device | 1.005 | 0.914 | 1.137 |
+| IVMO_N | sink | OUTREF replica's VM follower, replica of n1 | 1.014 | 0.922 | 1.148 |
+| ISRV_P | source | servo amplifier, input stage | 1.005 | 0.914 | 1.137 |
+| ISRV_N | sink | servo amplifier, class-AB output stage | 1.014 | 0.922 | 1.148 |
 
 ### Hand check
 
@@ -19,17 +204,23 @@ Written by `make reference-study` on commit 4d06a80 with uncommitted changes.
 
 ### Operating points
 
-| point | source output, uA | sink output, uA | own VDD current, uA | PTAT branch, uA | V_BE/R branch, uA | least saturation margin, V (device) |
-|---|---|---|---|---|---|---|
-| tt, -40 C | 1.001 | 1.008 | 4.518 | 0.788 | 1.173 | 0.804 (MA2) |
-| tt, 27 C | 1.005 | 1.014 | 4.987 | 0.986 | 0.992 | 0.586 (MA2) |
-| tt, 125 C | 0.993 | 1.004 | 5.534 | 1.231 | 0.732 | 0.259 (MA2) |
-| ss, -40 C | 0.910 | 0.917 | 4.098 | 0.716 | 1.068 | 0.822 (MA2) |
-| ss, 27 C | 0.914 | 0.922 | 4.524 | 0.896 | 0.903 | 0.605 (MA2) |
-| ss, 125 C | 0.903 | 0.913 | 5.021 | 1.119 | 0.666 | 0.279 (MA2) |
-| ff, -40 C | 1.131 | 1.140 | 5.118 | 0.892 | 1.326 | 0.784 (MA2) |
-| ff, 27 C | 1.137 | 1.148 | 5.652 | 1.117 | 1.122 | 0.564 (MA2) |
-| ff, 125 C | 1.124 | 1.136 | 6.269 | 1.393 | 0.829 | 0.235 (MA2) |
+| point | source output, uA | sink output, uA | own VDD current, uA | PTAT branch, uA | V_BE/R branch, uA | MSU over the source output | least saturation margin, V (device) |
+|---|---|---|---|---|---|---|---|
+| tt, -40 C | 1.001 | 1.008 | 4.518 | 0.788 | 1.173 | 1.5e-33 | 0.804 (MA2) |
+| tt, 27 C | 1.005 | 1.014 | 4.987 | 0.986 | 0.992 | 1.6e-31 | 0.586 (MA2) |
+| tt, 125 C | 0.993 | 1.004 | 5.534 | 1.231 | 0.732 | 1.4e-23 | 0.259 (MA2) |
+| ss, -40 C | 0.910 | 0.917 | 4.098 | 0.716 | 1.068 | 1.4e-33 | 0.822 (MA2) |
+| ss, 27 C | 0.914 | 0.922 | 4.524 | 0.896 | 0.903 | 7.7e-32 | 0.605 (MA2) |
+| ss, 125 C | 0.903 | 0.913 | 5.021 | 1.119 | 0.666 | 5.6e-24 | 0.279 (MA2) |
+| ff, -40 C | 1.131 | 1.140 | 5.118 | 0.892 | 1.326 | 1.5e-33 | 0.784 (MA2) |
+| ff, 27 C | 1.137 | 1.148 | 5.652 | 1.117 | 1.122 | 3.1e-31 | 0.564 (MA2) |
+| ff, 125 C | 1.124 | 1.136 | 6.269 | 1.393 | 0.829 | 3.5e-23 | 0.235 (MA2) |
+| ss, res low, -40 C | 1.208 | 1.215 | 5.400 | 0.953 | 1.421 | 1.0e-33 | 0.805 (MA2) |
+| ss, res low, 27 C | 1.216 | 1.225 | 5.978 | 1.193 | 1.204 | 2.1e-32 | 0.580 (MA2) |
+| ss, res low, 125 C | 1.205 | 1.216 | 6.648 | 1.491 | 0.893 | 5.0e-25 | 0.242 (MA2) |
+| ff, res high, -40 C | 0.852 | 0.860 | 3.898 | 0.670 | 0.997 | 1.9e-33 | 0.799 (MA2) |
+| ff, res high, 27 C | 0.855 | 0.864 | 4.290 | 0.838 | 0.842 | 1.2e-30 | 0.586 (MA2) |
+| ff, res high, 125 C | 0.843 | 0.854 | 4.749 | 1.046 | 0.618 | 5.4e-22 | 0.272 (MA2) |
 
 ### Headroom
 
@@ -101,6 +292,29 @@ At ss and -40 C (pnp_05v5 V_EB 0.80 V, nMOS 10/15 V_GS 1.04 V, pMOS 16/9 V_SG 1.
 | ramp_100us | tt, 27 C | 1.005 | 1.0000 | 0.00 | 0.00 | 1.08 | 1.00 |
 | ramp_100us | ss, -40 C | 0.910 | 1.0000 | 0.00 | 0.00 | 1.08 | 1.00 |
 | ramp_100us | ss, 125 C | 0.903 | 1.0000 | 0.00 | 0.00 | 1.13 | 1.00 |
+
+### Start-up at ff and at the crossings
+
+| case | point | I_ref operating value, uA | end of window over it | within 10%, us | within 0.16%, us | within 0.071%, us | peak over the operating value |
+|---|---|---|---|---|---|---|---|
+| pd | ff, -40 C | 1.131 | 1.0000 | 1.10 | 1.64 | 1.96 | 1.79 |
+| pd | ff, 125 C | 1.124 | 1.0000 | 0.84 | 1.45 | 1.77 | 1.36 |
+| pd | ss, res low, -40 C | 1.208 | 1.0000 | 1.03 | 1.60 | 1.92 | 1.32 |
+| pd | ss, res low, 125 C | 1.205 | 1.0000 | 0.95 | 1.80 | 1.93 | 1.22 |
+| pd | ff, res high, -40 C | 0.852 | 1.0000 | 1.22 | 1.94 | 2.01 | 2.13 |
+| pd | ff, res high, 125 C | 0.843 | 1.0000 | 0.99 | 1.66 | 1.84 | 1.72 |
+| zero | ff, -40 C | 1.131 | 1.0000 | 1.18 | 1.73 | 2.04 | 2.91 |
+| zero | ff, 125 C | 1.124 | 1.0000 | 0.85 | 1.46 | 1.77 | 1.39 |
+| zero | ss, res low, -40 C | 1.208 | 1.0000 | 0.99 | 1.55 | 1.86 | 2.25 |
+| zero | ss, res low, 125 C | 1.205 | 1.0000 | 0.95 | 1.80 | 1.94 | 1.34 |
+| zero | ff, res high, -40 C | 0.852 | 1.0000 | 1.30 | 2.04 | 2.10 | 3.40 |
+| zero | ff, res high, 125 C | 0.843 | 1.0000 | 0.97 | 1.67 | 1.85 | 1.73 |
+| ramp_1us | ff, -40 C | 1.131 | 1.0000 | 0.91 | 1.48 | 1.78 | 1.32 |
+| ramp_1us | ff, 125 C | 1.124 | 1.0000 | 0.75 | 1.42 | 1.69 | 1.27 |
+| ramp_1us | ss, res low, -40 C | 1.208 | 1.0000 | 1.11 | 1.73 | 2.02 | 1.38 |
+| ramp_1us | ss, res low, 125 C | 1.205 | 1.0000 | 0.73 | 1.67 | 1.98 | 1.20 |
+| ramp_1us | ff, res high, -40 C | 0.852 | 1.0000 | 1.04 | 1.78 | 1.85 | 1.51 |
+| ramp_1us | ff, res high, 125 C | 0.843 | 1.0000 | 0.84 | 1.35 | 1.72 | 1.36 |
 
 ### Decoupling
 
