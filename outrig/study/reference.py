@@ -200,7 +200,9 @@ def patched_parts(patch=FAULT_PATCH, source=HAND_SOURCE):
         copy = Path(folder) / source.relative_to(ROOT)
         copy.parent.mkdir(parents=True)
         shutil.copy(source, copy)
-        result = subprocess.run(["patch", "-p1", "--batch", "--silent", "-d", folder, "-i", str(patch)],
+        # --forward and --fuzz=0 refuse a patch that only applies reversed or on shifted context, which
+        # --batch would apply silently
+        result = subprocess.run(["patch", "-p1", "--forward", "--fuzz=0", "--silent", "-d", folder, "-i", str(patch)],
                                 capture_output=True, text=True)
         if result.returncode != 0:
             raise StudyError(f"{patch.name} does not apply: {result.stdout}{result.stderr}")
@@ -381,12 +383,12 @@ def drift_table(found):
             "| drift of the sink output |", "|---|---|---|---|---|"]
     for corner in CORNERS:
         sweep = found[("temp", corner)]
-        at = int(np.flatnonzero(np.abs(sweep["temperature"] - 27) < 1e-6)[0])
         try:
             source = startup.drift_pct(sweep["temperature"], sweep["source"])
             sink = startup.drift_pct(sweep["temperature"], sweep["sink"])
         except startup.StartupError as error:
             raise StudyError(f"temperature sweep at {corner}: {error}") from None
+        at = int(np.flatnonzero(np.abs(sweep["temperature"] - startup.REFERENCE_C) <= startup.SAME_TEMPERATURE)[0])
         rows.append(f"| {corner} | {sweep['source'][at] * 1e6:.3f} | {source:.2f}% | {sweep['sink'][at] * 1e6:.3f} | "
                     f"{sink:.2f}% |")
     return rows
