@@ -35,13 +35,14 @@ MP1 and MP2 see the same drain voltage. The amplifier's tail MT1 hangs on pgp, s
 itself and has one zero-current state.
 
 The loop's dominant pole is g6 with the MiM CC. Its second pole is pgp, whose gate capacitance is
-about 0.4 pF, and MD carries 1 uA so that the pole sits well above the loop's unity-gain frequency.
+about 0.4 pF by hand (23 units of 1/8 um), and MD carries 1 uA so that the pole sits well above the
+loop's unity-gain frequency.
 
 ## V_BE/R branch
 
 MN2 has its gate on g1a, one V_GS above Q1's emitter, and its source on R2, so R2 sees V_EB of Q1
 less the difference of the two V_GS. MN1A and MN2 carry about the same current at 27 C, so that
-difference is a few mV. MN2's drain current, V_EB / R2, goes into the diode MDC of the V_BE/R gate
+difference is small. MN2's drain current, V_EB / R2, goes into the diode MDC of the V_BE/R gate
 line pgc. The branch is a follower and not a loop, so it has no zero-current state of its own. R2 is
 chosen so that the V_BE/R current equals the PTAT current at 27 C, and every output then takes equal
 units from pgp and pgc. The sum branch (MSP, MSC into MNR) sets the line nref of the sink outputs.
@@ -51,15 +52,15 @@ units from pgp and pgc. The sum branch (MSP, MSC into MNR) sets the line nref of
 A small copy of the PTAT current (MSS into the diode MSN) sets the sense line ns. The detector node x
 is pulled down by MSD on ns and pulled up by MW from the PTAT line and by MWY, a weak chain from VDD.
 While the PTAT loop sits at zero current, x is high and MSU, a follower from VDD through MSW, lifts
-g6 until M6 pulls pgp down. Once the sense current outgrows the two pull-ups, x falls to a few tens
-of mV and MSU is cut off. At every operating point of the study MSU carries less than 1e-20 of
+g6 until M6 pulls pgp down. Once the sense current outgrows the two pull-ups, x falls near VSS and
+MSU is cut off. At every operating point of the study MSU carries less than 1e-20 of
 I_ref, and MWY's 0.17 uA at tt and 27 C is the start-up's whole share of the supply.
 
 MW takes its source from pgp rather than from VDD, for two reasons. Its pull-up fades as pgp falls,
 so the start-up stops lifting g6 as the loop comes up, and the peak of I_ref stays under 3.5 times its
-final value in every case of the study. Its gate is one small unit, so a fast VDD rise does not pump ns through it. MWY keeps x
-high when pgp itself hangs below VDD with no PTAT current, which a slow VDD rise at ss and -40 C
-produced without it in an earlier draft.
+final value in every case of the study. Its gate is one small unit, so a fast VDD rise does not
+pump ns through it. MWY keeps x high when pgp itself hangs below VDD with no PTAT current, which a
+slow VDD rise at ss and -40 C produced without it in an earlier draft.
 
 The patch tests/faults/startup_removed_ref.patch removes MSU from a copy of the part list. From the
 zero-current state the patched reference ends the 20 us window at under a fifth of its operating
@@ -83,12 +84,12 @@ pgp to VDD slows the loop's second pole, and the table Decoupling shows that 5 x
 ## Results
 
 The tables below are written by `make reference-study`, which runs one ngspice process a core on the
-xschem netlist with the models that signoff loads. Its decks use `.option reltol=1e-5`. At the
-default tolerance the operating point left g6 unresolved by a few mV, which moved I_ref by up to 10%
-from one point of a temperature sweep to the next, so the ref and startup benches of the top schematic
-will need the same option. The start-up decks integrate with Gear's method, because the trapezoidal
-rule let a run with no event drift by 0.07% over 15 us at ss and 125 C. The study fails if the run
-with no event (case steady) moves by more than a tenth of the 0.071% band.
+xschem netlist with the models that signoff loads. Its decks use `.option reltol=1e-5`, because at
+the default tolerance the operating point resolves the high-gain node g6 only to a few mV, and I_ref
+then jumped from one point of a temperature sweep to the next. The ref and startup benches of the top
+schematic will need the same option. The start-up decks integrate with Gear's method, because with
+the trapezoidal rule a run with no event drifted by more than the 0.071% band. The study fails if the
+run with no event (case steady) moves by more than a tenth of that band.
 
 - **Hand check.** At tt and 27 C the PTAT branch is within 1% of V_T ln 8 / R1 and the V_BE/R branch
   within 1% of V_EB / R2, with R1 and R2 from probes of the same units and V_EB from Q1's emitter.
@@ -102,7 +103,7 @@ with no event (case steady) moves by more than a tenth of the 0.071% band.
   vbe_off holds pgc at VDD and R2 at VSS with the PTAT loop running, pd wakes from the PD-high
   operating point, and the ramp cases raise VDD with PD low, with t0 where VDD reaches 99%.
 - **Wake-up budget.** The wake-up budget gives the reference 0.8 us to come up and 1.5 us more to
-  settle within 0.16%, 2.3 us in all. Every case settles within 0.16% in 2.02 us or less, and within
+  settle within 0.16%, 2.3 us in all. Every case settles within 0.16% in 2.04 us or less, and within
   the 0.071% that the Balanced-pair study asks of a bias current in 2.10 us or less, at ff and at
   the crossings as well. The start-up overshoots, so the last exit from a 10% band comes at up to
   1.3 us, later than the first line's 0.8 us. Only the sum of the two lines holds.
@@ -116,7 +117,7 @@ with no event (case steady) moves by more than a tenth of the 0.071% band.
 - The layout is not drawn. Q1 and Q8 are the units of the pnp array cell outrig_pnp_e3p40_1to8.
 
 <!-- begin reference: written by python -m outrig.study.reference --write -->
-Written by `make reference-study` on commit 3568e4b with uncommitted changes.
+Written by `make reference-study` on commit d79abcc.
 
 ### Devices
 
