@@ -105,7 +105,7 @@ def test_vm_terms_of_opposite_currents(tmp_path):
     vma = 0.7 + 1e-3 * np.sin(phase)
     columns = [time, vi, time, vma, time, vma, time, ima, time, imb]
     path = tmp_path / "vm.txt"
-    path.write_text("\n".join(" ".join(f"{column[index]:.12e}" for column in columns) for index in range(len(time))))
+    path.write_text("".join(" ".join(f"{column[index]:.12e}" for column in columns) + "\n" for index in range(len(time))))
     terms = mismatch.vm_terms(path)
     assert terms["ima_1"] == pytest.approx(0.9e-6, rel=1e-3)
     assert terms["isum_1"] == pytest.approx(0.1e-6, rel=1e-2)
