@@ -45,7 +45,8 @@ def test_models():
     assert parts["MN1A"].model == NFET
     assert parts["MP1"].model == PFET
     assert parts["CC"].model == CAPACITOR
-    assert parts["R1"].model == resistor_model(reference.RESISTOR_WIDTH)
+    assert parts["R1"].model == resistor_model(1.41)
+    assert parts["R2"].model == resistor_model(reference.RESISTOR_WIDTH)
     assert parts["Q1"].model == reference.PNP_UNIT
 
 

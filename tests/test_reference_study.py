@@ -21,7 +21,8 @@ OP = {"iref_src_ua": 1.005, "iref_snk_ua": 1.014, "own_ua": 4.987, "ptat_ua": 0.
       "r1_kohm": 54.6586, "r2_kohm": 684.267, "e1_v": 0.679204, "idd_na": 9.0} | \
      {f"margin_{name.lower()}_v": 1.0 for name in study.SATURATED} | {"margin_ma2_v": 0.586} | \
      {f"id_{part.name.lower()}_ua": 0.25 for part in hand.all_parts() if part.kind in ("nmos", "pmos")} | \
-     {"id_msu_ua": 0.002}
+     {"id_msu_ua": 0.002} | \
+     {f"out_{output.pin.lower()}_ua": 1.005 if output.polarity == "source" else 1.014 for output in hand.OUTPUTS}
 HAND_UA = study.hand_values(OP, 27)[2]
 
 CELL_TEXT = (".subckt outrig_ref VDD VSS PD\n"
@@ -63,6 +64,9 @@ def found_of():
         found[("fault", point)] = run(2e-6)
     for point in study.OTHER_CONDITIONS:
         found |= {("start", case, point): run() for case in study.OTHER_CASES}
+    for point in study.CONDITIONS:
+        found |= {("mc_op", point, seed): dict(OP) for seed in study.SEEDS}
+        found |= {("mc_start", point, seed): run() for seed in study.SEEDS}
     return found
 
 
@@ -142,8 +146,10 @@ def test_probe_lines_of_r2():
 
 
 def test_probe_lines_of_r1():
-    assert study.probe_lines(R1, "pr1")[1:] == [f"xpr1_u0 pr1 pr1_s1 0 {R1.model} L=26.5",
-                                                f"xpr1_u1 pr1_s1 0 0 {R1.model} L=26.5"]
+    assert study.probe_lines(R1, "pr1")[1:] == [f"xpr1_u0 pr1 pr1_s1 0 {R1.model} L=57.5",
+                                                f"xpr1_u1 pr1_s1 pr1_s2 0 {R1.model} L=57.5",
+                                                f"xpr1_u2 pr1_s2 pr1_s3 0 {R1.model} L=57.5",
+                                                f"xpr1_u3 pr1_s3 0 0 {R1.model} L=57.5"]
 
 
 def test_level_lines():
@@ -427,8 +433,10 @@ def test_drift_table_without_27_c_fails():
 
 def test_start_table():
     rows = study.start_table(found_of())
-    assert len(rows) == 2 + len(study.CASES) * len(study.CONDITIONS)
+    assert len(rows) == 4 + len(study.CASES) * len(study.CONDITIONS)
     assert rows[2] == "| steady | tt, 27 C | 1.005 | 1.0000 | 0.00 | 0.00 | 0.00 | 1.00 |"
+    assert rows[-1].startswith("The least ratio is 1.0000, case ")
+    assert rows[-1].endswith("against the startup row's 0.95 (met).")
 
 
 def test_start_table_of_a_failed_operating_point_fails():
@@ -487,3 +495,30 @@ def test_hand_figures_on_the_schematic(tmp_path):
     assert (found["temperature"][0], found["temperature"][-1]) == (-40, 125)
     assert found["ptat"][-1] > found["ptat"][0]
     assert found["vbe"][-1] < found["vbe"][0]
+
+
+# MISMATCH
+
+@pytest.mark.parametrize("seed", [1, 40])
+def test_mismatch_table_picks_the_least_ratio(seed):
+    found = found_of()
+    found[("mc_start", ("ss", -40), seed)] = run(0.99 * OP["iref_src_ua"])
+    row = study.mismatch_table(found)[3]
+    assert row.startswith("| ss, -40 C |")
+    assert f"| 0.9900 ({seed}) |" in row
+
+
+@pytest.mark.parametrize("seed", [1, 40])
+def test_mismatch_table_picks_the_slowest_seed(seed):
+    found = found_of()
+    found[("mc_start", ("tt", 27), seed)] = run(changes=[(1e-6 + 2.5e-6, 1.1)])
+    cells = study.mismatch_table(found)[2].split(" | ")
+    assert cells[-1].endswith(f"({seed}) |")
+    assert cells[-1].startswith("2.5")
+
+
+def test_mismatch_table_of_a_failed_operating_point_fails():
+    found = found_of()
+    found[("mc_op", ("ss", 125), 7)]["iref_src_ua"] = 2e-6
+    with pytest.raises(StudyError, match="below half"):
+        study.mismatch_table(found)

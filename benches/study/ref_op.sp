@@ -24,12 +24,28 @@ let sourced = (i(vivm_p) + i(vivms_p) + i(vivmo_p) + i(visrv_p)) * 1e6
 let own = idd - sourced
 let iref_src = i(vivm_p) * 1e6
 let iref_snk = -i(vivm_n) * 1e6
+let out_ivm_p = i(vivm_p) * 1e6
+let out_ivm_n = -i(vivm_n) * 1e6
+let out_ivms_p = i(vivms_p) * 1e6
+let out_ivms_n = -i(vivms_n) * 1e6
+let out_ivmo_p = i(vivmo_p) * 1e6
+let out_ivmo_n = -i(vivmo_n) * 1e6
+let out_isrv_p = i(visrv_p) * 1e6
+let out_isrv_n = -i(visrv_n) * 1e6
 let idd_na = idd * 1e3
 echo "idd_ua = $&idd"
 echo "idd_na = $&idd_na"
 echo "own_ua = $&own"
 echo "iref_src_ua = $&iref_src"
 echo "iref_snk_ua = $&iref_snk"
+echo "out_ivm_p_ua = $&out_ivm_p"
+echo "out_ivm_n_ua = $&out_ivm_n"
+echo "out_ivms_p_ua = $&out_ivms_p"
+echo "out_ivms_n_ua = $&out_ivms_n"
+echo "out_ivmo_p_ua = $&out_ivmo_p"
+echo "out_ivmo_n_ua = $&out_ivmo_n"
+echo "out_isrv_p_ua = $&out_isrv_p"
+echo "out_isrv_n_ua = $&out_isrv_n"
 let v_e1 = v(xref.e1)
 let v_eb = v(xref.eb)
 let v_en = v(xref.en)

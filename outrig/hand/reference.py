@@ -8,7 +8,7 @@ BOLTZMANN_OVER_Q = 8.617333262e-5  # V/K
 KELVIN = 273.15
 RATIO = 8  # pnp units of the dV_BE branch to the single one
 PNP_UNIT = PNP[3.4][0]
-RESISTOR_WIDTH = 0.35  # um
+RESISTOR_WIDTH = 0.35  # um, of R2
 
 # Levels at 1 uA, ss and -40 C, that set the loop (Design review of the plan, fourth round)
 STACK_LEVELS = {"pnp_05v5 V_EB": 0.80, "nMOS 10/15 V_GS": 1.04, "pMOS 16/9 V_SG": 1.32}
@@ -55,6 +55,7 @@ SENSE = (0.42, 8.0)
 WEAK = (0.42, 20.0)
 SOURCE_UNITS = 2  # PU of each gate line in a source output
 SINK_UNITS = 4    # NU on NREF in a sink output
+OUTPUT_UA = 1.0   # design value of every output at tt and 27 C
 
 OUTPUTS = (
     Output("IVM_P", "source", "main VM follower, drain of the follower device"),
@@ -79,7 +80,7 @@ PARTS = (
     mos("MP2", "pmos", "g1b pgp VDD VDD", PU, 4, role="PTAT source, eight pnp units"),
     mos("MN1A", "nmos", "g1a g1a e1 VSS", (4.0, 4.0), role="level shift, gate of the V_BE/R follower"),
     mos("MN1B", "nmos", "g1b g1b eb VSS", (4.0, 4.0), role="level shift, balances MP2 with MP1"),
-    Part("R1", "res", ("eb", "en", "VSS"), RESISTOR_WIDTH, 26.5, 1, 2, "dV_BE resistor"),
+    Part("R1", "res", ("eb", "en", "VSS"), 1.41, 57.5, 1, 4, "dV_BE resistor"),
     Part("Q1", "pnp", ("VSS", "VSS", "e1"), 3.4, 3.4, 1, 1, "single pnp unit, centre of the array"),
     Part("Q8", "pnp", ("VSS", "VSS", "en"), 3.4, 3.4, RATIO, 1, "eight pnp units round it"),
     # Amplifier and second stage

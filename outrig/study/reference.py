@@ -13,6 +13,7 @@ import numpy as np
 from outrig.hand import reference as hand
 from outrig.kit import CAPACITOR
 from outrig.measure import startup
+from outrig.measure.montecarlo import SEEDS
 from outrig.measure.ngspice import NgspiceError, parse_figures, run_deck
 from outrig.study.decks import ROOT, StudyError, crossing_points, points, publish, study_deck
 from outrig.study.mismatch import run_keyed
@@ -145,9 +146,9 @@ def single(figures, folder):
     return {name: values[0] for name, values in figures.items()}
 
 
-def run_op(corner, temperature, folder, cell=NETLIST, pd_level=0.0):
+def run_op(corner, temperature, folder, cell=NETLIST, pd_level=0.0, seed=None):
     parts = {part.name: part for part in hand.all_parts()}
-    text = study_deck(OP_DECK, corner, temperature, [netlist(cell)], {**LOADS, "pd_level": pd_level})
+    text = study_deck(OP_DECK, corner, temperature, [netlist(cell)], {**LOADS, "pd_level": pd_level}, seed=seed)
     text = fill(text, "* PROBES", "\n".join(probe_lines(parts["R1"], "pr1") + probe_lines(parts["R2"], "pr2")))
     text = fill(text, "* LEVELS", level_lines())
     log, _ = run_deck(text, keep=folder, timeout=300)
@@ -167,9 +168,9 @@ def run_temp(corner, folder, cell=NETLIST):
             "ptat": rows[:, 3] * parts["MP1"].count, "vbe": rows[:, 4] * parts["MDC"].count}
 
 
-def run_start(case, corner, temperature, folder, cell=NETLIST):
+def run_start(case, corner, temperature, folder, cell=NETLIST, seed=None):
     lines, t0, stop = start_case(case)
-    text = study_deck(START_DECK, corner, temperature, [netlist(cell)], LOADS)
+    text = study_deck(START_DECK, corner, temperature, [netlist(cell)], LOADS, seed=seed)
     text = fill(text, "* CASE", lines)
     text = fill(text, "* TRAN", f"tran {STEP:g} {stop:g} 0 {STEP:g}")
     run_deck(text, outputs=("ref_start.txt",), keep=folder, timeout=600)
@@ -248,6 +249,13 @@ def study(runs=RUNS):
                   partial(run_start, "pd", *point, runs / f"decoupling_{pgp_side}_{pgc_side}_{point[0]}_{point[1]}",
                           variant)) for point in CONDITIONS[1:]]
 
+    for point in CONDITIONS:
+        tag = f"{point[0]}_{point[1]}"
+        jobs += [(("mc_op", point, seed), partial(run_op, *point, runs / f"mc_op_{tag}_{seed}", seed=seed))
+                 for seed in SEEDS]
+        jobs += [(("mc_start", point, seed),
+                  partial(run_start, "zero", *point, runs / f"mc_zero_{tag}_{seed}", seed=seed)) for seed in SEEDS]
+
     faulty = fault_netlist(runs / "startup_removed")
     jobs += [(("fault", point), partial(run_start, "zero", *point, runs / f"fault_{point[0]}_{point[1]}", faulty))
              for point in CONDITIONS]
@@ -320,7 +328,7 @@ def output_table(found):
     rows = ["| pin | direction | feeds | " + " | ".join(f"{corner}, 27 C, uA" for corner in CORNERS) + " |",
             "|---|---|---|" + "---|" * len(CORNERS)]
     for output in hand.OUTPUTS:
-        key = "iref_src_ua" if output.polarity == "source" else "iref_snk_ua"
+        key = f"out_{output.pin.lower()}_ua"
         cells = [f"{found[('op', (corner, 27))][key]:.3f}" for corner in CORNERS]
         rows.append(f"| {output.pin} | {output.polarity} | {output.feeds} | " + " | ".join(cells) + " |")
     return rows
@@ -394,6 +402,16 @@ def drift_table(found):
     return rows
 
 
+def worst_start(found, cases=CASES, conditions=CONDITIONS):
+    """The case and point of the least end-of-window ratio, with the ratio."""
+    ratios = {(case, point): start_figures(found[("start", case, point)], found[("op", point)], point[1])["ratio"]
+              for case in cases for point in conditions}
+    try:
+        return startup.worst(ratios)
+    except startup.StartupError as error:
+        raise StudyError(str(error)) from None
+
+
 def start_table(found, cases=CASES, conditions=CONDITIONS):
     rows = ["| case | point | I_ref operating value, uA | end of window over it | within 10%, us | within 0.16%, us "
             "| within 0.071%, us | peak over the operating value |", "|---|---|---|---|---|---|---|---|"]
@@ -404,6 +422,9 @@ def start_table(found, cases=CASES, conditions=CONDITIONS):
             rows.append(f"| {case} | {point_name(point)} | {op['iref_src_ua']:.3f} | {figures['ratio']:.4f} | "
                         f"{figures['up'] * 1e6:.2f} | {figures['settle'] * 1e6:.2f} | {figures['bias_settle'] * 1e6:.2f} | "
                         f"{figures['peak']:.2f} |")
+    (case, point), ratio = worst_start(found, cases, conditions)
+    rows += ["", f"The least ratio is {ratio:.4f}, case {case} at {point_name(point)}, against the startup row's "
+                 f"{startup.RATIO_MIN:g} ({'met' if startup.passes(ratio) else 'missed'})."]
     return rows
 
 
@@ -418,6 +439,25 @@ def decoupling_table(found):
             figures = start_figures(run, found[("op", point)], point[1])
             cells += [f"{figures['settle'] * 1e6:.2f}", f"{figures['bias_settle'] * 1e6:.2f}"]
         rows.append(f"| {name} | {pgp_side or 'none'} | {pgc_side} | " + " | ".join(cells) + " |")
+    return rows
+
+
+def mismatch_table(found, seeds=SEEDS):
+    rows = ["| point | source output, mean, uA | sigma | PTAT branch, sigma | least start-up ratio (seed) "
+            "| longest time within 0.16%, us (seed) |", "|---|---|---|---|---|---|"]
+    for point in CONDITIONS:
+        ops = {seed: found[("mc_op", point, seed)] for seed in seeds}
+        source = np.array([op["iref_src_ua"] for op in ops.values()])
+        ptat = np.array([op["ptat_ua"] for op in ops.values()])
+        figures = {seed: start_figures(found[("mc_start", point, seed)], ops[seed], point[1]) for seed in seeds}
+        try:
+            least, ratio = startup.worst({seed: value["ratio"] for seed, value in figures.items()})
+        except startup.StartupError as error:
+            raise StudyError(str(error)) from None
+        slowest = max(figures, key=lambda seed: (figures[seed]["settle"], -seed))
+        rows.append(f"| {point_name(point)} | {source.mean():.3f} | {100 * source.std(ddof=1) / source.mean():.2f}% | "
+                    f"{100 * ptat.std(ddof=1) / ptat.mean():.2f}% | {ratio:.4f} ({least}) | "
+                    f"{figures[slowest]['settle'] * 1e6:.2f} ({slowest}) |")
     return rows
 
 
@@ -451,7 +491,7 @@ def tables(found):
                 ("Temperature drift", drift_table), ("Start-up and wake", start_table),
                 ("Start-up at ff and at the crossings", partial(start_table, cases=OTHER_CASES,
                                                                  conditions=OTHER_CONDITIONS)),
-                ("Decoupling", decoupling_table), ("Power-down current", pd_table),
+                ("Decoupling", decoupling_table), ("Mismatch", mismatch_table), ("Power-down current", pd_table),
                 ("Start-up device removed", fault_table)]
     lines = [f"Written by `make reference-study` on commit {commit(DOC)}.", ""]
     for title, table in sections:

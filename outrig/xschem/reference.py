@@ -101,6 +101,10 @@ def schematic(parts=None):
 
     for index, port in enumerate(PORTS):
         drawing.instance(PIN_SYMBOLS[DIRECTIONS[port]], -400, index * 40, f"name=p{index + 1} lab={port}")
+    for index, output in enumerate(reference.OUTPUTS):
+        verb = "sources" if output.polarity == "source" else "sinks"
+        drawing.text(f"{output.pin} {verb} I_ref, {reference.OUTPUT_UA:g} uA at tt and 27 C, for the {output.feeds}",
+                     -1400, (index + 3) * 40 - 10, 0.25)
 
     x, y, tallest = 0, 0, 0
     for part in parts:
