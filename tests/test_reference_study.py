@@ -140,16 +140,16 @@ def test_fill_without_one_marker_fails(text):
 def test_probe_lines_of_r2():
     lines = study.probe_lines(R2, "pr2")
     assert lines[0] == "vpr2 pr2 0 0.1"
-    assert lines[1] == f"xpr2_u0 pr2 pr2_s1 0 {R2.model} L=85"
-    assert lines[-1] == f"xpr2_u7 pr2_s7 0 0 {R2.model} L=85"
+    assert lines[1] == f"xpr2_u0 pr2 pr2_s1 0 {R2.model} L={R2.length:g}"
+    assert lines[-1] == f"xpr2_u7 pr2_s7 0 0 {R2.model} L={R2.length:g}"
     assert len(lines) == 1 + R2.series
 
 
 def test_probe_lines_of_r1():
-    assert study.probe_lines(R1, "pr1")[1:] == [f"xpr1_u0 pr1 pr1_s1 0 {R1.model} L=57.5",
-                                                f"xpr1_u1 pr1_s1 pr1_s2 0 {R1.model} L=57.5",
-                                                f"xpr1_u2 pr1_s2 pr1_s3 0 {R1.model} L=57.5",
-                                                f"xpr1_u3 pr1_s3 0 0 {R1.model} L=57.5"]
+    assert study.probe_lines(R1, "pr1")[1:] == [f"xpr1_u0 pr1 pr1_s1 0 {R1.model} L={R1.length:g}",
+                                                f"xpr1_u1 pr1_s1 pr1_s2 0 {R1.model} L={R1.length:g}",
+                                                f"xpr1_u2 pr1_s2 pr1_s3 0 {R1.model} L={R1.length:g}",
+                                                f"xpr1_u3 pr1_s3 0 0 {R1.model} L={R1.length:g}"]
 
 
 def test_level_lines():

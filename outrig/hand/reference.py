@@ -80,7 +80,7 @@ PARTS = (
     mos("MP2", "pmos", "g1b pgp VDD VDD", PU, 4, role="PTAT source, eight pnp units"),
     mos("MN1A", "nmos", "g1a g1a e1 VSS", (4.0, 4.0), role="level shift, gate of the V_BE/R follower"),
     mos("MN1B", "nmos", "g1b g1b eb VSS", (4.0, 4.0), role="level shift, balances MP2 with MP1"),
-    Part("R1", "res", ("eb", "en", "VSS"), 1.41, 57.5, 1, 4, "dV_BE resistor"),
+    Part("R1", "res", ("eb", "en", "VSS"), 1.41, 59.0, 1, 4, "dV_BE resistor"),
     Part("Q1", "pnp", ("VSS", "VSS", "e1"), 3.4, 3.4, 1, 1, "single pnp unit, centre of the array"),
     Part("Q8", "pnp", ("VSS", "VSS", "en"), 3.4, 3.4, RATIO, 1, "eight pnp units round it"),
     # Amplifier and second stage
@@ -94,7 +94,7 @@ PARTS = (
     Part("CC", "cap", ("g6", "VSS"), 8.0, 8.0, role="compensation"),
     # V_BE/R
     mos("MN2", "nmos", "pgc g1a r2t VSS", (4.0, 4.0), role="V_BE/R follower"),
-    Part("R2", "res", ("r2t", "VSS", "VSS"), RESISTOR_WIDTH, 85.0, 1, 8, "V_BE/R resistor"),
+    Part("R2", "res", ("r2t", "VSS", "VSS"), RESISTOR_WIDTH, 86.5, 1, 8, "V_BE/R resistor"),
     mos("MDC", "pmos", "pgc pgc VDD VDD", PU, 4, role="diode of the V_BE/R gate line"),
     Part("CPC", "cap", ("pgc", "VDD"), 10.0, 10.0, role="decoupling of the V_BE/R gate line"),
     # Sum for the sink outputs
