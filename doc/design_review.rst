@@ -29,7 +29,7 @@ reference's share of it, and "moot" that the balanced pair removed the part it w
      - Open. Reference, PD and servo (step 6). The pd bench will enter PD from the active state,
        and the fault that removes the PD switch of the main M3 must fail ``spec:pd_current``. The
        reference's share is measured: with PD high outrig_ref draws 0.113 nA at tt, 27 C (``make
-       reference-study`` on commit d79abcc).
+       reference-study`` on commit 24a167f).
    * - R2. Mismatch budget without the squarer's own devices
      - high
      - schematic measured
@@ -207,9 +207,9 @@ reference's share of it, and "moot" that the balanced pair removed the part it w
      - The start-up ratio of ``outrig.measure.startup`` divides by an operating value from an
        operating point steered with .nodeset and refuses one below half the hand value
        (tests/test_startup_post.py, 2 pA over 2 pA fails). The reference study (``make
-       reference-study`` on commit d79abcc) steers its operating points, so every case ends at 1.0000
+       reference-study`` on commit 24a167f) steers its operating points, so every case ends at 1.0000
        of its operating value, and with the start-up device removed by
-       tests/faults/startup_removed_ref.patch the reference ends its window at 0.16 of it or less.
+       tests/faults/startup_removed_ref.patch the reference ends its window at 0.17 of it or less.
        The startup bench of the top schematic and its ``startup_removed`` fault (step 6) will close it.
    * - V3. The PD switch used up M1's headroom
      - high
@@ -225,9 +225,9 @@ reference's share of it, and "moot" that the balanced pair removed the part it w
      - medium
      - open, reference measured
      - In outrig_ref every node that would float is held at a rail with PD high, and the reference
-       study (``make reference-study`` on commit d79abcc) wakes it from the PD-high operating point
-       within 0.16% of I_ref in 1.90 us or less at tt, 27 C and at ss, -40 C and 125 C. The followers, the servo and
-       the wake bench (step 6) will close it.
+       study (``make reference-study`` on commit 24a167f) wakes it from the PD-high operating point
+       within 0.16% of I_ref in 2.03 us or less at tt, 27 C and at ss, -40 C and 125 C. The
+       followers, the servo and the wake bench (step 6) will close it.
 
 Questions on the plan
 ---------------------

@@ -2,7 +2,7 @@
 
 outrig_ref is the current reference of the bias block (Outrig architecture, section Bias block). A
 PTAT current from the pnp_05v5 units and a V_BE/R current from the same single unit are summed in
-mirrors, so that every output carries about 1 uA with a temperature drift near 1% from -40 to 125 C.
+mirrors, so that every output carries about 1 uA and drifts by under 2% from -40 to 125 C.
 It runs from the 3.3 V supply, starts itself from any state, and draws no DC current with PD high.
 The schematic, xschem/outrig_ref.sch, and its symbol are written from the part list in
 outrig/hand/reference.py by `python -m outrig.xschem --write`, one kit device a unit, and
@@ -30,7 +30,8 @@ emitter branches equal with an amplifier. Its pMOS input pair (MA1, MA2) sits at
 0.48 to 0.80 V, with its body on its own tail, and its output g6 sits one nMOS V_GS above VSS. That
 level cannot drive the pMOS gate line, so a second stage follows: M6 pulls the PTAT gate line pgp
 down against the diode MD. MP1 and MP2 feed the single unit Q1 and the eight units Q8 through the
-level-shift diodes MN1A and MN1B, and R1 carries dV_BE = V_T ln 8. With the diodes in both branches
+level-shift diodes MN1A and MN1B, and R1 carries dV_BE = V_T ln 8. R1 is drawn in 1.41 um units,
+so that its own mismatch moves the PTAT current less than the amplifier's offset does. With the diodes in both branches
 MP1 and MP2 see the same drain voltage. The amplifier's tail MT1 hangs on pgp, so the loop biases
 itself and has one zero-current state.
 
@@ -78,7 +79,7 @@ floats with PD high, and MN2 can conduct from VDD through MDC and R2.
 
 The PTAT line pgp is inside the loop, and its gate capacitance already couples it to VDD. A MiM from
 pgp to VDD slows the loop's second pole, and the table Decoupling shows that 5 x 5 um costs up to
-0.5 us of the wake-up budget, so pgp gets none. The V_BE/R line pgc lies outside every loop and takes
+0.6 us of the wake-up budget, so pgp gets none. The V_BE/R line pgc lies outside every loop and takes
 10 x 10 um, and the sink line nref takes 20 x 20 um.
 
 ## Results
@@ -96,58 +97,65 @@ run with no event (case steady) moves by more than a tenth of that band.
   The PTAT branch rises and the V_BE/R branch falls from -40 to 125 C at every corner.
 - **Current budget.** The reference's own VDD current, the outputs left out, is within its 5 uA line
   at tt and 27 C, and about 6.3 uA at ff and 125 C, where the budget is checked.
-- **Drift.** The source and sink outputs drift by 1.2% and 1.0% at every corner, against the stretch
-  limit of 5% and our goal of 2%.
+- **Drift.** The source and sink outputs drift by 0.9 to 1.7%, against the stretch limit of 5% and
+  our goal of 2%. The drift is largest at ss.
 - **Start-up.** Every case ends its 20 us window at the operating value. Case zero starts from pgp held
   at VDD and g6 at VSS (the PTAT loop's zero-current state), zero_detector_low adds x held at VSS,
   vbe_off holds pgc at VDD and R2 at VSS with the PTAT loop running, pd wakes from the PD-high
   operating point, and the ramp cases raise VDD with PD low, with t0 where VDD reaches 99%.
 - **Wake-up budget.** The wake-up budget gives the reference 0.8 us to come up and 1.5 us more to
-  settle within 0.16%, 2.3 us in all. Every case settles within 0.16% in 2.04 us or less, and within
-  the 0.071% that the Balanced-pair study asks of a bias current in 2.10 us or less, at ff and at
+  settle within 0.16%, 2.3 us in all. Every case settles within 0.16% in 2.13 us or less, and within
+  the 0.071% that the Balanced-pair study asks of a bias current in 2.19 us or less, at ff and at
   the crossings as well. The start-up overshoots, so the last exit from a 10% band comes at up to
-  1.3 us, later than the first line's 0.8 us. Only the sum of the two lines holds.
+  1.4 us, later than the first line's 0.8 us. Only the sum of the two lines holds, with 0.1 to 0.2 us
+  to spare.
 - **Power-down.** The VDD current with PD high is well under 1 nA at tt, 27 C and at ff, 125 C.
+- **Mismatch.** With signoff's 40 seeds the source output has a sigma of about 4% and the PTAT branch
+  of 6 to 11%, mostly from the amplifier's offset, which V_T ln 8 (54 mV at 27 C) turns into current.
+  Every seed starts from the zero-current state. The slowest seed, whose PTAT branch sits far below
+  the mean, settles within 0.16% in 2.44 us at ss, -40 C, past the 2.3 us of the budget's two lines.
+  Larger input devices and loads in the amplifier lower the offset but add capacitance at g6 and d1,
+  and in a scan outside the study they slowed every wake past the budget, so they stay as drawn.
 
 ## Not yet covered
 
-- The reference has no Monte Carlo. The amplifier's offset and the MP1 to MP2 mismatch move the PTAT
-  current, and no row limits I_ref's spread.
+- No row of the specification limits I_ref's spread, and the wake-up budget is met at the corners
+  but not by every mismatch seed (section Results).
 - The ramp of 100 us, zero_detector_low and vbe_off run at tt, 27 C and at ss only.
 - The layout is not drawn. Q1 and Q8 are the units of the pnp array cell outrig_pnp_e3p40_1to8.
 
 <!-- begin reference: written by python -m outrig.study.reference --write -->
-Written by `make reference-study` on commit d79abcc.
+Written by `make reference-study` on commit 24a167f.
 
 ### Devices
 
 | device | kind | role | unit, um | units | tt, 27 C, uA a unit |
 |---|---|---|---|---|---|
-| MP1 | pmos | PTAT source, single pnp | 1/8 | 4 | 0.247 |
-| MP2 | pmos | PTAT source, eight pnp units | 1/8 | 4 | 0.247 |
-| MN1A | nmos | level shift, gate of the V_BE/R follower | 4/4 | 1 | 0.986 |
-| MN1B | nmos | level shift, balances MP2 with MP1 | 4/4 | 1 | 0.986 |
-| R1 | res | dV_BE resistor | 0.35 x 26.5 | 1 x 2 in series |  |
+| MP1 | pmos | PTAT source, single pnp | 1/8 | 4 | 0.243 |
+| MP2 | pmos | PTAT source, eight pnp units | 1/8 | 4 | 0.243 |
+| MN1A | nmos | level shift, gate of the V_BE/R follower | 4/4 | 1 | 0.972 |
+| MN1B | nmos | level shift, balances MP2 with MP1 | 4/4 | 1 | 0.972 |
+| R1 | res | dV_BE resistor | 1.41 x 59 | 1 x 4 in series |  |
 | Q1 | pnp | single pnp unit, centre of the array | 3.40 um emitter | 1 |  |
 | Q8 | pnp | eight pnp units round it | 3.40 um emitter | 8 |  |
-| MT1 | pmos | amplifier tail | 1/8 | 1 | 0.247 |
-| MA1 | pmos | amplifier input, single pnp side | 10/2 | 1 | 0.124 |
-| MA2 | pmos | amplifier input, eight-unit side | 10/2 | 1 | 0.124 |
-| ML1 | nmos | amplifier load, diode | 1/8 | 1 | 0.124 |
-| ML2 | nmos | amplifier load | 1/8 | 1 | 0.124 |
-| M6 | nmos | second stage | 1/8 | 4 | 0.246 |
-| MD | pmos | diode of the PTAT gate line | 1/8 | 4 | 0.246 |
+| MT1 | pmos | amplifier tail | 1/8 | 1 | 0.244 |
+| MA1 | pmos | amplifier input, single pnp side | 10/2 | 1 | 0.122 |
+| MA2 | pmos | amplifier input, eight-unit side | 10/2 | 1 | 0.122 |
+| ML1 | nmos | amplifier load, diode | 1/8 | 1 | 0.122 |
+| ML2 | nmos | amplifier load | 1/8 | 1 | 0.122 |
+| M6 | nmos | second stage | 1/8 | 4 | 0.242 |
+| MD | pmos | diode of the PTAT gate line | 1/8 | 4 | 0.242 |
 | CC | cap | compensation | 8 x 8 um | 1 |  |
-| MN2 | nmos | V_BE/R follower | 4/4 | 1 | 0.992 |
-| R2 | res | V_BE/R resistor | 0.35 x 85 | 1 x 8 in series |  |
-| MDC | pmos | diode of the V_BE/R gate line | 1/8 | 4 | 0.248 |
+| MN2 | nmos | V_BE/R follower | 4/4 | 1 | 0.975 |
+| R2 | res | V_BE/R resistor | 0.35 x 86.5 | 1 x 8 in series |  |
+| MDC | pmos | diode of the V_BE/R gate line | 1/8 | 4 | 0.244 |
 | CPC | cap | decoupling of the V_BE/R gate line | 10 x 10 um | 1 |  |
-| MSP | pmos | PTAT share of the sum | 1/8 | 1 | 0.250 |
-| MSC | pmos | V_BE/R share of the sum | 1/8 | 1 | 0.252 |
-| MNR | nmos | diode of the sink gate line | 1/8 | 2 | 0.251 |
+| MSP | pmos | PTAT share of the sum | 1/8 | 1 | 0.247 |
+| MSC | pmos | V_BE/R share of the sum | 1/8 | 1 | 0.248 |
+| MNR | nmos | diode of the sink gate line | 1/8 | 2 | 0.247 |
 | CN | cap | decoupling of the sink gate line | 20 x 20 um | 1 |  |
-| MSS | pmos | PTAT sense | 0.42/8 | 1 | 0.124 |
-| MSN | nmos | PTAT sense, diode | 0.42/8 | 1 | 0.124 |
+| MSS | pmos | PTAT sense | 0.42/8 | 1 | 0.123 |
+| MSN | nmos | PTAT sense, diode | 0.42/8 | 1 | 0.123 |
 | MSD | nmos | detector pull-down | 0.42/8 | 4 | 0.041 |
 | MW | pmos | detector pull-up from the PTAT line | 0.42/8 | 1 | 0.000 |
 | MWY | pmos | detector pull-up from VDD, weak | 0.42/20 | 1 x 5 in series | 0.166 |
@@ -163,65 +171,65 @@ Written by `make reference-study` on commit d79abcc.
 | ST1 | nmos | holds the amplifier tail at VSS | 0.42/0.5 | 1 | 0.000 |
 | SNR | nmos | holds the sink gate line at VSS | 0.42/0.5 | 1 | 0.000 |
 | SNS | nmos | holds the sense line at VSS | 0.42/0.5 | 1 | 0.000 |
-| MO_IVM_P_P | pmos | main VM follower, drain of the follower device, PTAT share | 1/8 | 2 | 0.250 |
-| MO_IVM_P_C | pmos | main VM follower, drain of the follower device, V_BE/R share | 1/8 | 2 | 0.252 |
-| MO_IVM_N | nmos | main VM follower, replica of n1 | 1/8 | 4 | 0.254 |
-| MO_IVMS_P_P | pmos | servo replica's VM follower, drain of the follower device, PTAT share | 1/8 | 2 | 0.250 |
-| MO_IVMS_P_C | pmos | servo replica's VM follower, drain of the follower device, V_BE/R share | 1/8 | 2 | 0.252 |
-| MO_IVMS_N | nmos | servo replica's VM follower, replica of n1 | 1/8 | 4 | 0.254 |
-| MO_IVMO_P_P | pmos | OUTREF replica's VM follower, drain of the follower device, PTAT share | 1/8 | 2 | 0.250 |
-| MO_IVMO_P_C | pmos | OUTREF replica's VM follower, drain of the follower device, V_BE/R share | 1/8 | 2 | 0.252 |
-| MO_IVMO_N | nmos | OUTREF replica's VM follower, replica of n1 | 1/8 | 4 | 0.254 |
-| MO_ISRV_P_P | pmos | servo amplifier, input stage, PTAT share | 1/8 | 2 | 0.250 |
-| MO_ISRV_P_C | pmos | servo amplifier, input stage, V_BE/R share | 1/8 | 2 | 0.252 |
-| MO_ISRV_N | nmos | servo amplifier, class-AB output stage | 1/8 | 4 | 0.254 |
+| MO_IVM_P_P | pmos | main VM follower, drain of the follower device, PTAT share | 1/8 | 2 | 0.247 |
+| MO_IVM_P_C | pmos | main VM follower, drain of the follower device, V_BE/R share | 1/8 | 2 | 0.248 |
+| MO_IVM_N | nmos | main VM follower, replica of n1 | 1/8 | 4 | 0.250 |
+| MO_IVMS_P_P | pmos | servo replica's VM follower, drain of the follower device, PTAT share | 1/8 | 2 | 0.247 |
+| MO_IVMS_P_C | pmos | servo replica's VM follower, drain of the follower device, V_BE/R share | 1/8 | 2 | 0.248 |
+| MO_IVMS_N | nmos | servo replica's VM follower, replica of n1 | 1/8 | 4 | 0.250 |
+| MO_IVMO_P_P | pmos | OUTREF replica's VM follower, drain of the follower device, PTAT share | 1/8 | 2 | 0.247 |
+| MO_IVMO_P_C | pmos | OUTREF replica's VM follower, drain of the follower device, V_BE/R share | 1/8 | 2 | 0.248 |
+| MO_IVMO_N | nmos | OUTREF replica's VM follower, replica of n1 | 1/8 | 4 | 0.250 |
+| MO_ISRV_P_P | pmos | servo amplifier, input stage, PTAT share | 1/8 | 2 | 0.247 |
+| MO_ISRV_P_C | pmos | servo amplifier, input stage, V_BE/R share | 1/8 | 2 | 0.248 |
+| MO_ISRV_N | nmos | servo amplifier, class-AB output stage | 1/8 | 4 | 0.250 |
 
 ### Outputs
 
 | pin | direction | feeds | tt, 27 C, uA | ss, 27 C, uA | ff, 27 C, uA |
 |---|---|---|---|---|---|
-| IVM_P | source | main VM follower, drain of the follower device | 1.005 | 0.914 | 1.137 |
-| IVM_N | sink | main VM follower, replica of n1 | 1.014 | 0.922 | 1.148 |
-| IVMS_P | source | servo replica's VM follower, drain of the follower device | 1.005 | 0.914 | 1.137 |
-| IVMS_N | sink | servo replica's VM follower, replica of n1 | 1.014 | 0.922 | 1.148 |
-| IVMO_P | source | OUTREF replica's VM follower, drain of the follower device | 1.005 | 0.914 | 1.137 |
-| IVMO_N | sink | OUTREF replica's VM follower, replica of n1 | 1.014 | 0.922 | 1.148 |
-| ISRV_P | source | servo amplifier, input stage | 1.005 | 0.914 | 1.137 |
-| ISRV_N | sink | servo amplifier, class-AB output stage | 1.014 | 0.922 | 1.148 |
+| IVM_P | source | main VM follower, drain of the follower device | 0.989 | 0.888 | 1.136 |
+| IVM_N | sink | main VM follower, replica of n1 | 0.998 | 0.895 | 1.146 |
+| IVMS_P | source | servo replica's VM follower, drain of the follower device | 0.989 | 0.888 | 1.136 |
+| IVMS_N | sink | servo replica's VM follower, replica of n1 | 0.998 | 0.895 | 1.146 |
+| IVMO_P | source | OUTREF replica's VM follower, drain of the follower device | 0.989 | 0.888 | 1.136 |
+| IVMO_N | sink | OUTREF replica's VM follower, replica of n1 | 0.998 | 0.895 | 1.146 |
+| ISRV_P | source | servo amplifier, input stage | 0.989 | 0.888 | 1.136 |
+| ISRV_N | sink | servo amplifier, class-AB output stage | 0.998 | 0.895 | 1.146 |
 
 ### Hand check
 
 | figure at tt, 27 C | by hand | simulated | error |
 |---|---|---|---|
-| PTAT branch, V_T ln 8 / R1, uA | 0.984 | 0.986 | +0.2% |
-| V_BE/R branch, V_EB / R2, uA | 0.993 | 0.992 | -0.0% |
-| source output, uA | 0.988 | 1.005 | +1.7% |
+| PTAT branch, V_T ln 8 / R1, uA | 0.970 | 0.972 | +0.2% |
+| V_BE/R branch, V_EB / R2, uA | 0.975 | 0.975 | -0.0% |
+| source output, uA | 0.972 | 0.989 | +1.7% |
 
 | corner | PTAT branch, -40 C to 125 C, uA | V_BE/R branch, -40 C to 125 C, uA |
 |---|---|---|
-| tt | 0.788 to 1.231 | 1.173 to 0.732 |
-| ss | 0.716 to 1.119 | 1.068 to 0.666 |
-| ff | 0.892 to 1.393 | 1.326 to 0.829 |
+| tt | 0.777 to 1.213 | 1.153 to 0.719 |
+| ss | 0.688 to 1.075 | 1.047 to 0.651 |
+| ff | 0.903 to 1.409 | 1.306 to 0.818 |
 
 ### Operating points
 
 | point | source output, uA | sink output, uA | own VDD current, uA | PTAT branch, uA | V_BE/R branch, uA | MSU over the source output | least saturation margin, V (device) |
 |---|---|---|---|---|---|---|---|
-| tt, -40 C | 1.001 | 1.008 | 4.518 | 0.788 | 1.173 | 1.5e-33 | 0.804 (MA2) |
-| tt, 27 C | 1.005 | 1.014 | 4.987 | 0.986 | 0.992 | 1.6e-31 | 0.586 (MA2) |
-| tt, 125 C | 0.993 | 1.004 | 5.534 | 1.231 | 0.732 | 1.4e-23 | 0.259 (MA2) |
-| ss, -40 C | 0.910 | 0.917 | 4.098 | 0.716 | 1.068 | 1.4e-33 | 0.822 (MA2) |
-| ss, 27 C | 0.914 | 0.922 | 4.524 | 0.896 | 0.903 | 7.7e-32 | 0.605 (MA2) |
-| ss, 125 C | 0.903 | 0.913 | 5.021 | 1.119 | 0.666 | 5.6e-24 | 0.279 (MA2) |
-| ff, -40 C | 1.131 | 1.140 | 5.118 | 0.892 | 1.326 | 1.5e-33 | 0.784 (MA2) |
-| ff, 27 C | 1.137 | 1.148 | 5.652 | 1.117 | 1.122 | 3.1e-31 | 0.564 (MA2) |
-| ff, 125 C | 1.124 | 1.136 | 6.269 | 1.393 | 0.829 | 3.5e-23 | 0.235 (MA2) |
-| ss, res low, -40 C | 1.208 | 1.215 | 5.400 | 0.953 | 1.421 | 1.0e-33 | 0.805 (MA2) |
-| ss, res low, 27 C | 1.216 | 1.225 | 5.978 | 1.193 | 1.204 | 2.1e-32 | 0.580 (MA2) |
-| ss, res low, 125 C | 1.205 | 1.216 | 6.648 | 1.491 | 0.893 | 5.0e-25 | 0.242 (MA2) |
-| ff, res high, -40 C | 0.852 | 0.860 | 3.898 | 0.670 | 0.997 | 1.9e-33 | 0.799 (MA2) |
-| ff, res high, 27 C | 0.855 | 0.864 | 4.290 | 0.838 | 0.842 | 1.2e-30 | 0.586 (MA2) |
-| ff, res high, 125 C | 0.843 | 0.854 | 4.749 | 1.046 | 0.618 | 5.4e-22 | 0.272 (MA2) |
+| tt, -40 C | 0.985 | 0.992 | 4.452 | 0.777 | 1.153 | 1.5e-33 | 0.805 (MA2) |
+| tt, 27 C | 0.989 | 0.998 | 4.914 | 0.972 | 0.975 | 1.7e-31 | 0.587 (MA2) |
+| tt, 125 C | 0.977 | 0.988 | 5.450 | 1.213 | 0.719 | 1.6e-23 | 0.260 (MA2) |
+| ss, -40 C | 0.886 | 0.892 | 3.973 | 0.688 | 1.047 | 1.4e-33 | 0.824 (MA2) |
+| ss, 27 C | 0.888 | 0.895 | 4.375 | 0.861 | 0.885 | 9.2e-32 | 0.607 (MA2) |
+| ss, 125 C | 0.873 | 0.883 | 4.843 | 1.075 | 0.651 | 7.7e-24 | 0.282 (MA2) |
+| ff, -40 C | 1.127 | 1.136 | 5.132 | 0.903 | 1.306 | 1.5e-33 | 0.784 (MA2) |
+| ff, 27 C | 1.136 | 1.146 | 5.679 | 1.130 | 1.106 | 3.0e-31 | 0.563 (MA2) |
+| ff, 125 C | 1.126 | 1.139 | 6.312 | 1.409 | 0.818 | 3.2e-23 | 0.234 (MA2) |
+| ss, res low, -40 C | 1.176 | 1.183 | 5.234 | 0.917 | 1.394 | 1.1e-33 | 0.807 (MA2) |
+| ss, res low, 27 C | 1.180 | 1.189 | 5.781 | 1.147 | 1.180 | 2.5e-32 | 0.583 (MA2) |
+| ss, res low, 125 C | 1.165 | 1.176 | 6.412 | 1.433 | 0.873 | 7.1e-25 | 0.246 (MA2) |
+| ff, res high, -40 C | 0.849 | 0.857 | 3.907 | 0.678 | 0.981 | 1.9e-33 | 0.799 (MA2) |
+| ff, res high, 27 C | 0.854 | 0.863 | 4.309 | 0.848 | 0.829 | 1.1e-30 | 0.586 (MA2) |
+| ff, res high, 125 C | 0.845 | 0.855 | 4.780 | 1.058 | 0.610 | 4.9e-22 | 0.271 (MA2) |
 
 ### Headroom
 
@@ -229,103 +237,115 @@ At ss and -40 C (pnp_05v5 V_EB 0.80 V, nMOS 10/15 V_GS 1.04 V, pMOS 16/9 V_SG 1.
 
 | device | role | margin at ss, -40 C, V | margin at ff, 125 C, V |
 |---|---|---|---|
-| MP1 | PTAT source, single pnp | 1.011 | 1.375 |
-| MP2 | PTAT source, eight pnp units | 1.012 | 1.376 |
-| MN1A | level shift, gate of the V_BE/R follower | 1.168 | 0.820 |
-| MN1B | level shift, balances MP2 with MP1 | 1.168 | 0.820 |
-| MT1 | amplifier tail | 1.155 | 1.632 |
-| MA1 | amplifier input, single pnp side | 0.874 | 0.333 |
-| MA2 | amplifier input, eight-unit side | 0.822 | 0.235 |
-| ML1 | amplifier load, diode | 0.913 | 0.661 |
-| ML2 | amplifier load | 0.965 | 0.758 |
-| M6 | second stage | 1.823 | 1.837 |
-| MD | diode of the PTAT gate line | 1.128 | 0.799 |
-| MN2 | V_BE/R follower | 0.992 | 1.505 |
-| MDC | diode of the V_BE/R gate line | 1.142 | 0.777 |
-| MSP | PTAT share of the sum | 1.996 | 1.971 |
-| MSC | V_BE/R share of the sum | 1.949 | 2.062 |
-| MNR | diode of the sink gate line | 0.941 | 0.685 |
-| MSS | PTAT sense | 1.979 | 1.935 |
-| MSN | PTAT sense, diode | 0.934 | 0.666 |
-| MO_IVM_P_P | main VM follower, drain of the follower device, PTAT share | 2.077 | 1.880 |
-| MO_IVM_P_C | main VM follower, drain of the follower device, V_BE/R share | 2.030 | 1.971 |
-| MO_IVM_N | main VM follower, replica of n1 | 1.860 | 1.776 |
-| MO_IVMS_P_P | servo replica's VM follower, drain of the follower device, PTAT share | 2.077 | 1.880 |
-| MO_IVMS_P_C | servo replica's VM follower, drain of the follower device, V_BE/R share | 2.030 | 1.971 |
-| MO_IVMS_N | servo replica's VM follower, replica of n1 | 1.860 | 1.776 |
-| MO_IVMO_P_P | OUTREF replica's VM follower, drain of the follower device, PTAT share | 2.077 | 1.880 |
-| MO_IVMO_P_C | OUTREF replica's VM follower, drain of the follower device, V_BE/R share | 2.030 | 1.971 |
-| MO_IVMO_N | OUTREF replica's VM follower, replica of n1 | 1.860 | 1.776 |
-| MO_ISRV_P_P | servo amplifier, input stage, PTAT share | 2.077 | 1.880 |
-| MO_ISRV_P_C | servo amplifier, input stage, V_BE/R share | 2.030 | 1.971 |
-| MO_ISRV_N | servo amplifier, class-AB output stage | 1.860 | 1.776 |
+| MP1 | PTAT source, single pnp | 1.019 | 1.371 |
+| MP2 | PTAT source, eight pnp units | 1.019 | 1.372 |
+| MN1A | level shift, gate of the V_BE/R follower | 1.167 | 0.821 |
+| MN1B | level shift, balances MP2 with MP1 | 1.167 | 0.821 |
+| MT1 | amplifier tail | 1.162 | 1.628 |
+| MA1 | amplifier input, single pnp side | 0.875 | 0.332 |
+| MA2 | amplifier input, eight-unit side | 0.824 | 0.234 |
+| ML1 | amplifier load, diode | 0.912 | 0.661 |
+| ML2 | amplifier load | 0.963 | 0.759 |
+| M6 | second stage | 1.831 | 1.833 |
+| MD | diode of the PTAT gate line | 1.127 | 0.799 |
+| MN2 | V_BE/R follower | 0.998 | 1.506 |
+| MDC | diode of the V_BE/R gate line | 1.141 | 0.776 |
+| MSP | PTAT share of the sum | 2.003 | 1.968 |
+| MSC | V_BE/R share of the sum | 1.954 | 2.064 |
+| MNR | diode of the sink gate line | 0.940 | 0.685 |
+| MSS | PTAT sense | 1.986 | 1.931 |
+| MSN | PTAT sense, diode | 0.932 | 0.666 |
+| MO_IVM_P_P | main VM follower, drain of the follower device, PTAT share | 2.081 | 1.878 |
+| MO_IVM_P_C | main VM follower, drain of the follower device, V_BE/R share | 2.032 | 1.973 |
+| MO_IVM_N | main VM follower, replica of n1 | 1.862 | 1.776 |
+| MO_IVMS_P_P | servo replica's VM follower, drain of the follower device, PTAT share | 2.081 | 1.878 |
+| MO_IVMS_P_C | servo replica's VM follower, drain of the follower device, V_BE/R share | 2.032 | 1.973 |
+| MO_IVMS_N | servo replica's VM follower, replica of n1 | 1.862 | 1.776 |
+| MO_IVMO_P_P | OUTREF replica's VM follower, drain of the follower device, PTAT share | 2.081 | 1.878 |
+| MO_IVMO_P_C | OUTREF replica's VM follower, drain of the follower device, V_BE/R share | 2.032 | 1.973 |
+| MO_IVMO_N | OUTREF replica's VM follower, replica of n1 | 1.862 | 1.776 |
+| MO_ISRV_P_P | servo amplifier, input stage, PTAT share | 2.081 | 1.878 |
+| MO_ISRV_P_C | servo amplifier, input stage, V_BE/R share | 2.032 | 1.973 |
+| MO_ISRV_N | servo amplifier, class-AB output stage | 1.862 | 1.776 |
 
 ### Temperature drift
 
 | corner | source output at 27 C, uA | drift of the source output | sink output at 27 C, uA | drift of the sink output |
 |---|---|---|---|---|
-| tt | 1.005 | 1.19% | 1.014 | 0.99% |
-| ss | 0.914 | 1.21% | 0.922 | 0.98% |
-| ff | 1.137 | 1.17% | 1.148 | 1.00% |
+| tt | 0.989 | 1.22% | 0.998 | 1.02% |
+| ss | 0.888 | 1.65% | 0.895 | 1.38% |
+| ff | 1.136 | 0.86% | 1.146 | 1.00% |
 
 ### Start-up and wake
 
 | case | point | I_ref operating value, uA | end of window over it | within 10%, us | within 0.16%, us | within 0.071%, us | peak over the operating value |
 |---|---|---|---|---|---|---|---|
-| steady | tt, 27 C | 1.005 | 1.0000 | 0.00 | 0.00 | 0.00 | 1.00 |
-| steady | ss, -40 C | 0.910 | 1.0000 | 0.00 | 0.00 | 0.00 | 1.00 |
-| steady | ss, 125 C | 0.903 | 1.0000 | 0.00 | 0.00 | 0.00 | 1.00 |
-| pd | tt, 27 C | 1.005 | 1.0000 | 1.04 | 1.68 | 2.03 | 1.62 |
-| pd | ss, -40 C | 0.910 | 1.0000 | 1.15 | 1.90 | 1.97 | 1.52 |
-| pd | ss, 125 C | 0.903 | 1.0000 | 1.12 | 1.89 | 1.95 | 1.43 |
-| zero | tt, 27 C | 1.005 | 1.0000 | 1.00 | 1.63 | 1.97 | 2.22 |
-| zero | ss, -40 C | 0.910 | 1.0000 | 1.14 | 1.89 | 1.95 | 2.55 |
-| zero | ss, 125 C | 0.903 | 1.0000 | 1.08 | 1.90 | 1.96 | 1.43 |
-| zero_detector_low | tt, 27 C | 1.005 | 1.0000 | 1.00 | 1.66 | 1.97 | 1.91 |
-| zero_detector_low | ss, -40 C | 0.910 | 1.0000 | 1.04 | 1.83 | 1.91 | 1.96 |
-| zero_detector_low | ss, 125 C | 0.903 | 1.0000 | 1.15 | 2.01 | 2.08 | 1.32 |
-| vbe_off | tt, 27 C | 1.005 | 1.0000 | 0.40 | 0.74 | 0.82 | 1.00 |
-| vbe_off | ss, -40 C | 0.910 | 1.0000 | 0.44 | 0.75 | 0.84 | 1.00 |
-| vbe_off | ss, 125 C | 0.903 | 1.0000 | 0.59 | 1.06 | 1.15 | 1.00 |
-| ramp_1us | tt, 27 C | 1.005 | 1.0000 | 1.01 | 1.70 | 2.00 | 1.20 |
-| ramp_1us | ss, -40 C | 0.910 | 1.0000 | 1.21 | 2.02 | 2.10 | 1.14 |
-| ramp_1us | ss, 125 C | 0.903 | 1.0000 | 0.70 | 1.95 | 2.04 | 1.14 |
-| ramp_100us | tt, 27 C | 1.005 | 1.0000 | 0.00 | 0.00 | 1.08 | 1.00 |
-| ramp_100us | ss, -40 C | 0.910 | 1.0000 | 0.00 | 0.00 | 1.08 | 1.00 |
-| ramp_100us | ss, 125 C | 0.903 | 1.0000 | 0.00 | 0.00 | 1.13 | 1.00 |
+| steady | tt, 27 C | 0.989 | 1.0000 | 0.00 | 0.00 | 0.00 | 1.00 |
+| steady | ss, -40 C | 0.886 | 1.0000 | 0.00 | 0.00 | 0.00 | 1.00 |
+| steady | ss, 125 C | 0.873 | 1.0000 | 0.00 | 0.00 | 0.00 | 1.00 |
+| pd | tt, 27 C | 0.989 | 1.0000 | 1.14 | 1.77 | 2.14 | 1.86 |
+| pd | ss, -40 C | 0.886 | 1.0000 | 1.27 | 2.03 | 2.09 | 1.70 |
+| pd | ss, 125 C | 0.873 | 1.0000 | 1.17 | 1.96 | 2.01 | 1.57 |
+| zero | tt, 27 C | 0.989 | 1.0000 | 1.02 | 1.65 | 2.01 | 2.23 |
+| zero | ss, -40 C | 0.886 | 1.0000 | 1.21 | 1.97 | 2.03 | 2.60 |
+| zero | ss, 125 C | 0.873 | 1.0000 | 1.16 | 1.96 | 2.01 | 1.56 |
+| zero_detector_low | tt, 27 C | 0.989 | 1.0000 | 1.02 | 1.68 | 2.02 | 1.92 |
+| zero_detector_low | ss, -40 C | 0.886 | 1.0000 | 1.09 | 1.88 | 1.95 | 1.99 |
+| zero_detector_low | ss, 125 C | 0.873 | 1.0000 | 1.23 | 2.06 | 2.12 | 1.41 |
+| vbe_off | tt, 27 C | 0.989 | 1.0000 | 0.41 | 0.75 | 0.83 | 1.00 |
+| vbe_off | ss, -40 C | 0.886 | 1.0000 | 0.45 | 0.77 | 0.85 | 1.00 |
+| vbe_off | ss, 125 C | 0.873 | 1.0000 | 0.60 | 1.08 | 1.16 | 1.00 |
+| ramp_1us | tt, 27 C | 0.989 | 1.0000 | 1.05 | 1.72 | 2.06 | 1.24 |
+| ramp_1us | ss, -40 C | 0.886 | 1.0000 | 1.27 | 2.08 | 2.15 | 1.17 |
+| ramp_1us | ss, 125 C | 0.873 | 1.0000 | 1.09 | 2.00 | 2.07 | 1.19 |
+| ramp_100us | tt, 27 C | 0.989 | 1.0000 | 0.00 | 0.00 | 1.08 | 1.00 |
+| ramp_100us | ss, -40 C | 0.886 | 1.0000 | 0.00 | 0.00 | 1.08 | 1.00 |
+| ramp_100us | ss, 125 C | 0.873 | 1.0000 | 0.00 | 0.00 | 1.13 | 1.00 |
+
+The least ratio is 1.0000, case pd at ss, 125 C, against the startup row's 0.95 (met).
 
 ### Start-up at ff and at the crossings
 
 | case | point | I_ref operating value, uA | end of window over it | within 10%, us | within 0.16%, us | within 0.071%, us | peak over the operating value |
 |---|---|---|---|---|---|---|---|
-| pd | ff, -40 C | 1.131 | 1.0000 | 1.10 | 1.64 | 1.96 | 1.79 |
-| pd | ff, 125 C | 1.124 | 1.0000 | 0.84 | 1.45 | 1.77 | 1.36 |
-| pd | ss, res low, -40 C | 1.208 | 1.0000 | 1.03 | 1.60 | 1.92 | 1.32 |
-| pd | ss, res low, 125 C | 1.205 | 1.0000 | 0.95 | 1.80 | 1.93 | 1.22 |
-| pd | ff, res high, -40 C | 0.852 | 1.0000 | 1.22 | 1.94 | 2.01 | 2.13 |
-| pd | ff, res high, 125 C | 0.843 | 1.0000 | 0.99 | 1.66 | 1.84 | 1.72 |
-| zero | ff, -40 C | 1.131 | 1.0000 | 1.18 | 1.73 | 2.04 | 2.91 |
-| zero | ff, 125 C | 1.124 | 1.0000 | 0.85 | 1.46 | 1.77 | 1.39 |
-| zero | ss, res low, -40 C | 1.208 | 1.0000 | 0.99 | 1.55 | 1.86 | 2.25 |
-| zero | ss, res low, 125 C | 1.205 | 1.0000 | 0.95 | 1.80 | 1.94 | 1.34 |
-| zero | ff, res high, -40 C | 0.852 | 1.0000 | 1.30 | 2.04 | 2.10 | 3.40 |
-| zero | ff, res high, 125 C | 0.843 | 1.0000 | 0.97 | 1.67 | 1.85 | 1.73 |
-| ramp_1us | ff, -40 C | 1.131 | 1.0000 | 0.91 | 1.48 | 1.78 | 1.32 |
-| ramp_1us | ff, 125 C | 1.124 | 1.0000 | 0.75 | 1.42 | 1.69 | 1.27 |
-| ramp_1us | ss, res low, -40 C | 1.208 | 1.0000 | 1.11 | 1.73 | 2.02 | 1.38 |
-| ramp_1us | ss, res low, 125 C | 1.205 | 1.0000 | 0.73 | 1.67 | 1.98 | 1.20 |
-| ramp_1us | ff, res high, -40 C | 0.852 | 1.0000 | 1.04 | 1.78 | 1.85 | 1.51 |
-| ramp_1us | ff, res high, 125 C | 0.843 | 1.0000 | 0.84 | 1.35 | 1.72 | 1.36 |
+| pd | ff, -40 C | 1.127 | 1.0000 | 1.23 | 1.96 | 2.08 | 2.01 |
+| pd | ff, 125 C | 1.126 | 1.0000 | 0.86 | 1.45 | 1.78 | 1.40 |
+| pd | ss, res low, -40 C | 1.176 | 1.0000 | 1.10 | 1.67 | 2.01 | 1.41 |
+| pd | ss, res low, 125 C | 1.165 | 1.0000 | 0.99 | 1.88 | 1.98 | 1.29 |
+| pd | ff, res high, -40 C | 0.849 | 1.0000 | 1.39 | 2.13 | 2.19 | 2.52 |
+| pd | ff, res high, 125 C | 0.845 | 1.0000 | 1.03 | 1.75 | 1.88 | 1.83 |
+| zero | ff, -40 C | 1.127 | 1.0000 | 1.19 | 1.91 | 2.05 | 2.92 |
+| zero | ff, 125 C | 1.126 | 1.0000 | 0.86 | 1.46 | 1.79 | 1.44 |
+| zero | ss, res low, -40 C | 1.176 | 1.0000 | 1.04 | 1.61 | 1.94 | 2.29 |
+| zero | ss, res low, 125 C | 1.165 | 1.0000 | 0.99 | 1.88 | 1.98 | 1.39 |
+| zero | ff, res high, -40 C | 0.849 | 1.0000 | 1.32 | 2.06 | 2.12 | 3.41 |
+| zero | ff, res high, 125 C | 0.845 | 1.0000 | 1.01 | 1.76 | 1.89 | 1.84 |
+| ramp_1us | ff, -40 C | 1.127 | 1.0000 | 0.92 | 1.48 | 1.79 | 1.33 |
+| ramp_1us | ff, 125 C | 1.126 | 1.0000 | 0.77 | 1.42 | 1.72 | 1.29 |
+| ramp_1us | ss, res low, -40 C | 1.176 | 1.0000 | 1.15 | 1.77 | 2.08 | 1.37 |
+| ramp_1us | ss, res low, 125 C | 1.165 | 1.0000 | 0.73 | 1.69 | 2.03 | 1.22 |
+| ramp_1us | ff, res high, -40 C | 0.849 | 1.0000 | 1.06 | 1.80 | 1.86 | 1.54 |
+| ramp_1us | ff, res high, 125 C | 0.845 | 1.0000 | 0.88 | 1.59 | 1.76 | 1.41 |
+
+The least ratio is 1.0000, case pd at ss, res low, -40 C, against the startup row's 0.95 (met).
 
 ### Decoupling
 
 | MiM on the lines | PTAT line side, um | V_BE/R line side, um | within 0.16% at ss, -40 C, us | within 0.071%, us | within 0.16% at ss, 125 C, us | within 0.071%, us |
 |---|---|---|---|---|---|---|
-| drawn | none | 10 | 1.90 | 1.97 | 1.89 | 1.95 |
-| PTAT line 5 x 5 | 5 | 10 | 2.09 | 2.42 | 2.02 | 2.45 |
-| PTAT line 10 x 10 | 10 | 10 | 3.12 | 3.22 | 2.81 | 2.91 |
-| V_BE/R line 15 x 15 | none | 15 | 1.89 | 1.97 | 2.29 | 2.44 |
-| V_BE/R line 20 x 20 | none | 20 | 2.54 | 2.68 | 3.45 | 3.69 |
+| drawn | none | 10 | 2.03 | 2.09 | 1.96 | 2.01 |
+| PTAT line 5 x 5 | 5 | 10 | 2.28 | 2.67 | 2.09 | 2.55 |
+| PTAT line 10 x 10 | 10 | 10 | 3.52 | 3.67 | 2.91 | 2.99 |
+| V_BE/R line 15 x 15 | none | 15 | 2.04 | 2.10 | 2.34 | 2.50 |
+| V_BE/R line 20 x 20 | none | 20 | 2.59 | 2.73 | 3.50 | 3.75 |
+
+### Mismatch
+
+| point | source output, mean, uA | sigma | PTAT branch, sigma | least start-up ratio (seed) | longest time within 0.16%, us (seed) |
+|---|---|---|---|---|---|
+| tt, 27 C | 0.982 | 4.10% | 7.96% | 1.0000 (34) | 2.13 (15) |
+| ss, -40 C | 0.879 | 4.43% | 10.94% | 1.0000 (16) | 2.44 (15) |
+| ss, 125 C | 0.868 | 3.80% | 5.89% | 1.0000 (20) | 2.24 (15) |
 
 ### Power-down current
 
@@ -338,7 +358,7 @@ At ss and -40 C (pnp_05v5 V_EB 0.80 V, nMOS 10/15 V_GS 1.04 V, pMOS 16/9 V_SG 1.
 
 | point | I_ref operating value of the drawn reference, uA | I_ref at the end of the window, uA | ratio |
 |---|---|---|---|
-| tt, 27 C | 1.005 | 0.026 | 0.026 |
-| ss, -40 C | 0.910 | 0.149 | 0.16 |
-| ss, 125 C | 0.903 | 2.46e-05 | 2.7e-05 |
+| tt, 27 C | 0.989 | 0.0258 | 0.026 |
+| ss, -40 C | 0.886 | 0.147 | 0.17 |
+| ss, 125 C | 0.873 | 2.46e-05 | 2.8e-05 |
 <!-- end reference -->
