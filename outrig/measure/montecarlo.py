@@ -1,5 +1,3 @@
-import math
-import numbers
 import re
 from dataclasses import dataclass
 from fractions import Fraction
@@ -8,6 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from outrig.measure.harm import MC_LIMIT_DBC
+from outrig.measure.ngspice import finite_number
 
 SAMPLES = 40
 SEEDS = tuple(range(1, SAMPLES + 1))
@@ -39,12 +38,7 @@ class Summary:
 
 def real(seed, name, value):
     """value as a float, for a real finite number; bools and strings are garbled."""
-    if isinstance(value, (bool, np.bool_)) or not isinstance(value, numbers.Real):
-        raise MonteCarloError(f"seed {seed}: {name} is {value!r}, not a number")
-    value = float(value)
-    if not math.isfinite(value):
-        raise MonteCarloError(f"seed {seed}: {name} is {value!r}, not a finite number")
-    return value
+    return finite_number(f"seed {seed}: {name}", value, MonteCarloError)
 
 
 def cross_check(seed, figures, lin_dbc):

@@ -1,4 +1,5 @@
 import math
+import numbers
 import os
 import re
 import shutil
@@ -209,6 +210,16 @@ def read_wrdata(path, columns, error=NgspiceError):
         return read_columns(text, columns, path.name)
     except NgspiceError as failure:
         raise error(str(failure)) from None
+
+
+def finite_number(name, value, error):
+    """value as a float for a real finite number; a bool, a string or a NaN raises error."""
+    if isinstance(value, (bool, np.bool_)) or not isinstance(value, numbers.Real):
+        raise error(f"{name} is {value!r}, not a number")
+    value = float(value)
+    if not math.isfinite(value):
+        raise error(f"{name} is {value!r}, not a finite number")
+    return value
 
 
 def rising_curve(x, y, minimum, error, names=("x", "y"), what="record"):

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from outrig.measure.ngspice import read_wrdata, rising_curve
+from outrig.measure.ngspice import finite_number, read_wrdata, rising_curve
 
 RATIO_MIN = 0.95  # reference current at the end of the window over its operating value
 HELD_SHARE = 0.5  # least operating value, as a share of the hand value, of a run that holds its state
@@ -19,12 +19,7 @@ class StartupError(ValueError):
 
 
 def finite(name, value):
-    if isinstance(value, (bool, np.bool_)) or not isinstance(value, numbers.Real):
-        raise StartupError(f"{name} is {value!r}, not a number")
-    value = float(value)
-    if not math.isfinite(value):
-        raise StartupError(f"{name} is {value!r}, not a finite number")
-    return value
+    return finite_number(name, value, StartupError)
 
 
 # START-UP RATIO

@@ -4,7 +4,7 @@ from dataclasses import dataclass
 from outrig.kit import LIBRARY, MODELS
 from outrig.xschem import netlist
 from outrig.xschem.drawing import FOLDER, NOTICE, Drawing
-from outrig.xschem.netlist import TOKEN, blocks, node_uses, number, read_parameters, repeated_names
+from outrig.xschem.netlist import TOKEN, blocks, follow_chain, node_uses, number, read_parameters, repeated_names
 
 CELL = "outrig_squarer_core"
 SCHEMATIC = FOLDER / f"{CELL}.sch"
@@ -187,26 +187,13 @@ def path_problems(role, stack, units, uses):
                         f"expected {stack.columns} columns")
     visited = set()
     for start in starts:
-        unit, length = start, 1
-        visited.add(unit.name)
-        while unit.drain != drain:
-            node = unit.drain
-            if node in named:
-                problems.append(f"{role.name}: {unit.name} has its drain on {node}, expected {role.drain} "
-                                f"or a series node")
-                break
-            following = [other for other in by_source.get(node, []) if other.name not in visited]
-            if uses[node] != 2 or len(following) != 1:
-                problems.append(f"{role.name}: series node {node} after {unit.name} must join it to exactly one "
-                                f"unit of the same column and nothing else")
-                break
-            unit = following[0]
-            visited.add(unit.name)
-            length += 1
-        else:
-            if length != stack.series:
-                problems.append(f"{role.name}: the column from {start.name} has {length} units in series, "
-                                f"expected {stack.series}")
+        found, walked, length = follow_chain(role.name, start, drain, lambda unit, near: unit.drain,
+                                             lambda node: by_source.get(node, []), uses, named, role.drain)
+        problems += found
+        visited.update(walked)
+        if not found and length != stack.series:
+            problems.append(f"{role.name}: the column from {start.name} has {length} units in series, "
+                            f"expected {stack.series}")
     stray = sorted(unit.name for unit in units if unit.name not in visited)
     if stray:
         problems.append(f"{role.name}: {', '.join(stray)} lie on no column from {role.source} to {role.drain}")

@@ -145,6 +145,31 @@ def node_uses(node_lists):
     return uses
 
 
+def follow_chain(label, start, last, far_end, following, uses, stop=frozenset(), expected=None):
+    """Walk a chain of series units from start until a unit ends on the net last.
+
+    far_end(unit, near) gives the unit's end away from its end near, and following(node) the units with an
+    end on node. Every series node must join exactly two units and nothing else, and a node in stop may not
+    be one. Return the problems, the walked unit names in order, and the count of units walked."""
+    problems, walked = [], [start.name]
+    unit, near = start, None
+    while True:
+        node = far_end(unit, near)
+        if node == last:
+            break
+        if node in stop:
+            problems.append(f"{label}: {unit.name} ends on {node}, expected {expected or last} or a series node")
+            break
+        further = [other for other in following(node) if other.name not in walked]
+        if uses.get(node) != 2 or len(further) != 1:
+            problems.append(f"{label}: series node {node} after {unit.name} must join it to exactly one further "
+                            f"unit and nothing else")
+            break
+        unit, near = further[0], node
+        walked.append(unit.name)
+    return problems, walked, len(walked)
+
+
 def number(unit, key, default=None):
     text = unit.parameters.get(key, default)
     if text is None:

@@ -4,7 +4,8 @@ from dataclasses import dataclass
 from outrig.kit import LIBRARY, RESISTOR, RESISTOR_WIDTHS
 from outrig.xschem import core
 from outrig.xschem.drawing import FOLDER, NOTICE, XSCHEM_VERSION, Drawing
-from outrig.xschem.netlist import PARAMETER, TOKEN, blocks, node_uses, number, read_parameters, repeated_names
+from outrig.xschem.netlist import (PARAMETER, TOKEN, blocks, follow_chain, node_uses, number, read_parameters,
+                                   repeated_names)
 
 CELL = "outrig_squarer_pair"
 SCHEMATIC = FOLDER / f"{CELL}.sch"
@@ -221,6 +222,10 @@ def unit_problems(unit, resistor):
     return problems
 
 
+def other_end(unit, near):
+    return unit.nodes[1] if unit.nodes[0] == near else unit.nodes[0]
+
+
 def chain_problems(units, resistor, uses):
     """The units must form one chain of exactly `units` from VDD to OUT, with no node of it used elsewhere."""
     problems = []
@@ -240,26 +245,12 @@ def chain_problems(units, resistor, uses):
     visited = set()
     ports = {port.lower() for port in PORTS}
     for start in starts[:1]:
-        unit, node, length = start, "vdd", 1
-        visited.add(unit.name)
-        while True:
-            node = unit.nodes[1] if unit.nodes[0] == node else unit.nodes[0]
-            if node == "out":
-                if length != resistor.units:
-                    problems.append(f"R_L: the chain from VDD to OUT has {length} units in series, "
-                                    f"expected {resistor.units}")
-                break
-            if node in ports:
-                problems.append(f"R_L: {unit.name} ends on {node}, expected OUT or a series node")
-                break
-            following = [other for other in touching.get(node, []) if other.name not in visited]
-            if uses.get(node) != 2 or len(following) != 1:
-                problems.append(f"R_L: series node {node} after {unit.name} must join it to exactly one "
-                                f"further unit and nothing else")
-                break
-            unit = following[0]
-            visited.add(unit.name)
-            length += 1
+        found, walked, length = follow_chain("R_L", start, "out", lambda unit, near: other_end(unit, near or "vdd"),
+                                             lambda node: touching.get(node, []), uses, ports, "OUT")
+        problems += found
+        visited.update(walked)
+        if not found and length != resistor.units:
+            problems.append(f"R_L: the chain from VDD to OUT has {length} units in series, expected {resistor.units}")
     stray = sorted(unit.name for unit in units if unit.name not in visited)
     if stray:
         problems.append(f"R_L: {', '.join(stray)} lie on no chain from VDD to OUT")

@@ -4,7 +4,7 @@ from outrig.hand import reference
 from outrig.kit import LIBRARY, PREFIX
 from outrig.xschem import netlist
 from outrig.xschem.drawing import FOLDER, NOTICE, XSCHEM_VERSION, Drawing
-from outrig.xschem.netlist import blocks, node_uses, number, repeated_names
+from outrig.xschem.netlist import blocks, follow_chain, node_uses, number, repeated_names
 from outrig.xschem.pair import parse_instances
 
 CELL = reference.CELL
@@ -211,22 +211,12 @@ def part_problems(part, units, uses):
         problems.append(f"{part.name}: {len(starts)} chains start on {first}, expected {part.count}")
     visited = set()
     for start in starts:
-        unit, length = start, 1
-        visited.add(unit.name)
-        while unit.nodes[upper] != last:
-            node = unit.nodes[upper]
-            following = [other for other in by_lower.get(node, []) if other.name not in visited]
-            if uses.get(node) != 2 or len(following) != 1:
-                problems.append(f"{part.name}: series node {node} after {unit.name} must join it to exactly one "
-                                f"unit of the same chain and nothing else")
-                break
-            unit = following[0]
-            visited.add(unit.name)
-            length += 1
-        else:
-            if length != part.series:
-                problems.append(f"{part.name}: the chain from {start.name} has {length} units, expected "
-                                f"{part.series}")
+        found, walked, length = follow_chain(part.name, start, last, lambda unit, near: unit.nodes[upper],
+                                             lambda node: by_lower.get(node, []), uses)
+        problems += found
+        visited.update(walked)
+        if not found and length != part.series:
+            problems.append(f"{part.name}: the chain from {start.name} has {length} units, expected {part.series}")
     stray = sorted(unit.name for unit in good if unit.name not in visited)
     if stray:
         problems.append(f"{part.name}: {', '.join(stray)} lie on no chain from {first} to {last}")
