@@ -290,7 +290,8 @@ def test_hand_values_without_a_figure_fail():
 
 def test_flat_run():
     figures = study.start_figures(run(), OP, 27)
-    assert figures == {"ratio": 1.0, "up": 0.0, "settle": 0.0, "bias_settle": 0.0, "peak": 1.0, "moved": 0.0}
+    assert figures == {"end": pytest.approx(OP["iref_src_ua"] * 1e-6), "ratio": 1.0, "up": 0.0, "settle": 0.0,
+                       "bias_settle": 0.0, "peak": 1.0, "moved": 0.0}
 
 
 def test_zero_current_state_is_no_ratio_of_one():

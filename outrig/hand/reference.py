@@ -32,8 +32,9 @@ class Part:
 
     @property
     def model(self):
-        return {"nmos": NFET, "pmos": PFET, "pnp": PNP_UNIT, "cap": CAPACITOR}.get(self.kind) or \
-            resistor_model(self.width)
+        if self.kind == "res":
+            return resistor_model(self.width)
+        return {"nmos": NFET, "pmos": PFET, "pnp": PNP_UNIT, "cap": CAPACITOR}[self.kind]
 
     @property
     def units(self):

@@ -284,7 +284,7 @@ def start_figures(run, op, temperature):
     except startup.StartupError as error:
         raise StudyError(str(error)) from None
     after = time >= t0
-    return {"ratio": ratio, "up": settle[UP_BAND], "settle": settle[BAND], "bias_settle": settle[BIAS_BAND],
+    return {"end": end, "ratio": ratio, "up": settle[UP_BAND], "settle": settle[BAND], "bias_settle": settle[BIAS_BAND],
             "peak": float(iref[after].max() / operating),
             "moved": float(np.abs(iref[after] - operating).max() / operating)}
 
@@ -402,14 +402,18 @@ def drift_table(found):
     return rows
 
 
-def worst_start(found, cases=CASES, conditions=CONDITIONS):
-    """The case and point of the least end-of-window ratio, with the ratio."""
-    ratios = {(case, point): start_figures(found[("start", case, point)], found[("op", point)], point[1])["ratio"]
-              for case in cases for point in conditions}
+def least_ratio(ratios):
     try:
         return startup.worst(ratios)
     except startup.StartupError as error:
         raise StudyError(str(error)) from None
+
+
+def worst_start(found, cases=CASES, conditions=CONDITIONS):
+    """The case and point of the least end-of-window ratio, with the ratio."""
+    return least_ratio({(case, point): start_figures(found[("start", case, point)], found[("op", point)],
+                                                     point[1])["ratio"]
+                        for case in cases for point in conditions})
 
 
 def start_table(found, cases=CASES, conditions=CONDITIONS):
@@ -450,10 +454,7 @@ def mismatch_table(found, seeds=SEEDS):
         source = np.array([op["iref_src_ua"] for op in ops.values()])
         ptat = np.array([op["ptat_ua"] for op in ops.values()])
         figures = {seed: start_figures(found[("mc_start", point, seed)], ops[seed], point[1]) for seed in seeds}
-        try:
-            least, ratio = startup.worst({seed: value["ratio"] for seed, value in figures.items()})
-        except startup.StartupError as error:
-            raise StudyError(str(error)) from None
+        least, ratio = least_ratio({seed: value["ratio"] for seed, value in figures.items()})
         slowest = max(figures, key=lambda seed: (figures[seed]["settle"], -seed))
         rows.append(f"| {point_name(point)} | {source.mean():.3f} | {100 * source.std(ddof=1) / source.mean():.2f}% | "
                     f"{100 * ptat.std(ddof=1) / ptat.mean():.2f}% | {ratio:.4f} ({least}) | "
@@ -473,10 +474,9 @@ def fault_table(found):
             "| ratio |", "|---|---|---|---|"]
     for point in CONDITIONS:
         op = found[("op", point)]
-        run = found[("fault", point)]
-        end = float(np.interp(run["t0"] + WINDOW, run["time"], run["iref"]))
-        rows.append(f"| {point_name(point)} | {op['iref_src_ua']:.3f} | {end * 1e6:.3g} | "
-                    f"{end / (op['iref_src_ua'] * 1e-6):.2g} |")
+        figures = start_figures(found[("fault", point)], op, point[1])
+        rows.append(f"| {point_name(point)} | {op['iref_src_ua']:.3f} | {figures['end'] * 1e6:.3g} | "
+                    f"{figures['ratio']:.2g} |")
     return rows
 
 

@@ -187,12 +187,12 @@ def path_problems(role, stack, units, uses):
                         f"expected {stack.columns} columns")
     visited = set()
     for start in starts:
-        found, walked, length = follow_chain(role.name, start, drain, lambda unit, near: unit.drain,
-                                             lambda node: by_source.get(node, []), uses, named, role.drain)
+        found, walked = follow_chain(role.name, start, drain, lambda unit, near: unit.drain,
+                                     lambda node: by_source.get(node, []), uses, named, role.drain)
         problems += found
         visited.update(walked)
-        if not found and length != stack.series:
-            problems.append(f"{role.name}: the column from {start.name} has {length} units in series, "
+        if not found and len(walked) != stack.series:
+            problems.append(f"{role.name}: the column from {start.name} has {len(walked)} units in series, "
                             f"expected {stack.series}")
     stray = sorted(unit.name for unit in units if unit.name not in visited)
     if stray:

@@ -150,7 +150,7 @@ def follow_chain(label, start, last, far_end, following, uses, stop=frozenset(),
 
     far_end(unit, near) gives the unit's end away from its end near, and following(node) the units with an
     end on node. Every series node must join exactly two units and nothing else, and a node in stop may not
-    be one. Return the problems, the walked unit names in order, and the count of units walked."""
+    be one. Return the problems and the walked unit names in order."""
     problems, walked = [], [start.name]
     unit, near = start, None
     while True:
@@ -167,7 +167,7 @@ def follow_chain(label, start, last, far_end, following, uses, stop=frozenset(),
             break
         unit, near = further[0], node
         walked.append(unit.name)
-    return problems, walked, len(walked)
+    return problems, walked
 
 
 def number(unit, key, default=None):

@@ -245,12 +245,13 @@ def chain_problems(units, resistor, uses):
     visited = set()
     ports = {port.lower() for port in PORTS}
     for start in starts[:1]:
-        found, walked, length = follow_chain("R_L", start, "out", lambda unit, near: other_end(unit, near or "vdd"),
-                                             lambda node: touching.get(node, []), uses, ports, "OUT")
+        found, walked = follow_chain("R_L", start, "out", lambda unit, near: other_end(unit, near or "vdd"),
+                                     lambda node: touching.get(node, []), uses, ports, "OUT")
         problems += found
         visited.update(walked)
-        if not found and length != resistor.units:
-            problems.append(f"R_L: the chain from VDD to OUT has {length} units in series, expected {resistor.units}")
+        if not found and len(walked) != resistor.units:
+            problems.append(f"R_L: the chain from VDD to OUT has {len(walked)} units in series, "
+                            f"expected {resistor.units}")
     stray = sorted(unit.name for unit in units if unit.name not in visited)
     if stray:
         problems.append(f"R_L: {', '.join(stray)} lie on no chain from VDD to OUT")

@@ -211,12 +211,13 @@ def part_problems(part, units, uses):
         problems.append(f"{part.name}: {len(starts)} chains start on {first}, expected {part.count}")
     visited = set()
     for start in starts:
-        found, walked, length = follow_chain(part.name, start, last, lambda unit, near: unit.nodes[upper],
-                                             lambda node: by_lower.get(node, []), uses)
+        found, walked = follow_chain(part.name, start, last, lambda unit, near: unit.nodes[upper],
+                                     lambda node: by_lower.get(node, []), uses)
         problems += found
         visited.update(walked)
-        if not found and length != part.series:
-            problems.append(f"{part.name}: the chain from {start.name} has {length} units, expected {part.series}")
+        if not found and len(walked) != part.series:
+            problems.append(f"{part.name}: the chain from {start.name} has {len(walked)} units, "
+                            f"expected {part.series}")
     stray = sorted(unit.name for unit in good if unit.name not in visited)
     if stray:
         problems.append(f"{part.name}: {', '.join(stray)} lie on no chain from {first} to {last}")
