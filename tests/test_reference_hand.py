@@ -153,3 +153,32 @@ def test_output_current_follows_the_unit_counts():
     mirror = parts["MO_IVM_N"].count / parts["MNR"].count
     assert sink_current(ptat, vbe) == pytest.approx(mirror * (parts["MSP"].count * ptat / parts["MP1"].count
                                                              + parts["MSC"].count * vbe / parts["MDC"].count))
+
+
+# SINK LINE
+
+def test_sink_line_units():
+    assert reference.sink_line_units(all_parts()) == 2 + 4 * 4
+
+
+def test_line_step_by_hand():
+    assert reference.line_step(1.0, 1.2e-15, 0.3e-12, 8.0) == pytest.approx(0.032)
+
+
+@pytest.mark.parametrize("arguments", [(0.0, 1e-15, 3e-13, 8.0), (1.0, -1e-15, 3e-13, 8.0), (1.0, 1e-15, math.nan, 8.0),
+                                       (1.0, 1e-15, 3e-13, math.inf), (1.0, 1e-15, 3e-13, "8")])
+def test_line_step_of_bad_figures_fails(arguments):
+    with pytest.raises(ReferenceDesignError):
+        reference.line_step(*arguments)
+
+
+@pytest.mark.parametrize("step, time", [(0.03, 75e-9 * math.log(0.03 / 0.00071)), (0.00071, 0.0), (0.0005, 0.0)])
+def test_recovery_time(step, time):
+    assert reference.recovery_time(step, 0.00071, 75e-9) == pytest.approx(time)
+
+
+@pytest.mark.parametrize("arguments", [(0.0, 0.00071, 75e-9), (0.03, 0.0, 75e-9), (0.03, 0.00071, math.inf),
+                                       (math.nan, 0.00071, 75e-9)])
+def test_recovery_time_of_bad_figures_fails(arguments):
+    with pytest.raises(ReferenceDesignError):
+        reference.recovery_time(*arguments)

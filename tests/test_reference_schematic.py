@@ -168,7 +168,7 @@ MISWIRED = {
     "L changed": (lambda text: edit(text, "XMN2_c0u0", r" L=4 ", " L=4.5 "), "XMN2_c0u0: L=4.5, expected 4"),
     "resistor L changed": (lambda text: edit(text, "XR1_c0u1", r" L=59 ", " L=58 "),
                            "XR1_c0u1: L=58, expected 59"),
-    "cap W changed": (lambda text: edit(text, "XCN_c0u0", r" W=20 ", " W=21 "), "XCN_c0u0: W=21, expected 20"),
+    "cap W changed": (lambda text: edit(text, "XCPC_c0u0", r" W=10 ", " W=11 "), "XCPC_c0u0: W=11, expected 10"),
     "W missing": (lambda text: edit(text, "XMSU_c0u0", r" W=0.42 ", " "), "XMSU_c0u0: W is missing"),
     "wider resistor": (lambda text: edit(text, "XR2_c0u5", r"_0p35 ", "_0p69 "), "XR2_c0u5: model"),
     "nMOS model on MP2": (lambda text: edit(text, "XMP2_c1u0", r"pfet", "nfet"), "XMP2_c1u0: model"),

@@ -1,5 +1,6 @@
 import dataclasses
 import math
+import re
 import subprocess
 
 import numpy as np
@@ -22,8 +23,10 @@ OP = {"iref_src_ua": 1.005, "iref_snk_ua": 1.014, "own_ua": 4.987, "ptat_ua": 0.
      {f"margin_{name.lower()}_v": 1.0 for name in study.SATURATED} | {"margin_ma2_v": 0.586} | \
      {f"id_{part.name.lower()}_ua": 0.25 for part in hand.all_parts() if part.kind in ("nmos", "pmos")} | \
      {"id_msu_ua": 0.002} | \
-     {f"out_{output.pin.lower()}_ua": 1.005 if output.polarity == "source" else 1.014 for output in hand.OUTPUTS}
+     {f"out_{output.pin.lower()}_ua": 1.005 if output.polarity == "source" else 1.014 for output in hand.OUTPUTS} | \
+     {"cgg_line_unit_ff": 17.4, "gm_diode_unit_us": 2.08, "cov_kicked_unit_ff": 0.29, "gm_kicked_unit_us": 2.1}
 HAND_UA = study.hand_values(OP, 27)[2]
+SINKS = [pin for pin in study.PINS if study.POLARITY[pin] == "sink"]
 
 CELL_TEXT = (".subckt outrig_ref VDD VSS PD\n"
              "XCC_c0u0 g6 VSS sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 m=1\n"
@@ -36,13 +39,22 @@ def netlist(tmp_path_factory):
     return write_netlist(schematic.SCHEMATIC, tmp_path_factory.mktemp("xschem"), frame=schematic.frame_problems)
 
 
-def run(level_ua=OP["iref_src_ua"], t0=1e-6, points=4001, changes=()):
-    """A start-up record flat at level_ua, with (time, share of the level) changes of single samples."""
-    time = np.linspace(0.0, t0 + study.WINDOW, points)
-    iref = np.full(points, level_ua * 1e-6)
-    for at, share in changes:
-        iref[np.argmin(np.abs(time - at))] = share * level_ua * 1e-6
-    return {"time": time, "iref": iref, "vdd": np.full(points, study.VDD), "t0": t0}
+def run(share=1.0, t0=1e-6, points=4001, changes=(), pins=study.PINS, window=study.WINDOW, op=OP):
+    """A start-up record with every output flat at share of its operating value, and (time, share)
+    changes of single samples in the outputs pins."""
+    time = np.linspace(0.0, t0 + window, points)
+    outputs = {}
+    for pin in study.PINS:
+        level = op[f"out_{pin.lower()}_ua"] * 1e-6
+        outputs[pin] = np.full(points, share * level)
+        if pin in pins:
+            for at, changed in changes:
+                outputs[pin][np.argmin(np.abs(time - at))] = changed * level
+    return {"time": time, "outputs": outputs, "vdd": np.full(points, study.VDD), "t0": t0}
+
+
+def kick(changes=(), pins=SINKS):
+    return run(t0=study.KICK[0], window=study.KICK[3], changes=changes, pins=pins)
 
 
 def sweep(ptat_ends=(0.788, 1.231), vbe_ends=(1.173, 0.732)):
@@ -60,8 +72,10 @@ def found_of():
     found |= {("temp", corner): sweep() for corner in study.CORNERS}
     for point in study.CONDITIONS:
         found |= {("start", case, point): run() for case in study.CASES}
-        found |= {("decoupling", name, point): run() for name, _, _ in study.DECOUPLING[1:]}
-        found[("fault", point)] = run(2e-6)
+        found |= {("kick", name, point): kick() for name in study.KICK_VARIANTS}
+        found[("fault", point)] = run(0.002)
+    for point in study.DECOUPLING_POINTS:
+        found |= {("decoupling", variant[0], point): run() for variant in study.DECOUPLING[1:]}
     for point in study.OTHER_CONDITIONS:
         found |= {("start", case, point): run() for case in study.OTHER_CASES}
     for point in study.CONDITIONS:
@@ -203,6 +217,38 @@ def test_decoupled_of_a_garbled_netlist_fails(text, message):
         study.decoupled(text, 5, 10)
 
 
+def test_decoupled_adds_a_mim_on_the_sink_line():
+    text = study.decoupled(CELL_TEXT, 0, 10, 5)
+    assert text.endswith("XCN_c0u0 nref VSS sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1 m=1\n.ends\n")
+    assert "XCP_" not in text
+
+
+SUM_TEXT = CELL_TEXT.replace(".ends\n", "XMSP_c0u0 nref pgp VDD VDD pf L=8 W=1\nXMSC_c0u0 nref pgc VDD VDD pf L=8 W=1\n"
+                                        "XMNR_c0u0 nref nref VSS VSS nf L=8 W=1\nXMNR_c1u0 nref nref VSS VSS nf L=8 W=1\n"
+                                        ".ends\n")
+
+
+def test_decoupled_doubles_the_sum_branch():
+    text = study.decoupled(SUM_TEXT, 0, 10, 0, 2)
+    assert text.endswith("XMSP_c1u0 nref pgp VDD VDD pf L=8 W=1\nXMSC_c1u0 nref pgc VDD VDD pf L=8 W=1\n"
+                         "XMNR_c2u0 nref nref VSS VSS nf L=8 W=1\nXMNR_c3u0 nref nref VSS VSS nf L=8 W=1\n.ends\n")
+
+
+@pytest.mark.parametrize("text, message", [
+    (SUM_TEXT.replace("XMSC_c0u0", "XMSC_c1u0"), "columns c0, c1 ... of MSC"),
+    (SUM_TEXT.replace("XMNR_c1u0", "XMNR_c2u0"), "columns c0, c1 ... of MNR"),
+    (CELL_TEXT, "columns c0, c1 ... of MSP"),
+])
+def test_sum_branch_of_a_garbled_netlist_fails(text, message):
+    with pytest.raises(StudyError, match=re.escape(message)):
+        study.decoupled(text, 0, 10, 0, 2)
+
+
+def test_more_units_refuses_fewer_columns():
+    with pytest.raises(StudyError, match="MNR has 2 columns, more than 1"):
+        study.more_units(SUM_TEXT, "MNR", 1)
+
+
 def test_decoupled_drawn_netlist(netlist):
     problems = schematic.check_netlist(study.decoupled(netlist.read_text(), 10, 20))
     assert problems == ["XCP_c0u0 belongs to no part of the reference", "XCPC_c0u0: W=20, expected 10",
@@ -288,33 +334,52 @@ def test_hand_values_without_a_figure_fail():
         study.hand_values({key: value for key, value in OP.items() if key != "e1_v"}, 27)
 
 
+def test_hand_outputs():
+    ptat, vbe, source = study.hand_values(OP, 27)
+    found = study.hand_outputs(OP, 27)
+    assert found["IVM_P"] == source and found["ISRV_P"] == source
+    assert found["IVM_N"] == pytest.approx(hand.sink_current(ptat, vbe))
+    assert set(found) == set(study.PINS)
+
+
 def test_flat_run():
     figures = study.start_figures(run(), OP, 27)
-    assert figures == {"end": pytest.approx(OP["iref_src_ua"] * 1e-6), "ratio": 1.0, "up": 0.0, "settle": 0.0,
-                       "bias_settle": 0.0, "peak": 1.0, "moved": 0.0}
+    assert figures == {"ratio": 1.0, "least": "ISRV_N", "top_ratio": 1.0, "up": 0.0, "settle": 0.0,
+                       "bias_settle": 0.0, "slowest": "ISRV_N", "peak": 1.0, "moved": 0.0}
+
+
+def test_every_output_against_its_own_value():
+    found = study.output_figures(run(), OP | {"out_ivmo_n_ua": 1.03 * OP["out_ivmo_n_ua"]}, 27)
+    assert found["IVMO_N"]["ratio"] == pytest.approx(1 / 1.03)
+    assert found["IVMO_N"]["bias_settle"] == study.WINDOW
+    assert all(found[pin]["ratio"] == 1.0 for pin in study.PINS if pin != "IVMO_N")
 
 
 def test_zero_current_state_is_no_ratio_of_one():
     assert HAND_UA == pytest.approx(1.0, rel=0.05)
+    level = 2e-6 / OP["iref_src_ua"]
     with pytest.raises(StudyError, match="below half"):
-        study.start_figures(run(2e-6), OP | {"iref_src_ua": 2e-6}, 27)
+        study.start_figures(run(level), OP | {"out_ivm_p_ua": 2e-6}, 27)
 
 
+@pytest.mark.parametrize("pin", ["IVM_P", "ISRV_N"])
 @pytest.mark.parametrize("share, held", [(0.501, True), (0.499, False)])
-def test_operating_value_at_half_the_hand_value(share, held):
-    level = share * HAND_UA
+def test_operating_value_at_half_the_hand_value(pin, share, held):
+    level = share * study.hand_outputs(OP, 27)[pin]
+    op = OP | {f"out_{pin.lower()}_ua": level}
+    record = run(op=op)
     if held:
-        assert study.start_figures(run(level), OP | {"iref_src_ua": level}, 27)["ratio"] == 1.0
+        assert study.start_figures(record, op, 27)["ratio"] == 1.0
     else:
-        with pytest.raises(StudyError, match="below half"):
-            study.start_figures(run(level), OP | {"iref_src_ua": level}, 27)
+        with pytest.raises(StudyError, match=f"{pin}: .*below half"):
+            study.start_figures(record, op, 27)
 
 
 def test_settling_of_an_exponential():
     record = run(points=20001)
     tau = 1e-6
     after = np.clip(record["time"] - record["t0"], 0.0, None)
-    record["iref"] = record["iref"] * (1 - np.exp(-after / tau))
+    record["outputs"] = {pin: wave * (1 - np.exp(-after / tau)) for pin, wave in record["outputs"].items()}
     figures = study.start_figures(record, OP, 27)
     assert figures["up"] == pytest.approx(tau * math.log(1 / study.UP_BAND), rel=1e-2)
     assert figures["settle"] == pytest.approx(tau * math.log(1 / study.BAND), rel=1e-2)
@@ -322,16 +387,35 @@ def test_settling_of_an_exponential():
     assert figures["moved"] == pytest.approx(1.0, rel=1e-2)
 
 
+@pytest.mark.parametrize("pin", [study.PINS[0], study.PINS[-1]])
+def test_slowest_output_first_or_last(pin):
+    changes = ((1e-6 + 1.5e-6, 1.1),)
+    record = run(changes=changes)
+    record["outputs"][pin][np.argmin(np.abs(record["time"] - 3.5e-6))] *= 1.1
+    figures = study.start_figures(record, OP, 27)
+    assert figures["slowest"] == pin
+    assert figures["bias_settle"] == pytest.approx(2.5e-6, abs=0.02e-6)
+
+
+@pytest.mark.parametrize("pin", [study.PINS[0], study.PINS[-1]])
+def test_least_ratio_over_the_outputs_first_or_last(pin):
+    record = run()
+    record["outputs"][pin] = record["outputs"][pin] * 0.97
+    figures = study.start_figures(record, OP, 27)
+    assert (figures["least"], figures["ratio"]) == (pin, pytest.approx(0.97))
+    assert figures["top_ratio"] == 1.0
+
+
 @pytest.mark.parametrize("changes", [((5e-6, 1.05), (10e-6, 1.02)), ((5e-6, 1.02), (10e-6, 1.05))])
 def test_peak_in_either_order(changes):
-    figures = study.start_figures(run(changes=changes), OP, 27)
+    figures = study.start_figures(run(changes=changes, pins=["IVMS_N"]), OP, 27)
     assert figures["peak"] == pytest.approx(1.05)
     assert figures["moved"] == pytest.approx(0.05)
 
 
 @pytest.mark.parametrize("changes", [((5e-6, 0.94), (10e-6, 1.03)), ((5e-6, 1.03), (10e-6, 0.94))])
 def test_moved_in_either_order(changes):
-    figures = study.start_figures(run(changes=changes), OP, 27)
+    figures = study.start_figures(run(changes=changes, pins=["IVMO_P"]), OP, 27)
     assert figures["moved"] == pytest.approx(0.06)
     assert figures["peak"] == pytest.approx(1.03)
 
@@ -344,8 +428,94 @@ def test_samples_before_t0_are_ignored():
 def test_record_short_of_the_window_fails():
     record = run()
     keep = record["time"] <= record["t0"] + 0.5 * study.WINDOW
+    cut = {"time": record["time"][keep], "outputs": {pin: wave[keep] for pin, wave in record["outputs"].items()},
+           "t0": record["t0"]}
     with pytest.raises(StudyError, match="not the window"):
-        study.start_figures({**record, "time": record["time"][keep], "iref": record["iref"][keep]}, OP, 27)
+        study.start_figures(cut, OP, 27)
+
+
+@pytest.mark.parametrize("pin", [study.PINS[0], study.PINS[-1]])
+def test_record_without_an_output_fails(pin):
+    record = run()
+    del record["outputs"][pin]
+    with pytest.raises(StudyError, match=f"no current of {pin}"):
+        study.start_figures(record, OP, 27)
+
+
+def test_operating_point_without_an_output_fails():
+    with pytest.raises(KeyError, match="out_ivms_n_ua"):
+        study.start_figures(run(), {key: value for key, value in OP.items() if key != "out_ivms_n_ua"}, 27)
+
+
+# START-UP RECORD
+
+def test_start_deck_records_every_output_in_order_and_sense():
+    lines = study.START_DECK.read_text().splitlines()
+    written = next(line for line in lines if line.startswith("wrdata "))
+    assert written.split()[2:] == [pin.lower() for pin in study.PINS] + ["supply"]
+    for pin in study.PINS:
+        sign = "" if study.POLARITY[pin] == "source" else "-"
+        assert f"let {pin.lower()} = {sign}i(v{pin.lower()})" in lines
+
+
+def write_record(path, columns, points=5):
+    rows = [[value for _ in range(columns) for value in (step * 1e-7, 1e-6)] for step in range(points)]
+    path.write_text("".join(" ".join(f"{value:.6e}" for value in row) + " \n" for row in rows))
+
+
+def test_record_reads_every_output_and_vdd(tmp_path, monkeypatch):
+    monkeypatch.setattr(study, "run_deck", lambda *args, **kwargs: None)
+    write_record(tmp_path / "ref_start.txt", len(study.PINS) + 1)
+    found = study.record("deck", tmp_path, 1e-7)
+    assert list(found["outputs"]) == list(study.PINS)
+    assert found["t0"] == 1e-7 and len(found["vdd"]) == 5
+
+
+@pytest.mark.parametrize("columns", [2, len(study.PINS)])
+def test_record_of_too_few_vectors_fails(tmp_path, monkeypatch, columns):
+    monkeypatch.setattr(study, "run_deck", lambda *args, **kwargs: None)
+    write_record(tmp_path / "ref_start.txt", columns)
+    with pytest.raises(StudyError, match="ref_start.txt"):
+        study.record("deck", tmp_path, 1e-7)
+
+
+# A STEP ON A SINK OUTPUT
+
+def test_kick_deck_steps_one_sink_output(tmp_path):
+    cell = tmp_path / "outrig_ref.spice"
+    cell.write_text(CELL_TEXT)
+    text = study.kick_deck("tt", 27, cell)
+    assert "\nvisrv_n isrv_n 0 pwl(0 2 1e-06 2 1.02e-06 1)\n" in text
+    assert "\nvivm_n ivm_n 0 {sink_load}\n" in text
+    assert "\ntran 5e-09 6e-06 0 5e-09\n" in text
+    assert ".nodeset v(xref.pgp)=2.0" in text
+
+
+def test_kick_of_a_flat_record():
+    assert study.kick_figures(kick(), OP) == {"moved": 0.0, "settle": 0.0, "slowest": "IVMO_N"}
+
+
+@pytest.mark.parametrize("pin", ["IVM_N", "IVMO_N"])
+def test_kick_picks_the_slowest_sink_output_first_or_last(pin):
+    record = kick(changes=((2e-6, 1.01),), pins=SINKS)
+    record["outputs"][pin][np.argmin(np.abs(record["time"] - 3e-6))] *= 1.03
+    figures = study.kick_figures(record, OP)
+    assert figures["slowest"] == pin
+    assert figures["settle"] == pytest.approx(2e-6, abs=0.01e-6)
+    assert figures["moved"] == pytest.approx(0.03)
+
+
+def test_kick_ignores_the_kicked_output_and_the_sources():
+    record = kick(changes=((3e-6, 1.5),), pins=["ISRV_N", "IVM_P"])
+    assert study.kick_figures(record, OP)["moved"] == 0.0
+
+
+def test_kick_by_hand():
+    step, tau, recovery = study.kick_by_hand(OP)
+    capacitance = 18 * 17.4e-15
+    assert tau == pytest.approx(capacitance / (2 * 2.08e-6))
+    assert step == pytest.approx(4 * 0.29e-15 * 1.0 / capacitance * 2.1 / 0.25)
+    assert recovery == pytest.approx(tau * math.log(step / study.BIAS_BAND))
 
 
 LIMIT = study.QUIET_SHARE * study.BIAS_BAND
@@ -382,6 +552,10 @@ def test_hand_table():
     assert rows[2] == f"| PTAT branch, V_T ln 8 / R1, uA | {ptat:.3f} | 0.986 | +0.2% |"
     assert rows[3].startswith(f"| V_BE/R branch, V_EB / R2, uA | {vbe:.3f} | 0.992 | ")
     assert rows[4].startswith(f"| source output, uA | {output:.3f} | 1.005 | ")
+    step, _, recovery = study.kick_by_hand(OP)
+    assert rows[5] == (f"| excursion of the other sink outputs for a 1 V step on ISRV_N, % | {100 * step:.3f} | "
+                       "0.000 | -100.0% |")
+    assert rows[6].startswith(f"| its recovery within 0.071%, us | {recovery * 1e6:.3f} | 0.000 | ")
     assert rows[-3:] == [f"| {corner} | 0.788 to 1.231 | 1.173 to 0.732 |" for corner in study.CORNERS]
 
 
@@ -435,14 +609,30 @@ def test_drift_table_without_27_c_fails():
 def test_start_table():
     rows = study.start_table(found_of())
     assert len(rows) == 4 + len(study.CASES) * len(study.CONDITIONS)
-    assert rows[2] == "| steady | tt, 27 C | 1.005 | 1.0000 | 0.00 | 0.00 | 0.00 | 1.00 |"
+    assert rows[2] == "| steady | tt, 27 C | 1.005 | 1.014 | 1.0000 | 0.00 | 0.00 | 0.00 | none | 1.00 |"
     assert rows[-1].startswith("The least ratio is 1.0000, case ")
-    assert rows[-1].endswith("against the startup row's 0.95 (met).")
+    assert "against the startup row's 0.95 (met)." in rows[-1]
+    assert rows[-1].endswith("in 0.00 us, against the 2.3 us of the budget's first two lines (met).")
 
 
-def test_start_table_of_a_failed_operating_point_fails():
+@pytest.mark.parametrize("pin", [study.PINS[0], study.PINS[-1]])
+@pytest.mark.parametrize("late, met", [(2.29e-6, "met"), (2.31e-6, "missed")])
+def test_start_table_names_the_slowest_output_against_the_line(pin, late, met):
     found = found_of()
-    found[("op", ("ss", 125))]["iref_src_ua"] = 2e-6
+    record = run(points=21001)
+    record["outputs"][pin][np.argmin(np.abs(record["time"] - 1e-6 - late))] *= 1.01
+    found[("start", "zero", ("ss", 125))] = record
+    rows = study.start_table(found)
+    row = next(row for row in rows if row.startswith("| zero | ss, 125 C |"))
+    assert f"| {pin} |" in row
+    assert rows[-1].endswith(f"is {pin}, case zero at ss, 125 C, in {late * 1e6:.2f} us, against the 2.3 us of the "
+                             f"budget's first two lines ({met}).")
+
+
+@pytest.mark.parametrize("key", ["out_ivm_p_ua", "out_isrv_n_ua"])
+def test_start_table_of_a_failed_operating_point_fails(key):
+    found = found_of()
+    found[("op", ("ss", 125))][key] = 2e-6
     with pytest.raises(StudyError, match="below half"):
         study.start_table(found)
 
@@ -450,17 +640,36 @@ def test_start_table_of_a_failed_operating_point_fails():
 def test_decoupling_table():
     rows = study.decoupling_table(found_of())
     assert len(rows) == 2 + len(study.DECOUPLING)
-    assert rows[2] == "| drawn | none | 10 | 0.00 | 0.00 | 0.00 | 0.00 |"
-    assert rows[3].startswith("| PTAT line 5 x 5 | 5 | 10 | ")
+    assert rows[2] == "| drawn | none | 10 x 10 | none | 1 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 |"
+    assert rows[3].startswith("| PTAT line 5 x 5 | 5 x 5 | 10 x 10 | none | 1 | ")
+    assert rows[-1].startswith("| sum branch doubled | none | 10 x 10 | none | 2 | ")
+
+
+def test_decoupling_table_reads_the_drawn_row_from_the_start_up_runs():
+    found = found_of()
+    found[("start", "pd", ("ff_rhigh", -40))] = run(changes=((1e-6 + 2.4e-6, 1.01),), pins=["IVMS_N"], points=21001)
+    assert study.decoupling_table(found)[2].endswith("| 2.40 | 2.40 |")
+
+
+def test_kick_table():
+    found = found_of()
+    found[("kick", "sink line 20 x 20", ("ss", 125))] = kick(changes=((2e-6, 1.02),), pins=["IVMS_N"])
+    rows = study.kick_table(found)
+    assert len(rows) == 2 + len(study.KICK_VARIANTS)
+    assert rows[2] == "| drawn | none | 0.00% | 0.00 | 0.00% | 0.00 | 0.00% | 0.00 |"
+    assert rows[4].endswith("| 2.00% | 1.00 |")
 
 
 def test_pd_table():
     assert study.pd_table(found_of())[2:] == ["| tt, 27 C | 9.000 |", "| ff, 125 C | 9.000 |"]
 
 
-def test_fault_table():
-    rows = study.fault_table(found_of())
-    assert rows[2] == "| tt, 27 C | 1.005 | 2e-06 | 2e-06 |"
+@pytest.mark.parametrize("pin", [study.PINS[0], study.PINS[-1]])
+def test_fault_table_gives_the_least_and_greatest_output(pin):
+    found = found_of()
+    found[("fault", ("tt", 27))]["outputs"][pin] = found[("fault", ("tt", 27))]["outputs"][pin] / 2
+    rows = study.fault_table(found)
+    assert rows[2] == f"| tt, 27 C | 1.005 | 0.001 ({pin}) | 0.002 |"
 
 
 def test_tables(monkeypatch):
@@ -497,29 +706,58 @@ def test_hand_figures_on_the_schematic(tmp_path):
     assert found["ptat"][-1] > found["ptat"][0]
     assert found["vbe"][-1] < found["vbe"][0]
 
+    # a step on one sink output against the sink line's capacitance and transconductance by hand
+    step, _, recovery = study.kick_by_hand(op)
+    kicked = study.kick_figures(study.run_kick("tt", 27, tmp_path / "kick", cell), op)
+    assert kicked["moved"] == pytest.approx(step, rel=0.25)
+    assert kicked["settle"] == pytest.approx(recovery, rel=0.25)
+
 
 # MISMATCH
 
 @pytest.mark.parametrize("seed", [1, 40])
-def test_mismatch_table_picks_the_least_ratio(seed):
+@pytest.mark.parametrize("pin", [study.PINS[0], study.PINS[-1]])
+def test_mismatch_table_picks_the_least_ratio(seed, pin):
     found = found_of()
-    found[("mc_start", ("ss", -40), seed)] = run(0.99 * OP["iref_src_ua"])
+    record = run()
+    record["outputs"][pin] = 0.99 * record["outputs"][pin]
+    found[("mc_start", ("ss", -40), seed)] = record
     row = study.mismatch_table(found)[3]
     assert row.startswith("| ss, -40 C |")
     assert f"| 0.9900 ({seed}) |" in row
 
 
 @pytest.mark.parametrize("seed", [1, 40])
-def test_mismatch_table_picks_the_slowest_seed(seed):
+@pytest.mark.parametrize("pin", [study.PINS[0], study.PINS[-1]])
+def test_mismatch_table_picks_the_slowest_seed_and_output(seed, pin):
     found = found_of()
-    found[("mc_start", ("tt", 27), seed)] = run(changes=[(1e-6 + 2.5e-6, 1.1)])
+    found[("mc_start", ("tt", 27), seed)] = run(changes=[(1e-6 + 2.5e-6, 1.1)], pins=[pin], points=21001)
     cells = study.mismatch_table(found)[2].split(" | ")
-    assert cells[-1].endswith(f"({seed}) |")
-    assert cells[-1].startswith("2.5")
+    assert cells[-2] == f"2.50 ({seed})"
+    assert cells[-1] == f"2.50 ({seed}, {pin}) |"
 
 
-def test_mismatch_table_of_a_failed_operating_point_fails():
+def test_mismatch_table_of_unequal_seeds_in_both_bands():
     found = found_of()
-    found[("mc_op", ("ss", 125), 7)]["iref_src_ua"] = 2e-6
+    found[("mc_start", ("tt", 27), 3)] = run(changes=[(1e-6 + 2.0e-6, 1.001)], pins=["IVM_N"], points=21001)
+    found[("mc_start", ("tt", 27), 9)] = run(changes=[(1e-6 + 1.5e-6, 1.1)], pins=["ISRV_P"], points=21001)
+    cells = study.mismatch_table(found)[2].split(" | ")
+    assert cells[-2] == "1.50 (9)"
+    assert cells[-1] == "2.00 (3, IVM_N) |"
+
+
+def test_mismatch_table_gives_the_sink_spread():
+    found = found_of()
+    for seed in study.SEEDS:
+        found[("mc_op", ("ss", 125), seed)]["iref_snk_ua"] = 1.0 + (0.02 if seed % 2 else -0.02)
+    cells = study.mismatch_table(found)[4].split(" | ")
+    assert cells[3] == "1.000"
+    assert cells[4] == f"{100 * np.std([1.02, 0.98] * 20, ddof=1):.2f}%"
+
+
+@pytest.mark.parametrize("key", ["out_ivm_p_ua", "out_isrv_n_ua"])
+def test_mismatch_table_of_a_failed_operating_point_fails(key):
+    found = found_of()
+    found[("mc_op", ("ss", 125), 7)][key] = 2e-6
     with pytest.raises(StudyError, match="below half"):
         study.mismatch_table(found)

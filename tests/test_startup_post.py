@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from outrig.measure.startup import (RATIO_MIN, StartupError, drift_pct, passes, read_waveform, settle_time,
-                                    startup_ratio, worst)
+                                    slowest, startup_ratio, worst)
 
 HAND = 1.5e-6  # A
 
@@ -59,6 +59,23 @@ def test_worst_of_nothing_fails(ratios):
         worst(ratios)
 
 
+@pytest.mark.parametrize("outputs", [["IVM_N", "IVM_P", "ISRV_P"], ["ISRV_P", "IVM_P", "IVM_N"]])
+def test_slowest_first_or_last(outputs):
+    times = dict(zip(outputs, [2.4e-6, 2.1e-6, 2.0e-6] if outputs[0] == "IVM_N" else [2.0e-6, 2.1e-6, 2.4e-6]))
+    assert slowest(times) == ("IVM_N", 2.4e-6)
+
+
+def test_slowest_tie_goes_by_name():
+    assert slowest({"IVM_P": 2.0e-6, "ISRV_N": 2.0e-6, "IVM_N": 1.0e-6}) == ("ISRV_N", 2.0e-6)
+
+
+@pytest.mark.parametrize("times", [{}, {"IVM_P": 2e-6, "IVM_N": math.nan}, {"IVM_P": 2e-6, "IVM_N": "2e-6"},
+                                   {"IVM_P": 2e-6, "IVM_N": -1e-9}])
+def test_slowest_of_nothing_or_garbled_fails(times):
+    with pytest.raises(StartupError):
+        slowest(times)
+
+
 # SETTLING
 
 def test_late_excursion_counts():
@@ -85,6 +102,11 @@ def test_outside_at_the_end_reads_the_window():
 def test_band_edge(peak, result):
     value = np.where(TIME == 5, peak, 1.0)
     assert settle_time(TIME, value, 1.0, 0.25, 0.0, 10.0) == pytest.approx(result, abs=1e-3)
+
+
+def test_window_of_zero_length_fails():
+    with pytest.raises(StartupError, match="not a positive length"):
+        settle_time(TIME, VALUE, 1.0, 0.1, 0.0, 0.0)
 
 
 @pytest.mark.parametrize("time, value, final, window", [
@@ -129,6 +151,13 @@ def write_record(path, rows):
 def test_read_waveform(tmp_path):
     path = write_record(tmp_path / "startup.txt", [[t, v, t, 2 * v] for t, v in zip(TIME, VALUE)])
     assert np.array_equal(read_waveform(path, 2), np.column_stack([TIME, VALUE, 2 * VALUE]))
+
+
+@pytest.mark.parametrize("columns", [0, -1, 1.0, True])
+def test_count_of_vectors_below_one_or_not_whole_fails(tmp_path, columns):
+    path = write_record(tmp_path / "startup.txt", [[t, v] for t, v in zip(TIME, VALUE)])
+    with pytest.raises(StartupError, match="not a count of vectors"):
+        read_waveform(path, columns)
 
 
 def test_missing_record_names_the_file(tmp_path):

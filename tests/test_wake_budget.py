@@ -30,6 +30,12 @@ def test_required_time_constant_fills_the_allotment():
     assert current.time == pytest.approx(1.5e-6)
 
 
+def test_start_at_its_band_needs_no_time_constant():
+    line = wake.required("reference", "I_ref", "of I_ref", 0.1, 0.1)
+    assert line.tau == math.inf
+    assert line.count == 0.0 and line.time == 0.0
+
+
 def test_output_line_by_hand():
     out = line(HOT, "OUT")
     assert out.start == pytest.approx(0.02 * 2.96)

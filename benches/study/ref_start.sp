@@ -1,4 +1,4 @@
-* reference start-up: I_ref from a forced state, a PD edge or a VDD rise, over the window after t0
+* reference start-up: every output from a forced state, a PD edge or a VDD rise, over the window after t0
 vivm_p ivm_p 0 {source_load}
 vivm_n ivm_n 0 {sink_load}
 vivms_p ivms_p 0 {source_load}
@@ -18,8 +18,15 @@ xref vdd 0 pd ivm_p ivm_n ivms_p ivms_n ivmo_p ivmo_n isrv_p isrv_n outrig_ref
 .control
 set num_threads=1
 * TRAN
-let iref = i(vivm_p)
+let ivm_p = i(vivm_p)
+let ivm_n = -i(vivm_n)
+let ivms_p = i(vivms_p)
+let ivms_n = -i(vivms_n)
+let ivmo_p = i(vivmo_p)
+let ivmo_n = -i(vivmo_n)
+let isrv_p = i(visrv_p)
+let isrv_n = -i(visrv_n)
 let supply = v(vdd)
-wrdata ref_start.txt iref supply
+wrdata ref_start.txt ivm_p ivm_n ivms_p ivms_n ivmo_p ivmo_n isrv_p isrv_n supply
 .endc
 .end

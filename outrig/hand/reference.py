@@ -102,7 +102,6 @@ PARTS = (
     mos("MSP", "pmos", "nref pgp VDD VDD", PU, role="PTAT share of the sum"),
     mos("MSC", "pmos", "nref pgc VDD VDD", PU, role="V_BE/R share of the sum"),
     mos("MNR", "nmos", "nref nref VSS VSS", NU, 2, role="diode of the sink gate line"),
-    Part("CN", "cap", ("nref", "VSS"), 20.0, 20.0, role="decoupling of the sink gate line"),
     # Start-up
     mos("MSS", "pmos", "ns pgp VDD VDD", SENSE, role="PTAT sense"),
     mos("MSN", "nmos", "ns ns VSS VSS", SENSE, role="PTAT sense, diode"),
@@ -178,3 +177,29 @@ def output_current(ptat, vbe):
 def sink_current(ptat, vbe):
     """A sink output's current: the sum branch (one unit of each line) into MNR, mirrored 2:4."""
     return SINK_UNITS / 2 * (ptat / 4 + vbe / 4)
+
+
+def sink_line_units(parts):
+    """Units whose gates sit on the sink line nref: its diode and every sink output."""
+    return sum(part.units for part in parts if part.kind == "nmos" and part.nets[1] == "nref")
+
+
+def line_step(drop, overlap, line_capacitance, gm_over_id):
+    """Share by which a drain's drop moves the current of every output on a shared gate line.
+
+    The drop couples through the drain's overlap capacitance onto the line, and each output's current
+    moves by its gm / I_D times the line's step.
+    """
+    for name, value in (("drop", drop), ("overlap", overlap), ("line_capacitance", line_capacitance),
+                        ("gm_over_id", gm_over_id)):
+        if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
+            raise ReferenceDesignError(f"{name} must be a positive finite number, not {value!r}")
+    return overlap * drop / line_capacitance * gm_over_id
+
+
+def recovery_time(step, band, tau):
+    """Time for a share step that decays with tau to fall inside band; 0 for a step inside it."""
+    if not (step > 0 and band > 0 and tau > 0) or not all(map(math.isfinite, (step, band, tau))):
+        raise ReferenceDesignError(f"step, band and tau must be positive finite numbers, not {step!r}, {band!r} "
+                                   f"and {tau!r}")
+    return tau * max(math.log(step / band), 0.0)

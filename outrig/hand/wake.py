@@ -87,6 +87,9 @@ class Line:
 
     @property
     def time(self):
+        # a line that starts inside its band takes no time, even with an unbounded time constant
+        if self.count == 0:
+            return self.slew
         return self.slew + self.count * self.tau
 
 

@@ -55,6 +55,17 @@ def worst(ratios):
     return state, values[state]
 
 
+def slowest(times):
+    """(output, time) of the longest settling time, the first output by name on a tie."""
+    if not times:
+        raise StartupError("no settling time is given")
+    values = {output: finite(f"the settling time of {output}", time) for output, time in times.items()}
+    if any(value < 0 for value in values.values()):
+        raise StartupError("a settling time is below zero")
+    output = min(values, key=lambda name: (-values[name], str(name)))
+    return output, values[output]
+
+
 # SETTLING
 
 def settle_time(time, value, final, band, t0, window):
