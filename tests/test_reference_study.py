@@ -640,7 +640,7 @@ def test_start_table_of_a_failed_operating_point_fails(key):
 def test_decoupling_table():
     rows = study.decoupling_table(found_of())
     assert len(rows) == 2 + len(study.DECOUPLING)
-    assert rows[2] == "| drawn | none | 10 x 10 | none | 1 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 |"
+    assert rows[2] == "| drawn | none | 10 x 10 | none | 1 | 0.00 | 0.00 (none) | 0.00 | 0.00 (none) | 0.00 | 0.00 (none) |"
     assert rows[3].startswith("| PTAT line 5 x 5 | 5 x 5 | 10 x 10 | none | 1 | ")
     assert rows[-1].startswith("| sum branch doubled | none | 10 x 10 | none | 2 | ")
 
@@ -648,7 +648,7 @@ def test_decoupling_table():
 def test_decoupling_table_reads_the_drawn_row_from_the_start_up_runs():
     found = found_of()
     found[("start", "pd", ("ff_rhigh", -40))] = run(changes=((1e-6 + 2.4e-6, 1.01),), pins=["IVMS_N"], points=21001)
-    assert study.decoupling_table(found)[2].endswith("| 2.40 | 2.40 |")
+    assert study.decoupling_table(found)[2].endswith("| 2.40 | 2.40 (IVMS_N) |")
 
 
 def test_kick_table():

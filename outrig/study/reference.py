@@ -574,6 +574,11 @@ def slowest_start(found, cases=CASES, conditions=CONDITIONS):
         raise StudyError(str(error)) from None
 
 
+def last_output(figures):
+    """The output that settles last to the tightest band, or none where every output stays in it."""
+    return figures["slowest"] if figures["bias_settle"] else "none"
+
+
 def start_table(found, cases=CASES, conditions=CONDITIONS):
     rows = ["| case | point | source output, uA | sink output, uA | least end of window over its value "
             "| within 10%, us | within 0.16%, us | within 0.071%, us | last output within 0.071% "
@@ -584,7 +589,7 @@ def start_table(found, cases=CASES, conditions=CONDITIONS):
             figures = start_figures(found[("start", case, point)], op, point[1])
             rows.append(f"| {case} | {point_name(point)} | {op['iref_src_ua']:.3f} | {op['iref_snk_ua']:.3f} | "
                         f"{figures['ratio']:.4f} | {figures['up'] * 1e6:.2f} | {figures['settle'] * 1e6:.2f} | "
-                        f"{figures['bias_settle'] * 1e6:.2f} | {figures['slowest'] if figures['bias_settle'] else 'none'} | "
+                        f"{figures['bias_settle'] * 1e6:.2f} | {last_output(figures)} | "
                         f"{figures['peak']:.2f} |")
     (case, point), ratio = worst_start(found, cases, conditions)
     (late_case, late_point, output), late = slowest_start(found, cases, conditions)
@@ -598,14 +603,15 @@ def start_table(found, cases=CASES, conditions=CONDITIONS):
 
 def decoupling_table(found):
     rows = ["| variant | PTAT line MiM, um | V_BE/R line MiM, um | sink line MiM, um | sum branch, units a line | "
-            + " | ".join(f"within 0.16% at {point_name(point)}, us | within 0.071%, us" for point in DECOUPLING_POINTS)
+            + " | ".join(f"within 0.16% at {point_name(point)}, us | within 0.071%, us (last output)"
+                         for point in DECOUPLING_POINTS)
             + " |", "|---|---|---|---|---|" + "---|---|" * len(DECOUPLING_POINTS)]
     for index, (name, pgp_side, pgc_side, nref_side, sum_units) in enumerate(DECOUPLING):
         cells = []
         for point in DECOUPLING_POINTS:
             run = found[("decoupling", name, point)] if index else found[("start", "pd", point)]
             figures = start_figures(run, found[("op", point)], point[1])
-            cells += [f"{figures['settle'] * 1e6:.2f}", f"{figures['bias_settle'] * 1e6:.2f}"]
+            cells += [f"{figures['settle'] * 1e6:.2f}", f"{figures['bias_settle'] * 1e6:.2f} ({last_output(figures)})"]
         sides = [f"{side} x {side}" if side else "none" for side in (pgp_side, pgc_side, nref_side)]
         rows.append(f"| {name} | " + " | ".join(sides) + f" | {sum_units} | " + " | ".join(cells) + " |")
     return rows
