@@ -2,8 +2,9 @@ Design review table
 ===================
 
 This table carries each finding of *Design review of the plan* (R1 to R13), each case of the
-second review (S1 to S3), and the findings of its second, third and fourth rounds (T1 to T6, U1 to
-U5 and V1 to V5), with the test or run that shows each closed. The second review worked from the
+second review (S1 to S3), and the findings of its second to sixth rounds (T1 to T6, U1 to U5, V1 to
+V5, W1 to W4 and X1 to X5), with the test or run that shows each closed, or the issue that will
+close it. The second review worked from the
 text of the Outrig architecture alone, and nothing was simulated for it. The rules that answer S1 to
 S3 are given in *outrig_bias*, in the sections named below. Built so far are the six primitives of
 *Primitives* with their cells, benches and layout checks, the hand analysis at tt and 27 C, the
@@ -29,7 +30,7 @@ reference's share of it, and "moot" that the balanced pair removed the part it w
      - Open. Reference, PD and servo (step 6). The pd bench will enter PD from the active state,
        and the fault that removes the PD switch of the main M3 must fail ``spec:pd_current``. The
        reference's share is measured: with PD high outrig_ref draws 0.113 nA at tt, 27 C (``make
-       reference-study`` on commit 24a167f).
+       reference-study`` on commit db69798).
    * - R2. Mismatch budget without the squarer's own devices
      - high
      - schematic measured
@@ -207,9 +208,9 @@ reference's share of it, and "moot" that the balanced pair removed the part it w
      - The start-up ratio of ``outrig.measure.startup`` divides by an operating value from an
        operating point steered with .nodeset and refuses one below half the hand value
        (tests/test_startup_post.py, 2 pA over 2 pA fails). The reference study (``make
-       reference-study`` on commit 24a167f) steers its operating points, so every case ends at 1.0000
-       of its operating value, and with the start-up device removed by
-       tests/faults/startup_removed_ref.patch the reference ends its window at 0.17 of it or less.
+       reference-study`` on commit db69798) steers its operating points, so every output of every
+       case ends at 1.0000 of its operating value, and with the start-up device removed by
+       tests/faults/startup_removed_ref.patch every output ends its window at 0.17 of it or less.
        The startup bench of the top schematic and its ``startup_removed`` fault (step 6) will close it.
    * - V3. The PD switch used up M1's headroom
      - high
@@ -225,9 +226,70 @@ reference's share of it, and "moot" that the balanced pair removed the part it w
      - medium
      - open, reference measured
      - In outrig_ref every node that would float is held at a rail with PD high, and the reference
-       study (``make reference-study`` on commit 24a167f) wakes it from the PD-high operating point
-       within 0.16% of I_ref in 2.03 us or less at tt, 27 C and at ss, -40 C and 125 C. The
-       followers, the servo and the wake bench (step 6) will close it.
+       study (``make reference-study`` on commit db69798) wakes it from the PD-high operating point
+       with every output within 0.16% in 2.11 us or less and within 0.071% in 2.20 us or less at
+       tt, 27 C and at ss, -40 C and 125 C. The followers, the servo and the wake bench (issue 19,
+       Bias, part 3) will close it.
+   * - W1. The drawn pair had no place for the main cores' power-down switches
+     - high
+     - open, fix in the plan
+     - Open. The pair schematic has no PD pin yet. Issue 18 (Bias, part 2) adds the main cores'
+       switches and the pair's PD pin, issue 25 (Layout, part 1) draws the two series switches as
+       one interleaved A/B cell, and issue 26 (Layout, part 2) places them in the pair's floorplan
+       and names the run. The fault ``pd_switch_removed`` comes with the pd bench of issue 19
+       (Bias, part 3).
+   * - W2. M4 and M5 drawn with a shared drain could not be checked
+     - high
+     - open, fix in the plan
+     - Open. Issue 25 (Layout, part 1) keeps the primitive's ports DA, DB, GA, GB, the sources and B
+       on every like-device cell and names the placement and offset tests.
+   * - W3. The size reader would stop the M4-widened fault from building
+     - high
+     - open, fix in the plan
+     - Open. Issue 25 (Layout, part 1) writes the reader that returns each side's unit and refuses
+       only what no cell can draw, and issue 26 (Layout, part 2) builds the fault
+       ``main_m4_widened`` with core A in its own subcircuit.
+   * - W4. A route's resistance was taken as a gain error only
+     - medium
+     - open, fix in the plan
+     - Open. Issue 26 (Layout, part 2) estimates the layout's D_eff with both terms, the shift
+       I1 dR at each gate's tap and eps E / 2, against the extracted pair.
+   * - X1. One unit a side can never be common-centroid
+     - high
+     - open, fix in the plan
+     - Open. Issue 32 (Layout, part 3) splits MA1, MA2, MN1A, MN1B and the unmatched devices into
+       two units each, in the part list, the schematic and the layout, and runs the reference
+       study again. Issue 33 (Layout, part 4) names the placement check's run on outrig_ref.
+   * - X2. The sunk outputs of the reference were never timed, and they are too slow
+     - high
+     - closed
+     - The reference study's start-up, wake and mismatch tables record all eight outputs and take
+       each case's figure from its slowest output (tests/test_reference_study.py picks it first or
+       last). The sink line dropped its 20 x 20 um MiM after the attempts of *outrig_ref*, section
+       Sink line, and every output is within 0.071% in 2.28 us or less in every case at tt, 27 C,
+       ss, -40 C and ss, 125 C, and in pd, zero and ramp_1us at ff and at the crossings, against the
+       2.3 us of the budget's first two lines (``make reference-study`` on commit db69798). With
+       mismatch the slowest seed takes 2.87 us, a miss already listed for the reference's loop.
+       Issue 33 (Layout, part 4) runs the same cases on the extracted reference.
+   * - X3. Wiring on the PTAT line can eat the reference's wake margin
+     - medium
+     - open, fix in the plan
+     - Open. Issue 33 (Layout, part 4) reports the wiring capacitance of pgp, g6 and nref against
+       their budget and runs the extracted reference at ff with high res and -40 C. That case now
+       has 0.02 us of margin for every output (``make reference-study`` on commit db69798).
+   * - X4. The square and harm benches on the top would run without the reference's solver options
+     - medium
+     - open, fix in the plan
+     - Open. Issue 18 (Bias, part 2) moves the square and harm benches onto the top schematic with
+       ``.option reltol=1e-5`` and Gear's method, and the harm post refuses an OUT that drifts by
+       more than a tenth of what reaches -30 dBc. The harm run is timed on the extracted top in
+       step 7.
+   * - X5. Every line of the wake-up budget claimed the whole band
+     - medium
+     - open, fix in the plan
+     - Open. The plan's Wake-up budget gives the bands from the drawn sizes (1.78 and 0.70 mV) and
+       the reason each line may take its band whole. The wake bench of issue 19 (Bias, part 3)
+       measures the sum on the top.
 
 Questions on the plan
 ---------------------
