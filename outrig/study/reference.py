@@ -362,6 +362,20 @@ def kick_by_hand(op, parts=None):
     return step, tau, hand.recovery_time(step, BIAS_BAND, tau)
 
 
+def least_ratio(ratios):
+    try:
+        return startup.worst(ratios)
+    except startup.StartupError as error:
+        raise StudyError(str(error)) from None
+
+
+def longest(times):
+    try:
+        return startup.slowest(times)
+    except startup.StartupError as error:
+        raise StudyError(str(error)) from None
+
+
 def wave_of(run, pin):
     wave = run["outputs"].get(pin)
     if wave is None:
@@ -395,12 +409,9 @@ def start_figures(run, op, temperature):
     """The figures of one start-up run over every output: the least end ratio, the longest settling times
     with the output that settles last to the tightest band, and the largest peak and excursion."""
     found = output_figures(run, op, temperature)
-    try:
-        least, ratio = startup.worst({pin: figures["ratio"] for pin, figures in found.items()})
-        times = {band: startup.slowest({pin: figures[band] for pin, figures in found.items()})
-                 for band in ("up", "settle", "bias_settle")}
-    except startup.StartupError as error:
-        raise StudyError(str(error)) from None
+    least, ratio = least_ratio({pin: figures["ratio"] for pin, figures in found.items()})
+    times = {band: longest({pin: figures[band] for pin, figures in found.items()})
+             for band in ("up", "settle", "bias_settle")}
     return {"ratio": ratio, "least": least, "top_ratio": max(figures["ratio"] for figures in found.values()),
             "up": times["up"][1], "settle": times["settle"][1], "bias_settle": times["bias_settle"][1],
             "slowest": times["bias_settle"][0], "peak": max(figures["peak"] for figures in found.values()),
@@ -422,10 +433,7 @@ def kick_figures(run, op):
         except startup.StartupError as error:
             raise StudyError(f"{pin}: {error}") from None
         moved[pin] = float(np.abs(wave[after] - operating).max() / operating)
-    try:
-        slowest, settle = startup.slowest(times)
-    except startup.StartupError as error:
-        raise StudyError(str(error)) from None
+    slowest, settle = longest(times)
     return {"moved": max(moved.values()), "settle": settle, "slowest": slowest}
 
 
@@ -547,13 +555,6 @@ def drift_table(found):
     return rows
 
 
-def least_ratio(ratios):
-    try:
-        return startup.worst(ratios)
-    except startup.StartupError as error:
-        raise StudyError(str(error)) from None
-
-
 def worst_start(found, cases=CASES, conditions=CONDITIONS):
     """The case and point of the least end-of-window ratio over every output, with the ratio."""
     return least_ratio({(case, point): start_figures(found[("start", case, point)], found[("op", point)],
@@ -568,10 +569,7 @@ def slowest_start(found, cases=CASES, conditions=CONDITIONS):
         for point in conditions:
             figures = start_figures(found[("start", case, point)], found[("op", point)], point[1])
             times[(case, point, figures["slowest"])] = figures["bias_settle"]
-    try:
-        return startup.slowest(times)
-    except startup.StartupError as error:
-        raise StudyError(str(error)) from None
+    return longest(times)
 
 
 def last_output(figures):
@@ -643,11 +641,8 @@ def mismatch_table(found, seeds=SEEDS):
         ptat = np.array([op["ptat_ua"] for op in ops.values()])
         figures = {seed: start_figures(found[("mc_start", point, seed)], ops[seed], point[1]) for seed in seeds}
         least, ratio = least_ratio({seed: value["ratio"] for seed, value in figures.items()})
-        try:
-            slow_seed, slow = startup.slowest({seed: value["settle"] for seed, value in figures.items()})
-            last_seed, last = startup.slowest({seed: value["bias_settle"] for seed, value in figures.items()})
-        except startup.StartupError as error:
-            raise StudyError(str(error)) from None
+        slow_seed, slow = longest({seed: value["settle"] for seed, value in figures.items()})
+        last_seed, last = longest({seed: value["bias_settle"] for seed, value in figures.items()})
         rows.append(f"| {point_name(point)} | {source.mean():.3f} | {100 * source.std(ddof=1) / source.mean():.2f}% | "
                     f"{sink.mean():.3f} | {100 * sink.std(ddof=1) / sink.mean():.2f}% | "
                     f"{100 * ptat.std(ddof=1) / ptat.mean():.2f}% | {ratio:.4f} ({least}) | "
