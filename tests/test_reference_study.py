@@ -492,14 +492,14 @@ def test_kick_deck_steps_one_sink_output(tmp_path):
 
 
 def test_kick_of_a_flat_record():
-    assert study.kick_figures(kick(), OP) == {"moved": 0.0, "settle": 0.0, "slowest": "IVMO_N"}
+    assert study.kick_figures(kick(), OP, 27) == {"moved": 0.0, "settle": 0.0, "slowest": "IVMO_N"}
 
 
 @pytest.mark.parametrize("pin", ["IVM_N", "IVMO_N"])
 def test_kick_picks_the_slowest_sink_output_first_or_last(pin):
     record = kick(changes=((2e-6, 1.01),), pins=SINKS)
     record["outputs"][pin][np.argmin(np.abs(record["time"] - 3e-6))] *= 1.03
-    figures = study.kick_figures(record, OP)
+    figures = study.kick_figures(record, OP, 27)
     assert figures["slowest"] == pin
     assert figures["settle"] == pytest.approx(2e-6, abs=0.01e-6)
     assert figures["moved"] == pytest.approx(0.03)
@@ -507,7 +507,7 @@ def test_kick_picks_the_slowest_sink_output_first_or_last(pin):
 
 def test_kick_ignores_the_kicked_output_and_the_sources():
     record = kick(changes=((3e-6, 1.5),), pins=["ISRV_N", "IVM_P"])
-    assert study.kick_figures(record, OP)["moved"] == 0.0
+    assert study.kick_figures(record, OP, 27)["moved"] == 0.0
 
 
 def test_kick_by_hand():
@@ -708,7 +708,7 @@ def test_hand_figures_on_the_schematic(tmp_path):
 
     # a step on one sink output against the sink line's capacitance and transconductance by hand
     step, _, recovery = study.kick_by_hand(op)
-    kicked = study.kick_figures(study.run_kick("tt", 27, tmp_path / "kick", cell), op)
+    kicked = study.kick_figures(study.run_kick("tt", 27, tmp_path / "kick", cell), op, 27)
     assert kicked["moved"] == pytest.approx(step, rel=0.25)
     assert kicked["settle"] == pytest.approx(recovery, rel=0.25)
 

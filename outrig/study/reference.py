@@ -418,23 +418,13 @@ def start_figures(run, op, temperature):
             "moved": max(figures["moved"] for figures in found.values())}
 
 
-def kick_figures(run, op):
+def kick_figures(run, op, temperature):
     """Largest excursion and settling time to the tightest band of the sink outputs that share the kicked
     output's gate line, after the step."""
-    time, t0, window = run["time"], run["t0"], KICK[3]
-    after = time >= t0
-    moved, times = {}, {}
-    for pin in PINS:
-        if POLARITY[pin] != "sink" or pin == KICKED:
-            continue
-        wave, operating = wave_of(run, pin), op[f"out_{pin.lower()}_ua"] * 1e-6
-        try:
-            times[pin] = startup.settle_time(time, wave, operating, BIAS_BAND, t0, window)
-        except startup.StartupError as error:
-            raise StudyError(f"{pin}: {error}") from None
-        moved[pin] = float(np.abs(wave[after] - operating).max() / operating)
-    slowest, settle = longest(times)
-    return {"moved": max(moved.values()), "settle": settle, "slowest": slowest}
+    found = output_figures(run, op, temperature, KICK[3])
+    others = {pin: figures for pin, figures in found.items() if POLARITY[pin] == "sink" and pin != KICKED}
+    slowest, settle = longest({pin: figures["bias_settle"] for pin, figures in others.items()})
+    return {"moved": max(figures["moved"] for figures in others.values()), "settle": settle, "slowest": slowest}
 
 
 def quiet_problem(figures):
@@ -486,7 +476,7 @@ def hand_table(found):
     op = found[("op", ("tt", 27))]
     ptat, vbe, output = hand_values(op, 27)
     temps = {corner: found[("temp", corner)] for corner in CORNERS}
-    kick = kick_figures(found[("kick", "drawn", ("tt", 27))], op)
+    kick = kick_figures(found[("kick", "drawn", ("tt", 27))], op, 27)
     step, _, recovery = kick_by_hand(op)
     rows = ["| figure at tt, 27 C | by hand | simulated | error |", "|---|---|---|---|"]
     for name, by_hand, simulated in (("PTAT branch, V_T ln 8 / R1, uA", ptat, op["ptat_ua"]),
@@ -623,7 +613,7 @@ def kick_table(found):
     for name in KICK_VARIANTS:
         cells = []
         for point in CONDITIONS:
-            figures = kick_figures(found[("kick", name, point)], found[("op", point)])
+            figures = kick_figures(found[("kick", name, point)], found[("op", point)], point[1])
             cells += [f"{100 * figures['moved']:.2f}%", f"{figures['settle'] * 1e6:.2f}"]
         side = f"{sides[name]} x {sides[name]}" if sides[name] else "none"
         rows.append(f"| {name} | {side} | " + " | ".join(cells) + " |")
