@@ -1,0 +1,167 @@
+import math
+from dataclasses import dataclass
+
+from outrig.hand import reference
+from outrig.hand.reference import Part
+
+CELL = "outrig_bias"
+PORTS = ("VDD", "VSS", "PD", "VCM", "VM", "OUTREF")
+
+# SIZES
+SWITCH = (2.5, 0.5)        # um, unit of the series switch of a replica's M3, as the main cores' switch unit
+PULL_DOWN = (0.42, 0.5)    # um, nfet that holds a node at VSS with PD high
+VCM_HOLD = (0.42, 8.0)     # um, weak, so that a driver holding VCM at VDD through PD is barely loaded
+SERVO_OUTPUT_UNITS = 6     # mirror units on VCM for each unit of the replica's drain mirrors
+SHUNT_COLUMNS = {"main": 2, "replica": 1}  # columns of M4 units in a follower's shunt
+MIM = {"VM": 32.0, "VMS": 17.0, "VMO": 17.0, "VCM": 38.0, "follower drain": 10.0}  # um, side of a square MiM
+CAPACITANCE_PER_UM2 = 2.0e-15  # F, cap_mim_m3_1 area term, for the hand figures
+
+
+class BiasDesignError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Follower:
+    prefix: str
+    output: str       # net of the VM it makes
+    source_pin: str   # reference output that feeds the follower's drain
+    sink_pin: str     # reference output that biases the n1 replica
+    shunt: str        # key of SHUNT_COLUMNS
+    feeds: str
+
+
+FOLLOWERS = (
+    Follower("FM", "VM", "IVM_P", "IVM_N", "main", "main pair"),
+    Follower("FS", "VMS", "IVMS_P", "IVMS_N", "replica", "servo replica"),
+    Follower("FO", "VMO", "IVMO_P", "IVMO_N", "replica", "OUTREF replica"),
+)
+SPARE = ("ISRV_P", "ISRV_N")  # reference outputs that the servo does not need, joined on one net
+
+
+def mos(name, kind, nets, size, count=1, series=1, role=""):
+    return Part(name, kind, tuple(nets.split()), size[0], size[1], count, series, role)
+
+
+def stack(name, kind, nets, unit, count, role):
+    return Part(name, kind, tuple(nets.split()), unit.width, unit.length, count, unit.series, role)
+
+
+def mim(name, nets, side, role):
+    return Part(name, "cap", tuple(nets.split()), side, side, 1, 1, role)
+
+
+def replica_columns(columns):
+    """Columns of a half core: half of one main core's, and at least one."""
+    if columns < 2 or columns % 2:
+        raise BiasDesignError(f"a half core needs an even column count of two or more, not {columns}")
+    return columns // 2
+
+
+# PARTS
+
+def follower_parts(follower, sizing):
+    nmos, pmos = sizing.devices.nmos, sizing.devices.pmos
+    p = follower.prefix
+    n1, drain, source = f"{p.lower()}_n1", f"{p.lower()}_d", f"{p.lower()}_s3"
+    what = f"{follower.feeds} VM follower"
+    return (
+        mos(f"{p}_SW", "pmos", f"{source} PD VDD VDD", SWITCH, role=f"{what}, series switch of the n1 replica"),
+        stack(f"{p}_R", "pmos", f"{n1} {n1} {source} VDD", pmos, 1, f"{what}, n1 replica, a column of M3"),
+        stack(f"{p}_F", "nmos", f"{drain} {n1} {follower.output} VSS", nmos, 1, f"{what}, follower, a column of M4"),
+        stack(f"{p}_SH", "nmos", f"{follower.output} {drain} VSS VSS", nmos, SHUNT_COLUMNS[follower.shunt],
+              f"{what}, shunt"),
+        mos(f"{p}_PN", "nmos", f"{n1} PD VSS VSS", PULL_DOWN, role=f"{what}, holds the n1 replica at VSS"),
+        mos(f"{p}_PD", "nmos", f"{drain} PD VSS VSS", PULL_DOWN, role=f"{what}, holds the follower's drain at VSS"),
+        mos(f"{p}_PV", "nmos", f"{follower.output} PD VSS VSS", PULL_DOWN, role=f"{what}, holds its VM at VSS"),
+        mim(f"{p}_CV", f"{follower.output} VSS", MIM[follower.output], f"{what}, decoupling of its VM"),
+        mim(f"{p}_CD", f"{drain} VSS", MIM["follower drain"], f"{what}, dominant pole of its loop"),
+    )
+
+
+def half_core_parts(prefix, vin, drain4, drain5, vm, sizing, what):
+    nmos, pmos = sizing.devices.nmos, sizing.devices.pmos
+    n_columns, p_columns = replica_columns(nmos.columns), replica_columns(pmos.columns)
+    p = prefix.lower()
+    n1, n2, source = f"{p}_n1", f"{p}_n2", f"{p}_s3"
+    return (
+        mos(f"{prefix}_SW", "pmos", f"{source} PD VDD VDD", SWITCH, role=f"{what}, series switch of M3"),
+        stack(f"{prefix}_M3", "pmos", f"{n1} {n1} {source} VDD", pmos, p_columns, f"{what}, M3"),
+        stack(f"{prefix}_M1", "nmos", f"{n1} {vin} {n2} VSS", nmos, n_columns, f"{what}, M1"),
+        stack(f"{prefix}_M2", "nmos", f"{n2} {n2} VSS VSS", nmos, n_columns, f"{what}, M2"),
+        stack(f"{prefix}_M4", "nmos", f"{drain4} {n1} {vm} VSS", nmos, n_columns, f"{what}, M4"),
+        stack(f"{prefix}_M5", "nmos", f"{drain5} {n2} VSS VSS", nmos, n_columns, f"{what}, M5"),
+        mos(f"{prefix}_P1", "nmos", f"{n1} PD VSS VSS", PULL_DOWN, role=f"{what}, holds n1 at VSS"),
+        mos(f"{prefix}_P2", "nmos", f"{n2} PD VSS VSS", PULL_DOWN, role=f"{what}, holds n2 at VSS"),
+    )
+
+
+def servo_parts(sizing):
+    """The replica's M4 and M5 currents, each mirrored onto VCM, push VCM toward their crossing."""
+    nmos, pmos = sizing.devices.nmos, sizing.devices.pmos
+    p_unit, n_unit = (pmos.width, pmos.length), (nmos.width, nmos.length)
+    units = SERVO_OUTPUT_UNITS
+    what = "servo amplifier"
+    return half_core_parts("SR", "VCM", "sr_d4", "sr_d5", "VMS", sizing, "servo replica") + (
+        mos("SA_P4", "pmos", "sr_d4 sr_d4 VDD VDD", p_unit,
+            role=f"{what}, diode on the replica's M4"),
+        mos("SA_P4O", "pmos", "VCM sr_d4 VDD VDD", p_unit, units,
+            role=f"{what}, sources the M4 share into VCM"),
+        mos("SA_P5", "pmos", "sr_d5 sr_d5 VDD VDD", p_unit,
+            role=f"{what}, diode on the replica's M5"),
+        mos("SA_P5M", "pmos", "sa_g5 sr_d5 VDD VDD", p_unit,
+            role=f"{what}, turns the M5 share down to VSS"),
+        mos("SA_N5", "nmos", "sa_g5 sa_g5 VSS VSS", n_unit,
+            role=f"{what}, diode of the M5 share"),
+        mos("SA_N5O", "nmos", "VCM sa_g5 VSS VSS", n_unit, units,
+            role=f"{what}, sinks the M5 share from VCM"),
+        mos("SA_HV", "nmos", "VCM PD VSS VSS", VCM_HOLD, role=f"{what}, holds VCM at VSS"),
+        mim("SA_CV", "VCM VSS", MIM["VCM"], f"{what}, decoupling of VCM"),
+    )
+
+
+def outref_parts(sizing):
+    resistor = sizing.resistor
+    units = resistor.units * 4
+    load = Part("OR_RL", "res", ("VDD", "OUTREF", "VSS"), resistor.width, resistor.length, 1, units,
+                f"OUTREF replica, R_L for a quarter of the pair's output columns, {units} units")
+    return half_core_parts("OR", "VCM", "OUTREF", "OUTREF", "VMO", sizing, "OUTREF replica") + (load,)
+
+
+def parts(sizing):
+    found = []
+    for follower in FOLLOWERS:
+        found += follower_parts(follower, sizing)
+    found += servo_parts(sizing)
+    found += outref_parts(sizing)
+    return tuple(found)
+
+
+def reference_nets():
+    """Net of the bias block on each pin of outrig_ref."""
+    nets = {"VDD": "VDD", "VSS": "VSS", "PD": "PD"}
+    for follower in FOLLOWERS:
+        nets[follower.source_pin] = f"{follower.prefix.lower()}_d"
+        nets[follower.sink_pin] = f"{follower.prefix.lower()}_n1"
+    for pin in SPARE:
+        nets[pin] = "spare"
+    missing = [pin for pin in reference.PORTS if pin not in nets]
+    if missing:
+        raise BiasDesignError(f"no net of the bias block on the reference's {', '.join(missing)}")
+    return nets
+
+
+# HAND FIGURES
+
+def mim_capacitance(side):
+    """Area term of a square cap_mim_m3_1, in F."""
+    if not (math.isfinite(side) and side > 0):
+        raise BiasDesignError(f"a MiM side must be a positive finite length, not {side!r}")
+    return CAPACITANCE_PER_UM2 * side * side
+
+
+def servo_quiescent(replica_stage):
+    """VDD current of the servo's amplifier at balance: the output leg and the leg that turns M5's share."""
+    if not (math.isfinite(replica_stage) and replica_stage > 0):
+        raise BiasDesignError(f"the replica's stage-1 current must be positive, not {replica_stage!r}")
+    return (SERVO_OUTPUT_UNITS + 1) * replica_stage
