@@ -15,6 +15,9 @@ coutref outref 0 1p
 
 xdut vdd 0 pd vip vin vcm out outref outrig_squarer
 
+* Gear integration, as in the reference's own decks, keeps a run with no event from drifting.
+.option reltol=1e-5 method=gear
+
 .control
 set num_threads=1
 tran 10n 20u 0 10n

@@ -13,9 +13,13 @@ coutref outref 0 1p
 
 xdut vdd 0 pd vip vin vcm out outref outrig_squarer
 
+* The reference's high-gain loop needs a tight tolerance, and each sweep point converges slowly; a low
+* itl2 hands a point to gmin stepping sooner, which halves the run.
+.option reltol=1e-5 itl2=10
+
 .control
 set num_threads=1
-dc vsig -0.3 0.3 0.005
+dc vsig -0.3 0.3 0.01
 wrdata square.txt v(out)
 .endc
 .end

@@ -312,3 +312,47 @@ def test_command_without_folder_fails(monkeypatch, capsys):
 @pytest.mark.parametrize("first, expected", [(0.0, -300.0), (1e-17, -300.0), (1e-15, -300.0), (1e-14, -280.0)])
 def test_ratio_at_round_off(first, expected):
     assert harm.ratio_dbc(first, 1.0) == pytest.approx(expected)
+
+
+# DRIFT
+
+def drifting(second, drift, cycles=2):
+    """2fin term second and a ramp of OUT by drift over the last cycle of a record of cycles."""
+    return lambda vi, time: terms(0.0, second)(vi) + drift * FIN * time
+
+
+def drift_record(path, second, drift, cycles=2):
+    time = np.arange(cycles * POINTS + 1) * INTERVAL
+    vi = AMPLITUDE * np.sin(2 * np.pi * FIN * time)
+    return write_record(path, time, vi, drifting(second, drift, cycles)(vi, time))
+
+
+@pytest.mark.parametrize("share, passes", [(0.99, True), (1.01, False)])
+def test_drift_at_its_limit(tmp_path, share, passes):
+    second = 12e-3
+    allowed = harm.DRIFT_SHARE * 10 ** (harm.LIMIT_DBC / 20) * second * math.pi
+    record = drift_record(tmp_path / "harm.txt", second, share * allowed)
+    if passes:
+        figures = measure(record)
+        assert figures["drift_mv"] == pytest.approx(share * allowed * 1e3, rel=1e-6)
+    else:
+        with pytest.raises(HarmError, match="drifts"):
+            measure(record)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_drift_of_either_sign_is_refused(tmp_path, sign):
+    record = drift_record(tmp_path / "harm.txt", 12e-3, sign * 1e-3)
+    with pytest.raises(HarmError, match="drifts"):
+        measure(record)
+
+
+def test_drift_of_a_block_that_does_not_square_is_left_to_the_sense_rule(tmp_path):
+    record = drift_record(tmp_path / "harm.txt", -12e-3, 1e-3)
+    assert measure(record)["lin_dbc"] == harm.NOT_SQUARING_DBC
+
+
+def test_drift_term_of_a_ramp_matches_the_coherent_term():
+    time = np.arange(POINTS) * INTERVAL
+    ramp = 1e-3 * FIN * time
+    assert abs(term(ramp, INTERVAL, FIN, 1)) == pytest.approx(harm.drift_term(1e-3, 1), rel=1e-2)

@@ -16,6 +16,8 @@ NOT_SQUARING_DBC = 100.0  # printed when the 2fin term fails the squaring rule, 
 MC_LIMIT_DBC = -20.0  # lin20_pass is 1 at or below this figure
 ROUNDOFF_DBC = -300.0  # a fin term 1e-15 of the 2fin term or less is round-off of double precision
 RECORD = "harm.txt"
+LIMIT_DBC = -30.0  # the linear_term row
+DRIFT_SHARE = 0.1  # of the fin term that reaches LIMIT_DBC, the most a drift of OUT may put there
 
 # A tenth of the smallest k A^2 / 2 of the balanced pair over the corner table of the balanced-pair
 # study (*Balanced-pair study*, section Corner table; make balanced-study on commit 6476803). A pair
@@ -112,6 +114,32 @@ def ratio_dbc(first, second):
     return 20 * math.log10(max(first / second, 10 ** (ROUNDOFF_DBC / 20)))
 
 
+# DRIFT
+
+def drift_term(drift, cycles):
+    """Fin term that a steady drift of OUT puts into a record of whole cycles.
+
+    A ramp by drift over n cycles reads drift / (pi n) at the n-th harmonic of the record, in the
+    amplitude of term().
+    """
+    if cycles < 1:
+        raise HarmError(f"a record of {cycles} cycles holds no fin term")
+    return abs(drift) / (math.pi * cycles)
+
+
+def drift_problem(drift, cycles, second):
+    """Why a run whose OUT drifts is refused, or None; a 2fin term that does not square is judged elsewhere."""
+    if not squares(second):
+        return None
+    allowed = DRIFT_SHARE * 10 ** (LIMIT_DBC / 20) * second
+    found = drift_term(drift, cycles)
+    if found > allowed:
+        return (f"OUT drifts by {drift * 1e3:.4g} mV over the analysed cycles, which puts {found * 1e3:.4g} mV "
+                f"into the fin term, above a tenth of what reaches {LIMIT_DBC:g} dBc ({allowed * 1e3:.4g} mV), "
+                "so the run did not start from a settled operating point")
+    return None
+
+
 # RECORD FROM THE BENCH
 
 def read_record(path):
@@ -134,6 +162,10 @@ def measure(path, frequency=FIN, cycles=CYCLES, points_per_cycle=POINTS_PER_CYCL
     vi_uniform = resample(time, vi, start, stop, points)
     vout_uniform = resample(time, vout, start, stop, points)
     lin_dbc, first, second = linear_term(vi_uniform, vout_uniform, interval, frequency)
+    drift = float(np.interp(stop, time, vout) - np.interp(start, time, vout))
+    problem = drift_problem(drift, cycles, second)
+    if problem:
+        raise HarmError(problem)
     in_phase, quadrature = fin_parts(vi_uniform, vout_uniform, interval, frequency)
     amplitude = abs(term(vi_uniform, interval, frequency, 1))
     figures = {
@@ -145,6 +177,7 @@ def measure(path, frequency=FIN, cycles=CYCLES, points_per_cycle=POINTS_PER_CYCL
         "x1_cos_mv": quadrature * 1e3,
         "vi_peak_v": amplitude,
         "squares": 1 if squares(second) else 0,
+        "drift_mv": drift * 1e3,
     }
 
     # D_eff is left out, never zeroed, when the block does not square
