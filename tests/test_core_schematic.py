@@ -3,17 +3,20 @@ import shutil
 from pathlib import Path
 
 import pytest
+from power_down import without_power_down
 
 from outrig.hand import fit, sizing
 from outrig.measure.ngspice import parse_figures, run_deck, write_deck
 from outrig.xschem import __main__ as command
 from outrig.xschem import core
-from outrig.xschem.core import CELL, PORTS, ROLES, check_netlist, frame_problems, parse_units
+from outrig.xschem.core import CELL, PORTS, ROLES, check_netlist, frame_problems, parse_units, stacks
 from outrig.xschem.netlist import SchematicError, write_netlist
 
 CASES = Path(__file__).parent / "cases"
 LIMIT = 1e-6  # relative, schematic against hand_core
 FIGURES = ("n1_relative", "n2_relative", "iout_relative")
+OFF_CURRENT = 1.0  # nA, VDD and OUT with PD high
+OFF_LEVEL = 1.0  # mV, n1 and n2 with PD high
 
 
 @pytest.fixture(scope="module")
@@ -46,7 +49,13 @@ def edit(text, name, pattern, replacement):
 
 
 def drop(text, pattern):
-    kept = [line for line in text.splitlines(keepends=True) if not re.match(pattern, line)]
+    """The netlist without the lines that match, and without their continuation lines."""
+    kept, dropping = [], False
+    for line in text.splitlines(keepends=True):
+        if not line.startswith("+"):
+            dropping = bool(re.match(pattern, line))
+        if not dropping:
+            kept.append(line)
     assert len(kept) < len(text.splitlines())
     return "".join(kept)
 
@@ -73,7 +82,7 @@ def test_schematic_says_it_is_generated():
 
 def test_netlist_ports(text):
     heads = [line for line in text.splitlines() if line.lower().startswith(".subckt")]
-    assert heads == [f".subckt {CELL} VDD VSS VM VIN OUT"]
+    assert heads == [f".subckt {CELL} VDD VSS PD VM VIN OUT"]
     assert [line for line in text.splitlines() if line.strip()][-1] == ".ends"
 
 
@@ -81,9 +90,11 @@ def test_netlist_units(text, result):
     units, problems = parse_units(text)
     assert problems == []
     nmos, pmos = result.devices.nmos, result.devices.pmos
-    assert len(units) == 4 * nmos.columns * nmos.series + pmos.columns * pmos.series
+    assert len(units) == (4 * nmos.columns * nmos.series + pmos.columns * pmos.series + sizing.SWITCH.columns
+                          + 2 * sizing.PULL_DOWN.columns)
+    sized = stacks(result.devices)
     for role in ROLES:
-        stack = getattr(result.devices, role.stack)
+        stack = sized[role.name]
         members = [unit for unit in units if unit.name.startswith(f"X{role.name}_")]
         assert len(members) == stack.columns * stack.series
         assert {(float(unit.parameters["w"]), float(unit.parameters["l"])) for unit in members} == \
@@ -131,6 +142,36 @@ MISWIRED = {
                                     "outside"),
     "resistor in the core": (lambda text: text.replace(".ends", "R1 OUT VDD 43k\n.ends"), "R1 OUT VDD 43k"),
     "garbled parameter": (lambda text: edit(text, "XM1_c0u1", r" W=5 ", " W=5 'x "), "cannot read"),
+    "switch missing": (lambda text: drop(text, r"XMSW_"), "MSW, the power-down switch from VDD to s3, is missing"),
+    "pull-down of n1 missing": (lambda text: drop(text, r"XMPD1_"), "MPD1, the pull-down of n1, is missing"),
+    "pull-down of n2 missing": (lambda text: drop(text, r"XMPD2_"), "MPD2, the pull-down of n2, is missing"),
+    "one switch unit missing": (lambda text: drop(text, r"XMSW_c1u0 "), "MSW: 1 units, expected 2 x 1"),
+    "switch of the wrong width": (lambda text: edit(text, "XMSW_c1u0", r" W=2.5 ", " W=2 "),
+                                  "XMSW_c1u0: W=2, expected 2.5"),
+    "switch of the wrong length": (lambda text: edit(text, "XMSW_c0u0", r" L=0.5 ", " L=1 "),
+                                   "XMSW_c0u0: L=1, expected 0.5"),
+    "switch as an nMOS device": (lambda text: edit(text, "XMSW_c0u0", r"pfet", "nfet"), "XMSW_c0u0: model"),
+    "switch gate on VSS": (lambda text: edit(text, "XMSW_c1u0", r" PD ", " VSS "),
+                           "XMSW_c1u0: gate on vss, expected pd"),
+    "switch body on s3": (lambda text: edit(text, "XMSW_c0u0", r" VDD sky130", " s3 sky130"),
+                          "XMSW_c0u0: bulk on s3, expected vdd"),
+    "switch turned round": (lambda text: edit(text, "XMSW_c0u0", r"^XMSW_c0u0 s3 PD VDD ", "XMSW_c0u0 VDD PD s3 "),
+                            "MSW: 1 units have their source on VDD, expected 2 columns"),
+    "M3 past the switch": (lambda text: edit(text, "XM3_c2u0", r" s3 VDD ", " VDD VDD "),
+                           "M3: 3 units have their source on s3, expected 4 columns"),
+    "pull-down on the wrong node": (lambda text: edit(text, "XMPD1_c0u0", r"^XMPD1_c0u0 n1 ", "XMPD1_c0u0 n2 "),
+                                    "MPD1: XMPD1_c0u0 ends on n2, expected n1"),
+    "pull-down gate on VIN": (lambda text: edit(text, "XMPD2_c0u0", r" PD ", " VIN "),
+                              "XMPD2_c0u0: gate on vin, expected pd"),
+    "pull-down of the wrong width": (lambda text: edit(text, "XMPD2_c0u0", r" W=0.42 ", " W=1 "),
+                                     "XMPD2_c0u0: W=1, expected 0.42"),
+    "pull-down with two fingers": (lambda text: edit(text, "XMPD1_c0u0", r" nf=1 ", " nf=2 "),
+                                   "XMPD1_c0u0: nf=2, expected 1"),
+    "second pull-down on n2": (lambda text: text.replace("XMPD2_c0u0 ", "XMPD2_c1u0 n2 PD VSS VSS "
+                                                         "sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=0.42 nf=1 m=1\n"
+                                                         "XMPD2_c0u0 ", 1),
+                               "MPD2: 2 units, expected 1 x 1"),
+    "no PD port": (lambda text: text.replace("VSS PD VM", "VSS VM", 1), "exactly one line"),
 }
 
 
@@ -171,7 +212,7 @@ def test_missing_schematic(tmp_path):
         write_netlist(tmp_path / f"{CELL}.sch", tmp_path, frame=frame_problems)
 
 
-FRAME = f".subckt {CELL} VDD VSS VM VIN OUT"
+FRAME = f".subckt {CELL} VDD VSS PD VM VIN OUT"
 
 
 @pytest.mark.parametrize("body, message", [
@@ -226,10 +267,14 @@ def test_missing_figure_is_a_miss():
 
 
 # The kit symbols set nrd = nrs = 0.29/W, where hand_core keeps the model's own default. That alone moves
-# the OUT current by about 8.5e-4, so both are dropped from a copy for this comparison.
+# the OUT current by about 8.5e-4, so both are dropped from a copy for this comparison. hand_core has no
+# power-down devices, so the copy also shorts MSW, whose drop lowers n1 by about 0.25%.
 def test_operating_point(netlist, tmp_path):
-    text, count = re.subn(r" nrd='0\.29 / W' nrs='0\.29 / W'", "", netlist.read_text())
-    assert count == len(parse_units(netlist.read_text())[0])
+    bare = without_power_down(netlist.read_text())
+    dropped = sizing.SWITCH.columns + 2 * sizing.PULL_DOWN.columns
+    assert len(parse_units(bare)[0]) == len(parse_units(netlist.read_text())[0]) - dropped
+    text, count = re.subn(r" nrd='0\.29 / W' nrs='0\.29 / W'", "", bare)
+    assert count == len(parse_units(bare)[0])
     bare = tmp_path / netlist.name
     bare.write_text(text)
     deck = write_deck(CASES / "core_schematic_op.sp", "tt", [sizing.NETLIST, bare], {"vdd": 3.3})
@@ -237,3 +282,34 @@ def test_operating_point(netlist, tmp_path):
     figures = parse_figures(log)
     assert misses(figures) == []
     assert figures["iout_ua"][0] > 1.0
+
+
+# POWER-DOWN
+
+@pytest.fixture(scope="module")
+def power_down(netlist):
+    deck = write_deck(CASES / "core_power_down_op.sp", "tt", [sizing.NETLIST, netlist], {"vdd": 3.3})
+    log, _ = run_deck(deck)
+    figures = parse_figures(log)
+    assert all(len(values) == 1 for values in figures.values())
+    return {name: values[0] for name, values in figures.items()}
+
+
+def test_switch_drop(power_down, result):
+    assert power_down["stage_ua"] == pytest.approx(result.quiescent[0].stage * 1e6, rel=0.05)
+    assert 0 < power_down["switch_drop_mv"] < sizing.SWITCH_DROP * 1e3
+
+
+def test_core_off_with_pd_high(power_down):
+    assert abs(power_down["off_supply_na"]) < OFF_CURRENT
+    assert abs(power_down["off_out_na"]) < OFF_CURRENT
+    assert abs(power_down["off_n1_mv"]) < OFF_LEVEL
+    assert abs(power_down["off_n2_mv"]) < OFF_LEVEL
+
+
+# SYMBOL
+
+def test_symbol_pins():
+    directions = {"iopin.sym": "inout", "ipin.sym": "in", "opin.sym": "out"}
+    pins = re.findall(r"^B 5 .* \{name=(\w+) dir=(\w+)\}$", core.SCHEMATIC.with_suffix(".sym").read_text(), re.MULTILINE)
+    assert pins == [(port, directions[core.PIN_SYMBOLS[port]]) for port in PORTS]

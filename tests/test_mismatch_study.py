@@ -26,18 +26,26 @@ def widths(text, role, block="outrig_squarer_core"):
 
 # DERIVED NETLISTS
 
+SWITCH_AREA = 2 * 2.5 * 0.5  # um2, MSW of one core
+PULL_DOWN_AREA = 2 * 0.42 * 0.5  # um2, MPD1 and MPD2 of one core
+
+
 def test_drawn_pair_counts(drawn):
     assert mismatch.count_columns(drawn, "M1") == 2
     assert mismatch.count_columns(drawn, "M3") == 4
+    assert mismatch.count_columns(drawn, "MSW") == 2
     assert mismatch.count_load_units(drawn) == 4
-    assert mismatch.core_area_of_text(drawn) == pytest.approx(4 * 2 * 4 * 25 + 4 * 3 * 24)
+    assert mismatch.core_area_of_text(drawn) == pytest.approx(4 * 2 * 4 * 25 + 4 * 3 * 24 + SWITCH_AREA
+                                                              + PULL_DOWN_AREA)
 
 
 def test_one_column_pair_keeps_the_ratio_and_k(drawn):
     narrow = mismatch.narrowed_pair(drawn, 1, 2)
-    assert [mismatch.count_columns(narrow, role) for role in ("M1", "M2", "M3", "M4", "M5")] == [1, 1, 2, 1, 1]
+    roles = ("M1", "M2", "M3", "M4", "M5", "MSW", "MPD1", "MPD2")
+    assert [mismatch.count_columns(narrow, role) for role in roles] == [1, 1, 2, 1, 1, 1, 1, 1]
     assert mismatch.count_load_units(narrow) == 8
-    assert mismatch.core_area_of_text(narrow) == pytest.approx(mismatch.core_area_of_text(drawn) / 2)
+    assert mismatch.core_area_of_text(narrow) == pytest.approx((mismatch.core_area_of_text(drawn) - PULL_DOWN_AREA) / 2
+                                                               + PULL_DOWN_AREA)
     chain = [line.split()[1:3] for line in logical_lines(narrow) if line.startswith("XRL_u")]
     assert chain[0][1] == "VDD" and chain[-1][0] == "OUT"
     assert all(upper[0] == lower[1] for upper, lower in zip(chain, chain[1:]))

@@ -3,6 +3,7 @@ import re
 from pathlib import Path
 
 import pytest
+from power_down import without_power_down
 
 from outrig.hand import fit, sizing
 from outrig.hand.devices import Resistor
@@ -97,8 +98,8 @@ def test_schematic_says_it_is_generated():
 
 def test_symbol_pins():
     pins = re.findall(r"^B 5 .* \{name=(\w+) dir=(\w+)\}$", pair.SYMBOL.read_text(), re.MULTILINE)
-    assert pins == [("VDD", "inout"), ("VSS", "inout"), ("VM", "inout"), ("VIP", "in"), ("VIN", "in"),
-                    ("OUT", "out")]
+    assert pins == [("VDD", "inout"), ("VSS", "inout"), ("PD", "in"), ("VM", "inout"), ("VIP", "in"),
+                    ("VIN", "in"), ("OUT", "out")]
 
 
 def test_symbol_instance(tmp_path):
@@ -129,7 +130,7 @@ def test_load_follows_sizing(made_up):
 
 def test_netlist_ports(netlist):
     heads = [line for line in netlist.read_text().splitlines() if line.lower().startswith(".subckt")]
-    assert heads == [f".subckt {pair.CELL} VDD VSS VM VIP VIN OUT", f".subckt {core.CELL} VDD VSS VM VIN OUT"]
+    assert heads == [f".subckt {pair.CELL} VDD VSS PD VM VIP VIN OUT", f".subckt {core.CELL} VDD VSS PD VM VIN OUT"]
 
 
 def test_netlist_topology(netlist, result):
@@ -156,11 +157,16 @@ PARALLEL_UNIT = unit_line("XRL_u4", "OUT", "VDD", "VSS", WIDTH, MADE_UP.length)
 
 MISWIRED = {
     "ports swapped": (lambda text: text.replace("VIP VIN OUT", "VIN VIP OUT", 1),
-                      f"exactly one line '.subckt {pair.CELL} VDD VSS VM VIP VIN OUT'"),
+                      f"exactly one line '.subckt {pair.CELL} VDD VSS PD VM VIP VIN OUT'"),
     "core B on VIP": (lambda text: edit(text, "xb", r" VIN OUT ", " VIP OUT "), "xb: VIN on vip, expected vin"),
     "VM of core A on VSS": (lambda text: edit(text, "xa", r" VM VIP ", " VSS VIP "), "xa: VM on vss, expected vm"),
+    "PD of core B on VSS": (lambda text: edit(text, "xb", r" PD ", " VSS "), "xb: PD on vss, expected pd"),
+    "PD of core A on VIP": (lambda text: edit(text, "xa", r" PD ", " VIP "), "xa: PD on vip, expected pd"),
+    "core without PD": (lambda text: edit(text, "xa", r" PD ", " "), "xa: 5 nodes, outrig_squarer_core has 6 pins"),
+    "pair without PD": (lambda text: text.replace("VSS PD VM VIP", "VSS VM VIP", 1),
+                        f"exactly one line '.subckt {pair.CELL} VDD VSS PD VM VIP VIN OUT', ahead of"),
     "core missing": (lambda text: drop(text, "xb"), "core B (xb) is missing"),
-    "third core": (lambda text: into_pair(text, "xc VDD VSS VM VIN OUT outrig_squarer_core"),
+    "third core": (lambda text: into_pair(text, "xc VDD VSS PD VM VIN OUT outrig_squarer_core"),
                    "the pair holds 3 instances of outrig_squarer_core, expected 2"),
     "core with m=2": (lambda text: edit(text, "xa", r"outrig_squarer_core$", "outrig_squarer_core m=2"),
                       "xa: m=2 on outrig_squarer_core"),
@@ -190,6 +196,8 @@ MISWIRED = {
                                 "exactly one subcircuit outrig_squarer_core, it has 0"),
     "core miswired inside": (lambda text: edit(text, "XM4_c0u0", r" n1 ", " n2 "),
                              "outrig_squarer_core: XM4_c0u0: gate on n2, expected n1"),
+    "switch miswired inside": (lambda text: edit(text, "XMSW_c0u0", r" W=2.5 ", " W=3 "),
+                               "outrig_squarer_core: XMSW_c0u0: W=3, expected 2.5"),
     "line outside the subcircuits": (lambda text: text + "XRL_u9 OUT VDD VSS sky130_fd_pr__res_high_po_1p41\n",
                                      "lies outside every .subckt"),
     "no .ends": (lambda text: text.replace("\n.ends\n", "\n", 1), "no .ends closes"),
@@ -221,9 +229,9 @@ def test_wrong_model_either_way(made_up_text, made_up):
 @pytest.mark.parametrize("body, message", [
     ("exit 0", "wrote no"),
     # these write into the folder given after -o
-    ('while [ "$1" != -o ]; do shift; done; printf ".subckt outrig_squarer_pair VDD VSS VM VIP VIN OUT\\n.ends\\n"'
-     f' > "$2/{pair.CELL}.spice"', "exactly one subcircuit outrig_squarer_core"),
-    ('while [ "$1" != -o ]; do shift; done; printf ".subckt outrig_squarer_core VDD VSS VM VIN OUT\\n.ends\\n"'
+    ('while [ "$1" != -o ]; do shift; done; printf ".subckt outrig_squarer_pair VDD VSS PD VM VIP VIN OUT\\n'
+     f'.ends\\n" > "$2/{pair.CELL}.spice"', "exactly one subcircuit outrig_squarer_core"),
+    ('while [ "$1" != -o ]; do shift; done; printf ".subckt outrig_squarer_core VDD VSS PD VM VIN OUT\\n.ends\\n"'
      f' > "$2/{pair.CELL}.spice"', f"exactly one line '.subckt {pair.CELL}"),
 ])
 def test_xschem_faults(tmp_path, body, message):
@@ -263,18 +271,22 @@ def short_one_unit(text, last, inner):
     return changed
 
 
+# hand_core has no power-down devices, and the drop of MSW alone moves OUT by about 13 mV, so the pair is
+# compared with MSW shorted and the pull-downs left out.
 def test_operating_point(netlist, result, tmp_path):
     units = result.resistor.units
     assert units >= 2, "a unit cannot be dropped from an R_L of one unit"
     last, inner = f"_u{units - 1}", f"rl_s{units - 1}"
+    bare = tmp_path / "bare_pair.spice"
+    bare.write_text(without_power_down(netlist.read_text()))
     short_pair = tmp_path / "short_pair.spice"
-    short_pair.write_text(short_one_unit(netlist.read_text(), f"XRL{last}", inner))
+    short_pair.write_text(short_one_unit(bare.read_text(), f"XRL{last}", inner))
     short_hand = tmp_path / "short_hand.spice"
     short_hand.write_text(short_one_unit(sizing.NETLIST.read_text(), f"xrl{last}", inner))
 
     bench = CASES / "pair_schematic_op.sp"
-    runs = {"as drawn": [sizing.NETLIST, netlist], "schematic short": [sizing.NETLIST, short_pair],
-            "hand short": [short_hand, netlist]}
+    runs = {"as drawn": [sizing.NETLIST, bare], "schematic short": [sizing.NETLIST, short_pair],
+            "hand short": [short_hand, bare]}
     decks = [write_deck(bench, "tt", cells, {"vdd": 3.3}) for cells in runs.values()]
     outcomes = run_together([lambda deck=deck: parse_figures(run_deck(deck)[0]) for deck in decks])
     figures = dict(zip(runs, (result_of(outcome) for outcome in outcomes)))

@@ -4,7 +4,7 @@ from outrig.study import rails
 from outrig.study.decks import StudyError
 
 WRAPPER = (rails.PAIR_WRAPPER).read_text()
-PAIR_TEXT = ".subckt outrig_squarer_pair VDD VSS VM VIP VIN OUT\n.ends\n.end\n"
+PAIR_TEXT = ".subckt outrig_squarer_pair VDD VSS PD VM VIP VIN OUT\n.ends\n.end\n"
 
 
 def harm_output(skip=None, twice=False, rows=("linear_term", "linear_term_mc")):

@@ -5,12 +5,13 @@ V {}
 S {}
 E {}
 T {Written by python -m outrig.xschem --write from the hand sizing. Do not edit by hand.} -400 -200 0 0 0.4 0.4 {}
-T {Squarer core (Outrig architecture, section Squarer core). R_L sits outside the core, on OUT of the balanced pair.} -400 -160 0 0 0.3 0.3 {}
+T {Squarer core (Outrig architecture, section Squarer core). R_L sits outside the core, on OUT of the balanced pair. PD high opens MSW and pulls n1 and n2 to VSS.} -400 -160 0 0 0.3 0.3 {}
 C {iopin.sym} -400 0 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -400 40 0 0 {name=p2 lab=VSS}
-C {iopin.sym} -400 80 0 0 {name=p3 lab=VM}
-C {ipin.sym} -400 120 0 0 {name=p4 lab=VIN}
-C {opin.sym} -400 160 0 0 {name=p5 lab=OUT}
+C {ipin.sym} -400 80 0 0 {name=p3 lab=PD}
+C {iopin.sym} -400 120 0 0 {name=p4 lab=VM}
+C {ipin.sym} -400 160 0 0 {name=p5 lab=VIN}
+C {opin.sym} -400 200 0 0 {name=p6 lab=OUT}
 T {M3, pfet_g5v0d10v5, 4 x 3 of 8/3} -100 -40 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 100 0 0 {name=M3_c0u0 W=8 L=3 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 N -40 100 -20 100 {lab=n1}
@@ -21,8 +22,8 @@ N 20 200 150 200 {lab=VDD}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 300 0 0 {name=M3_c0u2 W=8 L=3 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 N -40 300 -20 300 {lab=n1}
 N 20 300 150 300 {lab=VDD}
-N 20 70 20 50 {lab=VDD}
-C {lab_pin.sym} 20 50 0 1 {name=l1 sig_type=std_logic lab=VDD}
+N 20 70 20 50 {lab=s3}
+C {lab_pin.sym} 20 50 0 1 {name=l1 sig_type=std_logic lab=s3}
 N 20 130 20 150 {lab=m3_c0s1}
 N 20 150 20 170 {lab=m3_c0s1}
 C {lab_pin.sym} 20 150 0 1 {name=l2 sig_type=std_logic lab=m3_c0s1}
@@ -48,8 +49,8 @@ N 280 200 410 200 {lab=VDD}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 260 300 0 0 {name=M3_c1u2 W=8 L=3 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 N 220 300 240 300 {lab=n1}
 N 280 300 410 300 {lab=VDD}
-N 280 70 280 50 {lab=VDD}
-C {lab_pin.sym} 280 50 0 1 {name=l7 sig_type=std_logic lab=VDD}
+N 280 70 280 50 {lab=s3}
+C {lab_pin.sym} 280 50 0 1 {name=l7 sig_type=std_logic lab=s3}
 N 280 130 280 150 {lab=m3_c1s1}
 N 280 150 280 170 {lab=m3_c1s1}
 C {lab_pin.sym} 280 150 0 1 {name=l8 sig_type=std_logic lab=m3_c1s1}
@@ -75,8 +76,8 @@ N 540 200 670 200 {lab=VDD}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 520 300 0 0 {name=M3_c2u2 W=8 L=3 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 N 480 300 500 300 {lab=n1}
 N 540 300 670 300 {lab=VDD}
-N 540 70 540 50 {lab=VDD}
-C {lab_pin.sym} 540 50 0 1 {name=l13 sig_type=std_logic lab=VDD}
+N 540 70 540 50 {lab=s3}
+C {lab_pin.sym} 540 50 0 1 {name=l13 sig_type=std_logic lab=s3}
 N 540 130 540 150 {lab=m3_c2s1}
 N 540 150 540 170 {lab=m3_c2s1}
 C {lab_pin.sym} 540 150 0 1 {name=l14 sig_type=std_logic lab=m3_c2s1}
@@ -102,8 +103,8 @@ N 800 200 930 200 {lab=VDD}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 780 300 0 0 {name=M3_c3u2 W=8 L=3 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 N 740 300 760 300 {lab=n1}
 N 800 300 930 300 {lab=VDD}
-N 800 70 800 50 {lab=VDD}
-C {lab_pin.sym} 800 50 0 1 {name=l19 sig_type=std_logic lab=VDD}
+N 800 70 800 50 {lab=s3}
+C {lab_pin.sym} 800 50 0 1 {name=l19 sig_type=std_logic lab=s3}
 N 800 130 800 150 {lab=m3_c3s1}
 N 800 150 800 170 {lab=m3_c3s1}
 C {lab_pin.sym} 800 150 0 1 {name=l20 sig_type=std_logic lab=m3_c3s1}
@@ -262,6 +263,29 @@ N 410 1600 410 1500 {lab=VSS}
 N 410 1500 410 1400 {lab=VSS}
 N 410 1400 410 1300 {lab=VSS}
 C {lab_pin.sym} 410 1650 0 1 {name=l52 sig_type=std_logic lab=VSS}
+T {MSW, pfet_g5v0d10v5, 2 x 1 of 2.5/0.5} 1140 -40 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1240 100 0 0 {name=MSW_c0u0 W=2.5 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+N 1200 100 1220 100 {lab=PD}
+N 1260 100 1390 100 {lab=VDD}
+N 1260 70 1260 50 {lab=VDD}
+C {lab_pin.sym} 1260 50 0 1 {name=l53 sig_type=std_logic lab=VDD}
+N 1260 130 1260 150 {lab=s3}
+C {lab_pin.sym} 1260 150 0 1 {name=l54 sig_type=std_logic lab=s3}
+N 1200 100 1200 150 {lab=PD}
+C {lab_pin.sym} 1200 150 0 0 {name=l55 sig_type=std_logic lab=PD}
+N 1390 50 1390 100 {lab=VDD}
+C {lab_pin.sym} 1390 50 0 1 {name=l56 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1500 100 0 0 {name=MSW_c1u0 W=2.5 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+N 1460 100 1480 100 {lab=PD}
+N 1520 100 1650 100 {lab=VDD}
+N 1520 70 1520 50 {lab=VDD}
+C {lab_pin.sym} 1520 50 0 1 {name=l57 sig_type=std_logic lab=VDD}
+N 1520 130 1520 150 {lab=s3}
+C {lab_pin.sym} 1520 150 0 1 {name=l58 sig_type=std_logic lab=s3}
+N 1460 100 1460 150 {lab=PD}
+C {lab_pin.sym} 1460 150 0 0 {name=l59 sig_type=std_logic lab=PD}
+N 1650 50 1650 100 {lab=VDD}
+C {lab_pin.sym} 1650 50 0 1 {name=l60 sig_type=std_logic lab=VDD}
 T {M4, nfet_g5v0d10v5, 2 x 4 of 5/5} 1140 560 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1240 1000 0 0 {name=M4_c0u0 W=5 L=5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 N 1200 1000 1220 1000 {lab=n1}
@@ -276,28 +300,28 @@ C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1240 700 0 0 {name=M4_c0u3 W=5 L=5 nf=1 mult
 N 1200 700 1220 700 {lab=n1}
 N 1260 700 1390 700 {lab=VSS}
 N 1260 1030 1260 1050 {lab=VM}
-C {lab_pin.sym} 1260 1050 0 1 {name=l53 sig_type=std_logic lab=VM}
+C {lab_pin.sym} 1260 1050 0 1 {name=l61 sig_type=std_logic lab=VM}
 N 1260 970 1260 950 {lab=m4_c0s1}
 N 1260 950 1260 930 {lab=m4_c0s1}
-C {lab_pin.sym} 1260 950 0 1 {name=l54 sig_type=std_logic lab=m4_c0s1}
+C {lab_pin.sym} 1260 950 0 1 {name=l62 sig_type=std_logic lab=m4_c0s1}
 N 1260 870 1260 850 {lab=m4_c0s2}
 N 1260 850 1260 830 {lab=m4_c0s2}
-C {lab_pin.sym} 1260 850 0 1 {name=l55 sig_type=std_logic lab=m4_c0s2}
+C {lab_pin.sym} 1260 850 0 1 {name=l63 sig_type=std_logic lab=m4_c0s2}
 N 1260 770 1260 750 {lab=m4_c0s3}
 N 1260 750 1260 730 {lab=m4_c0s3}
-C {lab_pin.sym} 1260 750 0 1 {name=l56 sig_type=std_logic lab=m4_c0s3}
+C {lab_pin.sym} 1260 750 0 1 {name=l64 sig_type=std_logic lab=m4_c0s3}
 N 1260 670 1260 650 {lab=OUT}
-C {lab_pin.sym} 1260 650 0 1 {name=l57 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 1260 650 0 1 {name=l65 sig_type=std_logic lab=OUT}
 N 1200 1000 1200 900 {lab=n1}
 N 1200 900 1200 800 {lab=n1}
 N 1200 800 1200 700 {lab=n1}
 N 1200 700 1200 650 {lab=n1}
-C {lab_pin.sym} 1200 650 0 0 {name=l58 sig_type=std_logic lab=n1}
+C {lab_pin.sym} 1200 650 0 0 {name=l66 sig_type=std_logic lab=n1}
 N 1390 1050 1390 1000 {lab=VSS}
 N 1390 1000 1390 900 {lab=VSS}
 N 1390 900 1390 800 {lab=VSS}
 N 1390 800 1390 700 {lab=VSS}
-C {lab_pin.sym} 1390 1050 0 1 {name=l59 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1390 1050 0 1 {name=l67 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1500 1000 0 0 {name=M4_c1u0 W=5 L=5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 N 1460 1000 1480 1000 {lab=n1}
 N 1520 1000 1650 1000 {lab=VSS}
@@ -311,28 +335,28 @@ C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1500 700 0 0 {name=M4_c1u3 W=5 L=5 nf=1 mult
 N 1460 700 1480 700 {lab=n1}
 N 1520 700 1650 700 {lab=VSS}
 N 1520 1030 1520 1050 {lab=VM}
-C {lab_pin.sym} 1520 1050 0 1 {name=l60 sig_type=std_logic lab=VM}
+C {lab_pin.sym} 1520 1050 0 1 {name=l68 sig_type=std_logic lab=VM}
 N 1520 970 1520 950 {lab=m4_c1s1}
 N 1520 950 1520 930 {lab=m4_c1s1}
-C {lab_pin.sym} 1520 950 0 1 {name=l61 sig_type=std_logic lab=m4_c1s1}
+C {lab_pin.sym} 1520 950 0 1 {name=l69 sig_type=std_logic lab=m4_c1s1}
 N 1520 870 1520 850 {lab=m4_c1s2}
 N 1520 850 1520 830 {lab=m4_c1s2}
-C {lab_pin.sym} 1520 850 0 1 {name=l62 sig_type=std_logic lab=m4_c1s2}
+C {lab_pin.sym} 1520 850 0 1 {name=l70 sig_type=std_logic lab=m4_c1s2}
 N 1520 770 1520 750 {lab=m4_c1s3}
 N 1520 750 1520 730 {lab=m4_c1s3}
-C {lab_pin.sym} 1520 750 0 1 {name=l63 sig_type=std_logic lab=m4_c1s3}
+C {lab_pin.sym} 1520 750 0 1 {name=l71 sig_type=std_logic lab=m4_c1s3}
 N 1520 670 1520 650 {lab=OUT}
-C {lab_pin.sym} 1520 650 0 1 {name=l64 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 1520 650 0 1 {name=l72 sig_type=std_logic lab=OUT}
 N 1460 1000 1460 900 {lab=n1}
 N 1460 900 1460 800 {lab=n1}
 N 1460 800 1460 700 {lab=n1}
 N 1460 700 1460 650 {lab=n1}
-C {lab_pin.sym} 1460 650 0 0 {name=l65 sig_type=std_logic lab=n1}
+C {lab_pin.sym} 1460 650 0 0 {name=l73 sig_type=std_logic lab=n1}
 N 1650 1050 1650 1000 {lab=VSS}
 N 1650 1000 1650 900 {lab=VSS}
 N 1650 900 1650 800 {lab=VSS}
 N 1650 800 1650 700 {lab=VSS}
-C {lab_pin.sym} 1650 1050 0 1 {name=l66 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1650 1050 0 1 {name=l74 sig_type=std_logic lab=VSS}
 T {M5, nfet_g5v0d10v5, 2 x 4 of 5/5} 1140 1160 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1240 1600 0 0 {name=M5_c0u0 W=5 L=5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 N 1200 1600 1220 1600 {lab=n2}
@@ -347,28 +371,28 @@ C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1240 1300 0 0 {name=M5_c0u3 W=5 L=5 nf=1 mul
 N 1200 1300 1220 1300 {lab=n2}
 N 1260 1300 1390 1300 {lab=VSS}
 N 1260 1630 1260 1650 {lab=VSS}
-C {lab_pin.sym} 1260 1650 0 1 {name=l67 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1260 1650 0 1 {name=l75 sig_type=std_logic lab=VSS}
 N 1260 1570 1260 1550 {lab=m5_c0s1}
 N 1260 1550 1260 1530 {lab=m5_c0s1}
-C {lab_pin.sym} 1260 1550 0 1 {name=l68 sig_type=std_logic lab=m5_c0s1}
+C {lab_pin.sym} 1260 1550 0 1 {name=l76 sig_type=std_logic lab=m5_c0s1}
 N 1260 1470 1260 1450 {lab=m5_c0s2}
 N 1260 1450 1260 1430 {lab=m5_c0s2}
-C {lab_pin.sym} 1260 1450 0 1 {name=l69 sig_type=std_logic lab=m5_c0s2}
+C {lab_pin.sym} 1260 1450 0 1 {name=l77 sig_type=std_logic lab=m5_c0s2}
 N 1260 1370 1260 1350 {lab=m5_c0s3}
 N 1260 1350 1260 1330 {lab=m5_c0s3}
-C {lab_pin.sym} 1260 1350 0 1 {name=l70 sig_type=std_logic lab=m5_c0s3}
+C {lab_pin.sym} 1260 1350 0 1 {name=l78 sig_type=std_logic lab=m5_c0s3}
 N 1260 1270 1260 1250 {lab=OUT}
-C {lab_pin.sym} 1260 1250 0 1 {name=l71 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 1260 1250 0 1 {name=l79 sig_type=std_logic lab=OUT}
 N 1200 1600 1200 1500 {lab=n2}
 N 1200 1500 1200 1400 {lab=n2}
 N 1200 1400 1200 1300 {lab=n2}
 N 1200 1300 1200 1250 {lab=n2}
-C {lab_pin.sym} 1200 1250 0 0 {name=l72 sig_type=std_logic lab=n2}
+C {lab_pin.sym} 1200 1250 0 0 {name=l80 sig_type=std_logic lab=n2}
 N 1390 1650 1390 1600 {lab=VSS}
 N 1390 1600 1390 1500 {lab=VSS}
 N 1390 1500 1390 1400 {lab=VSS}
 N 1390 1400 1390 1300 {lab=VSS}
-C {lab_pin.sym} 1390 1650 0 1 {name=l73 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1390 1650 0 1 {name=l81 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1500 1600 0 0 {name=M5_c1u0 W=5 L=5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 N 1460 1600 1480 1600 {lab=n2}
 N 1520 1600 1650 1600 {lab=VSS}
@@ -382,25 +406,49 @@ C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1500 1300 0 0 {name=M5_c1u3 W=5 L=5 nf=1 mul
 N 1460 1300 1480 1300 {lab=n2}
 N 1520 1300 1650 1300 {lab=VSS}
 N 1520 1630 1520 1650 {lab=VSS}
-C {lab_pin.sym} 1520 1650 0 1 {name=l74 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1520 1650 0 1 {name=l82 sig_type=std_logic lab=VSS}
 N 1520 1570 1520 1550 {lab=m5_c1s1}
 N 1520 1550 1520 1530 {lab=m5_c1s1}
-C {lab_pin.sym} 1520 1550 0 1 {name=l75 sig_type=std_logic lab=m5_c1s1}
+C {lab_pin.sym} 1520 1550 0 1 {name=l83 sig_type=std_logic lab=m5_c1s1}
 N 1520 1470 1520 1450 {lab=m5_c1s2}
 N 1520 1450 1520 1430 {lab=m5_c1s2}
-C {lab_pin.sym} 1520 1450 0 1 {name=l76 sig_type=std_logic lab=m5_c1s2}
+C {lab_pin.sym} 1520 1450 0 1 {name=l84 sig_type=std_logic lab=m5_c1s2}
 N 1520 1370 1520 1350 {lab=m5_c1s3}
 N 1520 1350 1520 1330 {lab=m5_c1s3}
-C {lab_pin.sym} 1520 1350 0 1 {name=l77 sig_type=std_logic lab=m5_c1s3}
+C {lab_pin.sym} 1520 1350 0 1 {name=l85 sig_type=std_logic lab=m5_c1s3}
 N 1520 1270 1520 1250 {lab=OUT}
-C {lab_pin.sym} 1520 1250 0 1 {name=l78 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 1520 1250 0 1 {name=l86 sig_type=std_logic lab=OUT}
 N 1460 1600 1460 1500 {lab=n2}
 N 1460 1500 1460 1400 {lab=n2}
 N 1460 1400 1460 1300 {lab=n2}
 N 1460 1300 1460 1250 {lab=n2}
-C {lab_pin.sym} 1460 1250 0 0 {name=l79 sig_type=std_logic lab=n2}
+C {lab_pin.sym} 1460 1250 0 0 {name=l87 sig_type=std_logic lab=n2}
 N 1650 1650 1650 1600 {lab=VSS}
 N 1650 1600 1650 1500 {lab=VSS}
 N 1650 1500 1650 1400 {lab=VSS}
 N 1650 1400 1650 1300 {lab=VSS}
-C {lab_pin.sym} 1650 1650 0 1 {name=l80 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1650 1650 0 1 {name=l88 sig_type=std_logic lab=VSS}
+T {MPD1, nfet_g5v0d10v5, 1 x 1 of 0.42/0.5} 1860 560 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1960 700 0 0 {name=MPD1_c0u0 W=0.42 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+N 1920 700 1940 700 {lab=PD}
+N 1980 700 2110 700 {lab=VSS}
+N 1980 730 1980 750 {lab=VSS}
+C {lab_pin.sym} 1980 750 0 1 {name=l89 sig_type=std_logic lab=VSS}
+N 1980 670 1980 650 {lab=n1}
+C {lab_pin.sym} 1980 650 0 1 {name=l90 sig_type=std_logic lab=n1}
+N 1920 700 1920 650 {lab=PD}
+C {lab_pin.sym} 1920 650 0 0 {name=l91 sig_type=std_logic lab=PD}
+N 2110 750 2110 700 {lab=VSS}
+C {lab_pin.sym} 2110 750 0 1 {name=l92 sig_type=std_logic lab=VSS}
+T {MPD2, nfet_g5v0d10v5, 1 x 1 of 0.42/0.5} 1860 1160 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1960 1300 0 0 {name=MPD2_c0u0 W=0.42 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+N 1920 1300 1940 1300 {lab=PD}
+N 1980 1300 2110 1300 {lab=VSS}
+N 1980 1330 1980 1350 {lab=VSS}
+C {lab_pin.sym} 1980 1350 0 1 {name=l93 sig_type=std_logic lab=VSS}
+N 1980 1270 1980 1250 {lab=n2}
+C {lab_pin.sym} 1980 1250 0 1 {name=l94 sig_type=std_logic lab=n2}
+N 1920 1300 1920 1250 {lab=PD}
+C {lab_pin.sym} 1920 1250 0 0 {name=l95 sig_type=std_logic lab=PD}
+N 2110 1350 2110 1300 {lab=VSS}
+C {lab_pin.sym} 2110 1350 0 1 {name=l96 sig_type=std_logic lab=VSS}

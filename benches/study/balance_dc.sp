@@ -11,9 +11,10 @@ evm vm 0 vmr 0 1
 
 * REPLICA CORE
 vlevel level 0 {vcm_hand}
+vpd pd 0 0
 vm4 vm vms 0
 vload vdd top 0
-xcore vdd 0 vms level out outrig_squarer_core
+xcore vdd 0 pd vms level out outrig_squarer_core
 xrl top out 0 hand_load
 
 .control

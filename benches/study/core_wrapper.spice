@@ -3,7 +3,7 @@
 * The deck that includes it sets vm_study and vcm_study, and includes the core netlist and hand_load.
 
 .subckt study_core_wrapper vdd vss pd vip vin vcm out outref
-xcore vdd vss vm vip out outrig_squarer_core
+xcore vdd vss pd vm vip out outrig_squarer_core
 xrl vdd out vss hand_load
 vvm vm vss {vm_study}
 vvcm vcm vss {vcm_study}

@@ -6,7 +6,7 @@
 * offsets in series with each core's input, positive when the core sees a higher level
 voffa vipa vip {offset_a}
 voffb vinb vin {offset_b}
-xpair vdd vss vm vipa vinb out outrig_squarer_pair
+xpair vdd vss pd vm vipa vinb out outrig_squarer_pair
 vvm vm vss {vm_study}
 vvcm vcm vss {vcm_study}
 

@@ -1,11 +1,12 @@
 * vertex study: one squarer core on R_L, the input level swept by +-0.5 V about vcm_study with VM held
 vdd vdd 0 {vdd}
 vvm vm 0 {vm_study}
+vpd pd 0 0
 vcentre centre 0 {vcm_study}
 vshift shift 0 0
 elevel level centre shift 0 1
 vload vdd top 0
-xcore vdd 0 vm level out outrig_squarer_core
+xcore vdd 0 pd vm level out outrig_squarer_core
 xrl top out 0 hand_load
 
 .control

@@ -45,8 +45,8 @@ cx x vss 1p
 * ONE VM FOR BOTH CORES
 * Both followers drive the one VM, so the follower is scaled to the two cores.
 .subckt study_vm_shared vdd vss pd vip vin vcm out outref
-xa vdd vss vma vip out outrig_squarer_core
-xb vdd vss vmb vin out outrig_squarer_core
+xa vdd vss pd vma vip out outrig_squarer_core
+xb vdd vss pd vmb vin out outrig_squarer_core
 xrl vdd out vss hand_load
 vsa vma vm 0
 vsb vmb vm 0
@@ -58,8 +58,8 @@ routref outref vdd 1meg
 
 * ONE VM FOR EACH CORE
 .subckt study_vm_split vdd vss pd vip vin vcm out outref
-xa vdd vss vma vip out outrig_squarer_core
-xb vdd vss vmb vin out outrig_squarer_core
+xa vdd vss pd vma vip out outrig_squarer_core
+xb vdd vss pd vmb vin out outrig_squarer_core
 xrl vdd out vss hand_load
 vsa vma vfa 0
 vsb vmb vfb 0

@@ -21,6 +21,12 @@ CURRENT_BUDGET = 54.0  # uA, the active limit less 10%
 SWEEP_POINTS = 61
 STEP = 1e-3  # V, for the numeric derivatives about VCM
 
+# Power-down devices of each core. The switch is sized as a switch and not from the fitted units, because
+# its drop between VDD and the M3 stack comes straight off M1's headroom.
+SWITCH = Stack("pfet_g5v0d10v5", width=2.5, length=0.5, series=1, columns=2)
+PULL_DOWN = Stack("nfet_g5v0d10v5", width=0.42, length=0.5, series=1, columns=1)  # MPD1 on n1, MPD2 on n2
+SWITCH_DROP = 10e-3  # V, at most, at the quiescent stage-1 current
+
 # Rows of the current budget that belong to the bias block, with the starting figures of the plan
 BIAS_ROWS = (
     ("servo replica, a quarter of the columns", 4.0),
@@ -335,7 +341,8 @@ def tables(sizing):
 
     lines += ["| device | type | units (columns x series of W/L um) | W/L | gate area, um2 |",
               "|---|---|---|---|---|"]
-    for role, stack in (("M1, M2, M4, M5", devices.nmos), ("M3", devices.pmos)):
+    for role, stack in (("M1, M2, M4, M5", devices.nmos), ("M3", devices.pmos), ("MSW", SWITCH),
+                        ("MPD1, MPD2", PULL_DOWN)):
         lines.append(f"| {role} | {stack.device} | {stack.label} | {stack.columns * stack.width:g}/"
                      f"{stack.series * stack.length:g} | {stack.area:g} |")
     resistor = sizing.resistor

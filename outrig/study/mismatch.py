@@ -60,7 +60,7 @@ def instance_lines(text):
 
 def drop_columns(text, kept):
     """The netlist without the unit instances of columns at or past kept[role], kept as role -> columns."""
-    pattern = re.compile(r"^X(M\d)_c(\d+)u\d+\s", re.IGNORECASE)
+    pattern = re.compile(r"^X(M\d|MSW)_c(\d+)u\d+\s", re.IGNORECASE)
     lines = text.splitlines()
     removed = set()
     found = {role: set() for role in kept}
@@ -96,14 +96,17 @@ def lengthened_load(text, units):
 
 
 def narrowed_pair(text, columns, drawn_columns):
-    """The drawn pair with columns nMOS columns a core (M3 keeps its ratio) and R_L scaled to keep k."""
+    """The drawn pair with columns nMOS columns a core, M3 and the switch MSW keeping their ratio to them, and
+    R_L scaled to keep k. The pull-downs stay, one unit each."""
     if drawn_columns % columns:
         raise StudyError(f"{columns} columns do not divide the drawn {drawn_columns}")
     ratio = drawn_columns // columns
-    pmos = count_columns(text, "M3")
-    if pmos % ratio:
-        raise StudyError(f"M3 has {pmos} columns, which {ratio} does not divide")
-    kept = {"M1": columns, "M2": columns, "M4": columns, "M5": columns, "M3": pmos // ratio}
+    kept = {"M1": columns, "M2": columns, "M4": columns, "M5": columns}
+    for role in ("M3", "MSW"):
+        drawn = count_columns(text, role)
+        if drawn % ratio:
+            raise StudyError(f"{role} has {drawn} columns, which {ratio} does not divide")
+        kept[role] = drawn // ratio
     return lengthened_load(drop_columns(text, kept), count_load_units(text) * ratio)
 
 

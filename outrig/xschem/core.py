@@ -1,16 +1,18 @@
 import math
 from dataclasses import dataclass
 
-from outrig.kit import LIBRARY, MODELS
+from outrig.hand.sizing import PULL_DOWN, SWITCH
+from outrig.kit import LIBRARY, MODELS, MOS
 from outrig.xschem import netlist
 from outrig.xschem.drawing import FOLDER, NOTICE, Drawing
 from outrig.xschem.netlist import TOKEN, blocks, follow_chain, node_uses, number, read_parameters, repeated_names
 
 CELL = "outrig_squarer_core"
 SCHEMATIC = FOLDER / f"{CELL}.sch"
-PORTS = ("VDD", "VSS", "VM", "VIN", "OUT")
-PIN_SYMBOLS = {"VDD": "iopin.sym", "VSS": "iopin.sym", "VM": "iopin.sym", "VIN": "ipin.sym", "OUT": "opin.sym"}
-INTERNAL = ("n1", "n2")
+PORTS = ("VDD", "VSS", "PD", "VM", "VIN", "OUT")
+PIN_SYMBOLS = {"VDD": "iopin.sym", "VSS": "iopin.sym", "PD": "ipin.sym", "VM": "iopin.sym", "VIN": "ipin.sym",
+               "OUT": "opin.sym"}
+INTERNAL = ("n1", "n2", "s3")
 
 # Drawing grid, in xschem units
 UNIT_PITCH = 100
@@ -23,22 +25,35 @@ BULK_BUS = 150
 @dataclass(frozen=True)
 class Role:
     name: str
-    stack: str  # attribute of Devices
+    stack: str  # key of stacks()
     drain: str
     gate: str
     source: str
     bulk: str
-    group: int  # 0 left, 1 right
+    group: int  # 0 left, 1 middle, 2 right
     row: int
+    duty: str = ""  # named in the message when every unit of a power-down device is missing
 
 
 ROLES = (
-    Role("M3", "pmos", drain="n1", gate="n1", source="VDD", bulk="VDD", group=0, row=0),
+    Role("M3", "pmos", drain="n1", gate="n1", source="s3", bulk="VDD", group=0, row=0),
     Role("M1", "nmos", drain="n1", gate="VIN", source="n2", bulk="VSS", group=0, row=1),
     Role("M2", "nmos", drain="n2", gate="n2", source="VSS", bulk="VSS", group=0, row=2),
+    Role("MSW", "switch", drain="s3", gate="PD", source="VDD", bulk="VDD", group=1, row=0,
+         duty="power-down switch from VDD to s3"),
     Role("M4", "nmos", drain="OUT", gate="n1", source="VM", bulk="VSS", group=1, row=1),
     Role("M5", "nmos", drain="OUT", gate="n2", source="VSS", bulk="VSS", group=1, row=2),
+    Role("MPD1", "pull_down", drain="n1", gate="PD", source="VSS", bulk="VSS", group=2, row=1,
+         duty="pull-down of n1"),
+    Role("MPD2", "pull_down", drain="n2", gate="PD", source="VSS", bulk="VSS", group=2, row=2,
+         duty="pull-down of n2"),
 )
+
+
+def stacks(devices):
+    """The stack of every role: the fitted units for the main devices, the sizing's constants for power-down."""
+    kinds = {"nmos": devices.nmos, "pmos": devices.pmos, "switch": SWITCH, "pull_down": PULL_DOWN}
+    return {role.name: kinds[role.stack] for role in ROLES}
 
 
 def series_node(role, column, step):
@@ -53,7 +68,7 @@ def unit_name(role, column, step):
 
 def draw_role(drawing, role, stack, left, top):
     """Columns of units in series, source end at the bottom for nMOS and at the top for pMOS."""
-    pmos = role.stack == "pmos"
+    pmos = MOS[MODELS[stack.device]].polarity == "p"
     step = UNIT_PITCH if pmos else -UNIT_PITCH
     first = top + UNIT_PITCH if pmos else top + stack.series * UNIT_PITCH
     drawing.text(f"{role.name}, {stack.device}, {stack.label}", left + GATE_BUS - 60, top - 40, 0.3)
@@ -95,24 +110,25 @@ def draw_role(drawing, role, stack, left, top):
 
 
 def schematic(sizing):
-    devices = sizing.devices
-    stacks = {role.name: getattr(devices, role.stack) for role in ROLES}
-    series = max(stack.series for stack in stacks.values())
+    sized = stacks(sizing.devices)
+    series = max(stack.series for stack in sized.values())
     row_pitch = (series + 2) * UNIT_PITCH
-    left_width = max(stacks[role.name].columns for role in ROLES if role.group == 0) * COLUMN_PITCH
+    groups = sorted({role.group for role in ROLES})
+    widths = [max(sized[role.name].columns for role in ROLES if role.group == group) * COLUMN_PITCH
+              for group in groups]
+    lefts = [sum(widths[:index]) + index * GROUP_GAP for index in range(len(groups))]
 
     drawing = Drawing()
     drawing.text(NOTICE, -400, -200)
     drawing.text("Squarer core (Outrig architecture, section Squarer core). R_L sits outside the core, "
-                 "on OUT of the balanced pair.", -400, -160, 0.3)
+                 "on OUT of the balanced pair. PD high opens MSW and pulls n1 and n2 to VSS.", -400, -160, 0.3)
 
     # Ports, in the order of the .subckt line
     for index, port in enumerate(PORTS):
         drawing.instance(PIN_SYMBOLS[port], -400, index * 40, f"name=p{index + 1} lab={port}")
 
     for role in ROLES:
-        left = role.group * (left_width + GROUP_GAP)
-        draw_role(drawing, role, stacks[role.name], left, role.row * row_pitch)
+        draw_role(drawing, role, sized[role.name], lefts[role.group], role.row * row_pitch)
 
     return drawing.schematic()
 
@@ -205,7 +221,7 @@ def check_netlist(text, sizing):
     problems = frame_problems(text)
     units, parse_problems = parse_units(text)
     problems += parse_problems
-    devices = sizing.devices
+    sized = stacks(sizing.devices)
 
     problems += repeated_names(unit.name for unit in units)
     uses = node_uses((unit.drain, unit.gate, unit.source, unit.bulk) for unit in units)
@@ -219,12 +235,15 @@ def check_netlist(text, sizing):
             continue
         grouped[role].append(unit)
 
-    expected_total = sum(getattr(devices, role.stack).columns * getattr(devices, role.stack).series for role in ROLES)
+    expected_total = sum(stack.columns * stack.series for stack in sized.values())
     if len(units) != expected_total:
         problems.append(f"the core holds {len(units)} units, expected {expected_total}")
     for name, role in roles.items():
-        stack = getattr(devices, role.stack)
+        stack = sized[name]
         members = grouped[name]
+        if not members and role.duty:
+            problems.append(f"{name}, the {role.duty}, is missing")
+            continue
         if len(members) != stack.columns * stack.series:
             problems.append(f"{name}: {len(members)} units, expected {stack.columns} x {stack.series}")
         for unit in members:

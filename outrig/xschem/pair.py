@@ -10,8 +10,8 @@ from outrig.xschem.netlist import (PARAMETER, TOKEN, blocks, follow_chain, node_
 CELL = "outrig_squarer_pair"
 SCHEMATIC = FOLDER / f"{CELL}.sch"
 SYMBOL = FOLDER / f"{CELL}.sym"
-PORTS = ("VDD", "VSS", "VM", "VIP", "VIN", "OUT")
-DIRECTIONS = {"VDD": "inout", "VSS": "inout", "VM": "inout", "VIP": "in", "VIN": "in", "OUT": "out"}
+PORTS = ("VDD", "VSS", "PD", "VM", "VIP", "VIN", "OUT")
+DIRECTIONS = {"VDD": "inout", "VSS": "inout", "PD": "in", "VM": "inout", "VIP": "in", "VIN": "in", "OUT": "out"}
 PIN_SYMBOLS = {"inout": "iopin.sym", "in": "ipin.sym", "out": "opin.sym"}
 LOAD = "RL"  # R_L units are RL_u0, RL_u1, ..., netlisted with the X prefix
 
@@ -30,13 +30,13 @@ class Core:
 
 
 CORES = (
-    Core("xa", "core A", {"VDD": "VDD", "VSS": "VSS", "VM": "VM", "VIN": "VIP", "OUT": "OUT"}),
-    Core("xb", "core B", {"VDD": "VDD", "VSS": "VSS", "VM": "VM", "VIN": "VIN", "OUT": "OUT"}),
+    Core("xa", "core A", {"VDD": "VDD", "VSS": "VSS", "PD": "PD", "VM": "VM", "VIN": "VIP", "OUT": "OUT"}),
+    Core("xb", "core B", {"VDD": "VDD", "VSS": "VSS", "PD": "PD", "VM": "VM", "VIN": "VIN", "OUT": "OUT"}),
 )
 
 # Pin ends of the core symbol, from its origin, and the way out of each
-CORE_PINS = {"VDD": (0, -80, 0, -1), "VSS": (0, 80, 0, 1), "VM": (-100, -20, -1, 0), "VIN": (-100, 20, -1, 0),
-             "OUT": (100, 0, 1, 0)}
+CORE_PINS = {"VDD": (0, -100, 0, -1), "VSS": (0, 100, 0, 1), "PD": (-100, -40, -1, 0), "VM": (-100, 0, -1, 0),
+             "VIN": (-100, 40, -1, 0), "OUT": (100, 0, 1, 0)}
 
 
 def load_node(step):
@@ -68,7 +68,7 @@ def schematic(sizing):
 
     for index, instance in enumerate(CORES):
         y = index * CORE_PITCH
-        drawing.text(instance.label, -80, y - 130, 0.3)
+        drawing.text(instance.label, -160, y - 130, 0.3)
         drawing.instance(f"{core.CELL}.sym", 0, y, f"name={instance.name}")
         for pin, (dx, dy, out_x, out_y) in CORE_PINS.items():
             stub(drawing, dx, y + dy, out_x, out_y, instance.nets[pin])
@@ -99,11 +99,12 @@ def schematic(sizing):
 
 
 def symbol():
-    """Box with the supplies top and bottom, VM and the inputs on the left and OUT on the right."""
+    """Box with the supplies top and bottom, PD, VM and the inputs on the left and OUT on the right."""
     # port: pin end, inner end of its stub, and place of its name
     places = {"VDD": ((0, -100), (0, -80), (5, -77.5, 0)), "VSS": ((0, 100), (0, 80), (5, 62.5, 0)),
-              "VM": ((-100, -40), (-80, -40), (-75, -47.5, 0)), "VIP": ((-100, 0), (-80, 0), (-75, -7.5, 0)),
-              "VIN": ((-100, 40), (-80, 40), (-75, 32.5, 0)), "OUT": ((100, 0), (80, 0), (75, -7.5, 1))}
+              "PD": ((-100, -60), (-80, -60), (-75, -67.5, 0)), "VM": ((-100, -20), (-80, -20), (-75, -27.5, 0)),
+              "VIP": ((-100, 20), (-80, 20), (-75, 12.5, 0)), "VIN": ((-100, 60), (-80, 60), (-75, 52.5, 0)),
+              "OUT": ((100, 0), (80, 0), (75, -7.5, 1))}
     lines = [f"v {{xschem version={XSCHEM_VERSION} file_version=1.2", f"* {NOTICE}", "}", "G {}",
              'K {type=subcircuit\nformat="@name @pinlist @symname"\ntemplate="name=x1"\n}', "V {}", "S {}", "E {}"]
     lines += [f"L 4 {x1} {y1} {x2} {y2} {{}}" for x1, y1, x2, y2 in
@@ -117,7 +118,7 @@ def symbol():
     for port in PORTS:
         _, _, (x, y, flip) = places[port]
         lines.append(f"T {{{port}}} {x} {y} 0 {flip} 0.2 0.2 {{}}")
-    lines += ["T {@symname} -60 -25 0 0 0.25 0.25 {}", "T {@name} 85 -102.5 0 0 0.25 0.25 {}"]
+    lines += ["T {@symname} -60 -45 0 0 0.25 0.25 {}", "T {@name} 85 -102.5 0 0 0.25 0.25 {}"]
     return "\n".join(lines) + "\n"
 
 

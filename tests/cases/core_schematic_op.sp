@@ -2,12 +2,13 @@
 .temp 27
 
 vdd vdd 0 {vdd}
+vpd pd 0 0
 vm vm 0 {vm_hand}
 vcm cm 0 {vcm_hand}
 vschematic out_schematic 0 2.87
 vhand out_hand 0 2.87
 
-xschematic vdd 0 vm cm out_schematic outrig_squarer_core
+xschematic vdd 0 pd vm cm out_schematic outrig_squarer_core
 xhand vdd 0 vm cm out_hand hand_core
 
 * Differences are taken here, because echo prints six digits.

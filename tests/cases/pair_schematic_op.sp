@@ -2,10 +2,11 @@
 .temp 27
 
 vdd vdd 0 {vdd}
+vpd pd 0 0
 vm vm 0 {vm_hand}
 vcm cm 0 {vcm_hand}
 
-xschematic vdd 0 vm cm cm out_schematic outrig_squarer_pair
+xschematic vdd 0 pd vm cm cm out_schematic outrig_squarer_pair
 xhand_a vdd 0 vm cm out_hand hand_core
 xhand_b vdd 0 vm cm out_hand hand_core
 xhand_load vdd out_hand 0 hand_load

@@ -79,6 +79,8 @@ Body effect of the nMOS stack: gamma = 0.724 V^0.5, 2 phi_F = 0.670 V. res_high_
 |---|---|---|---|---|
 | M1, M2, M4, M5 | nfet_g5v0d10v5 | 2 x 4 of 5/5 | 10/20 | 200 |
 | M3 | pfet_g5v0d10v5 | 4 x 3 of 8/3 | 32/9 | 288 |
+| MSW | pfet_g5v0d10v5 | 2 x 1 of 2.5/0.5 | 5/0.5 | 2.5 |
+| MPD1, MPD2 | nfet_g5v0d10v5 | 1 x 1 of 0.42/0.5 | 0.42/0.5 | 0.21 |
 
 R_L is 4 res_high_po units of 1.41 x 87.4 um in series (W/L 1.41/349.6), 81.63 kOhm.
 
@@ -171,11 +173,24 @@ device sizes for the layout.
 
 | port | connects to |
 |---|---|
-| VDD | source and bulk of M3 |
-| VSS | sources of M2 and M5, every nMOS bulk |
+| VDD | source and bulk of MSW, bulk of M3 |
+| VSS | sources of M2, M5, MPD1 and MPD2, every nMOS bulk |
+| PD | gates of MSW, MPD1 and MPD2 |
 | VM | source of M4 |
 | VIN | gate of M1 |
 | OUT | drains of M4 and M5 |
+
+Each core has its own power-down devices. PD is 3.3 V logic and is asserted high.
+
+- MSW, two pfet_g5v0d10v5 units of 2.5/0.5 um in parallel, joins VDD to s3, the source end of the M3
+  stack. The bodies of M3 stay on VDD.
+- MPD1 and MPD2, one nfet_g5v0d10v5 unit of 0.42/0.5 um each, pull n1 and n2 to VSS.
+
+With PD high, stage 1 has no supply and the gates of M4 and M5 sit at VSS, so the core draws only
+leakage. The switch is sized as a switch and not from the fitted units, because its drop comes straight
+off the saturation margin of M1, the tightest device of the core. It must drop less than 10 mV at the
+quiescent stage-1 current. Its size and that of the pull-downs are constants of the sizing
+(SWITCH and PULL_DOWN), and the schematic and its netlist check take them from there.
 
 R_L is not part of the core. The balanced pair has one R_L (res_high_po) from VDD to the OUT node that
 its two cores share, so it is drawn with the pair.
@@ -190,27 +205,38 @@ symbol xschem/outrig_squarer_pair.sym is written with it and has its ports in th
 |---|---|
 | VDD | VDD of both cores, top end of R_L |
 | VSS | VSS of both cores, every R_L body |
+| PD | PD of both cores |
 | VM | VM of both cores |
 | VIP | VIN of core A |
 | VIN | VIN of core B |
 | OUT | OUT of both cores, bottom end of R_L |
 
-`python -m outrig.xschem --write` rewrites both schematics and the pair symbol, and
-`--netlist DIR` has xschem write DIR/outrig_squarer_core.spice and DIR/outrig_squarer_pair.spice and
+`python -m outrig.xschem --write` rewrites both schematics and the pair symbol. The core symbol
+xschem/outrig_squarer_core.sym is kept by hand, and a test holds its pins to the core's port order.
+`python -m outrig.xschem --netlist DIR` has xschem write DIR/outrig_squarer_core.spice and DIR/outrig_squarer_pair.spice and
 checks each against the sizing. The pair check also runs the core check on the core subcircuit that the
 pair netlist carries. `make netlists` does both, into build/xschem. xschem netlists the kit symbols in
 their simulation format, with source and drain areas and perimeters and nrd = nrs = 0.29/W.
 
-The test tests/test_core_schematic.py runs the core netlist against hand_core at tt and 27 C, with VM
-and VCM at their hand values and OUT held at 2.87 V. With nrd and nrs dropped from a copy, n1, n2 and
-the OUT current of the netlist agree with those of hand_core within 1e-6. Left in, the symbols' nrd and
-nrs, which replace the model's own default, move the OUT current by about 8.5e-4.
+hand_core has no power-down devices, so both tests below compare a copy of the netlist with MSW
+shorted and MPD1 and MPD2 left out.
 
-The test tests/test_pair_schematic.py runs the pair netlist, as xschem writes it, against two hand_core
-and one hand_load at tt and 27 C, with VM at vm_hand and both inputs at vcm_hand. OUT of the netlist
-and OUT of the hand cells must agree within 1 mV. They differ by about 0.6 mV, and with nrd and nrs
-dropped from a copy the difference falls below 1 uV. A copy with one R_L unit dropped, on either side,
-must miss by more than 1 mV.
+The test tests/test_core_schematic.py runs the core netlist against hand_core at tt and 27 C, with VM
+and VCM at their hand values and OUT held at 2.87 V. With nrd and nrs also dropped from the copy, n1,
+n2 and the OUT current of the netlist agree with those of hand_core within 1e-6. Left in, the symbols'
+nrd and nrs, which replace the model's own default, move the OUT current by about 8.5e-4.
+
+The same test runs the core as drawn with PD low and then high (tests/cases/core_power_down_op.sp).
+With PD low, MSW drops 3.9 mV at 2.52 uA of stage-1 current. n1 falls by 5.2 mV, the rest from the
+body effect of M3, whose bodies stay on VDD, and the OUT current by 1.6%. With PD high, VDD draws 0.06 nA and n1 and n2 sit below 1 uV. The test holds
+the drop to its limit, the stage-1 current within 5% of the hand figure, and with PD high the VDD and
+OUT currents below 1 nA and n1 and n2 below 1 mV.
+
+The test tests/test_pair_schematic.py runs the pair netlist against two hand_core and one hand_load at
+tt and 27 C, with VM at vm_hand and both inputs at vcm_hand. OUT of the copy and OUT of the hand cells
+must agree within 1 mV. They differ by about 0.6 mV, and with nrd and nrs dropped as well the
+difference falls below 1 uV. Left in, MSW raises OUT by about 13 mV. A copy with one R_L unit dropped,
+on either side, must miss by more than 1 mV.
 
 ## Open points
 
