@@ -18,9 +18,9 @@ ROUNDOFF_DBC = -300.0  # a fin term 1e-15 of the 2fin term or less is round-off 
 RECORD = "harm.txt"
 
 # A tenth of the smallest k A^2 / 2 of the balanced pair over the corner table of the balanced-pair
-# study (*Balanced-pair study*, section Corner table; make balanced-study on commit 6476803). A pair
+# study (*Balanced-pair study*, section Corner table; make balanced-study on commit 87773d7). A pair
 # that no longer squares still cancels its fin term, so below this floor the ratio would read small.
-SQUARE_FLOOR = 1.147e-3  # V
+SQUARE_FLOOR = 1.156e-3  # V
 
 
 class HarmError(ValueError):

@@ -49,7 +49,7 @@ input under the square law whatever the ratio, because M1 and M2 are equal, so t
 M2 and M5 are equal stacks, so M5 carries the stage-1 current.
 
 The unequal shares move the vertex of one core well away from the level of equal M4 and M5 currents
-(about 150 mV at tt and 27 C, *Vertex study of the squarer core*). The balanced pair does not need
+(about 140 mV at tt and 27 C, *Vertex study of the squarer core*). The balanced pair does not need
 them to meet, because its odd terms cancel by symmetry. The servo holds equal currents, which keeps
 M4 and M5 equally far from cut-off at full scale.
 

@@ -34,27 +34,27 @@ VM is held at 0.7080 V. Shifts are taken from the vertex, in mV.
 
 | point | vertex, V | null | null by hand | b3/b2, 1/V | M4 = M5 | servo null, d = 0.17 V | k at null, V/V^2 | squaring error at null, % |
 |---|---|---|---|---|---|---|---|---|
-| tt, -40 C | 2.4809 | +3.39 | +3.53 | -0.235 | +62.2 | +3.28 | 0.967 | 3.99 |
-| tt, 27 C | 2.4827 | +2.63 | +2.64 | -0.176 | +152.8 | +2.53 | 0.607 | 3.70 |
-| tt, 125 C | 2.4547 | +2.26 | +2.26 | -0.151 | +328.8 | +2.18 | 0.370 | 3.21 |
-| ss, -40 C | 2.4665 | +3.21 | +3.50 | -0.234 | +42.8 | +3.13 | 1.082 | 3.62 |
-| ss, 27 C | 2.4723 | +2.69 | +2.74 | -0.182 | +125.0 | +2.60 | 0.689 | 3.61 |
-| ss, 125 C | 2.4501 | +2.32 | +2.33 | -0.155 | +291.1 | +2.24 | 0.420 | 3.26 |
-| ff, -40 C | 2.4941 | +3.30 | +3.35 | -0.224 | +84.3 | +3.18 | 0.827 | 4.52 |
-| ff, 27 C | 2.4924 | +2.50 | +2.50 | -0.167 | +182.1 | +2.41 | 0.518 | 3.63 |
-| ff, 125 C | 2.4588 | +2.18 | +2.18 | -0.145 | +367.5 | +2.10 | 0.317 | 3.12 |
+| tt, -40 C | 2.4844 | +3.07 | +3.19 | -0.213 | +55.5 | +2.97 | 0.968 | 3.64 |
+| tt, 27 C | 2.4915 | +2.33 | +2.34 | -0.156 | +137.1 | +2.25 | 0.604 | 3.34 |
+| tt, 125 C | 2.4727 | +2.03 | +2.03 | -0.135 | +297.5 | +1.96 | 0.365 | 2.91 |
+| ss, -40 C | 2.4687 | +2.94 | +3.21 | -0.214 | +38.3 | +2.87 | 1.084 | 3.31 |
+| ss, 27 C | 2.4791 | +2.41 | +2.45 | -0.164 | +112.5 | +2.33 | 0.687 | 3.28 |
+| ss, 125 C | 2.4659 | +2.11 | +2.11 | -0.141 | +263.4 | +2.03 | 0.414 | 2.98 |
+| ff, -40 C | 2.4992 | +2.95 | +2.99 | -0.199 | +74.8 | +2.84 | 0.827 | 4.11 |
+| ff, 27 C | 2.5034 | +2.19 | +2.19 | -0.146 | +162.9 | +2.11 | 0.514 | 3.24 |
+| ff, 125 C | 2.4790 | +1.95 | +1.95 | -0.130 | +332.6 | +1.88 | 0.312 | 2.81 |
 
 | point | lin_dbc at vertex | at null | at M4 = M5 | at servo null | fin in phase at vertex, mV | same from the DC curve, mV | fin in phase at null, mV | fin in quadrature at null, mV | 2fin at null, mV |
 |---|---|---|---|---|---|---|---|---|---|
-| tt, -40 C | -21.3 | -26.1 | 1.7 | -26.0 | +1.2520 | +1.3118 | -0.0527 | -0.9432 | 18.96 |
-| tt, 27 C | -23.4 | -28.5 | 9.9 | -28.4 | +0.6354 | +0.6385 | -0.0004 | -0.4483 | 11.92 |
-| tt, 125 C | -24.9 | -32.5 | 16.9 | -32.3 | +0.3641 | +0.3353 | +0.0303 | -0.1704 | 7.27 |
-| ss, -40 C | -20.6 | -23.7 | -1.7 | -23.7 | +1.2707 | +1.3940 | -0.1118 | -1.3792 | 21.13 |
-| ss, 27 C | -22.8 | -27.2 | 8.2 | -27.2 | +0.7297 | +0.7424 | -0.0085 | -0.5868 | 13.46 |
-| ss, 125 C | -24.4 | -31.5 | 15.8 | -31.3 | +0.4227 | +0.3902 | +0.0345 | -0.2164 | 8.20 |
-| ff, -40 C | -22.0 | -27.8 | 4.5 | -27.8 | +1.0644 | +1.0936 | -0.0252 | -0.6618 | 16.28 |
-| ff, 27 C | -24.0 | -29.4 | 11.5 | -29.4 | +0.5201 | +0.5182 | +0.0035 | -0.3441 | 10.21 |
-| ff, 125 C | -25.3 | -33.2 | 17.8 | -33.0 | +0.3015 | +0.2771 | +0.0254 | -0.1351 | 6.25 |
+| tt, -40 C | -21.7 | -25.6 | 0.7 | -25.6 | +1.1238 | +1.1887 | -0.0586 | -0.9902 | 18.97 |
+| tt, 27 C | -23.6 | -27.4 | 8.9 | -27.4 | +0.5542 | +0.5637 | -0.0070 | -0.5052 | 11.85 |
+| tt, 125 C | -24.9 | -29.7 | 15.9 | -29.6 | +0.3179 | +0.2966 | +0.0226 | -0.2328 | 7.16 |
+| ss, -40 C | -20.8 | -23.4 | -2.7 | -23.4 | +1.1486 | +1.2785 | -0.1193 | -1.4268 | 21.17 |
+| ss, 27 C | -23.0 | -26.3 | 7.2 | -26.3 | +0.6433 | +0.6636 | -0.0167 | -0.6469 | 13.41 |
+| ss, 125 C | -24.4 | -29.0 | 14.9 | -28.9 | +0.3722 | +0.3489 | +0.0250 | -0.2855 | 8.09 |
+| ff, -40 C | -22.5 | -27.2 | 3.4 | -27.2 | +0.9417 | +0.9751 | -0.0297 | -0.7065 | 16.26 |
+| ff, 27 C | -24.3 | -28.2 | 10.5 | -28.1 | +0.4475 | +0.4507 | -0.0019 | -0.3959 | 10.13 |
+| ff, 125 C | -25.3 | -30.2 | 16.9 | -30.1 | +0.2620 | +0.2433 | +0.0193 | -0.1894 | 6.14 |
 <!-- end vertex -->
 
 ## Findings
@@ -64,25 +64,25 @@ M3 now has about 2.4 times the K of the nMOS stack, so n1 carries 0.29 of the in
 tables above are for that sizing, and one core on its own behaves quite differently from the first
 table of this note.
 
-- The null lies 2.2 to 3.4 mV above the vertex, because the unequal shares give one core a larger
-  cubic term (b3/b2 from -0.235 to -0.145 per volt). The first-order hand shift -(3/8) (b3/b2) A^2
+- The null lies 1.95 to 3.07 mV above the vertex, because the unequal shares give one core a larger
+  cubic term (b3/b2 from -0.214 to -0.130 per volt). The first-order hand shift -(3/8) (b3/b2) A^2
   agrees with the simulated null within 0.3 mV.
-- The static replica pair with d = 0.17 V would find the null within 0.12 mV at every point. The plan
+- The static replica pair with d = 0.17 V would find the null within 0.11 mV at every point. The plan
   has since replaced that servo with the balanced pair, whose linear term cancels by symmetry (design
   review, T3).
-- The level of equal M4 and M5 currents lies 43 to 368 mV above the vertex with VM held at its value
-  for tt and 27 C, and one core held there reads -1.7 to +17.8 dBc. With equal shares, M4 and M5 would
+- The level of equal M4 and M5 currents lies 38 to 333 mV above the vertex with VM held at its value
+  for tt and 27 C, and one core held there reads -2.7 to +16.9 dBc. With equal shares, M4 and M5 would
   balance near the vertex. With n1 carrying less of the input, the output current still rises with
   the level where the two currents are equal. The balanced pair cancels that linear term, and
   *Balanced-pair study* measures the pair at this level with VM from a model of its follower.
-- At 100 kHz the fin term of one core has a part in quadrature with the input, 0.14 to 1.38 mV at the
-  null, against at most 0.11 mV left in phase. lin_dbc at the null is -23.7 to -33.2 dBc, under
-  -30 dBc only at 125 C. It comes from the two signal paths through n1 and n2, whose fin currents cancel
+- At 100 kHz the fin term of one core has a part in quadrature with the input, 0.19 to 1.43 mV at the
+  null, against at most 0.12 mV left in phase. lin_dbc at the null is -23.4 to -30.2 dBc, under
+  -30 dBc only at ff and 125 C. It comes from the two signal paths through n1 and n2, whose fin currents cancel
   in phase at the null but not in quadrature. In the balanced pair core B's fin term changes sign with
   vi, so the part in quadrature cancels too, to the extent that the two cores match.
-- One core's squaring error at its null is 3.1 to 4.5%, above the 2% of the specification at every
+- One core's squaring error at its null is 2.8 to 4.1%, above the 2% of the specification at every
   point, from the same cubic term. The pair cancels it (0.4% or less in *Balanced-pair study*). k of
-  one core falls from 0.83 to 1.08 V/V^2 at -40 C to 0.32 to 0.42 V/V^2 at 125 C with VM and R_L held.
+  one core falls from 0.83 to 1.08 V/V^2 at -40 C to 0.31 to 0.41 V/V^2 at 125 C with VM and R_L held.
 - square.k of one core at tt and 27 C, with the input at the hand value of VCM, is within 25% of the
   hand value of 0.500 V/V^2 for one core on its own R_L (*Hand analysis of the squarer core*, section
   Hand against simulation). A unit test holds the two within 25%, and holds the harm bench's 2fin term
@@ -90,7 +90,7 @@ table of this note.
 
 ## Runs
 
-The tables were written by `python -m outrig.study.vertex --write` on commit 569ef03. Each point's runs
+The tables were written by `python -m outrig.study.vertex --write` on commit 87773d7. Each point's runs
 are kept in build/study/vertex/POINT/ (for example build/study/vertex/ss_-40/), one folder a run,
 each with its deck run.sp, its log run.log and its record:
 
