@@ -13,7 +13,8 @@ The pair is the xschem schematic outrig_squarer_pair: two instances of outrig_sq
 VIP, xb on VIN) with one VM, and R_L as four res_high_po units of 1.41 x 87.4 um in series from VDD
 to OUT. Its sizes come from the hand sizing (*Hand analysis of the squarer core*, section Sizing).
 Each core carries its power-down switch MSW between VDD and the M3 stack and its pull-downs on n1 and
-n2 (same note, section Schematic). Every study deck holds PD low, so MSW is on and drops about 4 mV at tt and 27 C.
+n2 (same note, section Schematic). Every study deck holds PD low, so MSW is on and drops about 4 mV
+at tt and 27 C.
 
 The square and harm benches of the specification run on the pair through the study wrapper
 benches/study/pair_wrapper.spice, which stands in for outrig_squarer and is never signed off. It holds
@@ -195,7 +196,7 @@ point, and at the control level each was met, so the misses come from the figure
 and not from the way signoff reads a figure in dBc:
 
 <!-- begin rails: written by python -m outrig.study.rails --write -->
-Written by `make rails-study` on commit a26757d.
+Written by `make rails-study` on commit cde7e02.
 
 | VCM held at, V | row | signoff sim's verdict on the schematic |
 |---|---|---|
@@ -205,15 +206,15 @@ Written by `make rails-study` on commit a26757d.
 | 3.3 | squaring_error | missed on the schematic: 1000 % of full-scale output (at most 2) at tt temp=-40; 9 values from 1000 to 1000, 9 outside |
 | 3.3 | linear_term | missed on the schematic: 100 dBc (at most -30) at tt temp=-40; 9 values from 100 to 100, 9 outside |
 | 3.3 | linear_term_mc | missed on the schematic: 0 share of runs (at least 0.9) at tt temp=-40, mean of 40 samples; 9 values from 0 to 0, 9 outside |
-| 2.6372 | squaring_error | met on the schematic: 0.324833 % of full-scale output (at most 2) at ff temp=-40; 9 values from 0.08766 to 0.32483 |
-| 2.6372 | linear_term | met on the schematic: -195.237 dBc (at most -30) at ff temp=125; 9 values from -208.79 to -195.24 |
+| 2.6372 | squaring_error | met on the schematic: 0.313847 % of full-scale output (at most 2) at ff temp=-40; 9 values from 0.022547 to 0.31385 |
+| 2.6372 | linear_term | met on the schematic: -197.517 dBc (at most -30) at ff temp=125; 9 values from -204.6 to -197.52 |
 | 2.6372 | linear_term_mc | met on the schematic: 1 share of runs (at least 0.9) at tt temp=-40, mean of 40 samples; 9 values from 1 to 1 |
 <!-- end rails -->
 
 The control run also gives a first look at mismatch, with VCM at one level for every point rather
 than at each point's a1 = a2 level. Over its 40 samples at each of the nine points, the harm post's
-D_eff has a sigma of 0.99 to 1.06 mV and the worst sample reads -26.1 dBc (signoff sim's summary in
-build/study/rails/signoff_hand_harm.log, make rails-study on commit 0286125). The Monte Carlo study of
+D_eff has a sigma of 1.14 to 1.27 mV and the worst sample reads -23.6 dBc (signoff sim's summary in
+build/study/rails/signoff_hand_harm.log, make rails-study on commit cde7e02). The Monte Carlo study of
 the column count repeats it at each point's own level.
 
 ## D_eff check
@@ -230,16 +231,16 @@ levels of VCM and the tt, 27 C rows of the tables above.
 This part decides the column count of each core by Monte Carlo, compares one VM follower for both
 cores with one for each core, runs the M4 faults of the plan on the schematic, and makes the wake-up
 budget by hand (*Outrig architecture*, sections "Mismatch budget", "Wake-up budget" and "Planted
-faults"). Every figure below comes from `make mismatch-study` on commit a26757d, which also runs the
+faults"). Every figure below comes from `make mismatch-study` on commit cde7e02, which also runs the
 rail study above.
 
 We ran the harm bench with signoff's 40 mismatch seeds, and once without mismatch, on three stand-ins
 for outrig_squarer at each of the nine corner and temperature points:
 
 - **2 + 2**, the pair as drawn, two nMOS columns a core;
-- **1 + 1**, the drawn netlist with columns c1 of M1, M2, M4 and M5 and columns c2 and c3 of M3 taken
-  out, and R_L of eight units in place of four, so that each device is a subset of the drawn columns
-  and k stays as it was;
+- **1 + 1**, the drawn netlist with columns c1 of M1, M2, M4, M5 and MSW and columns c2 and c3 of M3
+  taken out, and R_L of eight units in place of four, so that each device is a subset of the drawn
+  columns and k stays as it was;
 - **one core**, as drawn, on its own R_L, with its input at its own null, which one core's DC sweep
   gives at each point as in *Vertex study of the squarer core*.
 
@@ -255,96 +256,96 @@ core (*Outrig architecture*, section "Mismatch budget"). That is 1.05 mV at 2 + 
 and 1.48 mV at 1 + 1, and one core gives 21 mV um / sqrt(200 um2) = 1.48 mV.
 
 <!-- begin mismatch: written by python -m outrig.study.mismatch --write -->
-Written by `make mismatch-study` on commit a26757d.
+Written by `make mismatch-study` on commit cde7e02.
 
 | stand-in | gate area of the cores, um2 | R_L units | current at vi = 0, uA | at vi = +0.3 V, uA | largest sigma(D_eff), mV | where | worst lin_dbc | where, seed | least samples at -20 dBc | where |
 |---|---|---|---|---|---|---|---|---|---|---|
-| balanced pair, 2 + 2 columns (as drawn) | 2176 | 4 | 15.23 | 17.31 | 1.062 | ss, 125 C | -26.2 | ss, 27 C, 16 | 40 of 40 | tt, -40 C |
-| balanced pair, 1 + 1 columns | 1088 | 8 | 7.61 | 8.65 | 1.978 | ss, 125 C | -21.0 | ss, 125 C, 37 | 40 of 40 | tt, -40 C |
-| single core, 2 columns, VCM at its own null | 1088 | 4 | 6.56 | 9.17 | 1.402 | ss, 125 C | -20.9 | ss, -40 C, 34 | 40 of 40 | tt, -40 C |
+| balanced pair, 2 + 2 columns (as drawn) | 2182 | 4 | 14.96 | 17.04 | 1.252 | ss, 125 C | -23.9 | ss, 125 C, 9 | 40 of 40 | tt, -40 C |
+| balanced pair, 1 + 1 columns | 1091 | 8 | 7.48 | 8.52 | 1.828 | ss, 125 C | -21.7 | ss, 125 C, 36 | 40 of 40 | tt, -40 C |
+| single core, 2 columns, VCM at its own null | 1091 | 4 | 6.55 | 9.18 | 1.651 | ss, 125 C | -21.4 | ss, 27 C, 16 | 40 of 40 | tt, -40 C |
 
 | point | sigma, 2 + 2 | sigma, 1 + 1 | sigma, one core | worst lin_dbc, 2 + 2 | worst lin_dbc, 1 + 1 | worst lin_dbc, one core | at -20 dBc, 2 + 2 | at -20 dBc, 1 + 1 | at -20 dBc, one core |
 |---|---|---|---|---|---|---|---|---|---|
-| tt, -40 C | 0.998 | 1.831 | 1.377 | -26.3 | -21.5 | -20.9 | 40 | 40 | 40 |
-| tt, 27 C | 1.028 | 1.890 | 1.391 | -26.2 | -21.3 | -20.9 | 40 | 40 | 40 |
-| tt, 125 C | 1.058 | 1.954 | 1.398 | -26.2 | -21.1 | -21.3 | 40 | 40 | 40 |
-| ss, -40 C | 1.000 | 1.849 | 1.380 | -26.2 | -21.4 | -20.9 | 40 | 40 | 40 |
-| ss, 27 C | 1.031 | 1.910 | 1.395 | -26.2 | -21.2 | -20.9 | 40 | 40 | 40 |
-| ss, 125 C | 1.062 | 1.978 | 1.402 | -26.2 | -21.0 | -21.3 | 40 | 40 | 40 |
-| ff, -40 C | 0.995 | 1.813 | 1.373 | -26.3 | -21.6 | -21.0 | 40 | 40 | 40 |
-| ff, 27 C | 1.025 | 1.870 | 1.388 | -26.2 | -21.4 | -20.9 | 40 | 40 | 40 |
-| ff, 125 C | 1.054 | 1.932 | 1.394 | -26.2 | -21.2 | -21.2 | 40 | 40 | 40 |
+| tt, -40 C | 1.170 | 1.691 | 1.599 | -24.4 | -22.5 | -21.7 | 40 | 40 | 40 |
+| tt, 27 C | 1.208 | 1.745 | 1.629 | -24.2 | -22.2 | -21.4 | 40 | 40 | 40 |
+| tt, 125 C | 1.247 | 1.804 | 1.644 | -23.9 | -21.8 | -21.5 | 40 | 40 | 40 |
+| ss, -40 C | 1.174 | 1.709 | 1.605 | -24.4 | -22.4 | -21.6 | 40 | 40 | 40 |
+| ss, 27 C | 1.212 | 1.765 | 1.636 | -24.1 | -22.1 | -21.4 | 40 | 40 | 40 |
+| ss, 125 C | 1.252 | 1.828 | 1.651 | -23.9 | -21.7 | -21.5 | 40 | 40 | 40 |
+| ff, -40 C | 1.167 | 1.674 | 1.593 | -24.5 | -22.6 | -21.7 | 40 | 40 | 40 |
+| ff, 27 C | 1.204 | 1.726 | 1.622 | -24.2 | -22.3 | -21.4 | 40 | 40 | 40 |
+| ff, 125 C | 1.243 | 1.781 | 1.641 | -24.0 | -21.9 | -21.4 | 40 | 40 | 40 |
 
-The harm bench took 0.79 s a run on average and 1.73 s at most over these 1107 runs, against the 6 s average of the time budget.
+The harm bench took 1.00 s a run on average and 2.00 s at most over these 1107 runs, against the 6 s average of the time budget.
 
 | figure | limit | 2 + 2 | margin | 1 + 1 | margin |
 |---|---|---|---|---|---|
-| sigma(D_eff), worst point, against the choice, mV | 1.6 | 1.062 | 0.538 | 1.978 | -0.378 |
-| sigma(D_eff), worst point, against the budget, mV | 2.3 | 1.062 | 1.238 | 1.978 | 0.322 |
+| sigma(D_eff), worst point, against the choice, mV | 1.6 | 1.252 | 0.348 | 1.828 | -0.228 |
+| sigma(D_eff), worst point, against the budget, mV | 2.3 | 1.252 | 1.048 | 1.828 | 0.472 |
 | share of samples at -20 dBc, least point (linear_term_mc) | 0.9 or more | 1.000 | 0.100 | 1.000 | 0.100 |
-| lin_dbc without mismatch, worst point (linear_term) | -30 | -181.9 | 151.9 | -176.4 | 146.4 |
-| pair current at vi = +0.3 V, tt, 27 C, uA (active_current) | part of 54 | 17.31 |  | 8.65 |  |
-| gate area of the cores, um2 (area) | part of 20000 | 2176 |  | 1088 |  |
+| lin_dbc without mismatch, worst point (linear_term) | -30 | -185.8 | 155.8 | -175.4 | 145.4 |
+| pair current at vi = +0.3 V, tt, 27 C, uA (active_current) | part of 54 | 17.04 |  | 8.52 |  |
+| gate area of the cores, um2 (area) | part of 20000 | 2182 |  | 1091 |  |
 
 | point | VM | VM, V | M4 current a core, uA | fin of M4A's current, uA | fin of M4B's, uA | fin of their sum, uA | sum over one, dB | fin on VM of core A, uV | 2fin on VM, uV | 2fin term of OUT, mV | lin_dbc |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt, 27 C | one for both cores | 0.7044 | 2.572 | 0.8817 | 0.8817 | 3.96e-11 | -207 | 7.45e-11 | 477.0 | 21.640 | -280.5 |
-| tt, 27 C | one a core | 0.7044 | 2.572 | 0.8717 | 0.8717 | 2.28e-12 | -232 | 4.54e+03 | 205.2 | 21.622 | -279.3 |
-| ff, -40 C | one for both cores | 0.6674 | 2.573 | 1.1776 | 1.1776 | 1.19e-10 | -200 | 2.00e-06 | 548.5 | 29.696 | -279.4 |
-| ff, -40 C | one a core | 0.6674 | 2.573 | 1.1694 | 1.1694 | 3.63e-11 | -210 | 3.92e+03 | 241.3 | 29.643 | -281.6 |
-| ff, res high, -40 C | one for both cores | 0.6674 | 2.572 | 1.1772 | 1.1772 | 1.22e-10 | -200 | 7.45e-11 | 548.0 | 39.280 | -283.2 |
-| ff, res high, -40 C | one a core | 0.6674 | 2.572 | 1.1690 | 1.1690 | 1.14e-10 | -200 | 3.92e+03 | 240.9 | 39.187 | -293.8 |
+| tt, 27 C | one for both cores | 0.7044 | 2.527 | 0.9134 | 0.9134 | 9.59e-11 | -200 | 6.13e-11 | 491.6 | 21.799 | -275.2 |
+| tt, 27 C | one a core | 0.7044 | 2.527 | 0.9029 | 0.9029 | 2.26e-10 | -192 | 4.74e+03 | 194.0 | 21.775 | -278.9 |
+| ff, -40 C | one for both cores | 0.6674 | 2.528 | 1.2161 | 1.2161 | 2.62e-11 | -213 | 2.00e-06 | 566.1 | 29.964 | -281.0 |
+| ff, -40 C | one a core | 0.6674 | 2.528 | 1.2076 | 1.2076 | 3.84e-11 | -210 | 4.08e+03 | 232.4 | 29.902 | -283.4 |
+| ff, res high, -40 C | one for both cores | 0.6674 | 2.527 | 1.2157 | 1.2157 | 1.67e-10 | -197 | 5.95e-11 | 565.7 | 39.633 | -283.8 |
+| ff, res high, -40 C | one a core | 0.6674 | 2.527 | 1.2072 | 1.2072 | 3.93e-11 | -210 | 4.08e+03 | 232.0 | 39.526 | -285.3 |
 
 By hand, M4's g_m (2 I / a) times n1's share of the input (0.290) times the 0.2 V peak gives a fin current of 0.872 uA a core at tt, 27 C.
 
 | VM, tt, 27 C, 40 seeds | sigma(D_eff), mV | worst lin_dbc | seed | samples at -20 dBc |
 |---|---|---|---|---|
-| one for both cores | 1.048 | -26.0 | 16 | 40 of 40 |
-| one a core | 2.132 | -20.8 | 34 | 40 of 40 |
+| one for both cores | 1.237 | -23.9 | 9 | 40 of 40 |
+| one a core | 3.263 | -15.6 | 9 | 35 of 40 |
 
 | point | M4A widened: lin_dbc | D_eff, mV | squaring error, % | M4 widened in both: lin_dbc | squaring error, % | 2fin term, mV | drawn: 2fin term, mV |
 |---|---|---|---|---|---|---|---|
-| tt, -40 C | -5.1 | -27.67 | 18.90 | -281.8 | 0.41 | 37.45 | 34.81 |
-| tt, 27 C | -3.6 | -33.03 | 22.24 | -279.9 | 0.26 | 23.88 | 22.34 |
-| tt, 125 C | -1.9 | -40.02 | 26.73 | -277.6 | 0.16 | 14.70 | 13.83 |
-| ss, -40 C | -4.9 | -28.34 | 19.26 | -284.5 | 0.38 | 41.62 | 38.67 |
-| ss, 27 C | -3.4 | -33.81 | 22.68 | -278.5 | 0.25 | 26.51 | 24.79 |
-| ss, 125 C | -1.7 | -40.96 | 27.27 | -274.8 | 0.16 | 16.29 | 15.33 |
-| ff, -40 C | -5.3 | -27.03 | 18.54 | -281.1 | 0.43 | 32.68 | 30.39 |
-| ff, 27 C | -3.8 | -32.27 | 21.80 | -275.2 | 0.27 | 20.86 | 19.52 |
-| ff, 125 C | -2.1 | -39.11 | 26.21 | -279.1 | 0.17 | 12.87 | 12.11 |
+| tt, -40 C | -4.9 | -28.33 | 19.29 | -185.5 | 0.42 | 37.87 | 35.16 |
+| tt, 27 C | -3.3 | -33.93 | 22.80 | -284.3 | 0.27 | 24.09 | 22.52 |
+| tt, 125 C | -1.6 | -41.26 | 27.53 | -276.9 | 0.17 | 14.80 | 13.92 |
+| ss, -40 C | -4.7 | -29.03 | 19.67 | -298.7 | 0.39 | 42.11 | 39.08 |
+| ss, 27 C | -3.1 | -34.78 | 23.29 | -281.9 | 0.25 | 26.76 | 25.01 |
+| ss, 125 C | -1.4 | -42.31 | 28.13 | -274.2 | 0.16 | 16.41 | 15.43 |
+| ff, -40 C | -5.1 | -27.64 | 18.90 | -283.6 | 0.43 | 33.03 | 30.68 |
+| ff, 27 C | -3.6 | -33.11 | 22.33 | -180.4 | 0.28 | 21.04 | 19.68 |
+| ff, 125 C | -1.8 | -40.26 | 26.95 | -264.8 | 0.17 | 12.95 | 12.18 |
 
-**ss, -40 C.** k = 1.973 V/V^2, so 1% of full scale is 1.776 mV. R_L drops 0.910 V, so every bias current must be within 0.195% (V00 moved by -0.909 V for all of I_ref, against -0.910 V by hand). V00 moves by -0.418 V per V of VCM and by +4.309 V per V of VM (+3.378 by hand, the drop over a of M4), so VCM must be within 4.25 mV and VM within 0.412 mV. OUT has 89.5 kOhm and its pole at 1.68 MHz, a time constant of 95 ns (90 ns by hand for R_L with the 1 pF load alone).
-
-| line | quantity | band | start | time constants | time constant, ns | slew, us | time, us | given, us |
-|---|---|---|---|---|---|---|---|---|
-| reference | I_ref from zero to the start-up's handover | 10% | 100% | 2.30 | 347 or less | 0.00 | 0.80 | 0.8 |
-| bias | I_ref | 0.195% | 10% | 3.94 | 381 or less | 0.00 | 1.50 | 1.5 |
-| bias | VM from the rail it is held at in PD | 0.412 mV | 567 mV | 7.23 | 208 or less | 0.00 | 1.50 | 1.5 |
-| vcm | VCM from the farther rail | 4.25 mV | 50 mV | 2.46 | 80 | 0.60 | 0.80 | 0.8 |
-| vm | VM after VCM lands | 0.412 mV | 20 mV | 3.88 | 103 or less | 0.00 | 0.40 | 0.4 |
-| out | OUT after VM's last step | 1.78 mV | 86.2 mV | 3.88 | 95 | 0.00 | 0.37 | 0.5 |
-
-The lines add up to 3.87 us against 4 us. The servo's output stage must source or sink 22.5 uA while it slews. No line overruns.
-
-**ss, 125 C.** k = 0.782 V/V^2, so 1% of full scale is 0.704 mV. R_L drops 0.993 V, so every bias current must be within 0.071% (V00 moved by -0.992 V for all of I_ref, against -0.993 V by hand). V00 moves by -0.385 V per V of VCM and by +2.964 V per V of VM (+2.420 by hand, the drop over a of M4), so VCM must be within 1.83 mV and VM within 0.238 mV. OUT has 97.7 kOhm and its pole at 1.54 MHz, a time constant of 103 ns (98 ns by hand for R_L with the 1 pF load alone).
+**ss, -40 C.** k = 1.995 V/V^2, so 1% of full scale is 1.795 mV. R_L drops 0.893 V, so every bias current must be within 0.201% (V00 moved by -0.882 V for all of I_ref, against -0.893 V by hand). V00 moves by -0.365 V per V of VCM and by +4.266 V per V of VM (+3.347 by hand, the drop over a of M4), so VCM must be within 4.92 mV and VM within 0.421 mV. OUT has 89.5 kOhm and its pole at 1.68 MHz, a time constant of 95 ns (90 ns by hand for R_L with the 1 pF load alone).
 
 | line | quantity | band | start | time constants | time constant, ns | slew, us | time, us | given, us |
 |---|---|---|---|---|---|---|---|---|
 | reference | I_ref from zero to the start-up's handover | 10% | 100% | 2.30 | 347 or less | 0.00 | 0.80 | 0.8 |
-| bias | I_ref | 0.0709% | 10% | 4.95 | 303 or less | 0.00 | 1.50 | 1.5 |
-| bias | VM from the rail it is held at in PD | 0.238 mV | 784 mV | 8.10 | 185 or less | 0.00 | 1.50 | 1.5 |
-| vcm | VCM from the farther rail | 1.83 mV | 50 mV | 3.31 | 80 | 0.54 | 0.80 | 0.8 |
-| vm | VM after VCM lands | 0.238 mV | 20 mV | 4.43 | 90 or less | 0.00 | 0.40 | 0.4 |
-| out | OUT after VM's last step | 0.704 mV | 59.3 mV | 4.43 | 103 | 0.00 | 0.46 | 0.5 |
+| bias | I_ref | 0.201% | 10% | 3.91 | 384 or less | 0.00 | 1.50 | 1.5 |
+| bias | VM from the rail it is held at in PD | 0.421 mV | 567 mV | 7.20 | 208 or less | 0.00 | 1.50 | 1.5 |
+| vcm | VCM from the farther rail | 4.92 mV | 50 mV | 2.32 | 80 | 0.62 | 0.80 | 0.8 |
+| vm | VM after VCM lands | 0.421 mV | 20 mV | 3.86 | 104 or less | 0.00 | 0.40 | 0.4 |
+| out | OUT after VM's last step | 1.8 mV | 85.3 mV | 3.86 | 95 | 0.00 | 0.37 | 0.5 |
 
-The lines add up to 3.96 us against 4 us. The servo's output stage must source or sink 23.9 uA while it slews. No line overruns.
+The lines add up to 3.87 us against 4 us. The servo's output stage must source or sink 22.0 uA while it slews. No line overruns.
+
+**ss, 125 C.** k = 0.788 V/V^2, so 1% of full scale is 0.709 mV. R_L drops 0.975 V, so every bias current must be within 0.073% (V00 moved by -0.964 V for all of I_ref, against -0.975 V by hand). V00 moves by -0.350 V per V of VCM and by +2.935 V per V of VM (+2.399 by hand, the drop over a of M4), so VCM must be within 2.02 mV and VM within 0.242 mV. OUT has 97.7 kOhm and its pole at 1.54 MHz, a time constant of 103 ns (98 ns by hand for R_L with the 1 pF load alone).
+
+| line | quantity | band | start | time constants | time constant, ns | slew, us | time, us | given, us |
+|---|---|---|---|---|---|---|---|---|
+| reference | I_ref from zero to the start-up's handover | 10% | 100% | 2.30 | 347 or less | 0.00 | 0.80 | 0.8 |
+| bias | I_ref | 0.0727% | 10% | 4.92 | 305 or less | 0.00 | 1.50 | 1.5 |
+| bias | VM from the rail it is held at in PD | 0.242 mV | 784 mV | 8.08 | 186 or less | 0.00 | 1.50 | 1.5 |
+| vcm | VCM from the farther rail | 2.02 mV | 50 mV | 3.21 | 80 | 0.54 | 0.80 | 0.8 |
+| vm | VM after VCM lands | 0.242 mV | 20 mV | 4.42 | 91 or less | 0.00 | 0.40 | 0.4 |
+| out | OUT after VM's last step | 0.709 mV | 58.7 mV | 4.42 | 103 | 0.00 | 0.46 | 0.5 |
+
+The lines add up to 3.96 us against 4 us. The servo's output stage must source or sink 23.4 uA while it slews. No line overruns.
 
 | seed, tt, 27 C | D_eff from signoff sim, mV | from the study deck, mV |
 |---|---|---|
-| 1 | -0.394191 | -0.394190 |
-| 2 | -0.003128 | -0.003128 |
-| 3 | +1.542100 | +1.542102 |
+| 1 | +0.123468 | +0.123471 |
+| 2 | -0.350004 | -0.350004 |
+| 3 | -0.369922 | -0.369924 |
 <!-- end mismatch -->
 
 The tables are, in order: the Monte Carlo of each stand-in with its area and current, the same at
@@ -353,26 +354,29 @@ the wake-up budget at ss, -40 C and ss, 125 C, and the seed check.
 
 ### Column count
 
-- **2 + 2** gives sigma(D_eff) of 0.995 to 1.062 mV over the nine points, within 6% of the hand
-  1.05 mV. Every sample at every point meets -20 dBc, and the worst reads -26.2 dBc.
-- **1 + 1** gives 1.81 to 1.98 mV, about 1.3 times the hand figure. Forty samples leave about 11% of
-  uncertainty on a sigma, so this draw sits high but within reason. Every sample still meets -20 dBc,
-  the worst at -21.0 dBc.
-- **One core** at its own null gives sigma(D) of 1.37 to 1.40 mV, at the gate area of the 1 + 1 pair
-  and a little less current, with the worst sample at -20.9 dBc. No servo of the plan finds that null, so it is a reference
+- **2 + 2** gives sigma(D_eff) of 1.167 to 1.252 mV over the nine points, 11 to 19% above the hand
+  1.05 mV. Every sample at every point meets -20 dBc, and the worst reads -23.9 dBc.
+- **1 + 1** gives 1.67 to 1.83 mV, about 1.2 times the hand figure. Forty samples leave about 11% of
+  uncertainty on a sigma, so both draws sit high but within reason. Every sample still meets -20 dBc,
+  the worst at -21.7 dBc.
+- **One core** at its own null gives sigma(D) of 1.59 to 1.65 mV, at the gate area of the 1 + 1 pair
+  and a little less current, with the worst sample at -21.4 dBc. No servo of the plan finds that null, so it is a reference
   only.
 - The figures barely move from point to point, because every point draws the same seeds on the same
   devices. The nine points show the spread over corners, not nine times the samples.
+- The power-down units of commit 87773d7 changed the order in which a seed draws its sample, so these
+  samples are not those of the earlier runs. The sigmas of the stand-ins moved by up to a fifth and
+  that of the split VM below by half, while the operating point moved little (corner table).
 
 **The choice is 2 + 2, as drawn.** It is the one column count with sigma(D_eff) of 1.6 mV or less at
-every point, with 0.54 mV to spare at the worst point (ss, 125 C) and 1.24 mV to the 2.3 mV budget.
+every point, with 0.35 mV to spare at the worst point (ss, 125 C) and 1.05 mV to the 2.3 mV budget.
 The 1 + 1 pair misses the rule at every point, so the schematic keeps two columns a core. The margins
 of both to the rows they bear on are in the third table, and the squaring error of the drawn pair
-(0.39% at worst against 2%) is in the corner table above.
+(0.40% at worst against 2%) is in the corner table above.
 
-The harm bench took 0.79 s a run on average and 1.73 s at most over the 1107 runs of the Monte Carlo,
+The harm bench took 1.00 s a run on average and 2.00 s at most over the 1107 runs of the Monte Carlo,
 eight at a time on eight cores, against the 6 s average of the time budget. The 360 runs of
-linear_term_mc would take about 4.7 minutes of one core at that rate. The study wrapper holds VM and
+linear_term_mc would take about 6.0 minutes of one core at that rate. The study wrapper holds VM and
 VCM on ideal sources, so the drawn bias will add to it.
 
 ### VM follower
@@ -384,24 +388,25 @@ follower's drain for the loop's dominant pole. Two such followers either share o
 core each, so both schemes have the same devices and current. benches/study/vm_harm.sp is the harm
 bench with VM and each core's M4 source current written beside OUT.
 
-- On a shared VM the fin currents of M4A and M4B (0.88 uA at tt, 27 C, against 0.87 uA by hand, and
-  1.18 uA at ff, -40 C with either res corner) cancel to round-off, 200 dB or more below either one,
-  and VM carries no fin term. With one follower for each core, VM carries about 4 mV at fin, so this
-  follower presents about 5 kOhm at 100 kHz.
+- On a shared VM the fin currents of M4A and M4B (0.91 uA at tt, 27 C, against 0.87 uA by hand, and
+  1.22 uA at ff, -40 C with either res corner) cancel to round-off, 197 dB or more below either one,
+  and VM carries no fin term. With one follower for each core, VM carries 4.1 to 4.7 mV at fin, so
+  this follower presents about 5 kOhm at 100 kHz.
 - Without mismatch the linear term reads round-off in both schemes, because the two followers are
-  equal. With the 40 seeds at tt, 27 C the shared VM gives sigma(D_eff) = 1.05 mV and the split one
-  2.13 mV, because the two followers' own mismatch moves one core's VM against the other's. The main
-  pair keeps one follower.
-- The 2fin currents of the two cores add on the shared VM (477 uV at tt, 27 C against 205 uV on each
+  equal. With the 40 seeds at tt, 27 C the shared VM gives sigma(D_eff) = 1.24 mV and the split one
+  3.26 mV, because the two followers' own mismatch moves one core's VM against the other's. With the
+  split VM, 5 of the 40 samples miss -20 dBc (the worst at -15.6 dBc). The main pair keeps one
+  follower.
+- The 2fin currents of the two cores add on the shared VM (492 uV at tt, 27 C against 194 uV on each
   VM of the split scheme). Both schemes give a 2fin term of OUT about 3% below that with an ideal VM
-  (21.64 and 21.62 mV against 22.34 mV at tt, 27 C), through the followers' impedance and a VM 1.7 mV
+  (21.80 and 21.78 mV against 22.52 mV at tt, 27 C), through the followers' impedance and a VM 1.7 mV
   lower. That falls in k and not in the linear term.
 
 ### M4 faults
 
 - **M4 of core A widened by 20%**, its units at 6/5 um in a subcircuit of core A's own, core B
-  unchanged: the pair reads -1.7 to -5.3 dBc at every point, with D_eff of -27 to -41 mV and a
-  squaring error of 18.5 to 27%. The linear_term row fails everywhere. The plan's hand figure of about
+  unchanged: the pair reads -1.4 to -5.1 dBc at every point, with D_eff of -28 to -42 mV and a
+  squaring error of 18.9 to 28%. The linear_term row fails everywhere. The plan's hand figure of about
   -5 dBc holds at -40 C, and the fault is plainer still at 125 C.
 - **M4 widened alike in both cores**: the linear term stays at round-off at every point, the squaring
   error at 0.16 to 0.43%, and the 2fin term rises by 6 to 8% over the drawn pair's. The design
@@ -428,21 +433,21 @@ The bands come from the pair's square bench at the a1 = a2 level: k and V00 ther
 VCM moved by 30 mV either way, V00 per VM with VM moved by 10 mV, and V00 per share of I_ref from the
 balance deck with the stage-1 current raised by 1%.
 
-- Every bias current must be within 0.195% at ss, -40 C and **0.071% at ss, 125 C**. R_L drops 0.99 V
-  at the drawn sizes, so the plan's 0.16%, made for a drop of about 0.35 V, is 2.3 times too loose
-  (signoff/pending, bias_band). I_ref then needs a time constant of 303 ns or less after the
-  start-up, and VM 185 ns or less from the rail it is held at in PD.
-- VCM must be within 4.25 mV at ss, -40 C and 1.83 mV at ss, 125 C, and VM within 0.41 and 0.24 mV,
+- Every bias current must be within 0.201% at ss, -40 C and **0.073% at ss, 125 C**. R_L drops 0.98 V
+  at the drawn sizes, so the plan's 0.16%, made for a drop of about 0.35 V, is 2.2 times too loose
+  (signoff/pending, bias_band). I_ref then needs a time constant of 305 ns or less after the
+  start-up, and VM 186 ns or less from the rail it is held at in PD.
+- VCM must be within 4.92 mV at ss, -40 C and 2.02 mV at ss, 125 C, and VM within 0.42 and 0.24 mV,
   tighter than the plan's 0.5 mV.
 - OUT settles in 0.37 and 0.46 us of its 0.5 us, with time constants of 95 and 103 ns. R_L with the
   1 pF load alone gives 90 and 98 ns by hand, and the rest is the capacitance of the devices on OUT.
 - The lines add up to 3.87 us at ss, -40 C and 3.96 us at ss, 125 C, within the 4.0 us that leaves
   1 us to the 5 us row. The servo's output stage must deliver about 23 uA while it slews up from 0 V.
-  From VDD it slews only 0.55 to 0.70 V.
+  From VDD it slews only 0.55 to 0.71 V.
 
-Two of these figures were set against a second reckoning. V00 moves by -0.909 and -0.992 V for all
-of I_ref in simulation, against the drop across R_L by hand. V00 per VM is +4.31 and +2.96 V/V in
-simulation, against +3.38 and +2.42 V/V by hand (the drop over a of M4, from the square law's
+Two of these figures were set against a second reckoning. V00 moves by -0.882 and -0.964 V for all
+of I_ref in simulation, against the drop across R_L by hand. V00 per VM is +4.27 and +2.94 V/V in
+simulation, against +3.35 and +2.40 V/V by hand (the drop over a of M4, from the square law's
 g_m = 2I/a), 22% and 18% low. The budget takes the simulated figures. The wake bench (step 6) will
 measure the sum on the drawn block.
 
