@@ -19,24 +19,26 @@ N 0.0 -100.0 0.0 -120.0 {lab=VDD}
 C {lab_pin.sym} 0.0 -120.0 0 1 {name=l1 sig_type=std_logic lab=VDD}
 N 0.0 100.0 0.0 120.0 {lab=VSS}
 C {lab_pin.sym} 0.0 120.0 0 1 {name=l2 sig_type=std_logic lab=VSS}
-N -100.0 -40.0 -120.0 -40.0 {lab=VM}
-C {lab_pin.sym} -120.0 -40.0 0 1 {name=l3 sig_type=std_logic lab=VM}
-N -100.0 0.0 -120.0 0.0 {lab=VIP}
-C {lab_pin.sym} -120.0 0.0 0 1 {name=l4 sig_type=std_logic lab=VIP}
-N -100.0 40.0 -120.0 40.0 {lab=VIN}
-C {lab_pin.sym} -120.0 40.0 0 1 {name=l5 sig_type=std_logic lab=VIN}
+N -100.0 -60.0 -120.0 -60.0 {lab=PD}
+C {lab_pin.sym} -120.0 -60.0 0 1 {name=l3 sig_type=std_logic lab=PD}
+N -100.0 -20.0 -120.0 -20.0 {lab=VM}
+C {lab_pin.sym} -120.0 -20.0 0 1 {name=l4 sig_type=std_logic lab=VM}
+N -100.0 20.0 -120.0 20.0 {lab=VIP}
+C {lab_pin.sym} -120.0 20.0 0 1 {name=l5 sig_type=std_logic lab=VIP}
+N -100.0 60.0 -120.0 60.0 {lab=VIN}
+C {lab_pin.sym} -120.0 60.0 0 1 {name=l6 sig_type=std_logic lab=VIN}
 N 100.0 0.0 120.0 0.0 {lab=OUT}
-C {lab_pin.sym} 120.0 0.0 0 0 {name=l6 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 120.0 0.0 0 0 {name=l7 sig_type=std_logic lab=OUT}
 C {outrig_bias.sym} 0 400 0 0 {name=xbias}
 N 0.0 280.0 0.0 260.0 {lab=VDD}
-C {lab_pin.sym} 0.0 260.0 0 1 {name=l7 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 0.0 260.0 0 1 {name=l8 sig_type=std_logic lab=VDD}
 N 0.0 520.0 0.0 540.0 {lab=VSS}
-C {lab_pin.sym} 0.0 540.0 0 1 {name=l8 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 0.0 540.0 0 1 {name=l9 sig_type=std_logic lab=VSS}
 N -140.0 400.0 -160.0 400.0 {lab=PD}
-C {lab_pin.sym} -160.0 400.0 0 1 {name=l9 sig_type=std_logic lab=PD}
+C {lab_pin.sym} -160.0 400.0 0 1 {name=l10 sig_type=std_logic lab=PD}
 N 140.0 360.0 160.0 360.0 {lab=VCM}
-C {lab_pin.sym} 160.0 360.0 0 0 {name=l10 sig_type=std_logic lab=VCM}
+C {lab_pin.sym} 160.0 360.0 0 0 {name=l11 sig_type=std_logic lab=VCM}
 N 140.0 400.0 160.0 400.0 {lab=VM}
-C {lab_pin.sym} 160.0 400.0 0 0 {name=l11 sig_type=std_logic lab=VM}
+C {lab_pin.sym} 160.0 400.0 0 0 {name=l12 sig_type=std_logic lab=VM}
 N 140.0 440.0 160.0 440.0 {lab=OUTREF}
-C {lab_pin.sym} 160.0 440.0 0 0 {name=l12 sig_type=std_logic lab=OUTREF}
+C {lab_pin.sym} 160.0 440.0 0 0 {name=l13 sig_type=std_logic lab=OUTREF}

@@ -3,13 +3,15 @@ from dataclasses import dataclass
 
 from outrig.hand import reference
 from outrig.hand.reference import Part
+from outrig.hand.sizing import PULL_DOWN as CORE_PULL_DOWN
+from outrig.hand.sizing import SWITCH as CORE_SWITCH
 
 CELL = "outrig_bias"
 PORTS = ("VDD", "VSS", "PD", "VCM", "VM", "OUTREF")
 
 # SIZES
-SWITCH = (2.5, 0.5)        # um, unit of the series switch of a replica's M3, as the main cores' switch unit
-PULL_DOWN = (0.42, 0.5)    # um, nfet that holds a node at VSS with PD high
+SWITCH = (CORE_SWITCH.width, CORE_SWITCH.length)  # one unit of the main cores' switch, for half their current
+PULL_DOWN = (CORE_PULL_DOWN.width, CORE_PULL_DOWN.length)
 VCM_HOLD = (0.42, 8.0)     # um, weak, so that a driver holding VCM at VDD through PD is barely loaded
 SERVO_OUTPUT_UNITS = 6     # mirror units on VCM for each unit of the replica's drain mirrors
 SHUNT_COLUMNS = {"main": 2, "replica": 1}  # columns of M4 units in a follower's shunt
