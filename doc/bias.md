@@ -1,212 +1,132 @@
 # outrig_bias
 
-outrig_bias biases the squarer core from the single 3.3 V supply and sets its input level. The core
-is the circuit of "Direct-Coupled MOS Squaring Circuit" (section II, Fig. 1(a)) with the pMOS M3 of
-its section IV. Section IV also notes that the adjustment which removes the linear term is the
-critical one, and that controlling it automatically leads to a more complex circuit. The
-servo below is that circuitry. It acts on the input level VCM rather than on V_SS.
+outrig_bias biases the balanced pair from the single 3.3 V supply and sets its input level. The pair
+is two cores of "Direct-Coupled MOS Squaring Circuit" (section II, Fig. 1(a), with the pMOS M3 of
+section IV) on one R_L. Section IV notes that the adjustment which removes the linear term is the
+critical one and that doing it automatically needs more circuitry. In the balanced pair the linear
+term cancels by symmetry, so the bias only has to hold each core's gate biases equal (the paper's
+a1 = a2) within about 30 mV, and it does so by moving VCM, the input's DC level.
 
-This note predates the balanced pair. The plan has since dropped the static replica pair and the
-VCM preset described below: the servo sets VCM where one replica's M4 and M5 currents are equal, and
-its sense is the same from either rail (*Outrig architecture*, section "Bias block"). The main pair
-shares one VM follower, as the VM comparison of *Balanced-pair study* shows, and the replicas have
-their own. The note will be rewritten with the bias block.
+The schematic, xschem/outrig_bias.sch, is written from the part list in outrig/hand/bias.py by
+`python -m outrig.xschem --write`, one kit device a unit, and `make netlists` checks xschem's netlist
+against the same list. xschem/outrig_squarer.sch places outrig_bias beside outrig_squarer_pair, and
+VM joins the two.
 
-The block contains these parts:
+## Pins
 
-- **Reference.** outrig_ref is drawn, and *outrig_ref* describes it with its study. A PTAT current
-  of about 1 uA from 1:8 pnp_05v5 units and a V_BE/R current from the same single unit are summed in
-  mirrors, so that I_ref has a near-zero temperature coefficient at 27 C. The start-up device
-  conducts only while the reference sits at zero current.
-- **VM followers.** The main core, both servo replicas and the OUTREF replica each have a flipped
-  voltage follower and shunt of their own. Each follower is a unit of M4 whose gate sits on a
-  replica of n1, and all are scaled by unit count and driven from one gate line.
-- **Replica servo.** Two replicas take VCM + d and VCM - d (d = 0.17 V), and an amplifier drives VCM
-  until their outputs are equal.
-- **OUTREF replica.** Its input is at VCM, and it has no part in the loop.
-- **VCM preset.** A stage-1 replica fed by I_ref gives the preset level V_P, the input level at which
-  the M4 and M5 gate biases match. A class-AB follower drives VCM toward V_P when VCM is far from it.
-- **Decoupling.** cap_mim_m3_1 arrays on VM, VCM and the mirror gate lines.
-
-Every replica is a subset of the main core's columns, with the same series count and R_L scaled to
-match.
-
-In operation the servo holds VCM where the fin term of a 0.2 V peak input vanishes, and the output
-stage of the preset is off. With PD high the switch in series with every M3 source is open, n1 and
-n2 are pulled to VSS, the reference, start-up, amplifier and preset are off, and no DC path from VDD
-remains.
-
-## Static replica servo (S2)
-
-We drop the chopped single replica before the vertex study, and the servo is a static pair of
-replicas. No clock or oscillator is placed in the block, and none appears in its pins or its
-budgets. Each bench must find a DC operating point, with PD low and with PD high.
-
-The benches depend on that operating point. squaring_error and active_current are DC sweeps,
-bandwidth is an AC run about an operating point, the wake figure takes its final value from the
-operating point, and each transient starts from a settled operating point to keep the CI time. A
-chopped replica has no operating point, because in a DC analysis its clock stands still and VCM
-settles at a rail or at an arbitrary level. Its trim would also take three clock periods or more,
-3 us at 1 MHz against the 1.0 us trim line of the wake-up budget.
-
-Without the chopped replica the de term of the pair stays in the budget, and the vertex study sizes
-the pair for it (the Outrig architecture, section Mismatch budget, and Design review of the plan,
-R6). At the starting sizes the hand budget of sigma(D) is as follows.
-
-| part | hand figure |
+| pin | use |
 |---|---|
-| main core, 4 columns of 4 units of 5/4 um | 1.15 mV |
-| mean of the two replica nulls, 2 columns each | 1.71 mV / sqrt(2) = 1.21 mV |
-| de term at de = 0.2 % and a = 0.3 V | 0.002 × (0.09 + 0.17^2/4) / 0.17 V = 1.14 mV |
-| root sum of squares | 2.02 mV |
-| left for the amplifier within 2.3 mV | sqrt(2.3^2 - 2.02^2) = 1.10 mV |
+| VDD | 3.3 V supply |
+| VSS | ground and substrate |
+| PD | power-down, active high at 3.3 V logic |
+| VCM | servo output, the input level of both cores and the reference of the driving stage |
+| VM | source of the main pair's M4 devices |
+| OUTREF | output of the zero-input replica |
 
-At 0.74 mV of D per mV of offset, the amplifier's offset must then have a sigma of 1.5 mV or less.
+## Reference
 
-Note that de = 0.2 % is a target and not a measured figure. The VGS mismatch of M4 and M5 alone is
-9.7 mV um / sqrt(160 um2) = 0.77 mV for a device of 2 columns of 4 units. At a = 0.3 V that moves
-the current of one replica by 2 × 0.77 mV / 0.3 V / sqrt(2) = 0.36 %, and the difference between the
-two replicas by 0.51 %. This would make the de term 2.9 mV, more than the whole budget. The study
-therefore measures de in its Monte Carlo instead of assuming it, grows the replica units until the
-root sum is 2.3 mV or less, and records the area and current of the result. The schematic Monte
-Carlo of the vertex study (step 5) and spec:linear_term_mc after extraction will show this rule met.
-The operating point rule will be shown by the benches of the squarer signoff, all of which run
-without a clock.
+outrig_ref (*outrig_ref*) gives about 1 uA on each of its outputs. Six of them bias the followers.
 
-## Load on VCM (S3)
-
-VCM leaves the block to the user's driving stage, which references its signal to it. Every bench
-loads the pin with the largest load a user may connect.
-
-| load on VCM | value |
+| output | feeds |
 |---|---|
-| capacitance to VSS | 5 pF |
-| DC current, sourced or sunk | 100 nA |
+| IVM_P, IVM_N | main follower: its drain, and its n1 replica |
+| IVMS_P, IVMS_N | servo replica's follower |
+| IVMO_P, IVMO_N | OUTREF replica's follower |
+| ISRV_P, ISRV_N | nothing; joined on one net |
 
-The 5 pF allows for the route to the driving stage and the gate capacitance of its input devices.
-The 100 nA allows for the input bias or leakage of a driver at 125 C, or a high-value divider
-referenced to VCM. Unless a case says otherwise, a bench sinks the 100 nA from VCM, which is the sense that pulls VCM
-toward the latch described under Preset acting on level. The pd bench must use this sense as well, because
-a sourced current would leave through the pin's junction to VDD and lower the measured VDD current.
-The wake bench also runs the sourcing sense and an unloaded pin.
+The servo drawn here needs no bias current of its own, so ISRV_P and ISRV_N are spare. Joined, they
+carry one output current from VDD to VSS.
 
-**The servo supplies the load current with a small error.** In operation the preset is off, so the
-amplifier carries the 100 nA. A single transconductance stage needs an input of I / G_m to deliver
-it, and the replicas turn D into that input with a gain of 4 k d = 1.36 (k = 2, d = 0.17 V). At
-G_m = 50 uS the input is 2 mV and D is 1.5 mV, nearly the 1.58 mV that the linear_term row allows.
-We hold this error to 0.15 mV, which needs G_m >= 100 nA / (1.36 × 0.15 mV) = 0.49 mS from the
-replica difference to the VCM current. The amplifier therefore has a second gain stage.
-spec:linear_term, run with the load, will show this rule met.
+## VM followers
 
-**The servo is stable and fast at both ends of the load.** With a second stage the capacitance on
-VCM sets the output pole, which moves down as the load rises from 0 to 5 pF, so the phase margin
-falls with load while the loop slows. The phase margin must be checked at 0 and 5 pF at each corner. The loop time constant must be 0.24 us or less
-with the full load (see Preset acting on level). The trim stays linear only if the output stage can
-move VCM by 90 mV in 0.24 us, 0.375 V/us, which takes 1.9 uA for the 5 pF plus 0.38 uA for each pF
-on chip. A loop-gain AC run of the servo at 0 and 5 pF (step 6) and the loaded and unloaded wake
-cases will show this rule met.
+Each VM comes from a flipped voltage follower built from the core's own units.
 
-**The preset slews the load within its 1.0 us line.** A rise from VCM = 0 to about 2.5 V moves
-5 pF × 2.5 V = 12.5 pC. The preset's 2 uA alone would take 6.25 us, and with the amplifier's 4 uA
-added it takes 2.1 us, against the 1.0 us preset line of the wake-up budget. Even on an unloaded pin
-2 uA moves only 2 uA × 1 us / 2.5 V = 0.8 pF in that line. The preset is therefore a class-AB
-follower that sources and sinks a large current only while it slews, and draws its 2 uA otherwise.
-With 0.7 us for the slew and 0.3 us for the approach to the window edge, its peak current must be
-at least
+- The n1 replica is one column of M3 units behind its own series switch, and the reference sinks
+  I_ref from it.
+- The follower is one column of M4 units, with its gate on the n1 replica and its source on VM. The
+  reference sources I_ref into its drain.
+- The shunt is two columns of M4 units on the main VM and one on each replica's, with its gate on the
+  follower's drain.
 
-    I_peak = (5 pF + C_VCM) × 2.5 V / 0.7 us + 4 uA + 0.1 uA
-           = 22 uA + 3.6 uA for each pF of on-chip capacitance C_VCM
+The follower carries exactly I_ref whatever its load, so VM sits one M4 V_GS below the n1 replica and
+tracks VDD and the thresholds. M3's column in the core carries about 0.64 uA and M4's about 1.3 uA,
+so at 1 uA the n1 replica runs at a higher current density than M3 and the follower at a lower one
+than M4. The two shifts of V_GS nearly cancel, and the stage-1 current at the servo's level lands
+within a few percent of the hand sizing's 2.54 uA (table Operating points gives the overdrive of M4
+and M5 that results).
 
-where 4 uA covers the amplifier pushing the wrong way and 0.1 uA the load. The fall from VDD is
-0.8 V, a third of the rise. The on-chip decoupling of VCM is kept to what the servo's stability
-needs, because each pF of it costs 3.6 uA of peak current and slows the loop. spec:wakeup, loaded,
-from VCM = 0 and from VCM = VDD, will show this rule met.
+The main pair shares one follower, because the fin currents of M4A and M4B are in opposite phase and
+cancel on VM (*Balanced-pair study*, section VM follower). The servo and OUTREF replicas have their
+own, with one shunt column for their one M4 column.
 
-**The budgets carry the slew.** active_current is a DC sweep and sees only the preset's 2 uA,
-because its output stage is off at the operating point. The current budget gains a transient line
-for the slew, up to I_peak for 0.7 us or less after each wake or release, which draws
-(5 pF + C_VCM) × 2.5 V from VDD (12.5 pC plus 2.5 pC for each pF on chip). The preset line of the
-wake-up budget keeps its 1.0 us with the full load. The wake bench will print the peak VDD current of
-each case beside its time (wake.idd_peak_ua), and its loaded cases at ss and -40 C will show the
-preset line met.
+The loop of a follower has two poles, at the follower's drain and at VM. The drain node carries a
+10 x 10 um MiM and is the dominant pole. The MiM on VM (32 x 32 um on the main VM, 17 x 17 um on the
+replicas') keeps VM's step small when the M4 current moves, and the conductance of the M4 sources on
+VM keeps its pole well above the loop's crossover. The shunt's V_GS must exceed VM by 0.3 V, so that
+the follower stays saturated, and a shunt of four units in series meets it (table Operating points).
 
-Note that the charge held on VCM does not last through PD under load. With PD high the amplifier's
-output is open, and 100 nA moves 5 pF by 20 mV/us, so VCM leaves the preset window within a few us
-and then drifts to a rail. A wake after a long PD is therefore a full slew, which the
-from-rail cases of the wake bench model.
+## Servo
 
-## Preset acting on level (S1)
+The servo replica is half a core: two columns of M3 behind its own switch and one column each of M1,
+M2, M4 and M5, on its own VM. It is the smallest subset of whole columns, and a quarter of the
+pair's columns, as the plan starts from. VCM drives its M1. Its M4 and M5 drains are kept apart and
+each feeds a pMOS diode of one M3 unit.
 
-Whenever PD is low and VCM lies more than 50 mV from V_P, the preset drives VCM toward V_P, sourcing
-or sinking. Inside that window its output stage is off. No PD edge, timer or latch takes part, so
-with PD low the block has one operating point and reaches it from any VCM.
+- SA_P4O mirrors the M4 current into VCM with six units.
+- SA_P5M copies the M5 current into the nMOS diode SA_N5, and SA_N5O sinks six times that from VCM.
 
-A preset that acts only at wake-up leaves a latch. From VCM near 0 V both replicas sit in weak
-inversion with equal outputs, and the amplifier sees only its own offset. An offset of the wrong
-sign drives VCM down and holds it there, and the detector stays dead until PD is cycled. This
-happens when VDD rises with PD already low, where there is no PD edge, and when something pulls VCM
-low in active mode. No row catches it if the wake cases all begin with PD falling, because startup
-checks only the reference current. Near VDD the replica outputs can also meet at their low limit,
-so the window acts on both sides.
+At the operating point the two legs carry equal currents and VCM rests where the replica's M4 and M5
+currents are equal, the a1 = a2 level. If VCM is too high, stage 1 of the replica carries more, M5
+more and M4 less, and the net current pulls VCM down. The same holds from either rail.
 
-**The window holds the servo point with margin.** The servo point lies 7 to 25 mV from V_P at the
-corners (the Outrig architecture, section Bias block). A half-width of 50 mV leaves 25 mV for the
-mismatch of V_P, of the window edges and of the servo point, so a settled servo never meets an
-active preset. In each corner and mismatch sample the settled VCM must lie within 40 mV of V_P. The
-harm bench prints VCM - V_P (harm.vcm_preset_mv), and a row of our own in the squarer
-configuration will hold it to 40 mV over the corners and the 40 mismatch samples.
+- At VCM = 0, M1 is off, n1 of the replica sits near VDD less a threshold, and n2 at VSS. M4 conducts
+  and M5 does not, so only the sourcing leg drives VCM, and harder than at rest.
+- At VCM = VDD, stage 1 carries several times its current, M5 follows it and M4 turns off, so only
+  the sinking leg drives VCM.
 
-**The preset outdrives the amplifier.** Outside the window the preset must win whatever the sign of
-the amplifier's offset, so its peak current exceeds the amplifier's full 4 uA plus the load current.
-I_peak above includes both. The supply-rise cases of the wake bench, at each sign of offset, will
-show this rule met.
+There is no preset, latch or second stable state. The output stage is class AB in the sense that its
+current follows the replica's imbalance, which at either rail is several times the quiescent current.
+The loop has one high-impedance node, VCM itself, so it is a single-stage loop whose dominant pole is
+the capacitance on VCM. A 38 x 38 um MiM on VCM keeps the phase margin with no load on the pin, where
+the replica's own poles at n1 and n2 would otherwise come close to the crossover. The tables Loop and
+Servo give the margins, the final point against an open sweep and the sense.
 
-**The servo captures from either window edge.** The replica difference must have the correct sign
-over V_P ± 50 mV at every corner, so that the servo takes over where the preset lets go. By hand
-this holds with room. At 90 mV from the servo point the replica inputs lie at most 90 + 170 =
-260 mV from the vertex, inside the limit |v_i| <= 2a of "Direct-Coupled MOS Squaring Circuit"
-(section II, equation (6c)), which is 0.5 V at a = 0.25 V. A DC sweep of the replica difference
-over V_P ± 100 mV at each corner, in the vertex study (step 5) and on the servo schematic
-(step 6), will show this rule met.
+The user's 100 nA on VCM is carried by an imbalance of the legs, 17 nA of replica current at six
+units, which moves VCM by about 3 mV from the a1 = a2 level at a replica transconductance of about
+5 uS. The pair needs VCM only within about 30 mV.
 
-**The trim fits its line from the window edge.** The preset leaves VCM up to 50 + 40 = 90 mV from
-the servo point, not 25 mV. Trimming to 1.5 mV then takes tau × ln(90 / 1.5) = 4.1 tau, so the
-1.0 us trim line needs a loop time constant of 0.24 us or less with the full load. At 0.3 us the
-trim would take 1.23 us. spec:wakeup will show this rule met.
+## OUTREF
 
-**The wake figure rejects a dead operating point.** The wake figure takes its final value from the
-DC operating point, so a block with a second stable state could pass against a dead final value.
-The wake bench prints VCM at the operating point, and if it lies outside the preset window the
-figure is the length of the simulation window. The preset-removed fault, which must fail spec:wakeup, will show this rule at
-work.
+The OUTREF replica is the same half core with its input on VCM and its M4 and M5 drains joined on 16
+units of R_L. It carries a quarter of the pair's output current, so four times R_L drops the same
+voltage, and OUTREF sits at V00. It takes no part in the loop. Its offset from V00 is in the table
+Operating points.
 
-**The servo-open fault still fails.** As worded, the fault that opens the loop puts both amplifier
-inputs on one replica output, so the amplifier has no error and VCM goes where its offset sends it. The
-preset stops VCM at a window edge, at least 10 mV from the servo point. 10 mV of D gives a linear
-term of 4 × 10 mV / 200 mV = 0.2, or -14 dBc, far above the -30 dBc limit, so spec:linear_term
-still fails with the fault planted.
+## Power-down
 
-## Wake bench
+With PD high:
 
-Every case holds vi = 0.3 V and counts in wake.t_settle_us, which is the worst of the cases. Each
-case is measured from its own t0 against the operating point of the same deck, and the bench also
-prints the time of each case so that a failure names its case.
+- a pfet in series with the source of every M3 opens. The main cores have two units of 2.5/0.5 um
+  each (*Hand analysis of the squarer core*), and each replica and each n1 replica one unit, for
+  half or less of the current, so the drops match in operation;
+- nfets hold n1 and n2 of every replica, each n1 replica, each follower's drain and every VM at VSS;
+- with its replica off, the servo's legs carry no current, and a weak nfet (0.42/8 um) holds VCM and
+  its MiM at VSS;
+- the reference is off (*outrig_ref*, section Power-down).
 
-| case | start | t0 | load on VCM |
-|---|---|---|---|
-| PD edge | active, then PD | PD falls | sinking, and unloaded |
-| from VCM = 0 | PD high, VCM at 0 V | PD falls | sinking, and unloaded |
-| from VCM = VDD | PD high, VCM at VDD | PD falls | sourcing, and unloaded |
-| supply rise | VDD ramps from 0 to 3.3 V in 10 us with PD low, amplifier offset of +10 mV and of -10 mV | end of the ramp | sinking |
-| VCM pulled low | active, VCM pulled to VSS through 1 kOhm for 2 us, amplifier offset of +10 mV and of -10 mV | release | sinking |
+Every node is then held at a rail, so the PD state is one DC state, and no DC path from VDD
+remains. VCM is held only weakly, because a driving stage may hold the pin at either rail through a
+power-down, and the wake cases start from both.
 
-A loaded case carries the 5 pF and the 100 nA in the sense given. The sourcing sense is used from
-VDD because there it opposes the preset's fall. An unloaded case has nothing on VCM.
+## Load on VCM
 
-The offset is a source in series with the amplifier's non-inverting input, placed by the bench in
-the netlist it reads, so the layout carries no test device. 10 mV is over six times the 1.5 mV sigma
-that the budget leaves the amplifier, and only its sign matters for the latch. The final value of
-an offset case comes from the operating point with the same offset in place.
+Every bench loads VCM with 5 pF and 100 nA, sunk unless a case says otherwise. The servo carries
+both: the table Loop has the phase margin with 0 and 5 pF on the pin, and the wake tables have
+VCM's landing with the load.
 
-These cases make ten transients a corner in place of three. The two-core CI time that R9 of Design
-review of the plan asks for must show that they fit.
+## Not yet covered
+
+- The supply, pd, wake, psrr and ac benches of the top are not written (issue Bias, part 3). The wake
+  cases here are the study's.
+- ISRV_P and ISRV_N of the reference are spare and draw one output current.
+- No layout.
