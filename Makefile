@@ -6,7 +6,7 @@ TEST_REQUIREMENTS := pytest>=8,<10
 IMPORTED := klayout.db numpy
 
 .PHONY: all layout check-layout netlists signoff configs test venv clean balanced-study rails-study mismatch-study \
-        reference-study
+        reference-study bias-study
 
 all: signoff
 
@@ -68,6 +68,11 @@ mismatch-study: rails-study
 # a core, with the start-up device removed by tests/faults/startup_removed_ref.patch on a copy.
 reference-study: netlists
 	$(PYTHON) -m outrig.study.reference --write
+
+# The bias study runs its decks on the top one ngspice process a core, some on copies of the top with the
+# servo's input cut from VCM or its loops broken (build/study/bias/cells), and rewrites the tables of doc/bias.md.
+bias-study: netlists
+	$(PYTHON) -m outrig.study.bias --write
 
 # UNIT TESTS
 test: $(READY)

@@ -210,3 +210,8 @@ an offset case comes from the operating point with the same offset in place.
 
 These cases make ten transients a corner in place of three. The two-core CI time that R9 of Design
 review of the plan asks for must show that they fit.
+
+## Results
+
+<!-- begin bias: written by python -m outrig.study.bias --write -->
+<!-- end bias -->
