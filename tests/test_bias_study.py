@@ -83,7 +83,7 @@ def test_line_probes_of_the_top(top_text):
 def test_op_lines_print_what_the_tables_read(top_text):
     printed = set(re.findall(r'^echo "(\w+) = ', study.op_lines(top_text, "full"), re.MULTILINE))
     needed = {f"full_{name}_ua" for name, _ in study.LINES}
-    needed |= {f"full_unit_{name}_ua" for name in ("m1_a", "m1_b", "sr_m1", "or_m1", "mp1", "mdc")}
+    needed |= {f"full_unit_{name}_ua" for name in study.HAND_UNITS}
     needed |= {f"full_{name}" for name in ("vcm_v", "vm_v", "vms_v", "vmo_v", "out_v", "offset_mv", "idd_ua",
                                           "idd_na", "shunt_fm_v", "shunt_fs_v", "shunt_fo_v", "ov4_a_v", "ov5_a_v",
                                           "m1_margin_a_v", "m1_margin_b_v")}
@@ -397,7 +397,8 @@ def operating_point(sizing, unit=1.0, stage=(2.5, 0.5), replica=1.25, tag="full"
     """Figures of an operating point whose lines equal their hand figures."""
     parts, columns = study.counts_of(sizing)
     op = {f"{tag}_unit_m1_a_ua": stage[0], f"{tag}_unit_m1_b_ua": stage[1], f"{tag}_unit_sr_m1_ua": replica,
-          f"{tag}_unit_or_m1_ua": replica, f"{tag}_unit_mp1_ua": unit / 4, f"{tag}_unit_mdc_ua": unit / 4}
+          f"{tag}_unit_sr_m4_ua": 1.1 * replica, f"{tag}_unit_sr_m5_ua": replica, f"{tag}_unit_or_m1_ua": replica,
+          f"{tag}_unit_mp1_ua": unit / 4, f"{tag}_unit_mdc_ua": unit / 4}
     by_hand = study.hand_lines(op, parts, columns, tag)
     op |= {f"{tag}_{name}_ua": value for name, value in by_hand.items()}
     op[f"{tag}_idd_ua"] = sum(by_hand.values()) + 0.004
@@ -410,7 +411,7 @@ def test_hand_lines_from_unit_counts(sizing):
     assert lines["pair_stage"] == pytest.approx(2 * (2.5 + 0.5))
     assert lines["pair_load"] == pytest.approx(4 * (2.5 + 0.5))
     assert lines["servo_replica"] == pytest.approx(3 * 1.25) and lines["outref_replica"] == pytest.approx(3 * 1.25)
-    assert lines["servo_amplifier"] == pytest.approx((hand.SERVO_OUTPUT_UNITS + 1) * 1.25)
+    assert lines["servo_amplifier"] == pytest.approx(hand.SERVO_OUTPUT_UNITS * 1.1 * 1.25 + 1.25)
     follower = reference_hand.output_current(1, 1) + reference_hand.sink_current(1, 1)
     assert lines["follower_fm"] == pytest.approx(follower)
 
@@ -434,6 +435,7 @@ def test_lines_that_match_their_hand_figures_agree(sizing):
     ("reference", 1.099, True), ("follower_fo", 0.899, False), ("follower_fo", 0.901, True),
     ("servo_amplifier", (hand.SERVO_OUTPUT_UNITS + 2) / (hand.SERVO_OUTPUT_UNITS + 1), False),
     ("servo_amplifier", hand.SERVO_OUTPUT_UNITS / (hand.SERVO_OUTPUT_UNITS + 1), False),
+    ("servo_replica", 0.5, False), ("pair_stage", 2.0, False),
 ])
 def test_hand_catches_a_factor_or_a_unit(sizing, line, factor, agrees):
     op, parts, columns = operating_point(sizing)

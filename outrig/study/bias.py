@@ -207,6 +207,8 @@ def unit_probes(text):
     return {"m1_a": probe(CORES["A"], source_units(text, CORE_CELL, "M1")[0]),
             "m1_b": probe(CORES["B"], source_units(text, CORE_CELL, "M1")[0]),
             "sr_m1": probe(BIAS, source_units(text, hand.CELL, "SR_M1")[0]),
+            "sr_m4": probe(BIAS, source_units(text, hand.CELL, "SR_M4")[0]),
+            "sr_m5": probe(BIAS, source_units(text, hand.CELL, "SR_M5")[0]),
             "or_m1": probe(BIAS, source_units(text, hand.CELL, "OR_M1")[0]),
             "mp1": probe(REFERENCE, source_units(text, reference_hand.CELL, "MP1")[0]),
             "mdc": probe(REFERENCE, source_units(text, reference_hand.CELL, "MDC")[0])}
@@ -572,10 +574,13 @@ def reference_own(ptat, vbe, parts):
     return total
 
 
+HAND_UNITS = ("m1_a", "m1_b", "sr_m1", "sr_m4", "sr_m5", "or_m1", "mp1", "mdc")
+
+
 def hand_lines(op, parts, core_columns, tag="full"):
     """Each line of the current budget by hand, uA, from unit counts and the measured unit currents of M1,
-    of the replicas' M1 and of the reference's two branches."""
-    unit = {name: figure(op, f"{tag}_unit_{name}_ua") for name in ("m1_a", "m1_b", "sr_m1", "or_m1", "mp1", "mdc")}
+    of the replicas' M1, of the servo replica's M4 and M5 and of the reference's two branches."""
+    unit = {name: figure(op, f"{tag}_unit_{name}_ua") for name in HAND_UNITS}
     stage = core_columns * (unit["m1_a"] + unit["m1_b"])
     replica = parts["SR_M1"].count * unit["sr_m1"]
     outref = parts["OR_M1"].count * unit["or_m1"]
@@ -587,7 +592,11 @@ def hand_lines(op, parts, core_columns, tag="full"):
     for each in hand.FOLLOWERS:
         lines[f"follower_{each.prefix.lower()}"] = follower
     lines["servo_replica"] = replica * (1 + 2 * parts["SR_M5"].count / parts["SR_M2"].count)
-    lines["servo_amplifier"] = hand.servo_quiescent(replica)
+
+    # SA_P4O mirrors the replica's M4 share onto VCM, and SA_P5M turns its M5 share down to VSS
+    drains = {name: parts[f"SR_{name}"].count * unit[f"sr_{name.lower()}"] for name in ("M4", "M5")}
+    lines["servo_amplifier"] = (parts["SA_P4O"].count / parts["SA_P4"].count * drains["M4"]
+                                + parts["SA_P5M"].count / parts["SA_P5"].count * drains["M5"])
     lines["outref_replica"] = outref * (1 + 2 * parts["OR_M5"].count / parts["OR_M2"].count)
     return lines
 
