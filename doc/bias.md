@@ -214,7 +214,7 @@ review of the plan asks for must show that they fit.
 ## Results
 
 <!-- begin bias: written by python -m outrig.study.bias --write -->
-Written by `make bias-study` on commit a754cf0. Each run is kept in build/study/bias/POINT/RUN.
+Written by `make bias-study` on commit 63f8673. Each run is kept in build/study/bias/POINT/RUN.
 
 ### Operating points
 
@@ -304,10 +304,10 @@ From benches/study/bias_op.sp (run op).
 | servo replica's follower | 2.26 | 2.21 | +2.1% | 2.26 | 2.23 | +1.6% |
 | OUTREF replica's follower | 2.26 | 2.21 | +2.1% | 2.26 | 2.23 | +1.6% |
 | servo replica (M3, M4 and M5) | 4.51 | 4.38 | +3.0% | 4.43 | 4.32 | +2.6% |
-| servo amplifier (SA_P4O and SA_P5M) | 10.80 | 10.22 | +5.7% | 10.71 | 10.09 | +6.1% |
+| servo amplifier (SA_P4O and SA_P5M) | 10.80 | 11.00 | -1.8% | 10.71 | 10.73 | -0.3% |
 | OUTREF replica (M3 and R_L) | 4.51 | 4.38 | +3.0% | 4.43 | 4.32 | +2.5% |
 | rest (switches, start-up and leakage) | 0.004 | | | 0.005 | | |
-| VDD current | **54.38** | 52.94 | | **52.89** | 51.43 | |
+| VDD current | **54.38** | 53.72 | | **52.89** | 52.08 | |
 
 At ff, -40 C the VDD current is 54.38 uA against the plan's 54 uA (missed) and the 60 uA limit (met), and every line is within 10% of its hand figure. At ff, 125 C the VDD current is 52.89 uA against the plan's 54 uA (met) and the 60 uA limit (met), and every line is within 10% of its hand figure.
 
