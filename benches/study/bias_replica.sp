@@ -14,7 +14,7 @@ cout out 0 1p
 coutref outref 0 1p
 
 xdut vdd 0 pd vip vin vcm out outref outrig_squarer
-.option reltol=1e-5 itl2=10
+.option reltol=1e-5
 
 .control
 set num_threads=1

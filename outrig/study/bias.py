@@ -24,6 +24,7 @@ RUNS = ROOT / "build/study/bias"
 TOP = ROOT / "build/xschem/outrig_squarer.spice"
 OP_DECK = ROOT / "benches/study/bias_op.sp"
 REPLICA_DECK = ROOT / "benches/study/bias_replica.sp"
+PAIR_DECK = ROOT / "benches/study/bias_pair.sp"
 SENSE_DECK = ROOT / "benches/study/bias_sense.sp"
 LOOP_DECKS = {"servo": ROOT / "benches/study/bias_loop_servo.sp",
               "follower": ROOT / "benches/study/bias_loop_follower.sp"}
@@ -293,6 +294,35 @@ def run_replica(corner, temperature, folder, cell, vcm):
     return read_replica(Path(folder) / "replica.txt")
 
 
+def read_pair(path):
+    """Level and core A's M4 and M5 currents from the forced sweep's record."""
+    rows = np.asarray(read_wrdata(path, 4, StudyError))
+    if not np.array_equal(rows[:, 0], rows[:, 2]):
+        raise StudyError(f"{Path(path).name}: the sweep columns of its vectors differ")
+    return rows[:, 0], rows[:, 1], rows[:, 3]
+
+
+def run_pair(corner, temperature, folder, vcm):
+    """Core A's own a1 = a2 level in the block: VCM forced and swept about its closed-loop value."""
+    text = netlist(TOP).read_text()
+    m4 = [probe(f"{CORES['A']}", unit) for unit in source_units(text, CORE_CELL, "M4")]
+    m5 = [probe(f"{CORES['A']}", unit) for unit in source_units(text, CORE_CELL, "M5")]
+    start, stop = round(vcm - SWEEP_HALF, 3), round(vcm + SWEEP_HALF, 3)
+    deck = study_deck(PAIR_DECK, corner, temperature, [netlist(TOP)], {"vcm_hold": f"{vcm:.6f}"})
+    deck = fill(deck, "* SAVE", "save " + " ".join(m4 + m5))
+    deck = fill(deck, "* SWEEP", f"dc vforce {start:.3f} {stop:.3f} {SWEEP_STEP * 2:g}")
+    currents = [" + ".join(f"abs({item})" for item in group) for group in (m4, m5)]
+    deck = fill(deck, "* CURRENTS", f"let pair_m4 = {currents[0]}\nlet pair_m5 = {currents[1]}")
+    run_deck(deck, outputs=("pair.txt",), keep=folder, timeout=1800)
+    level, first, second = read_pair(Path(folder) / "pair.txt")
+    return crossing(level, first, second)
+
+
+def run_pair_at_closed(point, runs):
+    closed = run_op(*point, folder_of(runs, point, "pair_op"))["zero_vcm_v"]
+    return run_pair(*point, folder_of(runs, point, "pair"), closed)
+
+
 def run_sense(corner, temperature, folder, vcm):
     text = netlist(TOP).read_text()
     sources = [probe(BIAS, unit) for unit in source_units(text, hand.CELL, "SA_P4O")]
@@ -377,6 +407,7 @@ def study(runs=RUNS):
              for point in PD_POINTS]
     jobs += [(("balance", point), partial(pair.run_balance, *point, folder_of(runs, point, "balance")))
              for point in points()]
+    jobs += [(("pair", point), partial(run_pair_at_closed, point, runs)) for point in points()]
     jobs += [(("sense", side), partial(run_sense, *CHECK_POINT, folder_of(runs, CHECK_POINT, f"sense_{side}"),
                                        closed + sign * SENSE_STEP)) for side, sign in (("below", -1), ("above", 1))]
     for point in LOOP_POINTS:
@@ -662,16 +693,18 @@ def op_table(found):
 
 
 def balance_table(found):
-    rows = ["| point | closed-loop VCM, V | the pair's a1 = a2 level, V | VCM less the level, mV "
-            f"| within {BAND * 1e3:g} mV | within {BAND_BELOW * 1e3:g} mV from below | VM, V | VM of the model, V "
-            "| core A's a of M4 less a of M5, mV |", "|" + "---|" * 9]
+    rows = ["| point | closed-loop VCM, V | core A's a1 = a2 level in the block, V | VCM less it, mV "
+            f"| within {BAND * 1e3:g} mV | within {BAND_BELOW * 1e3:g} mV from below "
+            "| the study's a1 = a2 level, V | VCM less it, mV | within both | VM, V | VM of the study's model, V |",
+            "|" + "---|" * 11]
     for point in points():
-        op, balance = found[("op", point)], found[("balance", point)]
+        op, balance, own = found[("op", point)], found[("balance", point)], found[("pair", point)]
         vcm, level = op["zero_vcm_v"], balance["level"]
-        band = in_band(vcm - level)
-        rows.append(f"| {point_name(point)} | {vcm:.4f} | {level:.4f} | {(vcm - level) * 1e3:+.1f} | "
-                    f"{'yes' if band['band'] else 'no'} | {'yes' if band['below'] else 'no'} | {op['zero_vm_v']:.4f} | "
-                    f"{balance['vm']:.4f} | {(op['zero_ov4_a_v'] - op['zero_ov5_a_v']) * 1e3:+.1f} |")
+        block, model = in_band(vcm - own), in_band(vcm - level)
+        rows.append(f"| {point_name(point)} | {vcm:.4f} | {own:.4f} | {(vcm - own) * 1e3:+.1f} | "
+                    f"{'yes' if block['band'] else 'no'} | {'yes' if block['below'] else 'no'} | {level:.4f} | "
+                    f"{(vcm - level) * 1e3:+.1f} | {'yes' if model['band'] and model['below'] else 'no'} | "
+                    f"{op['zero_vm_v']:.4f} | {balance['vm']:.4f} |")
     return rows
 
 
@@ -786,8 +819,10 @@ def tables(found, sizing):
     sections = (
         ("Operating points", "benches/study/bias_op.sp at every point and crossing, vi = 0 and +0.3 V (run op)",
          op_table),
-        ("VCM against the pair's a1 = a2 level", "benches/study/bias_op.sp and benches/study/balance_dc.sp "
-         "(runs op and balance)", balance_table),
+        ("VCM against the pair's a1 = a2 level", "benches/study/bias_op.sp, benches/study/bias_pair.sp with VCM "
+         "forced and swept on the top, and benches/study/balance_dc.sp of the Balanced-pair study, whose VM comes "
+         "from an ideal follower model at the hand sizing's stage-1 current (runs op, pair and balance)",
+         balance_table),
         ("Servo's final point and sense", "benches/study/bias_replica.sp on the top with the replica's input cut "
          "from VCM, and benches/study/bias_sense.sp (runs replica, sense_below and sense_above)", servo_table),
         ("Loop stability", "benches/study/bias_loop_servo.sp, the servo broken at the replica's input by 1 GH to "
