@@ -11,8 +11,8 @@ S3 are given in *outrig_bias*, in the sections named below. Built so far are the
 squarer core and the balanced pair in xschem, the square and harm benches with the first vertex
 table (*Vertex study of the squarer core*), the corner table, Monte Carlo, VM comparison, M4 faults
 and wake-up budget of the pair (*Balanced-pair study*), and the reference of the bias block with its
-study (*outrig_ref*). The rest of the bias and the layout of the squarer are not drawn, so no
-finding is closed on the block. A status of "schematic measured" means a study has run it on a
+study (*outrig_ref*), and the rest of the bias block with the top schematic and its study (*outrig_bias*).
+The layout of the squarer is not drawn, so no finding is closed after extraction. A status of "schematic measured" means a study has run it on a
 schematic (the pair's through a wrapper), "reference measured" that the reference study shows the
 reference's share of it, and "moot" that the balanced pair removed the part it was about.
 
@@ -26,11 +26,12 @@ reference's share of it, and "moot" that the balanced pair removed the part it w
      - Closed by
    * - R1. PD leaves the core and the replicas conducting
      - high
-     - open, fix in the plan
-     - Open. Reference, PD and servo (step 6). The pd bench will enter PD from the active state,
-       and the fault that removes the PD switch of the main M3 must fail ``spec:pd_current``. The
-       reference's share is measured: with PD high outrig_ref draws 0.113 nA at tt, 27 C (``make
-       reference-study`` on commit db69798).
+     - schematic measured
+     - Every M3 of the main cores, the replicas and the n1 replicas has a series pfet switch, and n1, n2,
+       every VM, the followers' drains and VCM are held at VSS with PD high (*outrig_bias*, section
+       Power-down). The top draws 0.43 nA at its PD-high operating point at tt, 27 C (``make bias-study`` on
+       commit 8634550). The pd bench, which enters PD from the active state, and the fault
+       ``pd_switch_removed`` come with issue Bias, part 3.
    * - R2. Mismatch budget without the squarer's own devices
      - high
      - schematic measured
@@ -40,10 +41,11 @@ reference's share of it, and "moot" that the balanced pair removed the part it w
        sample meets -20 dBc. ``spec:linear_term_mc`` on the extracted block (step 7) will close it.
    * - R3. No start-up for the VCM servo
      - high
-     - open, fix in the plan
-     - Open. Reference, PD and servo (step 6). The wake bench will wake from VCM = 0 and from
-       VCM = VDD, and the fault that removes the preset must fail ``spec:wakeup``. S1 changes the
-       preset to act on level.
+     - changed by S1
+     - No preset is drawn. The servo's sense is the same from either rail, and forced 50 mV below and above
+       its level it raises and lowers VCM, and the study wakes the top from VCM held at VSS and at VDD with
+       OUT within 1% in 3.42 us or less (``make bias-study`` on commit 8634550). ``spec:wakeup`` on the wake
+       bench (issue Bias, part 3) will close it.
    * - R4. Wake figure passes a stuck or drifting output
      - high
      - open, fix in the plan
@@ -52,9 +54,11 @@ reference's share of it, and "moot" that the balanced pair removed the part it w
        same deck.
    * - R5. Opening the servo loop crashes ngspice
      - medium
-     - open, fix in the plan
-     - Open. Replica servo (step 6). The servo-open fault keeps a DC path, and its test will check
-       that the run completes and prints ``harm.lin_dbc``.
+     - closed on the schematic
+     - The fault ``servo_loop_opened`` (tests/faults/servo_loop_opened.patch) ties the servo replica's input
+       to VSS, so every node keeps a DC path. signoff's faults check runs it in CI, the harm bench completes
+       at all nine points and prints ``harm.lin_dbc = 100``, the figure of a 2fin term of the wrong sense,
+       and ``spec:linear_term`` fails.
    * - R6. Servo budget without the mismatch between the two replicas
      - high
      - moot
@@ -70,12 +74,12 @@ reference's share of it, and "moot" that the balanced pair removed the part it w
        will close it.
    * - R8. Current budget without the signal current and the hot fast corner
      - medium
-     - partly addressed
-     - Partly addressed. The corner table of the Balanced-pair study (``make balanced-study``) gives
-       the pair 18.54 uA at ff, -40 C and 16.48 uA at ff, 125 C, both at vi = +0.3 V, which with the
-       plan's starting figures for the bias is 41.5 and 39.5 uA against the budget of 54 uA.
-       ``spec:active_current`` and ``spec:ref_drift`` (step 6) will show the current and the
-       temperature coefficient of I_ref.
+     - schematic measured
+     - The current by line of the bias study puts every line within 4.4% of its hand figure, and the top
+       draws 54.19 uA at ff, -40 C and 52.72 uA at ff, 125 C at vi = +0.3 V (``make bias-study`` on commit
+       8634550), inside the 60 uA row but 0.19 uA past the plan's 54 uA at -40 C (signoff/pending,
+       ``current_budget``). The ref bench on the top reads a drift of I_ref of 1.12% at tt.
+       ``spec:active_current`` (issue Bias, part 3) will close it.
    * - R9. CI time past its bound
      - medium
      - partly addressed
@@ -85,18 +89,17 @@ reference's share of it, and "moot" that the balanced pair removed the part it w
    * - R10. Shared VM rail degenerates the main M4 alone
      - high
      - changed by T3
-     - The balanced pair shares one follower, because the fin currents of M4A and M4B cancel on it.
-       In the VM comparison of the Balanced-pair study (``make mismatch-study`` on commit a26757d) the shared VM carries no fin term,
-       while a follower for each core carries about 4 mV and doubles sigma(D_eff) through the two
-       followers' own mismatch. The replicas' own followers (step 6) and ``spec:linear_term`` after
+     - The balanced pair shares one follower, because the fin currents of M4A and M4B cancel on it
+       (Balanced-pair study, section VM follower). The servo and OUTREF replicas have their own followers,
+       scaled to their one M4 column (*outrig_bias*, section VM followers). ``spec:linear_term`` after
        extraction (step 7) will close it.
    * - R11. Width-scaled replicas sit off the main core's null
      - high
-     - open, fix in the plan
-     - Open for the replicas of step 6, where a schematic run must hold the servo replica's
-       a1 = a2 level and OUTREF to the main pair's. The Monte Carlo of the Balanced-pair study
-       (``make mismatch-study`` on commit a26757d) builds its one-column pair as a subset of the drawn columns with R_L in whole units,
-       as the plan asks of a replica.
+     - schematic measured
+     - The replicas are half cores of whole columns of the main units. The servo holds VCM 15.6 to 21.0 mV
+       below core A's own a1 = a2 level at the nine points, inside the 30 mV the pair needs, and the offset
+       comes from the mirror output stage, not from the replica (``make bias-study`` on commit 8634550,
+       signoff/pending, ``servo_offset``). OUTREF lies within 3.2 mV of V00 at the corners.
    * - R12. The servo's null is not the null of the linear term
      - medium
      - moot
@@ -106,16 +109,16 @@ reference's share of it, and "moot" that the balanced pair removed the part it w
        ``spec:linear_term`` after extraction (step 7) will show it on the block.
    * - R13. OUT has no zero-input reference
      - medium
-     - open, fix in the plan
-     - Open. OUTREF replica (step 6), and the generated datasheet (step 8) with the OUTREF offset
-       from V00 and the VCM range.
+     - schematic measured
+     - The OUTREF replica is drawn, and OUTREF lies within 3.2 mV of V00 at the nine points and 17.9 mV at ff
+       with high res and 125 C (``make bias-study`` on commit 8634550). The datasheet (step 8) will give the
+       offset and the VCM range.
    * - S1. Servo can latch with VCM near 0 V after a supply rise with PD low
      - high
-     - open, holds as filed
-     - Open. Reference, PD and servo (step 6), with the preset acting on level (*outrig_bias*,
-       section Preset acting on level). The wake bench adds a supply rise with PD low and a VCM
-       pull to VSS released in active mode, each at both signs of amplifier offset, all counted
-       in ``spec:wakeup``.
+     - schematic measured
+     - No preset and no latch: the servo has one stable state (*outrig_bias*, section Servo). The study
+       forces VCM 50 mV to either side and wakes the top from VCM at VSS and at VDD (``make bias-study`` on
+       commit 8634550). The supply rise with PD low is a case of the wake bench (issue Bias, part 3).
    * - S2. Chopped servo has no DC operating point and no clock
      - high
      - moot
@@ -124,10 +127,12 @@ reference's share of it, and "moot" that the balanced pair removed the part it w
        stand-in in it has a DC operating point.
    * - S3. No bench loads the VCM pin
      - high
-     - open, holds as filed
-     - Open. Reference, PD and servo (step 6). Every bench will put 5 pF and 100 nA on VCM, and
-       the wake bench runs loaded and unloaded (*outrig_bias*, section Load on VCM).
-       ``spec:wakeup`` and ``spec:linear_term`` will show the preset and the servo sized for the load.
+     - schematic measured
+     - Every bench of the top puts 5 pF and 100 nA on VCM, and the servo carries them: squaring_error,
+       linear_term and linear_term_mc are met on the schematic of the top at all nine points (signoff run in
+       .ci/run, README section State), and the servo keeps 72.1 degrees of phase margin or more with 5 pF and
+       53.3 with none (``make bias-study`` on commit 8634550). The loaded and unloaded wake cases come with
+       issue Bias, part 3.
 
    * - T1. The squaring gain is about 1 V/V^2, not 2
      - medium
@@ -150,18 +155,15 @@ reference's share of it, and "moot" that the balanced pair removed the part it w
        ``spec:linear_term_mc`` on the extracted block (step 7) will close it.
    * - T4. The probe's core ran near weak inversion
      - medium
-     - schematic measured
-     - M4 and M5 keep 0.265 V or more of overdrive at vi = 0 at every point and crossing, with VM
-       from a model of the follower (Balanced-pair study, ``make balanced-study``). Open until the
-       drawn follower shows it (signoff/pending, ``overdrive_follower``).
+     - closed on the schematic
+     - With the drawn follower M4 and M5 keep 0.257 V of overdrive or more at vi = 0 at every point and
+       crossing (``make bias-study`` on commit 8634550, table Operating points).
    * - T5. A balanced pair hides two faults unless the benches are written for it
      - high
      - schematic measured
-     - The harm post's sense rule and floor (tests/test_harm.py), and ``make rails-study``, where
-       signoff sim misses squaring_error, linear_term and linear_term_mc at both rails at every
-       point. With M4 widened in core A the pair reads -1.7 to -5.3 dBc, and widened in both it
-       stays at round-off (``make mismatch-study`` on commit a26757d). The ``main_m4_widened`` and ``servo_loop_opened`` faults come
-       with the pair's layout and the servo (signoff/pending).
+     - The harm post's sense rule and floor (tests/test_harm.py) and ``make rails-study``. The fault
+       ``servo_loop_opened`` runs in CI and fails ``spec:linear_term`` through the sense rule at all nine
+       points. The ``main_m4_widened`` fault comes with the pair's layout (issue Layout, part 2).
    * - T6. The wake-up window depends on bias settling, not on VCM
      - medium
      - budget by hand
@@ -198,10 +200,11 @@ reference's share of it, and "moot" that the balanced pair removed the part it w
        over the nine points (``make mismatch-study`` on commit a26757d). At 1 + 1 it gives 1.48 mV against 1.81 to 1.98 mV measured.
    * - V1. VCM's landing knocked VM off after its wake-up line had closed
      - high
-     - open, fix in the plan
-     - Open. The VM followers and their decoupling (step 6) tabulate VM's excursion and recovery in
-       wakes from both rails, and the wake bench holds the line "VM back within 0.5 mV after VCM
-       lands".
+     - schematic measured
+     - The bias study wakes the top from the PD-high state with VCM held at VSS and at VDD at ss, -40 C and
+       ss, 125 C, and VM is back within 0.24 mV 0.33 us or less after VCM lands, against the 0.4 us of its
+       line (``make bias-study`` on commit 8634550, table VM after VCM lands). The wake bench (issue Bias,
+       part 3) will hold the line.
    * - V2. The startup row could pass a reference that never starts
      - high
      - schematic measured
@@ -214,9 +217,10 @@ reference's share of it, and "moot" that the balanced pair removed the part it w
        The startup bench of the top schematic and its ``startup_removed`` fault (step 6) will close it.
    * - V3. The PD switch used up M1's headroom
      - high
-     - open, fix in the plan
-     - Open. The main cores' series switches are sized for under 10 mV of drop with the pair's PD
-       pin, and M1's margin is shown again on the top schematic with the switches (step 6).
+     - schematic measured
+     - Each main core's switch is two units of 2.5/0.5 um and drops 3.9 mV at tt, 27 C
+       (tests/test_core_schematic.py), and with the switches in M1 keeps 0.173 V of margin at ss, -40 C and
+       0.065 V at ss with low res and -40 C, at vi = +0.3 V (``make bias-study`` on commit 8634550).
    * - V4. The wake bench would break the CI time budget
      - medium
      - open, fix in the plan
@@ -232,12 +236,11 @@ reference's share of it, and "moot" that the balanced pair removed the part it w
        Bias, part 3) will close it.
    * - W1. The drawn pair had no place for the main cores' power-down switches
      - high
-     - open, fix in the plan
-     - Open. The pair schematic has no PD pin yet. Issue 18 (Bias, part 2) adds the main cores'
-       switches and the pair's PD pin, issue 25 (Layout, part 1) draws the two series switches as
-       one interleaved A/B cell, and issue 26 (Layout, part 2) places them in the pair's floorplan
-       and names the run. The fault ``pd_switch_removed`` comes with the pd bench of issue 19
-       (Bias, part 3).
+     - schematic built
+     - The main cores' series switches and pull-downs are in the core schematic, and the pair has a PD pin
+       (*Hand analysis of the squarer core*). Issue 25 (Layout, part 1) draws the two series switches as one
+       interleaved A/B cell, issue 26 (Layout, part 2) places them, and the fault ``pd_switch_removed`` comes
+       with the pd bench of issue 19 (Bias, part 3).
    * - W2. M4 and M5 drawn with a shared drain could not be checked
      - high
      - open, fix in the plan
@@ -279,11 +282,11 @@ reference's share of it, and "moot" that the balanced pair removed the part it w
        has 0.02 us of margin for every output (``make reference-study`` on commit db69798).
    * - X4. The square and harm benches on the top would run without the reference's solver options
      - medium
-     - open, fix in the plan
-     - Open. Issue 18 (Bias, part 2) moves the square and harm benches onto the top schematic with
-       ``.option reltol=1e-5`` and Gear's method, and the harm post refuses an OUT that drifts by
-       more than a tenth of what reaches -30 dBc. The harm run is timed on the extracted top in
-       step 7.
+     - closed on the schematic
+     - The square and harm benches of the top take ``.option reltol=1e-5`` and the harm bench Gear's method,
+       and the harm post refuses a run whose OUT drifts by more than a tenth of what reaches -30 dBc
+       (tests/test_harm.py). The harm run on the top schematic takes 4 to 5 s. It is timed on the extracted
+       top in step 7.
    * - X5. Every line of the wake-up budget claimed the whole band
      - medium
      - open, fix in the plan

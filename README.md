@@ -12,11 +12,11 @@ section II) with its own bias. It serves as a duty-cycled power detector.
 |---|---|
 | outrig/kit.py | kit names that several folders read: the kit folder and its model library, device and model names, MOS minimum sizes, res_high_po widths |
 | outrig/measure/ | the ngspice runner and the bench post-processing that signoff runs |
-| outrig/hand/ | the paper's equations, the device fit, the sizing of the integrated design and its hand study, the reference's part list and hand figures |
-| outrig/xschem/ | the core, pair and reference schematic and symbol writers, xschem netlisting, and the netlist checks against the sizing and the reference's part list |
+| outrig/hand/ | the paper's equations, the device fit, the sizing of the integrated design and its hand study, the part lists and hand figures of the reference and the bias block |
+| outrig/xschem/ | the core, pair, reference, bias and top schematic and symbol writers, xschem netlisting, and the netlist checks against the sizing and the part lists |
 | outrig/magic/ | the Tcl writer, the layout primitives and the GDS writer |
 | outrig/checks/ | the guard-ring and placement checks on GDS |
-| outrig/study/ | study decks and their runs (vertex, balanced pair, rails, mismatch, reference) |
+| outrig/study/ | study decks and their runs (vertex, balanced pair, rails, mismatch, reference, bias), and the design's side of the startup and ref bench posts |
 
 A module imports only from its own folder and from those listed before it, never in a circle.
 tests/test_rooms.py holds that order.
@@ -32,8 +32,9 @@ tests/test_rooms.py holds that order.
 `make layout` writes the Magic views alone, into build/mag/. `make netlists` writes the hand sizing's
 tables in doc/hand_analysis.md and its study netlist from the committed device fit, writes the core
 and pair schematics (xschem/outrig_squarer_core.sch, xschem/outrig_squarer_pair.sch) from the same
-sizing and the reference schematic (xschem/outrig_ref.sch) from its part list with
-`python -m outrig.xschem`, and has xschem netlist them into build/xschem/.
+sizing, the reference and bias schematics (xschem/outrig_ref.sch, xschem/outrig_bias.sch) from their
+part lists and the top (xschem/outrig_squarer.sch) with `python -m outrig.xschem`, and has xschem
+netlist them into build/xschem/.
 
 | study | command | note |
 |---|---|---|
@@ -42,6 +43,7 @@ sizing and the reference schematic (xschem/outrig_ref.sch) from its part list wi
 | signoff sim on the pair with VCM held at each rail | `make rails-study` | doc/balanced_study.md |
 | Monte Carlo of the column count, VM followers, M4 faults and wake-up budget, with the rail study | `make mismatch-study` | doc/balanced_study.md |
 | the reference's operating points, drift, start-up, decoupling, power-down current and start-up fault | `make reference-study` | doc/reference.md |
+| the bias block on the top: operating points, VCM against the pair's a1 = a2 level, the servo's final point and sense, loop stability, current by line, VM after VCM lands, power-down current | `make bias-study` | doc/bias.md |
 
 The unit tests run the tt, 27 C point of the first two again and compare it with the tables.
 
@@ -61,7 +63,7 @@ or met.
 | configuration | cells | last verdict |
 |---|---|---|
 | signoff/primitives.toml | two common-centroid pairs, three matched mirrors, three res_high_po arrays, three cap_mim_m3_1 arrays and two pnp_05v5 arrays (doc/primitives.md) | SIGNOFF PASS (drc, lvs and pex pass on all thirteen cells, the five characterisation rows pass, and both layout faults are caught) |
-| signoff/squarer.toml | outrig_squarer: the core, the balanced pair and the bias block's reference are drawn in xschem, and the square and harm benches run the pair through a study wrapper; the rest of the bias, the top schematic and the layout are not drawn yet | SIGNOFF OPEN |
+| signoff/squarer.toml | outrig_squarer: the pair, the bias block and the top are drawn in xschem, and the square, harm, startup and ref benches and the faults servo_loop_opened and startup_removed run on the top schematic; the layout is not drawn yet | SIGNOFF OPEN |
 
 ## CI time
 

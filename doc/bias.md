@@ -51,9 +51,9 @@ Each VM comes from a flipped voltage follower built from the core's own units.
 The follower carries exactly I_ref whatever its load, so VM sits one M4 V_GS below the n1 replica and
 tracks VDD and the thresholds. M3's column in the core carries about 0.64 uA and M4's about 1.3 uA,
 so at 1 uA the n1 replica runs at a higher current density than M3 and the follower at a lower one
-than M4. The two shifts of V_GS nearly cancel, and the stage-1 current at the servo's level lands
-within a few percent of the hand sizing's 2.54 uA (table Operating points gives the overdrive of M4
-and M5 that results).
+than M4. The two shifts of V_GS nearly cancel, the stage-1 current follows I_ref, and M4 and M5 keep
+0.257 V of overdrive or more at every point and crossing (table Operating points), against the 0.25 V
+the plan asks.
 
 The main pair shares one follower, because the fin currents of M4A and M4B are in opposite phase and
 cancel on VM (*Balanced-pair study*, section VM follower). The servo and OUTREF replicas have their
@@ -92,8 +92,18 @@ the replica's own poles at n1 and n2 would otherwise come close to the crossover
 Servo give the margins, the final point against an open sweep and the sense.
 
 The user's 100 nA on VCM is carried by an imbalance of the legs, 17 nA of replica current at six
-units, which moves VCM by about 3 mV from the a1 = a2 level at a replica transconductance of about
-5 uS. The pair needs VCM only within about 30 mV.
+units, which moves VCM by about 3 mV at a replica transconductance of about 5 uS.
+
+The mirrors themselves set a larger offset. SA_P4O's drain sits at VCM, about 0.66 V below VDD,
+while its diode drops about 1.2 V, and SA_N5O's drain sits well above its diode, so channel-length
+modulation gives the M4 leg less gain than the M5 leg. The loop balances that with the replica's M4
+carrying about 8% more than its M5, and VCM settles 18.5 mV below the replica's crossing at tt, 27 C
+(table Servo's final point and sense). Against core A's own a1 = a2 level in the block it lies 15.6
+to 21.0 mV below at the nine points (table VCM against the pair's a1 = a2 level). That is inside the
+30 mV the pair needs, because the balanced pair cancels a common error of VCM, but it misses the 5 mV
+that the second simulation allows and the 16 mV from below of the plan's wake-up budget at seven
+points (signoff/pending, servo_offset). Longer or cascoded mirror units would cut it, at the cost of
+gate capacitance on the mirror lines, which sit inside the loop.
 
 ## OUTREF
 
@@ -124,17 +134,39 @@ Every bench loads VCM with 5 pF and 100 nA, sunk unless a case says otherwise. T
 both: the table Loop has the phase margin with 0 and 5 pF on the pin, and the wake tables have
 VCM's landing with the load.
 
+## Results in brief
+
+From `make bias-study` on commit 8634550 (tables below):
+
+- The servo keeps 53.3 degrees of phase margin or more with nothing on VCM and 72.1 with 5 pF, and the
+  main VM follower 63.5 degrees.
+- Waking from the PD-high state with VCM held at VSS or at VDD, OUT is within 1% of full scale in
+  3.42 us or less at ss, -40 C and ss, 125 C, and VM is back within 0.24 mV 0.33 us or less after VCM
+  lands, against the 0.4 us of its line.
+- With PD high the top draws 0.43 nA at tt, 27 C.
+- Every line of the current budget is within 4.4% of its hand figure, and the top draws 54.19 uA at
+  ff, -40 C and vi = +0.3 V.
+- M1 keeps 0.173 V of saturation margin at ss, -40 C and 0.065 V at ss with low res and -40 C, with
+  the switches in.
+
 ## Not yet covered
 
 - The supply, pd, wake, psrr and ac benches of the top are not written (issue Bias, part 3). The wake
   cases here are the study's.
-- ISRV_P and ISRV_N of the reference are spare and draw one output current.
+- VCM sits 15.6 to 21.0 mV below the pair's a1 = a2 level (section Servo).
+- Each replica follower's shunt keeps only 0.276 V over its VM at ff with high res and 125 C, a
+  crossing, against 0.3 V. The corners keep 0.424 V or more.
+- The top draws 54.19 uA at ff, -40 C, past the plan's 54 uA line, though inside the 60 uA row. ISRV_P
+  and ISRV_N of the reference are spare and draw one output current, and dropping them is the first
+  saving.
+- The startup and ref benches read the reference's outputs by device probes, which an extracted
+  netlist renames.
 - No layout.
 
 ## Results
 
 <!-- begin bias: written by python -m outrig.study.bias --write -->
-Written by `make bias-study` on commit 63f8673. Each run is kept in build/study/bias/POINT/RUN.
+Written by `make bias-study` on commit 8634550. Each run is kept in build/study/bias/POINT/RUN.
 
 ### Operating points
 
@@ -142,39 +174,39 @@ From benches/study/bias_op.sp at every point and crossing, vi = 0 and +0.3 V (ru
 
 | point | VCM, V | VM, V | VMS, V | VMO, V | shunt less VM at vi = 0, FM, FS, FO, V | a of M4, V | a of M5, V | V00, V | OUTREF less V00, mV | VDD current at vi = 0, uA | at vi = +0.3 V, uA | M1 margin at vi = +0.3 V, V (core) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt, -40 C | 2.7013 | 0.6038 | 0.6037 | 0.6037 | 0.740, 0.667, 0.667 | 0.284 | 0.279 | 2.4394 | +12.99 | 44.63 | 47.90 | 0.213 (A) |
-| tt, 27 C | 2.6408 | 0.6909 | 0.6906 | 0.6906 | 0.662, 0.574, 0.574 | 0.344 | 0.337 | 2.4204 | +12.52 | 45.02 | 47.09 | 0.279 (A) |
-| tt, 125 C | 2.5368 | 0.8245 | 0.8235 | 0.8235 | 0.530, 0.424, 0.424 | 0.424 | 0.415 | 2.3900 | +10.03 | 44.82 | 46.06 | 0.388 (A) |
-| ss, -40 C | 2.7214 | 0.5720 | 0.5718 | 0.5718 | 0.773, 0.703, 0.703 | 0.272 | 0.266 | 2.4252 | +13.10 | 40.11 | 43.36 | 0.183 (A) (asked) |
-| ss, 27 C | 2.6534 | 0.6627 | 0.6624 | 0.6624 | 0.686, 0.602, 0.602 | 0.328 | 0.321 | 2.4084 | +12.68 | 40.34 | 42.40 | 0.257 (A) |
-| ss, 125 C | 2.5384 | 0.8014 | 0.8007 | 0.8007 | 0.542, 0.440, 0.440 | 0.404 | 0.394 | 2.3809 | +10.79 | 40.02 | 41.25 | 0.378 (A) |
-| ff, -40 C | 2.6920 | 0.6295 | 0.6294 | 0.6294 | 0.721, 0.644, 0.644 | 0.302 | 0.297 | 2.4546 | +13.06 | 51.09 | 54.38 | 0.230 (A) |
-| ff, 27 C | 2.6416 | 0.7115 | 0.7113 | 0.7113 | 0.655, 0.562, 0.562 | 0.366 | 0.360 | 2.4330 | +12.55 | 51.70 | 53.78 | 0.285 (A) |
-| ff, 125 C | 2.5522 | 0.8382 | 0.8369 | 0.8369 | 0.540, 0.427, 0.427 | 0.453 | 0.444 | 2.3999 | +9.72 | 51.66 | 52.89 | 0.379 (A) |
-| ss, res low, -40 C | 2.8113 | 0.5185 | 0.5184 | 0.5184 | 0.893, 0.812, 0.812 | 0.315 | 0.307 | 2.4319 | +15.10 | 53.01 | 56.19 | 0.076 (A) (asked) |
-| ss, res low, 27 C | 2.7652 | 0.5980 | 0.5978 | 0.5978 | 0.833, 0.735, 0.735 | 0.381 | 0.371 | 2.4136 | +14.73 | 53.41 | 55.42 | 0.127 (A) (asked) |
-| ss, res low, 125 C | 2.6800 | 0.7219 | 0.7214 | 0.7214 | 0.727, 0.606, 0.606 | 0.470 | 0.457 | 2.3857 | +13.71 | 53.01 | 54.20 | 0.217 (A) (asked) |
-| ff, res high, -40 C | 2.6045 | 0.6815 | 0.6813 | 0.6813 | 0.605, 0.538, 0.538 | 0.261 | 0.257 | 2.4476 | +11.27 | 38.68 | 42.02 | 0.333 (A) |
-| ff, res high, 27 C | 2.5329 | 0.7744 | 0.7741 | 0.7741 | 0.513, 0.433, 0.433 | 0.315 | 0.311 | 2.4272 | +10.51 | 39.08 | 41.20 | 0.411 (A) |
-| ff, res high, 125 C | 2.4250 | 0.9144 | 0.9080 | 0.9080 | 0.363, 0.276, 0.276 | 0.388 | 0.387 | 2.3870 | -6.92 | 39.57 | 40.82 | 0.523 (A) |
+| tt, -40 C | 2.7013 | 0.6038 | 0.6037 | 0.6037 | 0.734, 0.667, 0.667 | 0.280 | 0.279 | 2.4531 | -0.62 | 44.46 | 47.75 | 0.203 (A) |
+| tt, 27 C | 2.6408 | 0.6909 | 0.6906 | 0.6906 | 0.655, 0.574, 0.574 | 0.339 | 0.337 | 2.4337 | -0.79 | 44.85 | 46.93 | 0.269 (A) |
+| tt, 125 C | 2.5368 | 0.8245 | 0.8235 | 0.8235 | 0.522, 0.424, 0.424 | 0.418 | 0.415 | 2.4028 | -2.70 | 44.68 | 45.91 | 0.378 (A) |
+| ss, -40 C | 2.7214 | 0.5720 | 0.5718 | 0.5718 | 0.767, 0.703, 0.703 | 0.268 | 0.266 | 2.4389 | -0.61 | 39.96 | 43.22 | 0.173 (A) (asked) |
+| ss, 27 C | 2.6534 | 0.6626 | 0.6624 | 0.6624 | 0.680, 0.602, 0.602 | 0.323 | 0.321 | 2.4218 | -0.74 | 40.20 | 42.27 | 0.247 (A) |
+| ss, 125 C | 2.5384 | 0.8014 | 0.8007 | 0.8007 | 0.535, 0.440, 0.440 | 0.398 | 0.394 | 2.3937 | -2.03 | 39.89 | 41.12 | 0.368 (A) |
+| ff, -40 C | 2.6920 | 0.6295 | 0.6294 | 0.6294 | 0.714, 0.644, 0.644 | 0.297 | 0.297 | 2.4683 | -0.64 | 50.89 | 54.19 | 0.220 (A) |
+| ff, 27 C | 2.6416 | 0.7115 | 0.7113 | 0.7113 | 0.647, 0.562, 0.562 | 0.360 | 0.360 | 2.4464 | -0.83 | 51.51 | 53.59 | 0.274 (A) |
+| ff, 125 C | 2.5522 | 0.8381 | 0.8369 | 0.8369 | 0.532, 0.427, 0.427 | 0.447 | 0.444 | 2.4128 | -3.13 | 51.49 | 52.72 | 0.368 (A) |
+| ss, res low, -40 C | 2.8113 | 0.5185 | 0.5184 | 0.5184 | 0.886, 0.812, 0.812 | 0.309 | 0.307 | 2.4476 | -0.60 | 52.78 | 55.97 | 0.065 (A) (asked) |
+| ss, res low, 27 C | 2.7652 | 0.5980 | 0.5978 | 0.5978 | 0.824, 0.735, 0.735 | 0.374 | 0.371 | 2.4290 | -0.69 | 53.19 | 55.21 | 0.115 (A) (asked) |
+| ss, res low, 125 C | 2.6800 | 0.7218 | 0.7214 | 0.7214 | 0.716, 0.606, 0.606 | 0.463 | 0.457 | 2.4004 | -1.05 | 52.80 | 54.00 | 0.205 (A) (asked) |
+| ff, res high, -40 C | 2.6045 | 0.6815 | 0.6813 | 0.6813 | 0.600, 0.538, 0.538 | 0.257 | 0.257 | 2.4596 | -0.68 | 38.55 | 41.90 | 0.325 (A) |
+| ff, res high, 27 C | 2.5329 | 0.7744 | 0.7741 | 0.7741 | 0.508, 0.433, 0.433 | 0.311 | 0.311 | 2.4388 | -1.13 | 38.96 | 41.08 | 0.402 (A) |
+| ff, res high, 125 C | 2.4250 | 0.9142 | 0.9080 | 0.9080 | 0.356, 0.276, 0.276 | 0.383 | 0.387 | 2.3980 | -17.92 | 39.46 | 40.71 | 0.514 (A) |
 
-The least shunt margin at the corners is 0.424 V (FS at vi = +0.3 V, tt, 125 C) against 0.3 V or more (met), and at the crossings 0.276 V (FS at vi = +0.3 V, ff, res high, 125 C, missed). The least overdrive of core A's M4 and M5 at vi = 0 is 0.257 V (M5, ff, res high, -40 C) against 0.25 V or more (met). M1's least saturation margin is 0.076 V (core A, ss, res low, -40 C) against a limit above 0 (met). The points asked for read 0.183 V at ss, -40 C, 0.076 V at ss, res low, -40 C, 0.127 V at ss, res low, 27 C, 0.217 V at ss, res low, 125 C.
+The least shunt margin at the corners is 0.424 V (FS at vi = +0.3 V, tt, 125 C) against 0.3 V or more (met), and at the crossings 0.276 V (FS at vi = +0.3 V, ff, res high, 125 C, missed). The least overdrive of core A's M4 and M5 at vi = 0 is 0.257 V (M4, ff, res high, -40 C) against 0.25 V or more (met). M1's least saturation margin is 0.065 V (core A, ss, res low, -40 C) against a limit above 0 (met). The points asked for read 0.173 V at ss, -40 C, 0.065 V at ss, res low, -40 C, 0.115 V at ss, res low, 27 C, 0.205 V at ss, res low, 125 C.
 
 ### VCM against the pair's a1 = a2 level
 
-From benches/study/bias_op.sp and benches/study/balance_dc.sp (runs op and balance).
+From benches/study/bias_op.sp, benches/study/bias_pair.sp with VCM forced and swept on the top, and benches/study/balance_dc.sp of the Balanced-pair study, whose VM comes from an ideal follower model at the hand sizing's stage-1 current (runs op, pair and balance).
 
-| point | closed-loop VCM, V | the pair's a1 = a2 level, V | VCM less the level, mV | within 30 mV | within 16 mV from below | VM, V | VM of the model, V | core A's a of M4 less a of M5, mV |
-|---|---|---|---|---|---|---|---|---|
-| tt, -40 C | 2.7013 | 2.6993 | +2.0 | yes | yes | 0.6038 | 0.6175 | +5.2 |
-| tt, 27 C | 2.6408 | 2.6390 | +1.8 | yes | yes | 0.6909 | 0.7061 | +6.4 |
-| tt, 125 C | 2.5368 | 2.5437 | -6.9 | yes | yes | 0.8245 | 0.8366 | +9.4 |
-| ss, -40 C | 2.7214 | 2.7522 | -30.9 | no | no | 0.5720 | 0.5665 | +5.9 |
-| ss, 27 C | 2.6534 | 2.6933 | -39.9 | no | no | 0.6627 | 0.6542 | +7.0 |
-| ss, 125 C | 2.5384 | 2.6004 | -62.0 | no | no | 0.8014 | 0.7836 | +10.0 |
-| ff, -40 C | 2.6920 | 2.6465 | +45.5 | no | yes | 0.6295 | 0.6687 | +4.7 |
-| ff, 27 C | 2.6416 | 2.5847 | +56.9 | no | yes | 0.7115 | 0.7581 | +6.1 |
-| ff, 125 C | 2.5522 | 2.4870 | +65.2 | no | yes | 0.8382 | 0.8898 | +9.2 |
+| point | closed-loop VCM, V | core A's a1 = a2 level in the block, V | VCM less it, mV | within 30 mV | within 16 mV from below | the study's a1 = a2 level, V | VCM less it, mV | within both | VM, V | VM of the study's model, V |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt, -40 C | 2.7013 | 2.7171 | -15.8 | yes | yes | 2.6936 | +7.7 | yes | 0.6038 | 0.6175 |
+| tt, 27 C | 2.6408 | 2.6589 | -18.1 | yes | no | 2.6320 | +8.8 | yes | 0.6909 | 0.7061 |
+| tt, 125 C | 2.5368 | 2.5574 | -20.6 | yes | no | 2.5350 | +1.8 | yes | 0.8245 | 0.8366 |
+| ss, -40 C | 2.7214 | 2.7370 | -15.6 | yes | yes | 2.7462 | -24.9 | no | 0.5720 | 0.5665 |
+| ss, 27 C | 2.6534 | 2.6712 | -17.9 | yes | no | 2.6859 | -32.5 | no | 0.6626 | 0.6542 |
+| ss, 125 C | 2.5384 | 2.5590 | -20.6 | yes | no | 2.5912 | -52.8 | no | 0.8014 | 0.7836 |
+| ff, -40 C | 2.6920 | 2.7082 | -16.2 | yes | no | 2.6410 | +51.0 | no | 0.6295 | 0.6687 |
+| ff, 27 C | 2.6416 | 2.6602 | -18.6 | yes | no | 2.5781 | +63.5 | no | 0.7115 | 0.7581 |
+| ff, 125 C | 2.5522 | 2.5733 | -21.0 | yes | no | 2.4788 | +73.4 | no | 0.8381 | 0.8898 |
 
 ### Servo's final point and sense
 
@@ -205,11 +237,11 @@ From benches/study/bias_loop_servo.sp, the servo broken at the replica's input b
 | servo | 5 | ss, -40 C | 93.0 | 0.700 | 72.1 |
 | servo | 5 | tt, 27 C | 81.4 | 0.610 | 73.1 |
 | servo | 5 | ff, 125 C | 63.7 | 0.510 | 74.5 |
-| main VM follower | 5 | ss, -40 C | 220.5 | 1.014 | 63.7 |
-| main VM follower | 5 | tt, 27 C | 183.4 | 0.924 | 64.1 |
-| main VM follower | 5 | ff, 125 C | 82.8 | 0.799 | 65.9 |
+| main VM follower | 5 | ss, -40 C | 220.3 | 1.015 | 63.5 |
+| main VM follower | 5 | tt, 27 C | 182.3 | 0.925 | 63.9 |
+| main VM follower | 5 | ff, 125 C | 78.3 | 0.798 | 65.9 |
 
-The servo's least phase margin is 53.3 degrees (0 pF, tt, 27 C) against 45 or more (met). The main VM follower's least is 63.7 degrees (ss, -40 C) (met).
+The servo's least phase margin is 53.3 degrees (0 pF, tt, 27 C) against 45 or more (met). The main VM follower's least is 63.5 degrees (ss, -40 C) (met).
 
 ### Current by line at vi = +0.3 V
 
@@ -218,7 +250,7 @@ From benches/study/bias_op.sp (run op).
 | line | ff, -40 C, uA | by hand, uA | difference | ff, 125 C, uA | by hand, uA | difference |
 |---|---|---|---|---|---|---|
 | pair, stage 1 of both cores (M3) | 7.11 | 7.11 | +0.0% | 6.27 | 6.27 | +0.0% |
-| pair, R_L (M4 and M5 of both cores) | 14.41 | 14.22 | +1.3% | 12.82 | 12.53 | +2.3% |
+| pair, R_L (M4 and M5 of both cores) | 14.23 | 14.22 | +0.0% | 12.65 | 12.54 | +0.9% |
 | reference, less its sourced outputs | 6.25 | 5.99 | +4.4% | 7.44 | 7.22 | +3.1% |
 | main VM follower | 2.25 | 2.21 | +2.0% | 2.26 | 2.23 | +1.5% |
 | servo replica's follower | 2.26 | 2.21 | +2.1% | 2.26 | 2.23 | +1.6% |
@@ -227,9 +259,9 @@ From benches/study/bias_op.sp (run op).
 | servo amplifier (SA_P4O and SA_P5M) | 10.80 | 11.00 | -1.8% | 10.71 | 10.73 | -0.3% |
 | OUTREF replica (M3 and R_L) | 4.51 | 4.38 | +3.0% | 4.43 | 4.32 | +2.5% |
 | rest (switches, start-up and leakage) | 0.004 | | | 0.005 | | |
-| VDD current | **54.38** | 53.72 | | **52.89** | 52.08 | |
+| VDD current | **54.19** | 53.72 | | **52.72** | 52.08 | |
 
-At ff, -40 C the VDD current is 54.38 uA against the plan's 54 uA (missed) and the 60 uA limit (met), and every line is within 10% of its hand figure. At ff, 125 C the VDD current is 52.89 uA against the plan's 54 uA (met) and the 60 uA limit (met), and every line is within 10% of its hand figure.
+At ff, -40 C the VDD current is 54.19 uA against the plan's 54 uA (missed) and the 60 uA limit (met), and every line is within 10% of its hand figure. At ff, 125 C the VDD current is 52.72 uA against the plan's 54 uA (met) and the 60 uA limit (met), and every line is within 10% of its hand figure.
 
 ### VM after VCM lands
 
@@ -237,12 +269,12 @@ From benches/study/bias_wake.sp, vi = +0.3 V, PD falls at 1 us (runs wake_vcm_lo
 
 | point | VCM until t0 | VM's largest excursion, mV | after VCM lands, mV | VCM within 1.83 mV, us | VM within 0.5 mV, us | VM within 0.24 mV, us | VM after VCM, us | OUT band, mV | OUT within 1%, us |
 |---|---|---|---|---|---|---|---|---|---|
-| ss, -40 C | held at VSS by the block | 1336.9 | 2.54 | 2.92 | 3.26 | 3.33 | +0.42 | 1.78 | 3.41 |
-| ss, -40 C | held at VDD by the bench | 471.0 | 5.45 | 1.96 | 2.25 | 2.27 | +0.31 | 1.78 | 2.32 |
-| ss, 125 C | held at VSS by the block | 1070.4 | 4.28 | 3.07 | 3.31 | 3.34 | +0.27 | 0.70 | 3.52 |
-| ss, 125 C | held at VDD by the bench | 654.3 | 0.44 | 2.63 | 2.42 | 2.77 | +0.14 | 0.70 | 2.93 |
+| ss, -40 C | held at VSS by the block | 572.2 | 5.01 | 2.91 | 3.04 | 3.17 | +0.26 | 1.78 | 3.28 |
+| ss, -40 C | held at VDD by the bench | 572.2 | 8.51 | 1.96 | 2.28 | 2.30 | +0.33 | 1.78 | 2.38 |
+| ss, 125 C | held at VSS by the block | 801.6 | 1.58 | 3.06 | 3.18 | 3.24 | +0.18 | 0.70 | 3.42 |
+| ss, 125 C | held at VDD by the bench | 801.6 | 0.47 | 2.63 | 2.42 | 2.77 | +0.15 | 0.70 | 2.93 |
 
-VM comes within 0.24 mV at most 0.42 us after VCM lands (ss, -40 C, VCM low until t0), against the 0.4 us of its line (missed).
+VM comes within 0.24 mV at most 0.33 us after VCM lands (ss, -40 C, VCM high until t0), against the 0.4 us of its line (met).
 
 ### Power-down
 
@@ -250,6 +282,6 @@ From benches/study/bias_op.sp with PD high (run pd).
 
 | point | VDD current with PD high, nA | the main pair's M3 and R_L, nA | the rest, nA |
 |---|---|---|---|
-| tt, 27 C | 35223.20 | 35222.91 | 0.29 |
-| ff, 125 C | 36574.20 | 36572.19 | 2.01 |
+| tt, 27 C | 0.43 | 0.03 | 0.41 |
+| ff, 125 C | 1.68 | 0.14 | 1.54 |
 <!-- end bias -->
