@@ -63,7 +63,7 @@ a1 = a2 level keeps M4 and M5 equally far from cut-off at full scale.
 ## Results
 
 <!-- begin balanced: written by python -m outrig.study.pair --write -->
-Written by `make balanced-study` on commit 87773d7.
+Written by `make balanced-study` on commit 05a689e.
 
 | figure, tt, 27 C | hand | ngspice |
 |---|---|---|
@@ -97,26 +97,26 @@ Written by `make balanced-study` on commit 87773d7.
 
 | point | k, V/V^2 | squaring error at -30, 0, +30 mV, % | lin_dbc at -30, 0, +30 mV | 2fin term, mV | V00 per VCM, V/V | one core: k, V/V^2 | squaring error, % | lin_dbc |
 |---|---|---|---|---|---|---|---|---|
-| tt, -40 C | 1.789 | 0.39, 0.36, 0.31 | -280.0, -282.5, -278.6 | 35.16 | -0.327 | 0.895 | 57.46 | 5.2 |
-| tt, 27 C | 1.145 | 0.24, 0.23, 0.20 | -284.9, -275.9, -281.4 | 22.52 | -0.322 | 0.573 | 90.83 | 9.0 |
-| tt, 125 C | 0.708 | 0.15, 0.14, 0.13 | -273.3, -270.0, -273.0 | 13.92 | -0.313 | 0.354 | 144.71 | 13.0 |
-| ss, -40 C | 1.995 | 0.37, 0.32, 0.26 | -284.6, -185.8, -281.1 | 39.08 | -0.365 | 0.998 | 57.47 | 5.2 |
-| ss, 27 C | 1.276 | 0.23, 0.21, 0.18 | -182.0, -284.0, -284.5 | 25.01 | -0.359 | 0.638 | 91.03 | 9.1 |
-| ss, 125 C | 0.788 | 0.14, 0.13, 0.12 | -281.0, -274.1, -273.7 | 15.43 | -0.350 | 0.394 | 145.37 | 13.1 |
-| ff, -40 C | 1.556 | 0.40, 0.37, 0.33 | -282.3, -280.9, -279.2 | 30.68 | -0.284 | 0.778 | 57.41 | 5.2 |
-| ff, 27 C | 0.997 | 0.25, 0.24, 0.22 | -278.2, -272.6, -275.8 | 19.68 | -0.279 | 0.499 | 90.61 | 9.0 |
-| ff, 125 C | 0.617 | 0.15, 0.14, 0.14 | -266.4, -276.0, -274.7 | 12.18 | -0.272 | 0.309 | 144.11 | 12.9 |
-| ss, res low, -40 C | 1.494 | 0.37, 0.33, 0.26 | -283.4, -288.3, -283.8 | 29.49 | -0.273 | 0.747 | 57.47 | 5.2 |
-| ss, res low, 27 C | 0.956 | 0.24, 0.21, 0.18 | -275.8, -179.5, -276.4 | 18.87 | -0.269 | 0.478 | 91.03 | 9.0 |
-| ss, res low, 125 C | 0.590 | 0.15, 0.14, 0.12 | -271.6, -277.1, -273.8 | 11.66 | -0.262 | 0.295 | 145.38 | 13.0 |
-| ff, res high, -40 C | 2.077 | 0.40, 0.37, 0.33 | -284.9, -285.9, -285.4 | 40.66 | -0.379 | 1.039 | 57.41 | 5.2 |
-| ff, res high, 27 C | 1.331 | 0.25, 0.23, 0.21 | -280.8, -280.2, -283.2 | 26.06 | -0.373 | 0.666 | 90.61 | 9.0 |
-| ff, res high, 125 C | 0.824 | 0.15, 0.14, 0.14 | -274.8, -274.4, -278.1 | 16.11 | -0.363 | 0.412 | 144.11 | 13.0 |
+| tt, -40 C | 1.789 | 0.37, 0.34, 0.30 | -280.6, -282.8, -177.4 | 35.16 | -0.327 | 0.895 | 57.44 | 5.2 |
+| tt, 27 C | 1.145 | 0.23, 0.22, 0.20 | -276.7, -283.3, -282.5 | 22.52 | -0.322 | 0.573 | 90.81 | 9.0 |
+| tt, 125 C | 0.708 | 0.14, 0.14, 0.13 | -278.4, -276.0, -273.9 | 13.92 | -0.313 | 0.354 | 144.70 | 13.0 |
+| ss, -40 C | 1.995 | 0.36, 0.31, 0.25 | -286.2, -286.2, -291.7 | 39.08 | -0.365 | 0.998 | 57.45 | 5.2 |
+| ss, 27 C | 1.276 | 0.22, 0.20, 0.17 | -277.1, -287.2, -281.0 | 25.01 | -0.359 | 0.638 | 91.01 | 9.1 |
+| ss, 125 C | 0.788 | 0.14, 0.13, 0.12 | -177.8, -281.1, -274.3 | 15.42 | -0.350 | 0.394 | 145.36 | 13.1 |
+| ff, -40 C | 1.556 | 0.38, 0.36, 0.32 | -283.2, -288.0, -282.4 | 30.68 | -0.284 | 0.778 | 57.39 | 5.2 |
+| ff, 27 C | 0.997 | 0.24, 0.23, 0.21 | -275.8, -281.9, -276.7 | 19.67 | -0.279 | 0.499 | 90.60 | 9.0 |
+| ff, 125 C | 0.617 | 0.14, 0.14, 0.13 | -275.7, -275.2, -273.5 | 12.18 | -0.272 | 0.309 | 144.10 | 12.9 |
+| ss, res low, -40 C | 1.495 | 0.36, 0.31, 0.25 | -279.9, -278.6, -281.9 | 29.48 | -0.273 | 0.747 | 57.45 | 5.2 |
+| ss, res low, 27 C | 0.956 | 0.23, 0.20, 0.17 | -179.6, -277.3, -275.3 | 18.87 | -0.269 | 0.478 | 91.02 | 9.0 |
+| ss, res low, 125 C | 0.590 | 0.14, 0.13, 0.12 | -273.4, -275.4, -272.3 | 11.65 | -0.262 | 0.295 | 145.36 | 13.0 |
+| ff, res high, -40 C | 2.077 | 0.38, 0.35, 0.32 | -289.0, -285.5, -180.1 | 40.65 | -0.379 | 1.039 | 57.39 | 5.2 |
+| ff, res high, 27 C | 1.331 | 0.24, 0.22, 0.21 | -281.5, -282.1, -279.9 | 26.06 | -0.373 | 0.666 | 90.59 | 9.0 |
+| ff, res high, 125 C | 0.824 | 0.14, 0.14, 0.13 | -277.6, -273.1, -281.1 | 16.11 | -0.363 | 0.412 | 144.09 | 13.0 |
 
 | figure | worst | where | limit | margin |
 |---|---|---|---|---|
-| squaring error, % | 0.40 | ff, -40 C, -30 mV | 2 | 1.60 |
-| lin_dbc, dBc | -179.5 | ss, res low, 27 C, +0 mV | -30 | 149.5 |
+| squaring error, % | 0.38 | ff, -40 C, -30 mV | 2 | 1.62 |
+| lin_dbc, dBc | -177.4 | tt, -40 C, +30 mV | -30 | 147.4 |
 | a of M4 or M5 at vi = 0, V | 0.262 | ff, res high, -40 C | 0.25 or more | 0.012 |
 | M1 margin at vi = +0.3 V, V | 0.143 | ss, -40 C | above 0 | 0.143 |
 | VCM error that moves V00 by 1% of full scale, mV | 2.02 | ss, 125 C | none | |
@@ -125,22 +125,22 @@ The smallest 2fin term of the pair, k A^2 / 2, is 11.56 mV at ss, res low, 125 C
 
 | D_eff check at tt, 27 C, 2 mV in series with | D_eff, mV | lin_dbc |
 |---|---|---|
-| neither core | +0.0000 | -275.9 |
-| core A | +1.0126 | -33.9 |
-| core B | -1.0126 | -33.9 |
+| neither core | +0.0000 | -283.3 |
+| core A | +1.0127 | -33.9 |
+| core B | -1.0127 | -33.9 |
 
 | VCM held at, V, tt, 27 C | k, V/V^2 | err_pct printed | 2fin term, mV | fin term, mV | lin_dbc printed | lin20_pass |
 |---|---|---|---|---|---|---|
-| 0 | -0.0117 | 1000 | +0.0018 | 4.97e-05 | 100 | 0 |
-| 0.3 | -0.0183 | 1000 | +0.0012 | 3.60e-04 | 100 | 0 |
-| 3.3 | -0.4404 | 1000 | -9.8047 | 3.15e-13 | 100 | 0 |
+| 0 | -0.0117 | 1000 | +0.0018 | 9.54e-06 | 100 | 0 |
+| 0.3 | -0.0183 | 1000 | +0.0011 | 2.72e-04 | 100 | 0 |
+| 3.3 | -0.4379 | 1000 | -9.8045 | 1.81e-13 | 100 | 0 |
 <!-- end balanced -->
 
 The first table sets the hand figures of outrig.hand beside the simulation at tt and 27 C. The
 simulated k is 14.5% above the hand k, as in *Hand analysis of the squarer core*, section Hand
 against simulation.
 
-- **Squaring error** is 0.40% or less at every point and shift, against 2%.
+- **Squaring error** is 0.38% or less at every point and shift, against 2%.
 - **Linear term.** The fin term of the pair is zero to the simulator's round-off at every point, so
   lin_dbc reads between -170 and -290 dBc. Figures below about -150 dBc measure nothing but the
   round-off of an exactly symmetric circuit. Mismatch between the cores sets the real figure.
@@ -372,7 +372,7 @@ the wake-up budget at ss, -40 C and ss, 125 C, and the seed check.
 every point, with 0.35 mV to spare at the worst point (ss, 125 C) and 1.05 mV to the 2.3 mV budget.
 The 1 + 1 pair misses the rule at every point, so the schematic keeps two columns a core. The margins
 of both to the rows they bear on are in the third table, and the squaring error of the drawn pair
-(0.40% at worst against 2%) is in the corner table above.
+(0.38% at worst against 2%) is in the corner table above.
 
 The harm bench took 1.00 s a run on average and 2.00 s at most over the 1107 runs of the Monte Carlo,
 eight at a time on eight cores, against the 6 s average of the time budget. The 360 runs of
