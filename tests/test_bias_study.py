@@ -67,9 +67,11 @@ def test_line_probes_of_the_top(top_text):
     probes = study.line_probes(top_text)
     assert [name for name, _ in study.LINES] == list(probes)
     assert len(probes["pair_stage"]) == 8 and len(probes["pair_load"]) == 8
-    assert len(probes["servo_amplifier"]) == hand.SERVO_OUTPUT_UNITS + 1
+    assert len(probes["servo_amplifier"]) == hand.SERVO_OUTPUT_UNITS + 2
     assert len(probes["servo_replica"]) == 4 and len(probes["outref_replica"]) == 4
-    assert "@m.xdut.xbias.xsa_p4o_c5u0.msky130_fd_pr__pfet_g5v0d10v5[id]" in probes["servo_amplifier"]
+    last = hand.SERVO_OUTPUT_UNITS - 1
+    assert f"@m.xdut.xbias.xsa_p4o_c{last}u0.msky130_fd_pr__pfet_g5v0d10v5[id]" in probes["servo_amplifier"]
+    assert "@m.xdut.xbias.xsa_pb_c0u0.msky130_fd_pr__pfet_g5v0d10v5[id]" in probes["servo_amplifier"]
     assert "@m.xdut.xpair.xb.xm3_c3u0.msky130_fd_pr__pfet_g5v0d10v5[id]" in probes["pair_stage"]
     for follower in hand.FOLLOWERS:
         found = probes[f"follower_{follower.prefix.lower()}"]
@@ -352,6 +354,15 @@ def test_wake_figures_of_exponentials():
     assert figures["excursion_landed"] == pytest.approx(5e-3, rel=1e-6)
 
 
+@pytest.mark.parametrize("landing", [1.5e-6, 2.5e-6])
+def test_vm_after_the_later_of_vcm_and_the_bias_line(landing):
+    figures = study.wake_figures(wake_run(vcm_tau=landing / math.log(FINAL["vcm"] / study.VCM_BAND), landing=landing),
+                                 ("ss", 125))
+    start = max(figures["vcm"], study.BIAS_LINE_END)
+    assert figures["vm_after_lines"] == pytest.approx(figures["vm"] - start)
+    assert (figures["vm_after_lines"] < figures["vm_after_vcm"]) == (figures["vcm"] < study.BIAS_LINE_END)
+
+
 def test_vm_just_outside_its_band_never_settles():
     figures = study.wake_figures(wake_run(vm_left=0.241e-3), ("ss", -40))
     assert figures["vm"] == study.WINDOW and figures["vm_loose"] < study.WINDOW
@@ -411,15 +422,16 @@ def test_hand_lines_from_unit_counts(sizing):
     assert lines["pair_stage"] == pytest.approx(2 * (2.5 + 0.5))
     assert lines["pair_load"] == pytest.approx(4 * (2.5 + 0.5))
     assert lines["servo_replica"] == pytest.approx(3 * 1.25) and lines["outref_replica"] == pytest.approx(3 * 1.25)
-    assert lines["servo_amplifier"] == pytest.approx(hand.SERVO_OUTPUT_UNITS * 1.1 * 1.25 + 1.25)
+    cascode_bias = reference_hand.sink_current(1, 1)
+    assert lines["servo_amplifier"] == pytest.approx(hand.SERVO_OUTPUT_UNITS * 1.1 * 1.25 + 1.25 + cascode_bias)
     follower = reference_hand.output_current(1, 1) + reference_hand.sink_current(1, 1)
     assert lines["follower_fm"] == pytest.approx(follower)
 
 
 def test_reference_by_hand(sizing):
     parts, _ = study.counts_of(sizing)
-    # PTAT line: MP1, MP2 and MD of 4 units, MT1, MSP, MSS of 0.42 um and the spare output's 2; V_BE/R line:
-    # MDC of 4, MSC and the spare output's 2
+    # PTAT line: MP1, MP2 and MD of 4 units, MT1, MSP, MSS of 0.42 um and ISRV_P's 2; V_BE/R line: MDC of 4,
+    # MSC and ISRV_P's 2
     assert study.reference_own(4.0, 4.0, parts) == pytest.approx(16.42 + 7)
 
 

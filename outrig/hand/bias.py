@@ -1,4 +1,3 @@
-import math
 from dataclasses import dataclass
 
 from outrig.hand import reference
@@ -13,10 +12,10 @@ PORTS = ("VDD", "VSS", "PD", "VCM", "VM", "OUTREF")
 SWITCH = (CORE_SWITCH.width, CORE_SWITCH.length)  # one unit of the main cores' switch, for half their current
 PULL_DOWN = (CORE_PULL_DOWN.width, CORE_PULL_DOWN.length)
 VCM_HOLD = (0.42, 8.0)     # um, weak, so that a driver holding VCM at VDD through PD is barely loaded
-SERVO_OUTPUT_UNITS = 6     # mirror units on VCM for each unit of the replica's drain mirrors
+SERVO_OUTPUT_UNITS = 4     # mirror units on VCM for each unit of the replica's drain mirrors
 SHUNT_COLUMNS = {"main": 2, "replica": 1}  # columns of M4 units in a follower's shunt
-MIM = {"VM": 32.0, "VMS": 17.0, "VMO": 17.0, "VCM": 38.0, "follower drain": 10.0}  # um, side of a square MiM
-CAPACITANCE_PER_UM2 = 2.0e-15  # F, cap_mim_m3_1 area term, for the hand figures
+SHUNT_EXTRA_UNITS = {"main": 0, "replica": 1}  # M4 units a shunt column holds beyond M4's own series count
+MIM = {"VM": 32.0, "VMS": 17.0, "VMO": 17.0, "VCM": 38.0, "follower drain": 8.0}  # um, side of a square MiM
 
 
 class BiasDesignError(ValueError):
@@ -38,7 +37,7 @@ FOLLOWERS = (
     Follower("FS", "VMS", "IVMS_P", "IVMS_N", "replica", "servo replica"),
     Follower("FO", "VMO", "IVMO_P", "IVMO_N", "replica", "OUTREF replica"),
 )
-SPARE = ("ISRV_P", "ISRV_N")  # reference outputs that the servo does not need, joined on one net
+CASCODE_BIAS = {"ISRV_P": "sa_vbn", "ISRV_N": "sa_vbp"}  # reference outputs that bias the servo's cascodes
 
 
 def mos(name, kind, nets, size, count=1, series=1, role=""):
@@ -71,8 +70,9 @@ def follower_parts(follower, sizing):
         mos(f"{p}_SW", "pmos", f"{source} PD VDD VDD", SWITCH, role=f"{what}, series switch of the n1 replica"),
         stack(f"{p}_R", "pmos", f"{n1} {n1} {source} VDD", pmos, 1, f"{what}, n1 replica, a column of M3"),
         stack(f"{p}_F", "nmos", f"{drain} {n1} {follower.output} VSS", nmos, 1, f"{what}, follower, a column of M4"),
-        stack(f"{p}_SH", "nmos", f"{follower.output} {drain} VSS VSS", nmos, SHUNT_COLUMNS[follower.shunt],
-              f"{what}, shunt"),
+        Part(f"{p}_SH", "nmos", (follower.output, drain, "VSS", "VSS"), nmos.width, nmos.length,
+             SHUNT_COLUMNS[follower.shunt], nmos.series + SHUNT_EXTRA_UNITS[follower.shunt],
+             f"{what}, shunt"),
         mos(f"{p}_PN", "nmos", f"{n1} PD VSS VSS", PULL_DOWN, role=f"{what}, holds the n1 replica at VSS"),
         mos(f"{p}_PD", "nmos", f"{drain} PD VSS VSS", PULL_DOWN, role=f"{what}, holds the follower's drain at VSS"),
         mos(f"{p}_PV", "nmos", f"{follower.output} PD VSS VSS", PULL_DOWN, role=f"{what}, holds its VM at VSS"),
@@ -99,24 +99,30 @@ def half_core_parts(prefix, vin, drain4, drain5, vm, sizing, what):
 
 
 def servo_parts(sizing):
-    """The replica's M4 and M5 currents, each mirrored onto VCM, push VCM toward their crossing."""
+    """The replica's M4 and M5 currents, each mirrored onto VCM, push VCM toward their crossing.
+
+    The M5 share is turned twice, and both of its mirrors are cascoded, so that each copy sees its
+    diode's drain voltage. The M4 share's output sits at VCM, too close to VDD for a cascode, so its
+    diode alone is cascoded down to the output's typical drop.
+    """
     nmos, pmos = sizing.devices.nmos, sizing.devices.pmos
     p_unit, n_unit = (pmos.width, pmos.length), (nmos.width, nmos.length)
     units = SERVO_OUTPUT_UNITS
     what = "servo amplifier"
     return half_core_parts("SR", "VCM", "sr_d4", "sr_d5", "VMS", sizing, "servo replica") + (
-        mos("SA_P4", "pmos", "sr_d4 sr_d4 VDD VDD", p_unit,
-            role=f"{what}, diode on the replica's M4"),
-        mos("SA_P4O", "pmos", "VCM sr_d4 VDD VDD", p_unit, units,
-            role=f"{what}, sources the M4 share into VCM"),
-        mos("SA_P5", "pmos", "sr_d5 sr_d5 VDD VDD", p_unit,
-            role=f"{what}, diode on the replica's M5"),
-        mos("SA_P5M", "pmos", "sa_g5 sr_d5 VDD VDD", p_unit,
-            role=f"{what}, turns the M5 share down to VSS"),
-        mos("SA_N5", "nmos", "sa_g5 sa_g5 VSS VSS", n_unit,
-            role=f"{what}, diode of the M5 share"),
-        mos("SA_N5O", "nmos", "VCM sa_g5 VSS VSS", n_unit, units,
-            role=f"{what}, sinks the M5 share from VCM"),
+        mos("SA_P4", "pmos", "sa_x4 sr_d4 VDD VDD", p_unit, role=f"{what}, diode on the replica's M4"),
+        mos("SA_P4C", "pmos", "sr_d4 sa_vbp sa_x4 VDD", p_unit, role=f"{what}, cascode of the M4 diode"),
+        mos("SA_P4O", "pmos", "VCM sr_d4 VDD VDD", p_unit, units, role=f"{what}, sources the M4 share into VCM"),
+        mos("SA_P5", "pmos", "sa_x5 sr_d5 VDD VDD", p_unit, role=f"{what}, diode on the replica's M5"),
+        mos("SA_P5C", "pmos", "sr_d5 sa_vbp sa_x5 VDD", p_unit, role=f"{what}, cascode of the M5 diode"),
+        mos("SA_P5M", "pmos", "sa_y5 sr_d5 VDD VDD", p_unit, role=f"{what}, turns the M5 share down to VSS"),
+        mos("SA_P5MC", "pmos", "sa_g5 sa_vbp sa_y5 VDD", p_unit, role=f"{what}, cascode of the turn"),
+        mos("SA_N5", "nmos", "sa_x6 sa_g5 VSS VSS", n_unit, role=f"{what}, diode of the M5 share"),
+        mos("SA_N5C", "nmos", "sa_g5 sa_vbn sa_x6 VSS", n_unit, role=f"{what}, cascode of the M5 share's diode"),
+        mos("SA_N5O", "nmos", "sa_y6 sa_g5 VSS VSS", n_unit, units, role=f"{what}, sinks the M5 share from VCM"),
+        mos("SA_N5OC", "nmos", "VCM sa_vbn sa_y6 VSS", n_unit, units, role=f"{what}, cascode of the sink"),
+        mos("SA_PB", "pmos", "sa_vbp sa_vbp VDD VDD", reference.PU, role=f"{what}, bias of the pMOS cascodes"),
+        mos("SA_NB", "nmos", "sa_vbn sa_vbn VSS VSS", reference.NU, role=f"{what}, bias of the nMOS cascodes"),
         mos("SA_HV", "nmos", "VCM PD VSS VSS", VCM_HOLD, role=f"{what}, holds VCM at VSS"),
         mim("SA_CV", "VCM VSS", MIM["VCM"], f"{what}, decoupling of VCM"),
     )
@@ -145,25 +151,8 @@ def reference_nets():
     for follower in FOLLOWERS:
         nets[follower.source_pin] = f"{follower.prefix.lower()}_d"
         nets[follower.sink_pin] = f"{follower.prefix.lower()}_n1"
-    for pin in SPARE:
-        nets[pin] = "spare"
+    nets.update(CASCODE_BIAS)
     missing = [pin for pin in reference.PORTS if pin not in nets]
     if missing:
         raise BiasDesignError(f"no net of the bias block on the reference's {', '.join(missing)}")
     return nets
-
-
-# HAND FIGURES
-
-def mim_capacitance(side):
-    """Area term of a square cap_mim_m3_1, in F."""
-    if not (math.isfinite(side) and side > 0):
-        raise BiasDesignError(f"a MiM side must be a positive finite length, not {side!r}")
-    return CAPACITANCE_PER_UM2 * side * side
-
-
-def servo_quiescent(replica_stage):
-    """VDD current of the servo's amplifier at balance: the output leg and the leg that turns M5's share."""
-    if not (math.isfinite(replica_stage) and replica_stage > 0):
-        raise BiasDesignError(f"the replica's stage-1 current must be positive, not {replica_stage!r}")
-    return (SERVO_OUTPUT_UNITS + 1) * replica_stage

@@ -53,6 +53,7 @@ AGREEMENT = 0.10  # largest share by which a line of the current budget may diff
 VCM_BAND = 1.83e-3  # V, VCM's band at ss, 125 C
 VM_BANDS = (0.5e-3, 0.24e-3)  # V, VM's loose and tight bands
 VM_LINE = wake.ALLOTTED["vm"]
+BIAS_LINE_END = wake.ALLOTTED["reference"] + wake.ALLOTTED["bias"]  # s after t0, where VCM's line may begin
 
 # POINTS AND CASES
 CHECK_POINT = ("tt", 27)
@@ -198,7 +199,7 @@ def line_probes(text):
             raise StudyError(f"the reference sources nothing on {follower.source_pin}")
         lines[f"follower_{follower.prefix.lower()}"] = bias(f"{follower.prefix}_R") + sourced
     lines["servo_replica"] = bias("SR_M3", "SA_P4", "SA_P5")
-    lines["servo_amplifier"] = bias("SA_P4O", "SA_P5M")
+    lines["servo_amplifier"] = bias("SA_P4O", "SA_P5M", "SA_PB")
     lines["outref_replica"] = bias("OR_M3", "OR_M4", "OR_M5")
     return lines
 
@@ -557,7 +558,8 @@ def wake_figures(run, point, t0=T0, window=WINDOW):
     deviation = np.abs(np.asarray(record["vm"], dtype=float) - final["vm"])
     after_t0 = (time >= t0) & (time <= t0 + window)
     landed = after_t0 & (time >= t0 + vcm)
-    return {"vcm": vcm, "vm_loose": vm[0], "vm": vm[1], "vm_after_vcm": vm[1] - vcm, "out": out,
+    return {"vcm": vcm, "vm_loose": vm[0], "vm": vm[1], "vm_after_vcm": vm[1] - vcm,
+            "vm_after_lines": vm[1] - max(vcm, BIAS_LINE_END), "out": out,
             "excursion": float(deviation[after_t0].max()), "excursion_landed": float(deviation[landed].max())}
 
 
@@ -574,7 +576,7 @@ LINES = (("pair_stage", "pair, stage 1 of both cores (M3)"),
          ("follower_fs", "servo replica's follower"),
          ("follower_fo", "OUTREF replica's follower"),
          ("servo_replica", "servo replica (M3, M4 and M5)"),
-         ("servo_amplifier", "servo amplifier (SA_P4O and SA_P5M)"),
+         ("servo_amplifier", "servo amplifier (SA_P4O, SA_P5M and the cascode bias SA_PB)"),
          ("outref_replica", "OUTREF replica (M3 and R_L)"))
 
 
@@ -624,10 +626,12 @@ def hand_lines(op, parts, core_columns, tag="full"):
         lines[f"follower_{each.prefix.lower()}"] = follower
     lines["servo_replica"] = replica * (1 + 2 * parts["SR_M5"].count / parts["SR_M2"].count)
 
-    # SA_P4O mirrors the replica's M4 share onto VCM, and SA_P5M turns its M5 share down to VSS
+    # SA_P4O mirrors the replica's M4 share onto VCM, SA_P5M turns its M5 share down to VSS, and SA_PB
+    # carries the sunk output that biases the pMOS cascodes
     drains = {name: parts[f"SR_{name}"].count * unit[f"sr_{name.lower()}"] for name in ("M4", "M5")}
     lines["servo_amplifier"] = (parts["SA_P4O"].count / parts["SA_P4"].count * drains["M4"]
-                                + parts["SA_P5M"].count / parts["SA_P5"].count * drains["M5"])
+                                + parts["SA_P5M"].count / parts["SA_P5"].count * drains["M5"]
+                                + reference_hand.sink_current(ptat, vbe))
     lines["outref_replica"] = outref * (1 + 2 * parts["OR_M5"].count / parts["OR_M2"].count)
     return lines
 
@@ -785,22 +789,31 @@ def wake_table(found):
     loose, tight = (f"{band * 1e3:g}" for band in VM_BANDS)
     rows = [f"| point | VCM until t0 | VM's largest excursion, mV | after VCM lands, mV "
             f"| VCM within {VCM_BAND * 1e3:g} mV, us | VM within {loose} mV, us | VM within {tight} mV, us "
-            "| VM after VCM, us | OUT band, mV | OUT within 1%, us |", "|" + "---|" * 10]
-    late = {}
+            "| VM after VCM, us | VM after the later of VCM and the bias line, us | OUT band, mV "
+            "| OUT within 1%, us |", "|" + "---|" * 11]
+    late, later = {}, {}
     for point in WAKE_POINTS:
         for case in WAKE_CASES:
             figures = wake_figures(found[("wake", case, point)], point)
             late[(case, point)] = figures["vm_after_vcm"]
+            later[(case, point)] = figures["vm_after_lines"]
             start = "held at VSS by the block" if case == "vcm_low" else "held at VDD by the bench"
             rows.append(f"| {point_name(point)} | {start} | {figures['excursion'] * 1e3:.1f} | "
                         f"{figures['excursion_landed'] * 1e3:.2f} | {figures['vcm'] * 1e6:.2f} | "
                         f"{figures['vm_loose'] * 1e6:.2f} | {figures['vm'] * 1e6:.2f} | "
-                        f"{figures['vm_after_vcm'] * 1e6:+.2f} | {out_band(point) * 1e3:.2f} | "
+                        f"{figures['vm_after_vcm'] * 1e6:+.2f} | {figures['vm_after_lines'] * 1e6:+.2f} | "
+                        f"{out_band(point) * 1e3:.2f} | "
                         f"{figures['out'] * 1e6:.2f} |")
     key, slowest = greatest(late)
     rows += ["", f"VM comes within {tight} mV at most {slowest * 1e6:.2f} us after VCM lands "
                  f"({point_name(key[1])}, VCM {'low' if key[0] == 'vcm_low' else 'high'} until t0), against the "
                  f"{VM_LINE * 1e6:g} us of its line ({verdict(slowest <= VM_LINE)})."]
+    key, slowest = greatest(later)
+    rows += ["", f"VCM's line of the wake-up budget begins where the bias line ends, {BIAS_LINE_END * 1e6:g} us "
+                 "after t0, so a VCM that lands earlier leaves VM still following I_ref. Counted from the later of "
+                 f"the two, VM comes within {tight} mV at most {slowest * 1e6:.2f} us after "
+                 f"({point_name(key[1])}, VCM {'low' if key[0] == 'vcm_low' else 'high'} until t0), against the same "
+                 f"{VM_LINE * 1e6:g} us ({verdict(slowest <= VM_LINE)})."]
     return rows
 
 

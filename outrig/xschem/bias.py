@@ -27,7 +27,7 @@ def schematic(sizing, parts=None):
                  "replica (Outrig architecture, section Bias block). Units are joined by net labels.", -400, -260, 0.3)
     port_pins(drawing, PORTS, DIRECTIONS)
 
-    drawing.text("outrig_ref: its spare outputs ISRV_P and ISRV_N are joined on the net spare", -1400, 300, 0.25)
+    drawing.text("outrig_ref: ISRV_P and ISRV_N bias the servo's cascodes", -1400, 300, 0.25)
     place(drawing, f"{reference.CELL}.sym", reference.SYMBOL.read_text(), -1000, 600, f"name={REFERENCE}",
           bias.reference_nets())
 
