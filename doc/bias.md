@@ -166,7 +166,7 @@ From `make bias-study` on commit 8634550 (tables below):
 ## Results
 
 <!-- begin bias: written by python -m outrig.study.bias --write -->
-Written by `make bias-study` on commit 8634550. Each run is kept in build/study/bias/POINT/RUN.
+Written by `make bias-study` on commit 30ea7da. Each run is kept in build/study/bias/POINT/RUN.
 
 ### Operating points
 
@@ -174,23 +174,23 @@ From benches/study/bias_op.sp at every point and crossing, vi = 0 and +0.3 V (ru
 
 | point | VCM, V | VM, V | VMS, V | VMO, V | shunt less VM at vi = 0, FM, FS, FO, V | a of M4, V | a of M5, V | V00, V | OUTREF less V00, mV | VDD current at vi = 0, uA | at vi = +0.3 V, uA | M1 margin at vi = +0.3 V, V (core) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt, -40 C | 2.7013 | 0.6038 | 0.6037 | 0.6037 | 0.734, 0.667, 0.667 | 0.280 | 0.279 | 2.4531 | -0.62 | 44.46 | 47.75 | 0.203 (A) |
-| tt, 27 C | 2.6408 | 0.6909 | 0.6906 | 0.6906 | 0.655, 0.574, 0.574 | 0.339 | 0.337 | 2.4337 | -0.79 | 44.85 | 46.93 | 0.269 (A) |
-| tt, 125 C | 2.5368 | 0.8245 | 0.8235 | 0.8235 | 0.522, 0.424, 0.424 | 0.418 | 0.415 | 2.4028 | -2.70 | 44.68 | 45.91 | 0.378 (A) |
-| ss, -40 C | 2.7214 | 0.5720 | 0.5718 | 0.5718 | 0.767, 0.703, 0.703 | 0.268 | 0.266 | 2.4389 | -0.61 | 39.96 | 43.22 | 0.173 (A) (asked) |
-| ss, 27 C | 2.6534 | 0.6626 | 0.6624 | 0.6624 | 0.680, 0.602, 0.602 | 0.323 | 0.321 | 2.4218 | -0.74 | 40.20 | 42.27 | 0.247 (A) |
-| ss, 125 C | 2.5384 | 0.8014 | 0.8007 | 0.8007 | 0.535, 0.440, 0.440 | 0.398 | 0.394 | 2.3937 | -2.03 | 39.89 | 41.12 | 0.368 (A) |
-| ff, -40 C | 2.6920 | 0.6295 | 0.6294 | 0.6294 | 0.714, 0.644, 0.644 | 0.297 | 0.297 | 2.4683 | -0.64 | 50.89 | 54.19 | 0.220 (A) |
-| ff, 27 C | 2.6416 | 0.7115 | 0.7113 | 0.7113 | 0.647, 0.562, 0.562 | 0.360 | 0.360 | 2.4464 | -0.83 | 51.51 | 53.59 | 0.274 (A) |
-| ff, 125 C | 2.5522 | 0.8381 | 0.8369 | 0.8369 | 0.532, 0.427, 0.427 | 0.447 | 0.444 | 2.4128 | -3.13 | 51.49 | 52.72 | 0.368 (A) |
-| ss, res low, -40 C | 2.8113 | 0.5185 | 0.5184 | 0.5184 | 0.886, 0.812, 0.812 | 0.309 | 0.307 | 2.4476 | -0.60 | 52.78 | 55.97 | 0.065 (A) (asked) |
-| ss, res low, 27 C | 2.7652 | 0.5980 | 0.5978 | 0.5978 | 0.824, 0.735, 0.735 | 0.374 | 0.371 | 2.4290 | -0.69 | 53.19 | 55.21 | 0.115 (A) (asked) |
-| ss, res low, 125 C | 2.6800 | 0.7218 | 0.7214 | 0.7214 | 0.716, 0.606, 0.606 | 0.463 | 0.457 | 2.4004 | -1.05 | 52.80 | 54.00 | 0.205 (A) (asked) |
-| ff, res high, -40 C | 2.6045 | 0.6815 | 0.6813 | 0.6813 | 0.600, 0.538, 0.538 | 0.257 | 0.257 | 2.4596 | -0.68 | 38.55 | 41.90 | 0.325 (A) |
-| ff, res high, 27 C | 2.5329 | 0.7744 | 0.7741 | 0.7741 | 0.508, 0.433, 0.433 | 0.311 | 0.311 | 2.4388 | -1.13 | 38.96 | 41.08 | 0.402 (A) |
-| ff, res high, 125 C | 2.4250 | 0.9142 | 0.9080 | 0.9080 | 0.356, 0.276, 0.276 | 0.383 | 0.387 | 2.3980 | -17.92 | 39.46 | 40.71 | 0.514 (A) |
+| tt, -40 C | 2.7169 | 0.6038 | 0.6038 | 0.6038 | 0.727, 0.710, 0.711 | 0.275 | 0.286 | 2.4481 | -0.15 | 43.29 | 46.56 | 0.184 (A) |
+| tt, 27 C | 2.6578 | 0.6909 | 0.6908 | 0.6908 | 0.648, 0.628, 0.628 | 0.333 | 0.345 | 2.4282 | -0.18 | 43.60 | 45.68 | 0.248 (A) |
+| tt, 125 C | 2.5558 | 0.8244 | 0.8242 | 0.8242 | 0.515, 0.491, 0.491 | 0.413 | 0.423 | 2.3968 | -0.43 | 43.35 | 44.58 | 0.356 (A) |
+| ss, -40 C | 2.7364 | 0.5720 | 0.5719 | 0.5719 | 0.761, 0.745, 0.745 | 0.263 | 0.273 | 2.4339 | -0.15 | 38.92 | 42.17 | 0.155 (A) (asked) |
+| ss, 27 C | 2.6698 | 0.6626 | 0.6626 | 0.6626 | 0.673, 0.654, 0.654 | 0.318 | 0.328 | 2.4163 | -0.17 | 39.09 | 41.15 | 0.228 (A) |
+| ss, 125 C | 2.5572 | 0.8013 | 0.8012 | 0.8012 | 0.528, 0.505, 0.505 | 0.393 | 0.402 | 2.3877 | -0.36 | 38.73 | 39.95 | 0.347 (A) |
+| ff, -40 C | 2.7081 | 0.6295 | 0.6295 | 0.6295 | 0.707, 0.690, 0.690 | 0.292 | 0.304 | 2.4634 | -0.15 | 49.53 | 52.81 | 0.200 (A) |
+| ff, 27 C | 2.6592 | 0.7115 | 0.7114 | 0.7114 | 0.640, 0.619, 0.619 | 0.355 | 0.368 | 2.4410 | -0.19 | 50.05 | 52.13 | 0.253 (A) |
+| ff, 125 C | 2.5716 | 0.8381 | 0.8379 | 0.8379 | 0.525, 0.499, 0.499 | 0.441 | 0.453 | 2.4070 | -0.43 | 49.92 | 51.15 | 0.345 (A) |
+| ss, res low, -40 C | 2.8267 | 0.5185 | 0.5185 | 0.5185 | 0.879, 0.860, 0.860 | 0.304 | 0.314 | 2.4430 | -0.15 | 51.36 | 54.53 | 0.046 (A) (asked) |
+| ss, res low, 27 C | 2.7820 | 0.5980 | 0.5979 | 0.5979 | 0.818, 0.795, 0.795 | 0.369 | 0.379 | 2.4240 | -0.17 | 51.68 | 53.69 | 0.095 (A) (asked) |
+| ss, res low, 125 C | 2.6996 | 0.7218 | 0.7217 | 0.7217 | 0.709, 0.682, 0.682 | 0.457 | 0.466 | 2.3948 | -0.22 | 51.26 | 52.45 | 0.182 (A) (asked) |
+| ff, res high, -40 C | 2.6202 | 0.6815 | 0.6814 | 0.6814 | 0.594, 0.578, 0.578 | 0.252 | 0.264 | 2.4543 | -0.16 | 37.54 | 40.89 | 0.306 (A) |
+| ff, res high, 27 C | 2.5499 | 0.7744 | 0.7743 | 0.7743 | 0.501, 0.483, 0.483 | 0.306 | 0.319 | 2.4331 | -0.24 | 37.88 | 40.00 | 0.382 (A) |
+| ff, res high, 125 C | 2.4367 | 0.9141 | 0.9131 | 0.9131 | 0.353, 0.331, 0.331 | 0.380 | 0.392 | 2.3937 | -2.59 | 37.95 | 39.20 | 0.501 (A) |
 
-The least shunt margin at the corners is 0.424 V (FS at vi = +0.3 V, tt, 125 C) against 0.3 V or more (met), and at the crossings 0.276 V (FS at vi = +0.3 V, ff, res high, 125 C, missed). The least overdrive of core A's M4 and M5 at vi = 0 is 0.257 V (M4, ff, res high, -40 C) against 0.25 V or more (met). M1's least saturation margin is 0.065 V (core A, ss, res low, -40 C) against a limit above 0 (met). The points asked for read 0.173 V at ss, -40 C, 0.065 V at ss, res low, -40 C, 0.115 V at ss, res low, 27 C, 0.205 V at ss, res low, 125 C.
+The least shunt margin at the corners is 0.491 V (FS at vi = +0.3 V, tt, 125 C) against 0.3 V or more (met), and at the crossings 0.331 V (FS at vi = +0.3 V, ff, res high, 125 C, met). The least overdrive of core A's M4 and M5 at vi = 0 is 0.252 V (M4, ff, res high, -40 C) against 0.25 V or more (met). M1's least saturation margin is 0.046 V (core A, ss, res low, -40 C) against a limit above 0 (met). The points asked for read 0.155 V at ss, -40 C, 0.046 V at ss, res low, -40 C, 0.095 V at ss, res low, 27 C, 0.182 V at ss, res low, 125 C.
 
 ### VCM against the pair's a1 = a2 level
 
@@ -198,15 +198,15 @@ From benches/study/bias_op.sp, benches/study/bias_pair.sp with VCM forced and sw
 
 | point | closed-loop VCM, V | core A's a1 = a2 level in the block, V | VCM less it, mV | within 30 mV | within 16 mV from below | the study's a1 = a2 level, V | VCM less it, mV | within both | VM, V | VM of the study's model, V |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt, -40 C | 2.7013 | 2.7171 | -15.8 | yes | yes | 2.6936 | +7.7 | yes | 0.6038 | 0.6175 |
-| tt, 27 C | 2.6408 | 2.6589 | -18.1 | yes | no | 2.6320 | +8.8 | yes | 0.6909 | 0.7061 |
-| tt, 125 C | 2.5368 | 2.5574 | -20.6 | yes | no | 2.5350 | +1.8 | yes | 0.8245 | 0.8366 |
-| ss, -40 C | 2.7214 | 2.7370 | -15.6 | yes | yes | 2.7462 | -24.9 | no | 0.5720 | 0.5665 |
-| ss, 27 C | 2.6534 | 2.6712 | -17.9 | yes | no | 2.6859 | -32.5 | no | 0.6626 | 0.6542 |
-| ss, 125 C | 2.5384 | 2.5590 | -20.6 | yes | no | 2.5912 | -52.8 | no | 0.8014 | 0.7836 |
-| ff, -40 C | 2.6920 | 2.7082 | -16.2 | yes | no | 2.6410 | +51.0 | no | 0.6295 | 0.6687 |
-| ff, 27 C | 2.6416 | 2.6602 | -18.6 | yes | no | 2.5781 | +63.5 | no | 0.7115 | 0.7581 |
-| ff, 125 C | 2.5522 | 2.5733 | -21.0 | yes | no | 2.4788 | +73.4 | no | 0.8381 | 0.8898 |
+| tt, -40 C | 2.7169 | 2.7171 | -0.3 | yes | yes | 2.6936 | +23.2 | yes | 0.6038 | 0.6175 |
+| tt, 27 C | 2.6578 | 2.6589 | -1.1 | yes | yes | 2.6320 | +25.8 | yes | 0.6909 | 0.7061 |
+| tt, 125 C | 2.5558 | 2.5574 | -1.5 | yes | yes | 2.5350 | +20.8 | yes | 0.8244 | 0.8366 |
+| ss, -40 C | 2.7364 | 2.7370 | -0.6 | yes | yes | 2.7462 | -9.8 | yes | 0.5720 | 0.5665 |
+| ss, 27 C | 2.6698 | 2.6712 | -1.4 | yes | yes | 2.6859 | -16.1 | no | 0.6626 | 0.6542 |
+| ss, 125 C | 2.5572 | 2.5590 | -1.8 | yes | yes | 2.5912 | -34.0 | no | 0.8013 | 0.7836 |
+| ff, -40 C | 2.7081 | 2.7082 | -0.1 | yes | yes | 2.6410 | +67.0 | no | 0.6295 | 0.6687 |
+| ff, 27 C | 2.6592 | 2.6602 | -1.0 | yes | yes | 2.5781 | +81.1 | no | 0.7115 | 0.7581 |
+| ff, 125 C | 2.5716 | 2.5733 | -1.6 | yes | yes | 2.4788 | +92.9 | no | 0.8381 | 0.8898 |
 
 ### Servo's final point and sense
 
@@ -214,16 +214,16 @@ From benches/study/bias_replica.sp on the top with the replica's input cut from 
 
 | figure at tt, 27 C | V |
 |---|---|
-| closed-loop VCM | 2.6408 |
-| the replica's M4 and M5 currents cross | 2.6592 |
-| the amplifier's output meets the 100 nA load | 2.6408 |
+| closed-loop VCM | 2.6578 |
+| the replica's M4 and M5 currents cross | 2.6589 |
+| the amplifier's output meets the 100 nA load | 2.6578 |
 
-Closed-loop VCM lies -18.5 mV from the replica's crossing, against 5 mV either way (missed).
+Closed-loop VCM lies -1.2 mV from the replica's crossing, against 5 mV either way (met).
 
 | VCM forced to | servo's output current, uA | current into the forcing source, uA | acts to |
 |---|---|---|---|
-| 2.5908 V, below | +1.817 | +1.715 | raise VCM (met) |
-| 2.6907 V, above | -1.645 | -1.748 | lower VCM (met) |
+| 2.6078 V, below | +1.252 | +1.151 | raise VCM (met) |
+| 2.7078 V, above | -1.071 | -1.172 | lower VCM (met) |
 
 ### Loop stability
 
@@ -231,17 +231,17 @@ From benches/study/bias_loop_servo.sp, the servo broken at the replica's input b
 
 | loop | load on VCM, pF | point | DC loop gain | unity-gain frequency, MHz | phase margin, degrees |
 |---|---|---|---|---|---|
-| servo | 0 | ss, -40 C | 93.0 | 1.393 | 53.4 |
-| servo | 0 | tt, 27 C | 81.4 | 1.279 | 53.3 |
-| servo | 0 | ff, 125 C | 63.7 | 1.126 | 54.7 |
-| servo | 5 | ss, -40 C | 93.0 | 0.700 | 72.1 |
-| servo | 5 | tt, 27 C | 81.4 | 0.610 | 73.1 |
-| servo | 5 | ff, 125 C | 63.7 | 0.510 | 74.5 |
-| main VM follower | 5 | ss, -40 C | 220.3 | 1.015 | 63.5 |
-| main VM follower | 5 | tt, 27 C | 182.3 | 0.925 | 63.9 |
-| main VM follower | 5 | ff, 125 C | 78.3 | 0.798 | 65.9 |
+| servo | 0 | ss, -40 C | 99.4 | 1.042 | 62.1 |
+| servo | 0 | tt, 27 C | 87.0 | 0.950 | 62.2 |
+| servo | 0 | ff, 125 C | 68.0 | 0.836 | 63.0 |
+| servo | 5 | ss, -40 C | 99.4 | 0.486 | 77.6 |
+| servo | 5 | tt, 27 C | 87.0 | 0.420 | 78.4 |
+| servo | 5 | ff, 125 C | 68.0 | 0.350 | 79.5 |
+| main VM follower | 5 | ss, -40 C | 220.0 | 1.135 | 60.1 |
+| main VM follower | 5 | tt, 27 C | 181.1 | 1.026 | 60.9 |
+| main VM follower | 5 | ff, 125 C | 74.6 | 0.876 | 63.4 |
 
-The servo's least phase margin is 53.3 degrees (0 pF, tt, 27 C) against 45 or more (met). The main VM follower's least is 63.5 degrees (ss, -40 C) (met).
+The servo's least phase margin is 62.1 degrees (0 pF, ss, -40 C) against 45 or more (met). The main VM follower's least is 60.1 degrees (ss, -40 C) (met).
 
 ### Current by line at vi = +0.3 V
 
@@ -249,32 +249,34 @@ From benches/study/bias_op.sp (run op).
 
 | line | ff, -40 C, uA | by hand, uA | difference | ff, 125 C, uA | by hand, uA | difference |
 |---|---|---|---|---|---|---|
-| pair, stage 1 of both cores (M3) | 7.11 | 7.11 | +0.0% | 6.27 | 6.27 | +0.0% |
-| pair, R_L (M4 and M5 of both cores) | 14.23 | 14.22 | +0.0% | 12.65 | 12.54 | +0.9% |
-| reference, less its sourced outputs | 6.25 | 5.99 | +4.4% | 7.44 | 7.22 | +3.1% |
+| pair, stage 1 of both cores (M3) | 7.40 | 7.40 | +0.0% | 6.48 | 6.48 | +0.0% |
+| pair, R_L (M4 and M5 of both cores) | 14.29 | 14.79 | -3.4% | 12.73 | 12.96 | -1.8% |
+| reference, less its sourced outputs | 6.25 | 5.99 | +4.3% | 7.43 | 7.22 | +3.0% |
 | main VM follower | 2.25 | 2.21 | +2.0% | 2.26 | 2.23 | +1.5% |
-| servo replica's follower | 2.26 | 2.21 | +2.1% | 2.26 | 2.23 | +1.6% |
-| OUTREF replica's follower | 2.26 | 2.21 | +2.1% | 2.26 | 2.23 | +1.6% |
-| servo replica (M3, M4 and M5) | 4.51 | 4.38 | +3.0% | 4.43 | 4.32 | +2.6% |
-| servo amplifier (SA_P4O and SA_P5M) | 10.80 | 11.00 | -1.8% | 10.71 | 10.73 | -0.3% |
-| OUTREF replica (M3 and R_L) | 4.51 | 4.38 | +3.0% | 4.43 | 4.32 | +2.5% |
+| servo replica's follower | 2.26 | 2.21 | +2.1% | 2.26 | 2.23 | +1.5% |
+| OUTREF replica's follower | 2.26 | 2.21 | +2.1% | 2.26 | 2.23 | +1.5% |
+| servo replica (M3, M4 and M5) | 4.60 | 4.60 | +0.1% | 4.50 | 4.48 | +0.3% |
+| servo amplifier (SA_P4O, SA_P5M and the cascode bias SA_PB) | 8.91 | 8.78 | +1.5% | 8.72 | 8.63 | +1.1% |
+| OUTREF replica (M3 and R_L) | 4.60 | 4.60 | +0.1% | 4.50 | 4.48 | +0.3% |
 | rest (switches, start-up and leakage) | 0.004 | | | 0.005 | | |
-| VDD current | **54.19** | 53.72 | | **52.72** | 52.08 | |
+| VDD current | **52.81** | 52.78 | | **51.15** | 50.95 | |
 
-At ff, -40 C the VDD current is 54.19 uA against the plan's 54 uA (missed) and the 60 uA limit (met), and every line is within 10% of its hand figure. At ff, 125 C the VDD current is 52.72 uA against the plan's 54 uA (met) and the 60 uA limit (met), and every line is within 10% of its hand figure.
+At ff, -40 C the VDD current is 52.81 uA against the plan's 54 uA (met) and the 60 uA limit (met), and every line is within 10% of its hand figure. At ff, 125 C the VDD current is 51.15 uA against the plan's 54 uA (met) and the 60 uA limit (met), and every line is within 10% of its hand figure.
 
 ### VM after VCM lands
 
 From benches/study/bias_wake.sp, vi = +0.3 V, PD falls at 1 us (runs wake_vcm_low and wake_vcm_high).
 
-| point | VCM until t0 | VM's largest excursion, mV | after VCM lands, mV | VCM within 1.83 mV, us | VM within 0.5 mV, us | VM within 0.24 mV, us | VM after VCM, us | OUT band, mV | OUT within 1%, us |
-|---|---|---|---|---|---|---|---|---|---|
-| ss, -40 C | held at VSS by the block | 572.2 | 5.01 | 2.91 | 3.04 | 3.17 | +0.26 | 1.78 | 3.28 |
-| ss, -40 C | held at VDD by the bench | 572.2 | 8.51 | 1.96 | 2.28 | 2.30 | +0.33 | 1.78 | 2.38 |
-| ss, 125 C | held at VSS by the block | 801.6 | 1.58 | 3.06 | 3.18 | 3.24 | +0.18 | 0.70 | 3.42 |
-| ss, 125 C | held at VDD by the bench | 801.6 | 0.47 | 2.63 | 2.42 | 2.77 | +0.15 | 0.70 | 2.93 |
+| point | VCM until t0 | VM's largest excursion, mV | after VCM lands, mV | VCM within 1.83 mV, us | VM within 0.5 mV, us | VM within 0.24 mV, us | VM after VCM, us | VM after the later of VCM and the bias line, us | OUT band, mV | OUT within 1%, us |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ss, -40 C | held at VSS by the block | 572.2 | 2.21 | 2.15 | 2.25 | 2.27 | +0.12 | -0.03 | 1.78 | 2.40 |
+| ss, -40 C | held at VDD by the bench | 572.2 | 4.35 | 2.09 | 2.47 | 2.51 | +0.42 | +0.21 | 1.78 | 2.36 |
+| ss, 125 C | held at VSS by the block | 801.6 | 0.14 | 3.15 | 2.86 | 2.99 | -0.17 | -0.17 | 0.70 | 2.95 |
+| ss, 125 C | held at VDD by the bench | 801.5 | 0.11 | 3.04 | 2.83 | 2.93 | -0.11 | -0.11 | 0.70 | 2.96 |
 
-VM comes within 0.24 mV at most 0.33 us after VCM lands (ss, -40 C, VCM high until t0), against the 0.4 us of its line (met).
+VM comes within 0.24 mV at most 0.42 us after VCM lands (ss, -40 C, VCM high until t0), against the 0.4 us of its line (missed).
+
+VCM's line of the wake-up budget begins where the bias line ends, 2.3 us after t0, so a VCM that lands earlier leaves VM still following I_ref. Counted from the later of the two, VM comes within 0.24 mV at most 0.21 us after (ss, -40 C, VCM high until t0), against the same 0.4 us (met).
 
 ### Power-down
 
@@ -283,5 +285,5 @@ From benches/study/bias_op.sp with PD high (run pd).
 | point | VDD current with PD high, nA | the main pair's M3 and R_L, nA | the rest, nA |
 |---|---|---|---|
 | tt, 27 C | 0.43 | 0.03 | 0.41 |
-| ff, 125 C | 1.68 | 0.14 | 1.54 |
+| ff, 125 C | 1.61 | 0.14 | 1.47 |
 <!-- end bias -->
