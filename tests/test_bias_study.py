@@ -499,3 +499,22 @@ def test_operating_point_at_tt(top_text, sizing, tmp_path):
     assert all(row["agrees"] for row in rows.values())
     assert abs(totals["rest"]) < 0.05
     assert 2.5 < op["zero_vcm_v"] < 2.8 and study.least_shunt(op)[1] > study.SHUNT_MIN
+
+
+# SERVO BY HAND
+
+def test_slope_at_the_crossing_of_two_lines():
+    level = np.linspace(2.5, 2.8, 31)
+    first, second = 1e-6 - 3e-6 * (level - 2.64), 1e-6 + 2e-6 * (level - 2.64)
+    assert study.slope_at_crossing(level, first, second) == pytest.approx(-5e-6)
+
+
+def test_unity_gain_by_hand():
+    capacitance = study.MIM_AREA_CAPACITANCE * hand.MIM["VCM"] ** 2 + 5e-12
+    assert study.servo_unity_by_hand(-20e-6, 5e-12) == pytest.approx(20e-6 / (2 * math.pi * capacitance))
+
+
+@pytest.mark.parametrize("transconductance", [0.0, 20e-6])
+def test_unity_gain_of_the_wrong_sense_is_refused(transconductance):
+    with pytest.raises(StudyError, match="no servo"):
+        study.servo_unity_by_hand(transconductance, 5e-12)

@@ -89,7 +89,7 @@ def test_worst_output_first_or_last(tmp_path, worst):
     other = PINS[-1] if worst == PINS[0] else PINS[0]
     write_operating(tmp_path)
     write_case(tmp_path, "pd", {worst: 0.9, other: 0.97})
-    operating = bench.operating_values(tmp_path / bench.OPERATING, PROBES, 1e-6)
+    operating = bench.operating_values(tmp_path / bench.OPERATING, PROBES)
     _, t0, _ = start_case("pd")
     assert bench.case_ratio(tmp_path / "startup_pd.txt", "pd", t0, WINDOW, operating, 1e-6, PROBES) == (
         worst, pytest.approx(0.9))
@@ -162,14 +162,22 @@ def test_missing_probe_in_operating_point_fails(tmp_path):
 
 
 @pytest.mark.parametrize("share, held", [(0.5, True), (0.499, False)])
-def test_operating_value_below_half_the_hand_value_fails(tmp_path, share, held):
+def test_operating_value_below_half_the_hand_value_fails_the_row(tmp_path, share, held):
     run_folder(tmp_path)
     write_operating(tmp_path, {"IVMO_N": share * hand.OUTPUT_UA * 1e-6})
-    if held:
-        assert top_benches.measure_startup(tmp_path)["iref_op_ua"] == pytest.approx(share)
-    else:
-        with pytest.raises(StartupError, match="the operating point, IVMO_N: .* below half"):
-            top_benches.measure_startup(tmp_path)
+    figures = top_benches.measure_startup(tmp_path)
+    assert figures["iref_op_ua"] == pytest.approx(share)
+    assert figures["op_held"] == (1 if held else 0)
+    if not held:
+        assert figures["iref_ratio_min"] == pytest.approx(share) and share < RATIO_MIN
+
+
+def test_a_reference_stuck_at_zero_fails_the_row(tmp_path):
+    """The start-up device removed: the operating point lands at zero current and so does every case."""
+    run_folder(tmp_path)
+    write_operating(tmp_path, {pin: 1e-12 for pin, _, _ in PROBES})
+    figures = top_benches.measure_startup(tmp_path)
+    assert figures["op_held"] == 0 and figures["iref_ratio_min"] < 1e-5
 
 
 @pytest.mark.parametrize("start, held", [(bench.START_SHARE, True), (bench.START_SHARE + 0.001, False)])

@@ -62,20 +62,15 @@ def output_currents(columns, probes, name):
 
 # FIGURES
 
-def operating_values(path, probes, hand_value):
-    """Each output's current at the steered operating point, by pin, in A, each held to half the hand
-    value."""
+def operating_values(path, probes):
+    """Each output's current at the steered operating point, by pin, in A."""
     path = Path(path)
     currents = output_currents(read_named(path), probes, path.name)
     rows = {len(values) for values in currents.values()}
     if rows != {1}:
         raise startup.StartupError(f"{path.name} holds {max(rows)} rows, not the one of an operating point")
-    values = {pin: float(values[0]) for pin, values in currents.items()}
-    for pin, value in values.items():
-        try:
-            startup.startup_ratio(value, value, hand_value)
-        except startup.StartupError as error:
-            raise startup.StartupError(f"the operating point, {pin}: {error}") from None
+    values = {pin: startup.finite(f"the operating current of {pin}", float(values[0]))
+              for pin, values in currents.items()}
     return values
 
 
@@ -117,16 +112,27 @@ def case_ratio(path, case, t0, window, operating, hand_value, probes, forced=Tru
 def measure(folder, cases, window, probes, hand_value):
     """The least operating value in uA, the least ratio over every case and each case's own.
 
-    cases maps each case's name to its t0.
+    cases maps each case's name to its t0. An operating point that did not hold the intended state, with
+    an output below half the hand value, fails the row rather than the run: the ratios are then taken
+    against the hand value, and the least ratio is no more than the least operating value over the hand
+    value, below a half, whatever the cases reach.
     """
     if not cases:
         raise startup.StartupError("no start-up case is given")
+    hand_value = startup.finite("the hand value", hand_value)
+    if hand_value <= 0:
+        raise startup.StartupError(f"the hand value is {hand_value:g}, not a positive current")
     folder = Path(folder)
-    operating = operating_values(folder / OPERATING, probes, hand_value)
-    ratios = {case: case_ratio(folder / RECORD.format(case=case), case, t0, window, operating, hand_value, probes,
+    operating = operating_values(folder / OPERATING, probes)
+    lowest = min(operating.values())
+    held = lowest >= startup.HELD_SHARE * hand_value
+    basis = operating if held else {pin: hand_value for pin in operating}
+    ratios = {case: case_ratio(folder / RECORD.format(case=case), case, t0, window, basis, hand_value, probes,
                                case not in STEADY)[1]
               for case, t0 in cases.items()}
     _, least = startup.worst(ratios)
-    figures = {"iref_op_ua": min(operating.values()) * 1e6, "iref_ratio_min": least}
+    if not held:
+        least = min(least, lowest / hand_value)
+    figures = {"iref_op_ua": lowest * 1e6, "op_held": 1 if held else 0, "iref_ratio_min": least}
     figures.update({f"ratio_{case}": ratio for case, ratio in ratios.items()})
     return figures

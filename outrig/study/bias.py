@@ -72,6 +72,8 @@ STEP = 2e-9  # s, largest time step of a wake
 SWEEP_HALF = 0.080  # V, the replica's sweep to either side of the closed-loop VCM
 SWEEP_STEP = 1e-3  # V
 BREAK = 1e9  # H, the loop-break inductor
+MIM_AREA_CAPACITANCE = 2.0e-15  # F/um2, cap_mim_m3_1 without its edges
+HAND_AGREEMENT = 0.25  # share by which the servo's unity-gain frequency may differ from the hand figure
 MINIMUM_POINTS = 5  # of a swept or AC record
 
 
@@ -563,6 +565,23 @@ def wake_figures(run, point, t0=T0, window=WINDOW):
             "excursion": float(deviation[after_t0].max()), "excursion_landed": float(deviation[landed].max())}
 
 
+def slope_at_crossing(level, first, second):
+    """d(first - second)/d(level) where the two cross, from the two sweep points about the crossing."""
+    where = crossing(level, first, second)
+    difference = np.asarray(first, dtype=float) - np.asarray(second, dtype=float)
+    index = int(np.clip(np.searchsorted(level, where) - 1, 0, len(level) - 2))
+    return float((difference[index + 1] - difference[index]) / (level[index + 1] - level[index]))
+
+
+def servo_unity_by_hand(transconductance, load):
+    """Unity-gain frequency of the servo as one transconductance into VCM's MiM and the load."""
+    transconductance, load = finite("the transconductance", transconductance), finite("the load", load)
+    capacitance = MIM_AREA_CAPACITANCE * hand.MIM["VCM"] ** 2 + load
+    if transconductance >= 0 or capacitance <= 0:
+        raise StudyError(f"a transconductance of {transconductance:g} S into {capacitance:g} F is no servo")
+    return -transconductance / (2 * math.pi * capacitance)
+
+
 def stable(margin):
     return finite("the phase margin", margin) >= PHASE_MIN
 
@@ -746,6 +765,18 @@ def loop_table(found):
             name = "servo" if loop == "servo" else "main VM follower"
             rows.append(f"| {name} | {load * 1e12:g} | {point_name(point)} | {figures['dc_gain']:.1f} | "
                         f"{figures['unity_hz'] / 1e6:.3f} | {figures['margin_deg']:.1f} |")
+    level, m4, m5, _ = found[("replica", CHECK_POINT)]
+    transconductance = hand.SERVO_OUTPUT_UNITS * slope_at_crossing(level, m4, m5)
+    by_hand = servo_unity_by_hand(transconductance, LOOP_LOADS[-1])
+    simulated = found[("loop", "servo", LOOP_LOADS[-1], CHECK_POINT)]["unity_hz"]
+    share = simulated / by_hand - 1
+    rows += ["", f"By hand at {point_name(CHECK_POINT)}, the replica's M4 less M5 current falls by "
+                 f"{-transconductance / hand.SERVO_OUTPUT_UNITS * 1e6:.2f} uS of VCM at its crossing (run replica), "
+                 f"{hand.SERVO_OUTPUT_UNITS} output units give {-transconductance * 1e6:.1f} uS into the "
+                 f"{hand.MIM['VCM']:g} x {hand.MIM['VCM']:g} um MiM and {LOOP_LOADS[-1] * 1e12:g} pF, and the "
+                 f"servo crosses unity at {by_hand / 1e6:.3f} MHz, against {simulated / 1e6:.3f} MHz simulated "
+                 f"({share * 100:+.0f}%, {'within' if abs(share) <= HAND_AGREEMENT else 'outside'} "
+                 f"{HAND_AGREEMENT * 100:g}%)."]
     servo = least({key: value for key, value in worst.items() if key[0] == "servo"})
     follower = least({key: value for key, value in worst.items() if key[0] == "follower"})
     rows += ["", f"The servo's least phase margin is {servo[1]:.1f} degrees ({servo[0][1] * 1e12:g} pF, "

@@ -25,17 +25,15 @@ VM joins the two.
 
 ## Reference
 
-outrig_ref (*outrig_ref*) gives about 1 uA on each of its outputs. Six of them bias the followers.
+outrig_ref (*outrig_ref*) gives about 1 uA on each of its outputs. Six of them bias the followers and
+two the servo's cascodes.
 
 | output | feeds |
 |---|---|
 | IVM_P, IVM_N | main follower: its drain, and its n1 replica |
 | IVMS_P, IVMS_N | servo replica's follower |
 | IVMO_P, IVMO_N | OUTREF replica's follower |
-| ISRV_P, ISRV_N | nothing; joined on one net |
-
-The servo drawn here needs no bias current of its own, so ISRV_P and ISRV_N are spare. Joined, they
-carry one output current from VDD to VSS.
+| ISRV_P, ISRV_N | the diodes that bias the servo's nMOS and pMOS cascodes |
 
 ## VM followers
 
@@ -45,25 +43,31 @@ Each VM comes from a flipped voltage follower built from the core's own units.
   I_ref from it.
 - The follower is one column of M4 units, with its gate on the n1 replica and its source on VM. The
   reference sources I_ref into its drain.
-- The shunt is two columns of M4 units on the main VM and one on each replica's, with its gate on the
-  follower's drain.
+- The shunt, with its gate on the follower's drain, is two columns of M4 units on the main VM and
+  one column of five M4 units in series on each replica's VM.
 
 The follower carries exactly I_ref whatever its load, so VM sits one M4 V_GS below the n1 replica and
 tracks VDD and the thresholds. M3's column in the core carries about 0.64 uA and M4's about 1.3 uA,
 so at 1 uA the n1 replica runs at a higher current density than M3 and the follower at a lower one
 than M4. The two shifts of V_GS nearly cancel, the stage-1 current follows I_ref, and M4 and M5 keep
-0.257 V of overdrive or more at every point and crossing (table Operating points), against the 0.25 V
+0.252 V of overdrive or more at every point and crossing (table Operating points), against the 0.25 V
 the plan asks.
 
 The main pair shares one follower, because the fin currents of M4A and M4B are in opposite phase and
 cancel on VM (*Balanced-pair study*, section VM follower). The servo and OUTREF replicas have their
 own, with one shunt column for their one M4 column.
 
-The loop of a follower has two poles, at the follower's drain and at VM. The drain node carries a
-10 x 10 um MiM and is the dominant pole. The MiM on VM (32 x 32 um on the main VM, 17 x 17 um on the
+The loop of a follower has two poles, at the follower's drain and at VM. The drain node carries an
+8 x 8 um MiM and is the dominant pole. The MiM on VM (32 x 32 um on the main VM, 17 x 17 um on the
 replicas') keeps VM's step small when the M4 current moves, and the conductance of the M4 sources on
-VM keeps its pole well above the loop's crossover. The shunt's V_GS must exceed VM by 0.3 V, so that
-the follower stays saturated, and a shunt of four units in series meets it (table Operating points).
+VM keeps its pole well above the loop's crossover.
+
+The shunt's V_GS must exceed VM by 0.3 V, so that the follower stays saturated. A replica's shunt
+carries only its follower's current and one M4 column's, against about half a main shunt column's
+more, and with four units in series it kept only 0.276 V at ff with high res and 125 C (`make
+bias-study` on commit 8634550). One more unit
+in series raises its V_GS, and every shunt keeps 0.331 V or more at the corners and crossings (table
+Operating points).
 
 ## Servo
 
@@ -72,8 +76,9 @@ M2, M4 and M5, on its own VM. It is the smallest subset of whole columns, and a 
 pair's columns, as the plan starts from. VCM drives its M1. Its M4 and M5 drains are kept apart and
 each feeds a pMOS diode of one M3 unit.
 
-- SA_P4O mirrors the M4 current into VCM with six units.
-- SA_P5M copies the M5 current into the nMOS diode SA_N5, and SA_N5O sinks six times that from VCM.
+- SA_P4O mirrors the M4 current into VCM with four units.
+- SA_P5M copies the M5 current into the nMOS diode SA_N5 of one M5 unit, and SA_N5O sinks four times
+  that from VCM.
 
 At the operating point the two legs carry equal currents and VCM rests where the replica's M4 and M5
 currents are equal, the a1 = a2 level. If VCM is too high, stage 1 of the replica carries more, M5
@@ -91,26 +96,37 @@ the capacitance on VCM. A 38 x 38 um MiM on VCM keeps the phase margin with no l
 the replica's own poles at n1 and n2 would otherwise come close to the crossover. The tables Loop and
 Servo give the margins, the final point against an open sweep and the sense.
 
-The user's 100 nA on VCM is carried by an imbalance of the legs, 17 nA of replica current at six
-units, which moves VCM by about 3 mV at a replica transconductance of about 5 uS.
+The user's 100 nA on VCM is carried by an imbalance of the legs, 25 nA of replica current at four
+units, which moves VCM by about 5 mV at a replica transconductance of about 5 uS.
 
-The mirrors themselves set a larger offset. SA_P4O's drain sits at VCM, about 0.66 V below VDD,
-while its diode drops about 1.2 V, and SA_N5O's drain sits well above its diode, so channel-length
-modulation gives the M4 leg less gain than the M5 leg. The loop balances that with the replica's M4
-carrying about 8% more than its M5, and VCM settles 18.5 mV below the replica's crossing at tt, 27 C
-(table Servo's final point and sense). Against core A's own a1 = a2 level in the block it lies 15.6
-to 21.0 mV below at the nine points (table VCM against the pair's a1 = a2 level). That is inside the
-30 mV the pair needs, because the balanced pair cancels a common error of VCM, but it misses the 5 mV
-that the second simulation allows and the 16 mV from below of the plan's wake-up budget at seven
-points (signoff/pending, servo_offset). Longer or cascoded mirror units would cut it, at the cost of
-gate capacitance on the mirror lines, which sit inside the loop.
+The mirrors are cascoded, because their drains sit far from their diodes. As first drawn, without
+cascodes and with six output units, SA_P4O's drain sat at VCM, about 0.66 V below VDD, while its diode
+dropped about 1.2 V, and SA_P5M's and SA_N5O's drains sat well above theirs. Channel-length
+modulation then gave the M4 leg less gain than the M5 leg, and VCM settled 18.5 mV below the
+replica's crossing at tt, 27 C, and 15.6 to 21.0 mV below core A's own a1 = a2 level (`make
+bias-study` on commit 8634550). Now:
+
+- the turn of the M5 share (SA_P5 to SA_P5M) and its sink (SA_N5 to SA_N5O) are cascoded on both
+  sides, so each copy sees its diode's drain voltage;
+- SA_P4O's drain sits at VCM, too near VDD for a cascode, so only its diode SA_P4 is cascoded, down to
+  about the drop that SA_P4O sees at a typical VCM;
+- the cascode gates come from two diodes, a 1/8 um pMOS unit on ISRV_N and a 1/8 um nMOS unit on
+  ISRV_P, the two outputs of the reference that nothing else needs.
+
+VCM now lies 1.2 mV from the replica's crossing at tt, 27 C, against the 5 mV the second simulation
+allows, and within 1.8 mV of core A's own a1 = a2 level at the nine points (tables Servo's final
+point and sense, and VCM against the pair's a1 = a2 level). Against the level of the Balanced-pair
+study it lies from -34.0 to +92.9 mV. That study holds the stage-1 current at the hand sizing's
+2.54 uA at every point, while the drawn block follows I_ref, which lies about 10% below tt at ss and
+15% above it at ff, so its level is not the block's. Four output units instead of six keep the current within the
+plan's budget and leave 62 degrees of phase margin with nothing on VCM.
 
 ## OUTREF
 
 The OUTREF replica is the same half core with its input on VCM and its M4 and M5 drains joined on 16
 units of R_L. It carries a quarter of the pair's output current, so four times R_L drops the same
-voltage, and OUTREF sits at V00. It takes no part in the loop. Its offset from V00 is in the table
-Operating points.
+voltage, and OUTREF sits within 0.5 mV of V00 at the nine points and 2.6 mV at ff with high res and
+125 C (table Operating points). It takes no part in the loop.
 
 ## Power-down
 
@@ -136,31 +152,33 @@ VCM's landing with the load.
 
 ## Results in brief
 
-From `make bias-study` on commit 8634550 (tables below):
+From `make bias-study` on commit 30ea7da (tables below):
 
-- The servo keeps 53.3 degrees of phase margin or more with nothing on VCM and 72.1 with 5 pF, and the
-  main VM follower 63.5 degrees.
+- VCM lies within 1.8 mV of core A's own a1 = a2 level at the nine points, and 1.2 mV from the servo
+  replica's crossing at tt, 27 C. Forced 50 mV to either side, the servo drives it back.
+- The servo keeps 62.1 degrees of phase margin or more with nothing on VCM and 77.6 with 5 pF, and the
+  main VM follower 60.1 degrees.
+- Every follower's shunt keeps its V_GS 0.331 V or more above its VM, and M4 and M5 keep 0.252 V of
+  overdrive or more, at the corners and the crossings.
 - Waking from the PD-high state with VCM held at VSS or at VDD, OUT is within 1% of full scale in
-  3.42 us or less at ss, -40 C and ss, 125 C, and VM is back within 0.24 mV 0.33 us or less after VCM
-  lands, against the 0.4 us of its line.
+  2.96 us or less at ss, -40 C and ss, 125 C.
+- VM is back within 0.24 mV 0.42 us or less after VCM lands, against the 0.4 us of its line, and
+  0.21 us or less after the later of VCM's landing and the end of the bias line, 2.3 us after t0. The
+  line misses only where VCM lands early (ss, -40 C, VCM held at VDD until t0), while VM still follows
+  I_ref, and OUT is within 1% there 2.36 us after t0.
 - With PD high the top draws 0.43 nA at tt, 27 C.
-- Every line of the current budget is within 4.4% of its hand figure, and the top draws 54.19 uA at
-  ff, -40 C and vi = +0.3 V.
-- M1 keeps 0.173 V of saturation margin at ss, -40 C and 0.065 V at ss with low res and -40 C, with
-  the switches in.
+- Every line of the current budget is within 4.3% of its hand figure, and the top draws 52.81 uA at
+  ff, -40 C and 51.15 uA at ff, 125 C, at vi = +0.3 V, within the plan's 54 uA.
+- With the switches in, M1 keeps 0.155 V of saturation margin at ss, -40 C and 0.046 V at ss with low
+  res and -40 C, at vi = +0.3 V.
 
 ## Not yet covered
 
 - The supply, pd, wake, psrr and ac benches of the top are not written (issue Bias, part 3). The wake
   cases here are the study's.
-- VCM sits 15.6 to 21.0 mV below the pair's a1 = a2 level (section Servo).
-- Each replica follower's shunt keeps only 0.276 V over its VM at ff with high res and 125 C, a
-  crossing, against 0.3 V. The corners keep 0.424 V or more.
-- The top draws 54.19 uA at ff, -40 C, past the plan's 54 uA line, though inside the 60 uA row. ISRV_P
-  and ISRV_N of the reference are spare and draw one output current, and dropping them is the first
-  saving.
 - The startup and ref benches read the reference's outputs by device probes, which an extracted
   netlist renames.
+- The bias study runs without mismatch.
 - No layout.
 
 ## Results
