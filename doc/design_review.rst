@@ -30,7 +30,7 @@ reference's share of it, and "moot" that the balanced pair removed the part it w
      - Every M3 of the main cores, the replicas and the n1 replicas has a series pfet switch, and n1, n2,
        every VM, the followers' drains and VCM are held at VSS with PD high (*outrig_bias*, section
        Power-down). The top draws 0.43 nA at its PD-high operating point at tt, 27 C (``make bias-study`` on
-       commit 30ea7da). The pd bench, which enters PD from the active state, and the fault
+       commit 32428e0). The pd bench, which enters PD from the active state, and the fault
        ``pd_switch_removed`` come with issue Bias, part 3.
    * - R2. Mismatch budget without the squarer's own devices
      - high
@@ -42,7 +42,7 @@ reference's share of it, and "moot" that the balanced pair removed the part it w
    * - R3. No start-up for the VCM servo
      - high
      - changed by S1
-     - No preset is drawn. The servo's sense is the same from either rail, and forced 50 mV below and above its level it raises and lowers VCM, and the study wakes the top from VCM held at VSS and at VDD with OUT within 1% in 2.96 us or less (``make bias-study`` on commit 30ea7da). ``spec:wakeup`` on the wake
+     - No preset is drawn. The servo's sense is the same from either rail, and forced 50 mV below and above its level it raises and lowers VCM, and the study wakes the top from VCM held at VSS and at VDD with OUT within 1% in 2.96 us or less (``make bias-study`` on commit 32428e0). ``spec:wakeup`` on the wake
        bench (issue Bias, part 3) will close it.
    * - R4. Wake figure passes a stuck or drifting output
      - high
@@ -74,7 +74,7 @@ reference's share of it, and "moot" that the balanced pair removed the part it w
      - medium
      - schematic measured
      - The current by line of the bias study puts every line within 4.3% of its hand figure, and the top draws 52.81 uA at ff, -40 C and 51.15 uA at ff, 125 C at vi = +0.3 V (``make bias-study`` on commit
-       30ea7da), within the plan's 54 uA and the 60 uA row. The ref bench on the top reads a drift of I_ref of 1.12% at tt.
+       32428e0), within the plan's 54 uA and the 60 uA row. The ref bench on the top reads a drift of I_ref of 1.12% at tt.
        ``spec:active_current`` (issue Bias, part 3) will close it.
    * - R9. CI time past its bound
      - medium
@@ -92,7 +92,7 @@ reference's share of it, and "moot" that the balanced pair removed the part it w
    * - R11. Width-scaled replicas sit off the main core's null
      - high
      - schematic measured
-     - The replicas are half cores of whole columns of the main units. The servo holds VCM within 1.8 mV of core A's own a1 = a2 level at the nine points, and 1.2 mV from the replica's crossing at tt, 27 C, once its mirrors are cascoded (``make bias-study`` on commit 30ea7da). OUTREF lies within 0.5 mV of V00 at the corners.
+     - The replicas are half cores of whole columns of the main units. The servo holds VCM within 1.8 mV of core A's own a1 = a2 level at the nine points, and 1.2 mV from the replica's crossing at tt, 27 C, once its mirrors are cascoded (``make bias-study`` on commit 32428e0). OUTREF lies within 0.5 mV of V00 at the corners.
    * - R12. The servo's null is not the null of the linear term
      - medium
      - moot
@@ -103,14 +103,14 @@ reference's share of it, and "moot" that the balanced pair removed the part it w
    * - R13. OUT has no zero-input reference
      - medium
      - schematic measured
-     - The OUTREF replica is drawn, and OUTREF lies within 0.5 mV of V00 at the nine points and 2.6 mV at ff with high res and 125 C (``make bias-study`` on commit 30ea7da). The datasheet (step 8) will give the
+     - The OUTREF replica is drawn, and OUTREF lies within 0.5 mV of V00 at the nine points and 2.6 mV at ff with high res and 125 C (``make bias-study`` on commit 32428e0). The datasheet (step 8) will give the
        offset and the VCM range.
    * - S1. Servo can latch with VCM near 0 V after a supply rise with PD low
      - high
      - schematic measured
      - No preset and no latch: the servo has one stable state (*outrig_bias*, section Servo). The study
        forces VCM 50 mV to either side and wakes the top from VCM at VSS and at VDD (``make bias-study`` on
-       commit 30ea7da). The supply rise with PD low is a case of the wake bench (issue Bias, part 3).
+       commit 32428e0). The supply rise with PD low is a case of the wake bench (issue Bias, part 3).
    * - S2. Chopped servo has no DC operating point and no clock
      - high
      - moot
@@ -122,7 +122,7 @@ reference's share of it, and "moot" that the balanced pair removed the part it w
      - schematic measured
      - Every bench of the top puts 5 pF and 100 nA on VCM, and the servo carries them: squaring_error,
        linear_term and linear_term_mc are met on the schematic of the top at all nine points (signoff run in
-       .ci/run, README section State), and the servo keeps 77.6 degrees of phase margin or more with 5 pF and 62.1 with none (``make bias-study`` on commit 30ea7da). The loaded and unloaded wake cases come with
+       .ci/run, README section State), and the servo keeps 77.6 degrees of phase margin or more with 5 pF and 62.1 with none (``make bias-study`` on commit 32428e0). The loaded and unloaded wake cases come with
        issue Bias, part 3.
 
    * - T1. The squaring gain is about 1 V/V^2, not 2
@@ -148,7 +148,7 @@ reference's share of it, and "moot" that the balanced pair removed the part it w
      - medium
      - closed on the schematic
      - With the drawn follower M4 and M5 keep 0.252 V of overdrive or more at vi = 0 at every point and
-       crossing (``make bias-study`` on commit 30ea7da, table Operating points).
+       crossing (``make bias-study`` on commit 32428e0, table Operating points).
    * - T5. A balanced pair hides two faults unless the benches are written for it
      - high
      - schematic measured
@@ -193,7 +193,7 @@ reference's share of it, and "moot" that the balanced pair removed the part it w
      - high
      - schematic measured
      - The bias study wakes the top from the PD-high state with VCM held at VSS and at VDD at ss, -40 C and
-       ss, 125 C, and VM is back within 0.24 mV 0.42 us or less after VCM lands against the 0.4 us of its line, and 0.21 us or less after the later of VCM's landing and the end of the bias line. The one miss is a wake in which VCM lands before the bias line ends and VM still follows I_ref (``make bias-study`` on commit 30ea7da, table VM after VCM lands). The wake bench (issue Bias,
+       ss, 125 C, and VM is back within 0.24 mV 0.42 us or less after VCM lands against the 0.4 us of its line, and 0.21 us or less after the later of VCM's landing and the end of the bias line. The one miss is a wake in which VCM lands before the bias line ends and VM still follows I_ref (``make bias-study`` on commit 32428e0, table VM after VCM lands). The wake bench (issue Bias,
        part 3) will hold the line.
    * - V2. The startup row could pass a reference that never starts
      - high
@@ -209,7 +209,7 @@ reference's share of it, and "moot" that the balanced pair removed the part it w
      - high
      - schematic measured
      - Each main core's switch is two units of 2.5/0.5 um and drops 3.9 mV at tt, 27 C
-       (tests/test_core_schematic.py), and with the switches in M1 keeps 0.155 V of margin at ss, -40 C and 0.046 V at ss with low res and -40 C, at vi = +0.3 V (``make bias-study`` on commit 30ea7da).
+       (tests/test_core_schematic.py), and with the switches in M1 keeps 0.155 V of margin at ss, -40 C and 0.046 V at ss with low res and -40 C, at vi = +0.3 V (``make bias-study`` on commit 32428e0).
    * - V4. The wake bench would break the CI time budget
      - medium
      - open, fix in the plan

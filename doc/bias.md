@@ -152,12 +152,14 @@ VCM's landing with the load.
 
 ## Results in brief
 
-From `make bias-study` on commit 30ea7da (tables below):
+From `make bias-study` on commit 32428e0 (tables below):
 
 - VCM lies within 1.8 mV of core A's own a1 = a2 level at the nine points, and 1.2 mV from the servo
   replica's crossing at tt, 27 C. Forced 50 mV to either side, the servo drives it back.
 - The servo keeps 62.1 degrees of phase margin or more with nothing on VCM and 77.6 with 5 pF, and the
-  main VM follower 60.1 degrees.
+  main VM follower 60.1 degrees. At tt, 27 C the servo's unity-gain frequency with 5 pF is 0.420 MHz,
+  against 0.459 MHz by hand from the replica's transconductance, four output units and the
+  capacitance on VCM.
 - Every follower's shunt keeps its V_GS 0.331 V or more above its VM, and M4 and M5 keep 0.252 V of
   overdrive or more, at the corners and the crossings.
 - Waking from the PD-high state with VCM held at VSS or at VDD, OUT is within 1% of full scale in
@@ -184,7 +186,7 @@ From `make bias-study` on commit 30ea7da (tables below):
 ## Results
 
 <!-- begin bias: written by python -m outrig.study.bias --write -->
-Written by `make bias-study` on commit 30ea7da. Each run is kept in build/study/bias/POINT/RUN.
+Written by `make bias-study` on commit 32428e0. Each run is kept in build/study/bias/POINT/RUN.
 
 ### Operating points
 
@@ -258,6 +260,8 @@ From benches/study/bias_loop_servo.sp, the servo broken at the replica's input b
 | main VM follower | 5 | ss, -40 C | 220.0 | 1.135 | 60.1 |
 | main VM follower | 5 | tt, 27 C | 181.1 | 1.026 | 60.9 |
 | main VM follower | 5 | ff, 125 C | 74.6 | 0.876 | 63.4 |
+
+By hand at tt, 27 C, the replica's M4 less M5 current falls by 5.69 uS of VCM at its crossing (run replica), 4 output units give 22.8 uS into the 38 x 38 um MiM and 5 pF, and the servo crosses unity at 0.459 MHz, against 0.420 MHz simulated (-9%, within 25%).
 
 The servo's least phase margin is 62.1 degrees (0 pF, ss, -40 C) against 45 or more (met). The main VM follower's least is 60.1 degrees (ss, -40 C) (met).
 
