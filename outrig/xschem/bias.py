@@ -1,9 +1,9 @@
 from outrig.hand import bias
 from outrig.hand import reference as hand_reference
 from outrig.xschem import reference
-from outrig.xschem.blocks import box_symbol, place, port_pins
+from outrig.xschem.blocks import box_symbol, hierarchy_problems, own_instances, place, port_pins
 from outrig.xschem.drawing import FOLDER, NOTICE, Drawing
-from outrig.xschem.netlist import blocks, node_uses, repeated_names
+from outrig.xschem.netlist import node_uses
 from outrig.xschem.pair import parse_instances
 
 CELL = bias.CELL
@@ -56,25 +56,7 @@ def symbol():
 # NETLIST CHECK
 
 def frame_problems(text):
-    """The bias block's own subcircuit first, then the reference's, and nothing else."""
-    found, outside, unclosed = blocks(text)
-    heads = [head for head, _ in found]
-    expected = f".subckt {CELL} {' '.join(PORTS)}"
-    problems = []
-    if not heads or heads[0].split() != expected.split():
-        problems.append(f"the netlist must open with {expected!r}, it opens with {heads[0] if heads else 'nothing'!r}")
-    cells = [head.split()[1].lower() for head in heads if len(head.split()) > 1]
-    for cell in (CELL, reference.CELL):
-        if cells.count(cell) != 1:
-            problems.append(f"the netlist needs exactly one subcircuit {cell}, it has {cells.count(cell)}")
-    for cell in cells:
-        if cell not in (CELL, reference.CELL):
-            problems.append(f"the netlist holds a subcircuit that is no part of the bias block: {cell}")
-    for head, _ in unclosed:
-        problems.append(f"no .ends closes {head!r}")
-    for line in outside:
-        problems.append(f"line {line!r} lies outside every .subckt ... .ends")
-    return problems
+    return hierarchy_problems(text, CELL, PORTS, (reference.CELL,))
 
 
 def reference_problems(instances):
@@ -100,26 +82,13 @@ def reference_problems(instances):
 def check_netlist(text, sizing, parts=None):
     """Every problem of an xschem netlist of the bias block against its part list; an empty list if none."""
     parts = bias.parts(sizing) if parts is None else parts
-    problems = frame_problems(text)
-    found, _, _ = blocks(text)
-    own = next((lines for head, lines in found if head.split()[1:2] == [CELL]), [])
-    instances, parse_problems = parse_instances(own)
-    problems += parse_problems
-    problems += repeated_names(instance.name for instance in instances)
+    found, instances, problems = own_instances(text, CELL, parse_instances)
+    problems = frame_problems(text) + problems
     problems += reference_problems(instances)
 
     devices = [instance for instance in instances if instance.name.lower() != REFERENCE]
     uses = node_uses(instance.nodes for instance in instances)
-    named = {part.name.lower(): part for part in parts}
-    grouped = {name: [] for name in named}
-    for instance in devices:
-        owner = instance.name[1:].rsplit("_c", 1)[0].lower()
-        if owner not in named:
-            problems.append(f"{instance.name} belongs to no part of the bias block")
-            continue
-        grouped[owner].append(instance)
-    for name, part in named.items():
-        problems += reference.part_problems(part, grouped[name], uses)
+    problems += reference.parts_problems(devices, parts, uses, "the bias block")
 
     inner = [(head, lines) for head, lines in found if head.split()[1:2] == [reference.CELL]]
     for head, lines in inner:

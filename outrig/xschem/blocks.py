@@ -1,7 +1,7 @@
 import re
 
 from outrig.xschem.drawing import NOTICE, XSCHEM_VERSION
-from outrig.xschem.netlist import SchematicError
+from outrig.xschem.netlist import SchematicError, blocks, repeated_names
 
 PIN_BOX = re.compile(r"^B 5 (\S+) (\S+) (\S+) (\S+) \{name=(\S+) dir=(\w+)\}$")
 PIN_SYMBOLS = {"inout": "iopin.sym", "in": "ipin.sym", "out": "opin.sym"}
@@ -92,3 +92,36 @@ def port_pins(drawing, ports, directions, x=-400):
     """Port symbols in the order of the .subckt line."""
     for index, port in enumerate(ports):
         drawing.instance(PIN_SYMBOLS[directions[port]], x, index * 40, f"name=p{index + 1} lab={port}")
+
+
+def hierarchy_problems(text, cell, ports, children):
+    """Problems with a netlist that must open with the cell's own subcircuit and then hold each child's
+    subcircuit exactly once, and nothing else."""
+    found, outside, unclosed = blocks(text)
+    heads = [head for head, _ in found]
+    expected = f".subckt {cell} {' '.join(ports)}"
+    problems = []
+    if not heads or heads[0].split() != expected.split():
+        problems.append(f"the netlist must open with {expected!r}, it opens with {heads[0] if heads else 'nothing'!r}")
+    cells = [head.split()[1].lower() for head in heads if len(head.split()) > 1]
+    known = [cell, *children]
+    for name in known:
+        if cells.count(name) != 1:
+            problems.append(f"the netlist needs exactly one subcircuit {name}, it has {cells.count(name)}")
+    for name in cells:
+        if name not in known:
+            problems.append(f"the netlist holds a subcircuit that is no part of {cell}: {name}")
+    for head, _ in unclosed:
+        problems.append(f"no .ends closes {head!r}")
+    for line in outside:
+        problems.append(f"line {line!r} lies outside every .subckt ... .ends")
+    return problems
+
+
+def own_instances(text, cell, parse):
+    """The subcircuits of a netlist, the instances of the cell's own subcircuit read with parse, and the
+    problems of its lines and names. The caller checks the frame."""
+    found, _, _ = blocks(text)
+    own = next((lines for head, lines in found if head.split()[1:2] == [cell]), [])
+    instances, problems = parse(own)
+    return found, instances, problems + repeated_names(instance.name for instance in instances)

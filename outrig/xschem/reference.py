@@ -235,14 +235,20 @@ def check_netlist(text, parts=None):
     problems += repeated_names(instance.name for instance in instances)
     uses = node_uses(instance.nodes for instance in instances)
 
+    return problems + parts_problems(instances, parts, uses, "the reference")
+
+
+def parts_problems(instances, parts, uses, owner):
+    """Every unit instance under its part, by the part's name before _cCOLUMNuSTEP, and each part checked."""
+    problems = []
     named = {part.name.lower(): part for part in parts}
     grouped = {name: [] for name in named}
     for instance in instances:
-        owner = instance.name[1:].rsplit("_c", 1)[0].lower()
-        if owner not in named:
-            problems.append(f"{instance.name} belongs to no part of the reference")
+        name = instance.name[1:].rsplit("_c", 1)[0].lower()
+        if name not in named:
+            problems.append(f"{instance.name} belongs to no part of {owner}")
             continue
-        grouped[owner].append(instance)
+        grouped[name].append(instance)
     for name, part in named.items():
         problems += part_problems(part, grouped[name], uses)
     return problems

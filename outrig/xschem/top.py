@@ -1,9 +1,8 @@
 from dataclasses import dataclass
 
 from outrig.xschem import bias, core, pair, reference
-from outrig.xschem.blocks import box_symbol, place, port_pins, symbol_pins
+from outrig.xschem.blocks import box_symbol, hierarchy_problems, own_instances, place, port_pins, symbol_pins
 from outrig.xschem.drawing import FOLDER, NOTICE, Drawing
-from outrig.xschem.netlist import blocks, repeated_names
 from outrig.xschem.pair import parse_instances
 
 CELL = "outrig_squarer"
@@ -56,25 +55,7 @@ def symbol():
 # NETLIST CHECK
 
 def frame_problems(text):
-    found, outside, unclosed = blocks(text)
-    heads = [head for head, _ in found]
-    expected = f".subckt {CELL} {' '.join(PORTS)}"
-    problems = []
-    if not heads or heads[0].split() != expected.split():
-        problems.append(f"the netlist must open with {expected!r}, it opens with {heads[0] if heads else 'nothing'!r}")
-    cells = [head.split()[1].lower() for head in heads if len(head.split()) > 1]
-    known = [CELL] + [cell for group in CHILDREN.values() for cell in group]
-    for cell in known:
-        if cells.count(cell) != 1:
-            problems.append(f"the netlist needs exactly one subcircuit {cell}, it has {cells.count(cell)}")
-    for cell in cells:
-        if cell not in known:
-            problems.append(f"the netlist holds a subcircuit that is no part of {CELL}: {cell}")
-    for head, _ in unclosed:
-        problems.append(f"no .ends closes {head!r}")
-    for line in outside:
-        problems.append(f"line {line!r} lies outside every .subckt ... .ends")
-    return problems
+    return hierarchy_problems(text, CELL, PORTS, [cell for group in CHILDREN.values() for cell in group])
 
 
 def instance_problems(instances):
@@ -111,12 +92,8 @@ def child_text(found, cells):
 
 def check_netlist(text, sizing):
     """Every problem of an xschem netlist of the top against the sizing and the part lists."""
-    problems = frame_problems(text)
-    found, _, _ = blocks(text)
-    own = next((lines for head, lines in found if head.split()[1:2] == [CELL]), [])
-    instances, parse_problems = parse_instances(own)
-    problems += parse_problems
-    problems += repeated_names(instance.name for instance in instances)
+    found, instances, problems = own_instances(text, CELL, parse_instances)
+    problems = frame_problems(text) + problems
     problems += instance_problems(instances)
     problems += [f"{pair.CELL}: {problem}" for problem in
                  pair.check_netlist(child_text(found, CHILDREN[pair.CELL]), sizing)]
