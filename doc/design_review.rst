@@ -74,7 +74,7 @@ reference's share of it, and "moot" that the balanced pair removed the part it w
      - medium
      - schematic measured
      - The current by line of the bias study puts every line within 4.3% of its hand figure, and the top draws 52.81 uA at ff, -40 C and 51.15 uA at ff, 125 C at vi = +0.3 V (``make bias-study`` on commit
-       32428e0), within the plan's 54 uA and the 60 uA row. The ref bench on the top reads a drift of I_ref of 1.12% at tt.
+       32428e0), within the plan's 54 uA and the 60 uA row. The ref bench on the top reads a drift of I_ref of 1.12% at tt and 1.51% at ss, the worst corner (signoff run of .ci/run, README section State).
        ``spec:active_current`` (issue Bias, part 3) will close it.
    * - R9. CI time past its bound
      - medium

@@ -63,7 +63,7 @@ or met.
 | configuration | cells | last verdict |
 |---|---|---|
 | signoff/primitives.toml | two common-centroid pairs, three matched mirrors, three res_high_po arrays, three cap_mim_m3_1 arrays and two pnp_05v5 arrays (doc/primitives.md) | SIGNOFF PASS (drc, lvs and pex pass on all thirteen cells, the five characterisation rows pass, and both layout faults are caught) |
-| signoff/squarer.toml | outrig_squarer: the pair, the bias block and the top are drawn in xschem, and the square, harm, startup and ref benches and the faults servo_loop_opened and startup_removed run on the top schematic; the layout is not drawn yet | SIGNOFF OPEN |
+| signoff/squarer.toml | outrig_squarer: the pair, the bias block and the top are drawn in xschem, and the square, harm, startup and ref benches and the faults servo_loop_opened and startup_removed run on the top schematic; the layout is not drawn yet | SIGNOFF OPEN (on the schematic squaring_error reads 0.32% at worst, linear_term -192.8 dBc, linear_term_mc 1 at every point, startup 1, and the stretch row ref_drift 1.51%; both faults are caught; every row waits for the layout, and the supply, pd, wake and model benches are not written) |
 
 ## CI time
 
