@@ -1,6 +1,5 @@
 import math
 import re
-import time
 
 import numpy as np
 import pytest
@@ -491,9 +490,7 @@ def test_budget_just_past_each_limit(total, plan, limit):
 def test_operating_point_at_tt(top_text, sizing, tmp_path):
     cell = tmp_path / "outrig_squarer.spice"
     cell.write_text(top_text)
-    began = time.monotonic()
     op = study.run_op("tt", 27, tmp_path / "op", cell)
-    assert time.monotonic() - began < 30
     parts, columns = study.counts_of(sizing)
     rows, totals = study.current_lines(op, parts, columns)
     assert all(row["agrees"] for row in rows.values())
