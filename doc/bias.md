@@ -65,9 +65,8 @@ VM keeps its pole well above the loop's crossover.
 The shunt's V_GS must exceed VM by 0.3 V, so that the follower stays saturated. A replica's shunt
 carries only its follower's current and one M4 column's, against about half a main shunt column's
 more, and with four units in series it kept only 0.276 V at ff with high res and 125 C (`make
-bias-study` on commit 8634550). One more unit
-in series raises its V_GS, and every shunt keeps 0.331 V or more at the corners and crossings (table
-Operating points).
+bias-study` on commit 8634550). One more unit in series raises its V_GS, and every shunt keeps
+0.331 V or more at the corners and crossings (table Operating points).
 
 ## Servo
 
@@ -93,8 +92,9 @@ There is no preset, latch or second stable state. The output stage is class AB i
 current follows the replica's imbalance, which at either rail is several times the quiescent current.
 The loop has one high-impedance node, VCM itself, so it is a single-stage loop whose dominant pole is
 the capacitance on VCM. A 38 x 38 um MiM on VCM keeps the phase margin with no load on the pin, where
-the replica's own poles at n1 and n2 would otherwise come close to the crossover. The tables Loop and
-Servo give the margins, the final point against an open sweep and the sense.
+the replica's own poles at n1 and n2 would otherwise come close to the crossover. The tables Loop
+stability and Servo's final point and sense give the margins, the final point against an open sweep
+and the sense.
 
 The user's 100 nA on VCM is carried by an imbalance of the legs, 25 nA of replica current at four
 units, which moves VCM by about 5 mV at a replica transconductance of about 5 uS.
@@ -108,8 +108,8 @@ bias-study` on commit 8634550). Now:
 
 - the turn of the M5 share (SA_P5 to SA_P5M) and its sink (SA_N5 to SA_N5O) are cascoded on both
   sides, so each copy sees its diode's drain voltage;
-- SA_P4O's drain sits at VCM, too near VDD for a cascode, so only its diode SA_P4 is cascoded, down to
-  about the drop that SA_P4O sees at a typical VCM;
+- SA_P4O's drain sits at VCM, too near VDD for a cascode, so only its diode SA_P4 is cascoded, which
+  brings the diode's drain-source voltage down toward SA_P4O's;
 - the cascode gates come from two diodes, a 1/8 um pMOS unit on ISRV_N and a 1/8 um nMOS unit on
   ISRV_P, the two outputs of the reference that nothing else needs.
 
@@ -118,8 +118,8 @@ allows, and within 1.8 mV of core A's own a1 = a2 level at the nine points (tabl
 point and sense, and VCM against the pair's a1 = a2 level). Against the level of the Balanced-pair
 study it lies from -34.0 to +92.9 mV. That study holds the stage-1 current at the hand sizing's
 2.54 uA at every point, while the drawn block follows I_ref, which lies about 10% below tt at ss and
-15% above it at ff, so its level is not the block's. Four output units instead of six keep the current within the
-plan's budget and leave 62 degrees of phase margin with nothing on VCM.
+15% above it at ff, so its level is not the block's. Four output units instead of six keep the
+current within the plan's budget and leave 62 degrees of phase margin with nothing on VCM.
 
 ## OUTREF
 
