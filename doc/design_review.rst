@@ -79,9 +79,10 @@ reference's share of it, and "moot" that the balanced pair removed the part it w
    * - R9. CI time past its bound
      - medium
      - partly addressed
-     - The README carries the time of .ci/run pinned to two cores (``taskset -c 0,1``) with
-       every primitive built, 218 s on commit 9e374b6. Open until the squarer benches of steps 4
-       to 7 run in CI within 60 minutes on two cores, with the added wake cases of S1 and S3.
+     - The README carries the time of .ci/run pinned to two cores (``taskset -c 0,1``), 1507 s on
+       commit 84e464c with the squarer's square, harm, startup and ref benches, the 360 mismatch runs
+       and both faults on the top schematic, inside the 60 minutes. Open until the wake bench (issue 19)
+       and the extracted top (step 7) run in CI within the same bound.
    * - R10. Shared VM rail degenerates the main M4 alone
      - high
      - changed by T3

@@ -70,9 +70,10 @@ or met.
 .ci/run runs `make test`, which sets up .venv as above, builds every netlist and layout from source,
 runs `make check-layout`, runs `signoff run` on both configurations and prints signoff/pending.
 
-Pinned to two cores (`taskset -c 0,1`) on a clean clone with an empty HOME, .ci/run took 174 s in
-all on commit 7bd22a4, and 35 s from the first bench on. Its `make test`, the first step on the fresh
-clone, set up .venv and passed 1810 tests in 125 s. `make test` alone on a fresh clone of c4c2588,
-pinned the same way with an empty HOME, passed 1810 tests and took 136 s with the venv set-up.
+Pinned to two cores (`taskset -c 0,1`) on a clean clone with an empty HOME, .ci/run took 1507 s in
+all on commit 84e464c, and 1349 s from the first bench on, most of it the squarer signoff on the top
+schematic (369 harm runs, with the 40 mismatch seeds at nine points). Its `make test`, the first step
+on the fresh clone, set up .venv and passed 2029 tests in 144 s. Unpinned on eight cores, commit
+f79b78c took 473 s in all and 370 s from the first bench on.
 Most of the unit-test time is ngspice runs of the benches on their schematic stand-ins,
 which each test module starts together, one run a core.
