@@ -321,11 +321,6 @@ def run_pair(corner, temperature, folder, vcm):
     return crossing(level, first, second)
 
 
-def run_pair_at_closed(point, runs):
-    closed = run_op(*point, folder_of(runs, point, "pair_op"))["zero_vcm_v"]
-    return run_pair(*point, folder_of(runs, point, "pair"), closed)
-
-
 def run_sense(corner, temperature, folder, vcm):
     text = netlist(TOP).read_text()
     sources = [probe(BIAS, unit) for unit in source_units(text, hand.CELL, "SA_P4O")]
@@ -396,23 +391,26 @@ def folder_of(runs, point, run):
 def study(runs=RUNS):
     top = netlist()
     cells = write_cells(top.read_text(), runs / "cells")
-    found = run_keyed([(("op", CHECK_POINT), partial(run_op, *CHECK_POINT, folder_of(runs, CHECK_POINT, "op")))])
-    closed = found[("op", CHECK_POINT)]["zero_vcm_v"]
+
+    # operating points first, because the sweeps about VCM start from its closed-loop value
+    found = run_keyed([(("op", point), partial(run_op, *point, folder_of(runs, point, "op")))
+                       for point in points() + crossing_points()])
+    closed = {point: found[("op", point)]["zero_vcm_v"] for point in points()}
 
     # the slowest runs first
     jobs = [(("wake", case, point), partial(run_wake, case, *point, folder_of(runs, point, f"wake_{case}")))
             for point in WAKE_POINTS for case in WAKE_CASES]
     jobs.append((("replica", CHECK_POINT), partial(run_replica, *CHECK_POINT, folder_of(runs, CHECK_POINT, "replica"),
-                                                   cells["open"], closed)))
-    jobs += [(("op", point), partial(run_op, *point, folder_of(runs, point, "op")))
-             for point in points() + crossing_points() if point != CHECK_POINT]
+                                                   cells["open"], closed[CHECK_POINT])))
+    jobs += [(("pair", point), partial(run_pair, *point, folder_of(runs, point, "pair"), closed[point]))
+             for point in points()]
     jobs += [(("pd", point), partial(run_op, *point, folder_of(runs, point, "pd"), pd_level=VDD))
              for point in PD_POINTS]
     jobs += [(("balance", point), partial(pair.run_balance, *point, folder_of(runs, point, "balance")))
              for point in points()]
-    jobs += [(("pair", point), partial(run_pair_at_closed, point, runs)) for point in points()]
     jobs += [(("sense", side), partial(run_sense, *CHECK_POINT, folder_of(runs, CHECK_POINT, f"sense_{side}"),
-                                       closed + sign * SENSE_STEP)) for side, sign in (("below", -1), ("above", 1))]
+                                       closed[CHECK_POINT] + sign * SENSE_STEP))
+             for side, sign in (("below", -1), ("above", 1))]
     for point in LOOP_POINTS:
         jobs += [(("loop", "servo", load, point),
                   partial(run_loop, "servo", load, *point, folder_of(runs, point, f"loop_servo_{load * 1e12:.0f}pf"),
