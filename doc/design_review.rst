@@ -204,7 +204,7 @@ reference's share of it, and "moot" that the balanced pair removed the part it w
        (tests/test_startup_post.py, 2 pA over 2 pA fails). The reference study (``make
        reference-study`` on commit db69798) steers its operating points, so every output of every
        case ends at 1.0000 of its operating value, and with the start-up device removed by
-       tests/faults/startup_removed_ref.patch every output ends its window at 0.17 of it or less.
+       tests/faults/startup_removed.patch every output ends its window at 0.17 of it or less.
        The startup bench of the top schematic and its ``startup_removed`` fault (step 6) will close it.
    * - V3. The PD switch used up M1's headroom
      - high

@@ -63,7 +63,7 @@ final value in every case of the study. Its gate is one small unit, so a fast VD
 pump ns through it. MWY keeps x high when pgp itself hangs below VDD with no PTAT current, which a
 slow VDD rise at ss and -40 C produced without it in an earlier draft.
 
-The patch tests/faults/startup_removed_ref.patch removes MSU from a copy of the part list. From the
+The patch tests/faults/startup_removed.patch removes MSU from a copy of the part list. From the
 zero-current state the patched reference ends the 20 us window at under a fifth of its operating
 value at every condition of the study, so the startup row fails, as the table at the end shows.
 
