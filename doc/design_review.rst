@@ -104,8 +104,8 @@ reference's share of it, and "moot" that the balanced pair removed the part it w
    * - R13. OUT has no zero-input reference
      - medium
      - schematic measured
-     - The OUTREF replica is drawn, and OUTREF lies within 0.5 mV of V00 at the nine points and 2.6 mV at ff with high res and 125 C (``make bias-study`` on commit 32428e0). The datasheet (step 8) will give the
-       offset and the VCM range.
+     - The OUTREF replica is drawn, and without mismatch OUTREF lies within 0.5 mV of V00 at the nine points and 2.6 mV at ff with high res and 125 C (``make bias-study`` on commit 32428e0). Under mismatch it is no zero reference, because each 1% of the replica's current against the pair's moves it by 5 to 14% of full scale at ss (*outrig_bias*, section OUTREF). Every figure reads V(OUT) less its own value at vi = 0 (*outrig_bias*, section Pins). The datasheet (step 8) will give the
+       offset under mismatch and the VCM range.
    * - S1. Servo can latch with VCM near 0 V after a supply rise with PD low
      - high
      - schematic measured
@@ -123,7 +123,7 @@ reference's share of it, and "moot" that the balanced pair removed the part it w
      - schematic measured
      - Every bench of the top puts 5 pF and 100 nA on VCM, and the servo carries them: squaring_error,
        linear_term and linear_term_mc are met on the schematic of the top at all nine points (signoff run in
-       .ci/run, README section State), and the servo keeps 77.6 degrees of phase margin or more with 5 pF and 62.1 with none (``make bias-study`` on commit 32428e0). The loaded and unloaded wake cases come with
+       .ci/run, README section State), and at the three points of its loop table, with the input sources referenced to VCM, the servo keeps 77.6 degrees of phase margin or more with 5 pF and 62.1 with none (``make bias-study`` on commit 32428e0). With none it keeps less at ff, -40 C (issue 39). The loaded and unloaded wake cases come with
        issue Bias, part 3.
 
    * - T1. The squaring gain is about 1 V/V^2, not 2

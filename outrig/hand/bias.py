@@ -11,7 +11,7 @@ PORTS = ("VDD", "VSS", "PD", "VCM", "VM", "OUTREF")
 # SIZES
 SWITCH = (CORE_SWITCH.width, CORE_SWITCH.length)  # one unit of the main cores' switch, for half their current
 PULL_DOWN = (CORE_PULL_DOWN.width, CORE_PULL_DOWN.length)
-VCM_HOLD = (0.42, 8.0)     # um, weak, so that a driver holding VCM at VDD through PD is barely loaded
+VCM_HOLD = (0.42, 8.0)     # um, weak hold of VCM at VSS in PD
 SERVO_OUTPUT_UNITS = 4     # mirror units on VCM for each unit of the replica's drain mirrors
 SHUNT_COLUMNS = {"main": 2, "replica": 1}  # columns of M4 units in a follower's shunt
 SHUNT_EXTRA_UNITS = {"main": 0, "replica": 1}  # M4 units a shunt column holds beyond M4's own series count

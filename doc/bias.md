@@ -16,12 +16,15 @@ VM joins the two.
 
 | pin | use |
 |---|---|
-| VDD | 3.3 V supply |
+| VDD | 3.3 V supply. The figures hold at 3.3 V, and no supply range is specified. |
 | VSS | ground and substrate |
 | PD | power-down, active high at 3.3 V logic |
 | VCM | servo output, the input level of both cores and the reference of the driving stage |
 | VM | source of the main pair's M4 devices |
-| OUTREF | output of the zero-input replica |
+| OUTREF | output of the zero-input replica. Without mismatch it follows V(OUT) at vi = 0 within 0.5 mV at the nine points and within 2.6 mV at ff with high res and 125 C (table Operating points). Under mismatch it is no zero reference (section OUTREF). |
+
+The result is V(OUT) at vi less V(OUT) at vi = 0, the reading of every figure in these notes. The
+wake-up figures take OUT alone against its final value.
 
 ## Reference
 
@@ -119,7 +122,9 @@ point and sense, and VCM against the pair's a1 = a2 level). Against the level of
 study it lies from -34.0 to +92.9 mV. That study holds the stage-1 current at the hand sizing's
 2.54 uA at every point, while the drawn block follows I_ref, which lies about 10% below tt at ss and
 15% above it at ff, so its level is not the block's. Four output units instead of six keep the
-current within the plan's budget and leave 62 degrees of phase margin with nothing on VCM.
+current within the plan's budget. With nothing on VCM they leave 62.1 degrees of phase margin or
+more at the three points of the table Loop stability, where the input sources are referenced to VCM,
+and less at ff, -40 C (issue 39).
 
 ## OUTREF
 
@@ -127,6 +132,12 @@ The OUTREF replica is the same half core with its input on VCM and its M4 and M5
 units of R_L. It carries a quarter of the pair's output current, so four times R_L drops the same
 voltage, and OUTREF sits within 0.5 mV of V00 at the nine points and 2.6 mV at ff with high res and
 125 C (table Operating points). It takes no part in the loop.
+
+Under mismatch OUTREF is no zero reference. It stands on the whole drop across its R_L, 0.89 to
+0.98 V at ss, while 1% of full scale is 1.80 mV at ss, -40 C and 0.71 mV at ss, 125 C
+(*Balanced-pair study*, section Wake-up budget by hand). Each 1% by which the replica's current
+differs from the pair's therefore moves OUTREF by 5 to 14% of full scale. Its offset under mismatch
+is a datasheet figure and has not been measured.
 
 ## Power-down
 
@@ -141,14 +152,18 @@ With PD high:
 - the reference is off (*outrig_ref*, section Power-down).
 
 Every node is then held at a rail, so the PD state is one DC state, and no DC path from VDD
-remains. VCM is held only weakly, because a driving stage may hold the pin at either rail through a
-power-down, and the wake cases start from both.
+remains. A driving stage that holds VCM at VDD through a power-down drives the hold nfet, which
+then draws microamps from that stage, so the stage should release VCM or hold it at VSS. The wake
+cases start from VCM at either rail.
 
 ## Load on VCM
 
 Every bench loads VCM with 5 pF and 100 nA, sunk unless a case says otherwise. The servo carries
-both: the table Loop has the phase margin with 0 and 5 pF on the pin, and the wake tables have
-VCM's landing with the load.
+both: the table Loop stability has the phase margin with 0 and 5 pF on the pin, and the wake tables
+have VCM's landing with the load.
+
+Every bench loads OUT and OUTREF with 1 pF each, and the wake-up figures hold for that load. A
+larger load on OUT slows the wake-up.
 
 ## Results in brief
 
@@ -156,10 +171,12 @@ From `make bias-study` on commit 32428e0 (tables below):
 
 - VCM lies within 1.8 mV of core A's own a1 = a2 level at the nine points, and 1.2 mV from the servo
   replica's crossing at tt, 27 C. Forced 50 mV to either side, the servo drives it back.
-- The servo keeps 62.1 degrees of phase margin or more with nothing on VCM and 77.6 with 5 pF, and the
-  main VM follower 60.1 degrees. At tt, 27 C the servo's unity-gain frequency with 5 pF is 0.420 MHz,
-  against 0.459 MHz by hand from the replica's transconductance, four output units and the
-  capacitance on VCM.
+- At the three points of the table Loop stability, with the input sources referenced to VCM, the
+  servo keeps 62.1 degrees of phase margin or more with nothing on VCM and 77.6 with 5 pF, and the
+  main VM follower 60.1 degrees. With nothing on VCM the servo's margin is less at ff, -40 C
+  (issue 39). At tt, 27 C the servo's unity-gain frequency with 5 pF is 0.420 MHz, against
+  0.459 MHz by hand from the replica's transconductance, four output units and the capacitance on
+  VCM.
 - Every follower's shunt keeps its V_GS 0.331 V or more above its VM, and M4 and M5 keep 0.252 V of
   overdrive or more, at the corners and the crossings.
 - Waking from the PD-high state with VCM held at VSS or at VDD, OUT is within 1% of full scale in
