@@ -104,7 +104,7 @@ reference's share of it, and "moot" that the balanced pair removed the part it w
    * - R13. OUT has no zero-input reference
      - medium
      - schematic measured
-     - The OUTREF replica is drawn, and without mismatch OUTREF lies within 0.5 mV of V00 at the nine points and 2.6 mV at ff with high res and 125 C (``make bias-study`` on commit 32428e0). Under mismatch it is no zero reference, because each 1% of the replica's current against the pair's moves it by 5 to 14% of full scale at ss (*outrig_bias*, section OUTREF). Every figure reads V(OUT) less its own value at vi = 0 (*outrig_bias*, section Pins). The datasheet (step 8) will give the
+     - The OUTREF replica is drawn, and without mismatch OUTREF lies within 0.5 mV of V00 at the nine points and 2.6 mV at ff with high res and 125 C (``make bias-study`` on commit 32428e0). Under mismatch it is no zero reference, because each 1% of the replica's current against the pair's moves it by 5 to 14% of full scale at ss (*outrig_bias*, section OUTREF). Every output figure reads V(OUT) less its own value at vi = 0 (*outrig_bias*, section Pins). The datasheet (step 8) will give the
        offset under mismatch and the VCM range.
    * - S1. Servo can latch with VCM near 0 V after a supply rise with PD low
      - high

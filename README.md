@@ -5,9 +5,10 @@ primitive is a Python class with parameters that writes Magic Tcl, and Magic's s
 generators draw its devices. The first block, `outrig_squarer`, is an integrated form of the
 direct-coupled MOS squaring circuit of Seriki and Newcomb ("Direct-Coupled MOS Squaring Circuit",
 section II) with its own bias. It serves as a duty-cycled power detector. Its result is V(OUT) at vi
-less V(OUT) at vi = 0, the reading of every figure in these notes, at a 3.3 V supply with 1 pF on OUT
-and on OUTREF. OUTREF, the output of a zero-input replica, follows V(OUT) at vi = 0 without mismatch,
-but under mismatch it is no zero reference (*outrig_bias*, sections Pins and OUTREF).
+less V(OUT) at vi = 0, the reading of every output figure in these notes, and the benches of the
+block run at 3.3 V with 1 pF on OUT and on OUTREF. OUTREF, the output of a zero-input replica,
+follows V(OUT) at vi = 0 without mismatch, but under mismatch it is no zero reference
+(*outrig_bias*, sections Pins and OUTREF).
 
 ## Code
 

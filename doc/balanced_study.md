@@ -160,8 +160,8 @@ against simulation.
 - **VCM.** Moving VCM by 30 mV either way changes k by 0.9 to 1.3% and the squaring error by 0.07
   points or less. V00 moves by -0.26 to -0.38 V per V of VCM, because the a1 = a2 level lies on the
   flank of each core's parabola. OUTREF sees the same VCM, so V(OUT) - V(OUTREF) would cancel that to
-  first order, but every figure of these notes reads V(OUT) against its own value at vi = 0, and the
-  wake figure takes OUT alone (*outrig_bias*, section Pins). Holding OUT within 1% of full scale
+  first order, but every output figure of these notes reads V(OUT) against its own value at vi = 0,
+  and the wake figure takes OUT alone (*outrig_bias*, section Pins). Holding OUT within 1% of full scale
   needs VCM within 2.02 mV at ss, 125 C, not the band of about 16 mV that the plan's wake-up budget
   assumed. signoff/pending carries it for the budget by hand.
 - **Gain mismatch.** The a1 = a2 level lies 91 to 215 mV above one core's vertex (second table), so

@@ -23,8 +23,8 @@ VM joins the two.
 | VM | source of the main pair's M4 devices |
 | OUTREF | output of the zero-input replica. Without mismatch it follows V(OUT) at vi = 0 within 0.5 mV at the nine points and within 2.6 mV at ff with high res and 125 C (table Operating points). Under mismatch it is no zero reference (section OUTREF). |
 
-The result is V(OUT) at vi less V(OUT) at vi = 0, the reading of every figure in these notes. The
-wake-up figures take OUT alone against its final value.
+The result is V(OUT) at vi less V(OUT) at vi = 0, the reading of every output figure in these notes.
+The wake-up figures take OUT alone against its final value.
 
 ## Reference
 
